@@ -1,0 +1,34 @@
+# arbti: NBTI ageing derates for sky130.
+# make derates    the main job on the default profile (tt_025C_1v80 unless CORNERS is given)
+# make check      the tests and every check that CI runs
+
+PYTHON ?= python3
+PROFILE ?= ten-year-105C
+SET ?= rd-predictive
+CORNERS ?= tt_025C_1v80
+ifeq ($(CORNERS),all)
+override CORNERS := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
+endif
+
+.PHONY: derates characterise signoff tests pending check clean
+
+derates: characterise signoff pending
+
+characterise:
+	@for corner in $(CORNERS); do \
+	  $(PYTHON) -m arbti characterise --corner $$corner --profile $(PROFILE) --set $(SET) || exit 1; \
+	done
+
+signoff: characterise
+	signoff run signoff/arbti.toml
+
+tests:
+	$(PYTHON) -m pytest -q
+
+pending:
+	$(PYTHON) -m arbti pending
+
+check: tests characterise signoff pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,1 @@
+"""arbti: NBTI ageing derates for sky130."""

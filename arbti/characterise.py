@@ -1,0 +1,510 @@
+"""NLDM characterisation of own cells, fresh and aged, with a between-point check that adds index points."""
+
+from __future__ import annotations
+
+import json
+import math
+import os
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import cells, config, spice, table
+
+ROOT = Path(__file__).resolve().parent.parent
+TABLES = ROOT / "build" / "tables"
+
+# Starting index: seven geometric points per axis, loads scaled by drive
+BASE_SLEWS = (0.01, 1.5)
+BASE_LOADS = (0.0005, 0.1)
+BASE_POINTS = 7
+
+# Between-point bound that adds points: three quarters of the specification's arc bound,
+# leaving room for the difference between our run and the one that judges the table
+REFINE_PERCENT = 3.75
+REFINE_PS = 1.5
+ARC_PERCENT = 5.0
+ARC_PS = 2.0
+PASSES = 3
+
+# Reference entry for pin capacitance (nearest index values)
+CAPACITANCE_SLEW = 0.05
+CAPACITANCE_LOAD = 0.005
+
+# Settling allowance after an input ramp, and the settled band
+SETTLE_NS = 0.5
+SETTLE_NS_PER_PF = 200.0
+SETTLED_FRACTION = 0.01
+
+# Time steps: ngspice steps at each ramp segment's corner, and tmax follows the load
+RAMP_SEGMENTS = 20
+STEP_PS = 2.0
+STEP_PS_PER_PF = 100.0
+
+
+class CharacteriseError(RuntimeError):
+    """A characterisation that cannot go on: missing inputs or an unsupported library header."""
+
+
+def rounded(value: float) -> float:
+    return float(f"{value:.6g}")
+
+
+def geometric(first: float, last: float, count: int) -> list[float]:
+    ratio = (last / first) ** (1.0 / (count - 1))
+    return [rounded(first * ratio**k) for k in range(count)]
+
+
+def base_axes(drive: float = 1.0) -> tuple[list[float], list[float]]:
+    slews = geometric(*BASE_SLEWS, BASE_POINTS)
+    loads = geometric(BASE_LOADS[0] * drive, BASE_LOADS[1] * drive, BASE_POINTS)
+    return slews, loads
+
+
+def midpoints(axis: list[float]) -> list[float]:
+    return [rounded((a + b) / 2) for a, b in zip(axis, axis[1:])]
+
+
+def between_points(slews: list[float], loads: list[float]) -> list[tuple[float, float]]:
+    """Centres of every interval and cell of the grid, where bilinear lookup is least certain."""
+    slew_mid, load_mid = midpoints(slews), midpoints(loads)
+    found = [(s, l) for s in slew_mid for l in loads]
+    found += [(s, l) for s in slews for l in load_mid]
+    found += [(s, l) for s in slew_mid for l in load_mid]
+    return found
+
+
+def within(error_ps: float, reference_ps: float, percent: float, floor_ps: float) -> bool:
+    return abs(error_ps) <= max(percent / 100.0 * abs(reference_ps), floor_ps)
+
+
+# Thresholds from the kit header
+
+def thresholds(header: dict) -> dict[str, float]:
+    """Fractions of the swing for delay and slew, from the kit's Liberty header."""
+    try:
+        derate = float(header["slew_derate_from_library"])
+        found = {
+            "input_rise": header["input_threshold_pct_rise"] / 100.0,
+            "input_fall": header["input_threshold_pct_fall"] / 100.0,
+            "output_rise": header["output_threshold_pct_rise"] / 100.0,
+            "output_fall": header["output_threshold_pct_fall"] / 100.0,
+            "lower_rise": header["slew_lower_threshold_pct_rise"] / 100.0,
+            "upper_rise": header["slew_upper_threshold_pct_rise"] / 100.0,
+            "lower_fall": header["slew_lower_threshold_pct_fall"] / 100.0,
+            "upper_fall": header["slew_upper_threshold_pct_fall"] / 100.0,
+        }
+    except KeyError as missing:
+        raise CharacteriseError(f"the kit header lacks {missing}") from None
+    if derate != 1.0:
+        raise CharacteriseError(f"slew_derate_from_library {derate} is not supported (only 1.0)")
+    if found["lower_rise"] != found["lower_fall"] or found["upper_rise"] != found["upper_fall"]:
+        raise CharacteriseError("rise and fall slew thresholds differ; the input ramp assumes one pair")
+    return found
+
+
+# Decks
+
+@dataclass
+class Variant:
+    """One netlist of a cell at one corner: fresh, or aged under a profile."""
+
+    label: str
+    corner: str
+    netlist: Path
+    header: str = ""
+    measured: dict = field(default_factory=dict)
+    keys: dict = field(default_factory=dict)
+    leakage: dict = field(default_factory=dict)
+    errors: dict = field(default_factory=dict)
+
+
+def pwl_values(level_0: float, level_1: float, times: dict) -> list[float]:
+    """A straight two-edge ramp, cut into segments so that each corner is a time step."""
+    points = [(0.0, level_0)]
+    for start, low, high in ((times["t1"], level_0, level_1), (times["t2"], level_1, level_0)):
+        for k in range(RAMP_SEGMENTS + 1):
+            points.append((start + times["ramp"] * k / RAMP_SEGMENTS, low + (high - low) * k / RAMP_SEGMENTS))
+    return [value for point in points for value in point]
+
+
+def header_text(cell: str, kind: str, corner: dict, netlist: Path) -> str:
+    # Points alter these sources and the load in place, so each point costs no re-parse.
+    idle = window(0.1, 0.001, 1.0)
+    sources = "\n".join(f"V{pin.lower()} {pin.lower()} 0 pwl("
+                         + " ".join(_number(v) for v in pwl_values(0.0, 0.0, idle)) + ")"
+                         for pin in cells.KINDS[kind].inputs)
+    nodes = {"VGND": "vgnd", "VNB": "vgnd", "VPB": "vpwr", "VPWR": "vpwr", "Y": "y"}
+    connections = " ".join(nodes.get(port, port.lower()) for port in cells.ports(kind))
+    return spice.render("cell_arcs.sp", cell=cell, corner=corner["name"], models=spice.models_path(),
+                        process=corner["process"], netlist=netlist,
+                        temperature=corner["temperature"], vdd=corner["vdd"], sources=sources,
+                        connections=connections)
+
+
+def alter_lines(kind: str, levels: dict[str, tuple[float, float]], times: dict, load: float) -> list[str]:
+    lines = []
+    for name in cells.KINDS[kind].inputs:
+        values = " ".join(_number(v) for v in pwl_values(*levels[name], times))
+        lines.append(f"alter @v{name.lower()}[pwl] = [ {values} ]")
+    lines.append(f"alter cload = {_number(load * 1e-12)}")
+    return lines
+
+
+def _number(value: float) -> str:
+    return f"{value:.7g}"
+
+
+def window(slew_ns: float, load_pf: float, swing: float) -> dict[str, float]:
+    """Times of one two-edge transient, in seconds."""
+    ramp = slew_ns / swing * 1e-9
+    settle = (SETTLE_NS + SETTLE_NS_PER_PF * load_pf) * 1e-9 + ramp
+    t1 = 0.1e-9
+    t2 = t1 + ramp + settle
+    stop = t2 + ramp + settle
+    return {"ramp": ramp, "t1": t1, "t2": t2, "stop": stop}
+
+
+def edge_lines(tag: str, pin: str, in_edge: str, out_edge: str, start: float, end: float,
+               vdd: float, limits: dict) -> list[str]:
+    node = pin.lower()
+    vin = vdd * limits[f"input_{in_edge}"]
+    vout = vdd * limits[f"output_{out_edge}"]
+    lower = vdd * limits[f"lower_{out_edge}"]
+    upper = vdd * limits[f"upper_{out_edge}"]
+    first, second = (lower, upper) if out_edge == "rise" else (upper, lower)
+    s, e = _number(start), _number(end)
+    return [
+        f"meas tran d_{tag} trig v({node}) val={_number(vin)} td={s} {in_edge}=1"
+        f" targ v(y) val={_number(vout)} td={s} {out_edge}=1",
+        f"meas tran t_{tag} trig v(y) val={_number(first)} td={s} {out_edge}=1"
+        f" targ v(y) val={_number(second)} td={s} {out_edge}=1",
+        f"meas tran q_{tag} integ i(vpwr) from={s} to={e}",
+        f"meas tran c_{tag} integ i(v{node}) from={s} to={e}",
+        f"meas tran y_{tag} find v(y) at={e}",
+    ]
+
+
+MEASURES = ("d", "t", "q", "c", "y")
+
+
+def transient_point(kind: str, pin: str, side: dict, slew: float, load: float, vdd: float,
+                    limits: dict) -> spice.Point:
+    """Input rises then falls; each edge is measured over its own settled window."""
+    swing = limits["upper_rise"] - limits["lower_rise"]
+    times = window(slew, load, swing)
+    spec = cells.KINDS[kind]
+    out_low = cells.evaluate(spec.function, {**side, pin: 0})
+    out_high = cells.evaluate(spec.function, {**side, pin: 1})
+    out_after_rise = "rise" if out_high > out_low else "fall"
+    out_after_fall = "fall" if out_after_rise == "rise" else "rise"
+
+    levels = {name: (0.0, vdd) if name == pin else (vdd * side[name],) * 2 for name in spec.inputs}
+    lines = alter_lines(kind, levels, times, load)
+    step = times["ramp"] / RAMP_SEGMENTS
+    largest = max(STEP_PS, STEP_PS_PER_PF * load) * 1e-12
+    stop = times["stop"] + largest
+    lines.append(f"tran {_number(step)} {_number(stop)} 0 {_number(largest)}")
+    lines += edge_lines("r", pin, "rise", out_after_rise, times["t1"], times["t2"], vdd, limits)
+    lines += edge_lines("f", pin, "fall", out_after_fall, times["t2"], times["stop"], vdd, limits)
+    expects = [f"{m}_{e}" for e in ("r", "f") for m in MEASURES]
+    lines += [f"print {name}" for name in expects]
+    lines += ["rusage trantime", "destroy all"]
+    return spice.Point("", "\n".join(lines), expects)
+
+
+def leakage_point(kind: str, state: dict, vdd: float) -> spice.Point:
+    levels = {name: (vdd * state[name],) * 2 for name in cells.KINDS[kind].inputs}
+    lines = alter_lines(kind, levels, window(0.1, 0.001, 1.0), 0.001)
+    lines += ["op", "let leak = -i(vpwr)", "print leak", "destroy all"]
+    return spice.Point("", "\n".join(lines), ["leak"])
+
+
+# Reading a point
+
+def edges(kind: str, pin: str, side: dict, values: dict, load: float, vdd: float,
+          slew: float, limits: dict, leakage: dict[str, float]) -> dict[str, dict]:
+    """Delay, transition, energy and pin capacitance per output edge, from one point.
+
+    The leakage subtracted over each window is the DC supply current of the state the edge
+    ends in; a current read off the transient's last step rings with the integration.
+    """
+    spec = cells.KINDS[kind]
+    rises = cells.evaluate(spec.function, {**side, pin: 1}) > cells.evaluate(spec.function, {**side, pin: 0})
+    swing = limits["upper_rise"] - limits["lower_rise"]
+    times = window(slew, load, swing)
+    found = {}
+    for tag, start, end in (("r", times["t1"], times["t2"]), ("f", times["t2"], times["stop"])):
+        out = ("rise" if rises else "fall") if tag == "r" else ("fall" if rises else "rise")
+        final = values[f"y_{tag}"]
+        if (out == "rise" and final < vdd * (1 - SETTLED_FRACTION)) or \
+                (out == "fall" and final > vdd * SETTLED_FRACTION):
+            raise ValueError(f"output not settled after the input {'rise' if tag == 'r' else 'fall'}"
+                             f" ({final:.4g} V at {end * 1e9:.4g} ns)")
+        supply = -values[f"q_{tag}"]
+        ordered = {name: {**side, pin: 1 if tag == "r" else 0}[name] for name in spec.inputs}
+        final_state = cells.when(ordered)
+        if final_state not in leakage:
+            raise ValueError(f"no leakage for state {final_state}")
+        energy = vdd * supply - vdd * leakage[final_state] * (end - start)
+        if out == "rise":
+            energy -= load * 1e-12 * vdd * vdd
+        charge = -values[f"c_{tag}"] if tag == "r" else values[f"c_{tag}"]
+        found[out] = {
+            "delay": values[f"d_{tag}"] * 1e9,
+            "transition": values[f"t_{tag}"] * 1e9,
+            "energy": energy * 1e12,
+            "capacitance": charge / vdd * 1e12,
+            "input": "rise" if tag == "r" else "fall",
+        }
+    return found
+
+
+def side_label(side: dict) -> str:
+    return cells.when(side) if side else "-"
+
+
+# The characterisation of one cell, fresh and aged
+
+@dataclass
+class CellJob:
+    cell: str
+    kind: str
+    flavour: str
+    slews: list[float]
+    loads: list[float]
+    variants: list[Variant]
+    worst: dict = field(default_factory=dict)
+    converged: bool = False
+    passes: int = 0
+
+    def arcs(self):
+        for pin in cells.KINDS[self.kind].inputs:
+            for side in cells.sensitising(self.kind, pin):
+                yield pin, side
+
+
+def _point_key(pin, side, slew, load):
+    return (pin, side_label(side), slew, load)
+
+
+def plan(job: CellJob, corner: dict, limits: dict, first: bool) -> list[spice.Sweep]:
+    points = [(s, l) for s in job.slews for l in job.loads] + between_points(job.slews, job.loads)
+    sweeps = []
+    for variant in job.variants:
+        wanted = []
+        for pin, side in job.arcs():
+            for slew, load in points:
+                key = _point_key(pin, side, slew, load)
+                if key in variant.measured or key in variant.errors:
+                    continue
+                point = transient_point(job.kind, pin, side, slew, load, corner["vdd"], limits)
+                point.label = f"p{len(wanted)}"
+                wanted.append((key, point))
+        if first:
+            for state in cells.states(cells.KINDS[job.kind].inputs):
+                point = leakage_point(job.kind, state, corner["vdd"])
+                point.label = f"p{len(wanted)}"
+                wanted.append((("leakage", cells.when(state)), point))
+        if wanted:
+            sweep = spice.Sweep(f"{variant.corner}/{job.cell}/pass{job.passes}", variant.header,
+                                [point for _, point in wanted])
+            sweep.meaning = dict((point.label, key) for key, point in wanted)
+            sweep.variant = variant
+            sweeps.append(sweep)
+    return sweeps
+
+
+def absorb(sweep: spice.Sweep, result: spice.SweepResult) -> None:
+    variant = sweep.variant
+    for label, key in sweep.meaning.items():
+        if label in result.errors:
+            variant.errors[key] = result.errors[label]
+            continue
+        values = result.values[label]
+        if key[0] == "leakage":
+            variant.leakage[key[1]] = values["leak"]
+        else:
+            variant.measured[key] = values
+            variant.keys[key] = result.keys[label]
+
+
+def grid_edges(job: CellJob, variant: Variant, pin: str, side: dict, slew: float, load: float,
+               corner: dict, limits: dict) -> dict:
+    key = _point_key(pin, side, slew, load)
+    if key in variant.errors:
+        raise ValueError(variant.errors[key])
+    return edges(job.kind, pin, side, variant.measured[key], load, corner["vdd"], slew, limits,
+                 variant.leakage)
+
+
+def check(job: CellJob, corner: dict, limits: dict) -> tuple[set[int], set[int]]:
+    """Intervals whose between points miss the refinement bound; keeps the worst miss per arc.
+
+    An on-axis midpoint that misses blames its own axis. A cell centre that misses, with neither
+    of its intervals blamed already, blames the axis whose midpoints beside it miss by more.
+    """
+    slew_mid, load_mid = midpoints(job.slews), midpoints(job.loads)
+    slew_blamed, load_blamed = set(), set()
+    centres = []
+    job.worst = {}
+    for variant in job.variants:
+        for pin, side in job.arcs():
+            grid = {(s, l): grid_edges(job, variant, pin, side, s, l, corner, limits)
+                    for s in job.slews for l in job.loads}
+            between = {(s, l): grid_edges(job, variant, pin, side, s, l, corner, limits)
+                       for s, l in between_points(job.slews, job.loads)}
+            for out in ("rise", "fall"):
+                for quantity in ("delay", "transition"):
+                    name = f"{variant.label} {pin} {side_label(side)} {out} {quantity}"
+                    values = [[grid[(a, b)][out][quantity] for b in job.loads] for a in job.slews]
+                    ratio = {}
+                    for (s, l), simulated in between.items():
+                        truth = simulated[out][quantity] * 1e3
+                        error = table.interpolate(job.slews, job.loads, values, s, l) * 1e3 - truth
+                        ratio[(s, l)] = abs(error) / max(REFINE_PERCENT / 100 * abs(truth), REFINE_PS)
+                        spec = abs(error) / max(ARC_PERCENT / 100 * abs(truth), ARC_PS)
+                        if spec > job.worst.get(name, (-1,))[0]:
+                            job.worst[name] = (spec, error, truth, s, l)
+                    for (s, l), value in ratio.items():
+                        if value <= 1.0:
+                            continue
+                        if s in slew_mid and l in load_mid:
+                            centres.append((slew_mid.index(s), load_mid.index(l), ratio))
+                        elif s in slew_mid:
+                            slew_blamed.add(slew_mid.index(s))
+                        else:
+                            load_blamed.add(load_mid.index(l))
+    for i, j, ratio in centres:
+        if i in slew_blamed or j in load_blamed:
+            continue
+        along_slew = max(ratio[(slew_mid[i], job.loads[j])], ratio[(slew_mid[i], job.loads[j + 1])])
+        along_load = max(ratio[(job.slews[i], load_mid[j])], ratio[(job.slews[i + 1], load_mid[j])])
+        (slew_blamed if along_slew >= along_load else load_blamed).add(i if along_slew >= along_load else j)
+    return slew_blamed, load_blamed
+
+
+def refine(axis: list[float], intervals: set[int]) -> list[float]:
+    middle = midpoints(axis)
+    return sorted(set(axis) | {middle[i] for i in intervals})
+
+
+def tables_of(job: CellJob, variant: Variant, corner: dict, limits: dict) -> dict:
+    """The cell's Liberty content at one corner, each entry from its slowest side state."""
+    spec = cells.KINDS[job.kind]
+    arcs, pins = [], {}
+    for pin in spec.inputs:
+        states = {}
+        capacitance = {"rise": [], "fall": []}
+        reference = (min(job.slews, key=lambda s: abs(s - CAPACITANCE_SLEW)),
+                     min(job.loads, key=lambda l: abs(l - CAPACITANCE_LOAD)))
+        senses = set()
+        for side in cells.sensitising(job.kind, pin):
+            grid = {(s, l): grid_edges(job, variant, pin, side, s, l, corner, limits)
+                    for s in job.slews for l in job.loads}
+            rises = cells.evaluate(spec.function, {**side, pin: 1}) > \
+                cells.evaluate(spec.function, {**side, pin: 0})
+            senses.add("positive_unate" if rises else "negative_unate")
+            entry = {}
+            for out in ("rise", "fall"):
+                entry[f"cell_{out}"] = [[grid[(s, l)][out]["delay"] for l in job.loads] for s in job.slews]
+                entry[f"{out}_transition"] = [[grid[(s, l)][out]["transition"] for l in job.loads]
+                                              for s in job.slews]
+                entry[f"{out}_power"] = [[grid[(s, l)][out]["energy"] for l in job.loads]
+                                         for s in job.slews]
+                capacitance[grid[reference][out]["input"]].append(grid[reference][out]["capacitance"])
+            states[side_label(side)] = entry
+        if len(senses) != 1:
+            raise CharacteriseError(f"{job.cell} {pin}: non-unate arcs are not characterised yet")
+        arc = {"related_pin": pin, "timing_sense": senses.pop(),
+               "index_1": job.slews, "index_2": job.loads}
+        for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition",
+                     "rise_power", "fall_power"):
+            worst, chosen = table.slowest({label: entry[name] for label, entry in states.items()})
+            arc[name] = worst
+        arc["side_states"] = sorted(states)
+        arcs.append(arc)
+        rise, fall = max(capacitance["rise"]), max(capacitance["fall"])
+        pins[pin] = {"capacitance": (rise + fall) / 2, "rise_capacitance": rise, "fall_capacitance": fall}
+
+    leakage = []
+    for state in cells.states(spec.inputs):
+        label = cells.when(state)
+        if label not in variant.leakage:
+            raise ValueError(variant.errors.get(("leakage", label), f"no leakage for {label}"))
+        leakage.append({"when": label, "value": variant.leakage[label] * corner["vdd"] * 1e9})
+    keys = {f"{k[0]} {k[1]} {k[2]} {k[3]}": v for k, v in variant.keys.items()
+            if k[2] in job.slews and k[3] in job.loads}
+    return {
+        "cell": job.cell,
+        "flavour": job.flavour,
+        "kind": job.kind,
+        "function": spec.function,
+        "area": spec.area,
+        "inputs": list(spec.inputs),
+        "output": "Y",
+        "pins": pins,
+        "leakage": leakage,
+        "cell_leakage_power": sum(item["value"] for item in leakage) / len(leakage),
+        "arcs": arcs,
+        "corner": variant.corner,
+        "netlist": str(variant.netlist.relative_to(ROOT)),
+        "runs": keys,
+    }
+
+
+def characterise(jobs: list[CellJob], corner_of: dict[str, dict], limits: dict,
+                 workers: int | None = None) -> dict:
+    """Simulate, check between points and refine until every cell passes or the passes run out."""
+    stats = {"loads": 0, "transients": 0, "analysis_s": 0.0, "sweep_wall_s": 0.0, "cached": 0}
+    start = time.monotonic()
+    active = list(jobs)
+    for number in range(PASSES):
+        sweeps = []
+        for job in active:
+            job.passes = number
+            corner = corner_of[job.cell]
+            sweeps += plan(job, corner, limits, first=(number == 0))
+        results = spice.simulate(sweeps, workers)
+        for sweep in sweeps:
+            result = results[sweep.name]
+            absorb(sweep, result)
+            stats["loads"] += result.loads
+            stats["transients"] += result.transients
+            stats["analysis_s"] += result.analysis_s
+            stats["sweep_wall_s"] += result.wall_s
+            stats["cached"] += result.cached
+        still = []
+        for job in active:
+            corner = corner_of[job.cell]
+            try:
+                slow, load = check(job, corner, limits)
+            except (ValueError, KeyError) as error:
+                job.failure = str(error)
+                continue
+            if not slow and not load:
+                job.converged = True
+                continue
+            if number == PASSES - 1:
+                continue
+            job.slews = refine(job.slews, slow)
+            job.loads = refine(job.loads, load)
+            still.append(job)
+        active = still
+        if not active:
+            break
+    stats["wall_s"] = time.monotonic() - start
+    stats["workers"] = workers or spice.jobs()
+    return stats
+
+
+def worst_between(job: CellJob) -> tuple[str, tuple] | None:
+    if not job.worst:
+        return None
+    name = max(job.worst, key=lambda k: job.worst[k][0])
+    return name, job.worst[name]
+
+
+def write_tables(path: Path, content: dict) -> None:
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(content, indent=1))

@@ -1,0 +1,186 @@
+"""Command line: python -m arbti <subcommand>."""
+
+from __future__ import annotations
+
+import argparse
+import json
+import os
+import sys
+from pathlib import Path
+
+from . import cells, characterise, config, liberty, nbti, pending, spice
+
+ROOT = Path(__file__).resolve().parent.parent
+REPORTS = ROOT / "build" / "reports"
+LIBRARIES = ROOT / "build" / "lib"
+DEFAULT_CELLS = ["arbti_inv_01v8", "arbti_nand2_01v8", "arbti_nor2_01v8"]
+
+
+def library_name(flavour: str, corner: str) -> str:
+    return f"arbti_{flavour}__{corner}"
+
+
+def library_path(flavour: str, corner: str) -> Path:
+    return LIBRARIES / corner / f"{library_name(flavour, corner)}.lib"
+
+
+def aged_shifts(cell: str, process: str, profile: nbti.Profile, parameters: nbti.ParameterSet) -> dict:
+    kind, flavour = cells.split_name(cell)
+    found = {}
+    for device, pin in cells.KINDS[kind].pmos.items():
+        shift = nbti.device_shift(flavour, process, profile, parameters, pin)
+        found[device] = {"value": shift.volts, "comment": shift.comment(), "pin": pin,
+                         "vth": shift.vth, "tox": shift.tox, "duty": shift.duty, "key": shift.key}
+    return found
+
+
+def run_characterise(arguments) -> int:
+    profile = nbti.load_profile(arguments.profile)
+    parameters = nbti.load_parameter_set(arguments.set)
+    names = arguments.cells.split(",") if arguments.cells else DEFAULT_CELLS
+    base = arguments.corner
+
+    # Netlists, fresh and aged
+    jobs, corner_of, shifts = [], {}, {}
+    kit = None
+    for cell in names:
+        kind, flavour_name = cells.split_name(cell)
+        supply = config.flavour(flavour_name)["supply"]
+        corner = config.corner(base, supply)
+        aged_name = f"{base}_{profile.suffix}"
+        if kit is None:
+            kit = liberty.kit_header(liberty.kit_path(corner["kit_liberty"]))
+        fresh = cells.write_netlist(cell, base, None, f"{cell} at {base}, fresh; written by arbti.cells")
+        shifts[cell] = aged_shifts(cell, corner["process"], profile, parameters)
+        aged = cells.write_netlist(cell, aged_name, shifts[cell],
+                                   f"{cell} at {aged_name}, aged by {profile.name} with"
+                                   f" {parameters.name}; written by arbti.cells")
+        variants = [characterise.Variant("fresh", base, fresh), characterise.Variant("aged", aged_name, aged)]
+        for variant in variants:
+            variant.header = characterise.header_text(cell, kind, corner, variant.netlist)
+        slews, loads = characterise.base_axes()
+        jobs.append(characterise.CellJob(cell, kind, flavour_name, slews, loads, variants))
+        corner_of[cell] = corner
+    limits = characterise.thresholds(kit)
+
+    # Sweeps, checks and refinement
+    stats = characterise.characterise(jobs, corner_of, limits, arguments.jobs)
+
+    # Tables and the cells left out
+    misses, summary = {}, {}
+    by_library: dict[tuple, list] = {}
+    for job in jobs:
+        worst = characterise.worst_between(job)
+        for variant in job.variants:
+            miss = None
+            if getattr(job, "failure", None):
+                miss = f"failed run: {job.failure}"
+            elif worst and worst[1][0] > 1.0:
+                name, (ratio, error, truth, slew, load) = worst
+                miss = (f"between points {name} misses by {error:+.2f} ps on {truth:.2f} ps"
+                        f" at {slew} ns, {load} pF after {job.passes + 1} passes")
+            if miss:
+                misses[f"{job.cell}/{variant.corner}"] = miss
+                continue
+            content = characterise.tables_of(job, variant, corner_of[job.cell], limits)
+            content["shifts"] = shifts[job.cell] if variant.label == "aged" else None
+            content["between"] = {"passes": job.passes + 1, "converged": job.converged,
+                                  "worst": worst[0] if worst else None,
+                                  "worst_ratio": worst[1][0] if worst else None,
+                                  "worst_error_ps": worst[1][1] if worst else None}
+            characterise.write_tables(characterise.TABLES / variant.corner / f"{job.cell}.json", content)
+            by_library.setdefault((job.flavour, variant.corner, variant.label), []).append(content)
+            summary[f"{job.cell}/{variant.corner}"] = content["between"]
+
+    # Liberty per flavour and corner
+    written = []
+    for (flavour, corner_name, label), contents in sorted(by_library.items()):
+        corner = config.corner(corner_name, config.flavour(flavour)["supply"])
+        path = library_path(flavour, corner_name)
+        extra = {"profile": profile.name, "parameter_set": parameters.name} if label == "aged" else {}
+        liberty.write_library(contents, kit, path, library_name(flavour, corner_name), corner, **extra)
+        written.append(str(path.relative_to(ROOT)))
+
+    # Run figures
+    cores = min(stats["workers"], os.cpu_count() or 1)
+    report = {"corner": base, "profile": profile.name, "parameter_set": parameters.name,
+              "cells": names, "stats": stats, "cores": cores, "libraries": written,
+              "misses": misses, "between": summary, "ngspice": spice.ngspice_version()}
+    REPORTS.mkdir(parents=True, exist_ok=True)
+    (REPORTS / f"characterise-{base}.json").write_text(json.dumps(report, indent=1))
+    per_core = stats["analysis_s"] / cores if cores else 0.0
+    print(f"characterise {base}: {stats['loads']} model loads, {stats['transients']} transients,"
+          f" {stats['cached']} points from the cache, analysis {stats['analysis_s']:.1f} s,"
+          f" wall {stats['wall_s']:.1f} s on {cores} workers"
+          f" ({stats['wall_s'] / per_core:.2f} x the analysis time per core)" if per_core else
+          f"characterise {base}: everything from the cache, wall {stats['wall_s']:.1f} s")
+    for path in written:
+        print(f"  wrote {path}")
+
+    # Misses must stand on the pending list
+    listed = pending.read()
+    unlisted = []
+    for name, reason in sorted(misses.items()):
+        cell, corner_name = name.split("/")
+        key = f"arbti:liberty:{cell}/{corner_name}/present"
+        state = "listed" if pending.covers(listed, key) else "NOT LISTED"
+        print(f"  left out {name} ({state}): {reason}")
+        if state != "listed":
+            unlisted.append(key)
+    if unlisted:
+        print(f"characterise: {len(unlisted)} cell(s) left out and not on signoff/pending", file=sys.stderr)
+        return 1
+    return 0
+
+
+def run_shift(arguments) -> int:
+    profile = nbti.load_profile(arguments.profile)
+    parameters = nbti.load_parameter_set(arguments.set)
+    for flavour in arguments.flavours.split(","):
+        corner = config.corner(arguments.corner, config.flavour(flavour)["supply"])
+        shift = nbti.device_shift(flavour, corner["process"], profile, parameters, None)
+        print(f"{flavour}: {shift.comment()}")
+    return 0
+
+
+def run_pending(arguments) -> int:
+    rows = pending.read()
+    print(f"signoff/pending: {len(rows)} open row(s)")
+    for key, reason in rows.items():
+        print(f"  {key:34s} {reason}")
+    gates = pending.accuracy_rows(rows)
+    if gates:
+        print(f"pending: accuracy gates may not stand on the list: {', '.join(gates)}", file=sys.stderr)
+        return 1
+    return 0
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(prog="arbti", description=__doc__)
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    step = commands.add_parser("characterise", help="fresh and aged NLDM tables and Liberty")
+    step.add_argument("--corner", default="tt_025C_1v80")
+    step.add_argument("--profile", default="ten-year-105C")
+    step.add_argument("--set", default="rd-predictive", help="NBTI parameter set")
+    step.add_argument("--cells", default="", help="comma-separated cell names")
+    step.add_argument("--jobs", type=int, default=None, help="workers (default ARBTI_JOBS or cores)")
+    step.set_defaults(run=run_characterise)
+
+    step = commands.add_parser("shift", help="print the PMOS shift of each flavour")
+    step.add_argument("--corner", default="tt_025C_1v80")
+    step.add_argument("--profile", default="ten-year-105C")
+    step.add_argument("--set", default="rd-predictive")
+    step.add_argument("--flavours", default="01v8,01v8_lvt,01v8_hvt,g5v0d10v5")
+    step.set_defaults(run=run_shift)
+
+    step = commands.add_parser("pending", help="print signoff/pending; fail on an accuracy gate")
+    step.set_defaults(run=run_pending)
+
+    arguments = parser.parse_args(argv)
+    try:
+        return arguments.run(arguments)
+    except (spice.SpiceError, config.ConfigError, nbti.NbtiError, liberty.LibertyError,
+            characterise.CharacteriseError, cells.CellError, pending.PendingError) as error:
+        print(f"arbti {arguments.command}: {error}", file=sys.stderr)
+        return 2

@@ -1,0 +1,24 @@
+/* A cut-down library header for the header reader's tests. It lacks slew_derate_from_library. */
+library ("nokit__tt_025C_1v80") {
+  delay_model : "table_lookup";
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  leakage_power_unit : "1nW";
+  current_unit : "1mA";
+  pulling_resistance_unit : "1kohm";
+  capacitive_load_unit (1, "pf");
+  input_threshold_pct_rise : 50;
+  input_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 50;
+  output_threshold_pct_fall : 50;
+  slew_lower_threshold_pct_rise : 20;
+  slew_lower_threshold_pct_fall : 20;
+  slew_upper_threshold_pct_rise : 80;
+  slew_upper_threshold_pct_fall : 80;
+  nom_process : 1;
+  nom_temperature : 25;
+  nom_voltage : 1.8;
+  cell ("nokit__inv_1") {
+    area : 1;
+  }
+}

@@ -1,0 +1,2 @@
+* Slow corner
+.param corner_scale = 1.1

@@ -1,0 +1,2 @@
+* Typical corner
+.param corner_scale = 1.0

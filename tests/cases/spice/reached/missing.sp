@@ -1,0 +1,3 @@
+* Reaches a stage whose include is absent
+.include "stage.sp"
+.include "absent/nowhere.sp"

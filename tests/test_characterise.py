@@ -1,0 +1,334 @@
+import re
+from pathlib import Path
+
+import pytest
+
+from arbti import cells, characterise
+from arbti.characterise import CellJob, Variant
+
+# Thresholds as the kit's sky130_fd_sc_hd header gives them
+HEADER = {
+    "slew_derate_from_library": 1.0,
+    "input_threshold_pct_rise": 50.0,
+    "input_threshold_pct_fall": 50.0,
+    "output_threshold_pct_rise": 50.0,
+    "output_threshold_pct_fall": 50.0,
+    "slew_lower_threshold_pct_rise": 20.0,
+    "slew_upper_threshold_pct_rise": 80.0,
+    "slew_lower_threshold_pct_fall": 20.0,
+    "slew_upper_threshold_pct_fall": 80.0,
+}
+LIMITS = characterise.thresholds(HEADER)
+VDD = 1.8
+CORNER = {"name": "tt_025C_1v80", "vdd": VDD}
+
+
+# Index axes
+
+def test_geometric_axis():
+    axis = characterise.geometric(0.01, 1.5, 7)
+    assert len(axis) == 7
+    assert axis[0] == 0.01 and axis[-1] == 1.5
+    ratio = 150 ** (1 / 6)
+    for low, high in zip(axis, axis[1:]):
+        assert high / low == pytest.approx(ratio, rel=1e-5)
+    assert all(value == float(f"{value:.6g}") for value in axis)
+
+
+def test_midpoints():
+    assert characterise.midpoints([0.01, 0.1, 1.0]) == [0.055, 0.55]
+    assert characterise.midpoints([0.5]) == []
+
+
+def test_between_points_count_and_membership():
+    slews, loads = [0.01, 0.1, 1.0], [0.001, 0.01, 0.1, 1.0]
+    slew_mid, load_mid = [0.055, 0.55], [0.0055, 0.055, 0.55]
+    found = characterise.between_points(slews, loads)
+
+    # 2 x 4 on the slew midpoints, 3 x 3 on the load midpoints, 2 x 3 cell centres
+    assert len(found) == 8 + 9 + 6
+    assert len(set(found)) == len(found)
+    expected = ({(s, l) for s in slew_mid for l in loads} | {(s, l) for s in slews for l in load_mid}
+                | {(s, l) for s in slew_mid for l in load_mid})
+    assert set(found) == expected
+    assert not any(s in slews and l in loads for s, l in found)
+
+
+def test_refine_adds_exactly_the_chosen_midpoints():
+    axis = [0.01, 0.1, 1.0, 10.0]
+    assert characterise.refine(axis, {0, 2}) == [0.01, 0.055, 0.1, 1.0, 5.5, 10.0]
+    assert characterise.refine(axis, {1}) == [0.01, 0.1, 0.55, 1.0, 10.0]
+    assert characterise.refine(axis, set()) == axis
+
+
+# Bound of the between-point check
+
+def test_within_the_percent_limit():
+    # 5 % of 100 ps is 5 ps, above the 2 ps floor
+    assert characterise.within(4.999, 100.0, 5.0, 2.0)
+    assert characterise.within(-4.999, 100.0, 5.0, 2.0)
+    assert not characterise.within(5.001, 100.0, 5.0, 2.0)
+    assert not characterise.within(-5.001, 100.0, 5.0, 2.0)
+
+
+def test_within_the_ps_limit():
+    # 5 % of 20 ps is 1 ps, below the 2 ps floor
+    assert characterise.within(1.999, 20.0, 5.0, 2.0)
+    assert characterise.within(-1.999, 20.0, 5.0, 2.0)
+    assert not characterise.within(2.001, 20.0, 5.0, 2.0)
+    assert not characterise.within(-2.001, 20.0, 5.0, 2.0)
+
+
+# Thresholds
+
+def test_thresholds_as_fractions():
+    assert LIMITS == {"input_rise": 0.5, "input_fall": 0.5, "output_rise": 0.5, "output_fall": 0.5,
+                      "lower_rise": 0.2, "upper_rise": 0.8, "lower_fall": 0.2, "upper_fall": 0.8}
+
+
+@pytest.mark.parametrize("derate", [0.5, 0.99, 1.01])
+def test_a_slew_derate_other_than_one_fails(derate):
+    with pytest.raises(characterise.CharacteriseError, match="slew_derate_from_library"):
+        characterise.thresholds({**HEADER, "slew_derate_from_library": derate})
+
+
+@pytest.mark.parametrize("missing", ["slew_derate_from_library", "input_threshold_pct_rise",
+                                     "slew_upper_threshold_pct_fall"])
+def test_a_missing_threshold_fails(missing):
+    header = {key: value for key, value in HEADER.items() if key != missing}
+    with pytest.raises(characterise.CharacteriseError, match=missing):
+        characterise.thresholds(header)
+
+
+def test_unequal_rise_and_fall_slew_thresholds_fail():
+    with pytest.raises(characterise.CharacteriseError, match="differ"):
+        characterise.thresholds({**HEADER, "slew_lower_threshold_pct_fall": 30.0})
+
+
+# Input ramp
+
+def crossing(times: list[float], levels: list[float], level: float) -> float:
+    for (t0, v0), (t1, v1) in zip(zip(times, levels), zip(times[1:], levels[1:])):
+        if min(v0, v1) <= level <= max(v0, v1) and v0 != v1:
+            return t0 + (level - v0) / (v1 - v0) * (t1 - t0)
+    raise AssertionError(f"the ramp never crosses {level}")
+
+
+@pytest.mark.parametrize("slew", [0.01, 0.1, 1.5])
+def test_the_ramp_moves_from_20_to_80_percent_in_the_index_slew(slew):
+    times = characterise.window(slew, 0.01, 0.6)
+    values = characterise.pwl_values(0.0, VDD, times)
+    t, v = values[0::2], values[1::2]
+    rise = [(a, b) for a, b in zip(t, v) if a <= times["t1"] + times["ramp"]]
+    fall = [(a, b) for a, b in zip(t, v) if a >= times["t2"]]
+    for part in (rise, fall):
+        ramp_t, ramp_v = [a for a, _ in part], [b for _, b in part]
+        width = abs(crossing(ramp_t, ramp_v, 0.8 * VDD) - crossing(ramp_t, ramp_v, 0.2 * VDD))
+        assert width == pytest.approx(slew * 1e-9, rel=1e-9)
+    assert v[0] == 0.0 and v[-1] == 0.0
+    assert max(v) == VDD
+
+
+@pytest.mark.parametrize("slew, load", [(0.01, 0.1), (1.5, 0.0005)])
+def test_ramp_times_strictly_increase_as_written_for_ngspice(slew, load):
+    times = characterise.window(slew, load, 0.6)
+    written = characterise.pwl_values(0.0, VDD, times)[0::2]
+    assert all(b > a for a, b in zip(written, written[1:]))
+
+    line = characterise.alter_lines("inv", {"A": (0.0, VDD)}, times, load)[0]
+    numbers = [float(word) for word in re.search(r"= \[(.*)\]", line).group(1).split()]
+    rendered = numbers[0::2]
+    assert all(b > a for a, b in zip(rendered, rendered[1:]))
+
+
+# Decks of one point
+
+@pytest.mark.parametrize("kind, pin", [("inv", "A"), ("nand2", "A"), ("nand2", "B"), ("nor2", "A"),
+                                       ("nor2", "B")])
+def test_a_transient_point_prints_what_it_expects(kind, pin):
+    for side in cells.sensitising(kind, pin):
+        point = characterise.transient_point(kind, pin, side, 0.1, 0.01, VDD, LIMITS)
+        lines = point.block.splitlines()
+        measured = [line.split()[2] for line in lines if line.startswith("meas tran ")]
+        printed = [line.split()[1] for line in lines if line.startswith("print ")]
+        assert printed == point.expects
+        assert sorted(measured) == sorted(point.expects)
+        assert len(point.expects) == 10
+
+
+@pytest.mark.parametrize("kind, pin", [("inv", "A"), ("nand2", "B"), ("nor2", "A")])
+def test_the_delay_targets_the_output_edge_of_the_function(kind, pin):
+    # Every own cell inverts, so an input rise is timed to the output's fall
+    side = cells.sensitising(kind, pin)[0]
+    block = characterise.transient_point(kind, pin, side, 0.1, 0.01, VDD, LIMITS).block
+    rise = next(line for line in block.splitlines() if line.startswith("meas tran d_r "))
+    fall = next(line for line in block.splitlines() if line.startswith("meas tran d_f "))
+    assert re.search(rf"trig v\({pin.lower()}\) .* rise=1 targ v\(y\) .* fall=1$", rise)
+    assert re.search(rf"trig v\({pin.lower()}\) .* fall=1 targ v\(y\) .* rise=1$", fall)
+
+
+@pytest.mark.parametrize("kind", sorted(cells.KINDS))
+def test_a_leakage_point_prints_what_it_expects(kind):
+    for state in cells.states(cells.KINDS[kind].inputs):
+        point = characterise.leakage_point(kind, state, VDD)
+        lines = point.block.splitlines()
+        printed = [line.split()[1] for line in lines if line.startswith("print ")]
+        assert printed == point.expects == ["leak"]
+        assert "let leak = -i(vpwr)" in lines
+
+
+# One point against a hand calculation
+
+# Inverter at 0.1 ns and 0.01 pF, Vdd 1.8 V. Each window is one ramp plus the settling time:
+# ramp = 0.1 / 0.6 = 0.166667 ns; settle = 0.5 + 200 x 0.01 + 0.166667 = 2.666667 ns;
+# window = 2.833333 ns for the input rise (t1 to t2) and for the input fall (t2 to stop).
+WINDOW = (0.1 / 0.6 + 0.5 + 200 * 0.01 + 0.1 / 0.6) * 1e-9
+RAW = {
+    "d_r": 3.1e-11, "t_r": 2.2e-11, "q_r": -3.0e-15, "c_r": -4.5e-15, "y_r": 0.0,
+    "d_f": 4.7e-11, "t_f": 3.6e-11, "q_f": -2.1e-14, "c_f": 4.32e-15, "y_f": 1.8,
+}
+LEAKAGE = {"A": 1.0e-7, "!A": 2.0e-7}
+
+
+def test_window_matches_the_hand_calculation():
+    times = characterise.window(0.1, 0.01, 0.6)
+    assert times["t2"] - times["t1"] == pytest.approx(WINDOW, rel=1e-12)
+    assert times["stop"] - times["t2"] == pytest.approx(WINDOW, rel=1e-12)
+    assert WINDOW == pytest.approx(2.833333e-9, rel=1e-6)
+
+
+def test_edges_of_an_inverter_at_one_point():
+    found = characterise.edges("inv", "A", {}, RAW, 0.01, VDD, 0.1, LIMITS, LEAKAGE)
+
+    # Input rise: the output falls, the input ends high (state A)
+    #   supply 3.0 fC x 1.8 V = 5.4 fJ; leakage 1.8 V x 100 nA x 2.833333 ns = 0.51 fJ
+    #   energy 5.4 - 0.51 = 4.89 fJ; pin charge 4.5 fC / 1.8 V = 2.5 fF
+    fall_energy = 1.8 * 3.0e-15 - 1.8 * 1.0e-7 * WINDOW
+    assert fall_energy == pytest.approx(4.89e-15, rel=1e-9)
+    assert found["fall"].pop("input") == "rise"
+    assert found["fall"] == pytest.approx({
+        "delay": 0.031, "transition": 0.022, "energy": 4.89e-3, "capacitance": 2.5e-3,
+    }, rel=1e-9)
+
+    # Input fall: the output rises, the input ends low (state !A)
+    #   supply 21 fC x 1.8 V = 37.8 fJ; leakage 1.8 V x 200 nA x 2.833333 ns = 1.02 fJ
+    #   load 0.01 pF x 1.8 V x 1.8 V = 32.4 fJ; energy 37.8 - 1.02 - 32.4 = 4.38 fJ
+    #   pin charge 4.32 fC / 1.8 V = 2.4 fF
+    rise_energy = 1.8 * 2.1e-14 - 1.8 * 2.0e-7 * WINDOW - 0.01e-12 * 1.8 ** 2
+    assert rise_energy == pytest.approx(4.38e-15, rel=1e-9)
+    assert found["rise"].pop("input") == "fall"
+    assert found["rise"] == pytest.approx({
+        "delay": 0.047, "transition": 0.036, "energy": 4.38e-3, "capacitance": 2.4e-3,
+    }, rel=1e-9)
+
+
+def test_edges_take_the_leakage_of_the_state_each_edge_ends_in():
+    # NAND2 pin B with A held high: the rise ends in A&B, the fall in A&!B
+    leakage = {"!A&!B": 1e-7, "!A&B": 2e-7, "A&!B": 3e-7, "A&B": 4e-7}
+    found = characterise.edges("nand2", "B", {"A": 1}, RAW, 0.01, VDD, 0.1, LIMITS, leakage)
+    assert found["fall"]["energy"] == pytest.approx((1.8 * 3.0e-15 - 1.8 * 4e-7 * WINDOW) * 1e12, rel=1e-9)
+    assert found["rise"]["energy"] == pytest.approx(
+        (1.8 * 2.1e-14 - 1.8 * 3e-7 * WINDOW - 0.01e-12 * 1.8 ** 2) * 1e12, rel=1e-9)
+
+
+@pytest.mark.parametrize("name, value, settled", [
+    ("y_r", 0.0179, True), ("y_r", 0.0181, False),
+    ("y_f", 1.7821, True), ("y_f", 1.7819, False),
+])
+def test_an_output_that_did_not_settle_fails(name, value, settled):
+    # The settled band is 1 % of the 1.8 V rail: below 18 mV after a fall, above 1.782 V after a rise
+    values = {**RAW, name: value}
+    if settled:
+        characterise.edges("inv", "A", {}, values, 0.01, VDD, 0.1, LIMITS, LEAKAGE)
+    else:
+        with pytest.raises(ValueError, match="not settled"):
+            characterise.edges("inv", "A", {}, values, 0.01, VDD, 0.1, LIMITS, LEAKAGE)
+
+
+def test_a_missing_leakage_state_fails():
+    with pytest.raises(ValueError, match="no leakage for state !A"):
+        characterise.edges("inv", "A", {}, RAW, 0.01, VDD, 0.1, LIMITS, {"A": 1e-7})
+
+
+def test_a_missing_raw_value_fails():
+    values = {key: value for key, value in RAW.items() if key != "q_f"}
+    with pytest.raises(KeyError, match="q_f"):
+        characterise.edges("inv", "A", {}, values, 0.01, VDD, 0.1, LIMITS, LEAKAGE)
+
+
+# Between-point check on synthetic cells
+
+SLEWS = [0.05, 0.25, 1.25]
+LOADS = [0.002, 0.01, 0.05]
+
+
+def tent(value: float, axis: list[float], interval: int | None = None) -> float:
+    """1 at the middle of an interval of the axis, 0 at its grid points, parabolic between."""
+    for index, (low, high) in enumerate(zip(axis, axis[1:])):
+        if low <= value <= high and interval in (None, index):
+            return 4 * (value - low) * (high - value) / (high - low) ** 2
+    return 0.0
+
+
+def inverter_job(delay_ns) -> CellJob:
+    """An inverter whose delay and transition, both edges, follow delay_ns(slew, load)."""
+    variant = Variant("fresh", "tt_025C_1v80", Path("inverter.sp"))
+    variant.leakage = {"A": 1e-11, "!A": 2e-11}
+    points = [(s, l) for s in SLEWS for l in LOADS] + characterise.between_points(SLEWS, LOADS)
+    for slew, load in points:
+        seconds = delay_ns(slew, load) * 1e-9
+        variant.measured[("A", "-", slew, load)] = {
+            "d_r": seconds, "t_r": seconds, "q_r": -3e-15, "c_r": -4e-15, "y_r": 0.0,
+            "d_f": seconds, "t_f": seconds, "q_f": -2e-14, "c_f": 4e-15, "y_f": VDD,
+        }
+    return CellJob("arbti_inv_01v8", "inv", "01v8", list(SLEWS), list(LOADS), [variant])
+
+
+def test_a_bilinear_delay_blames_nothing():
+    job = inverter_job(lambda s, l: 0.02 + 0.3 * s + 4 * l + 10 * s * l)
+    assert characterise.check(job, CORNER, LIMITS) == (set(), set())
+    assert max(worst[0] for worst in job.worst.values()) < 1e-9
+
+
+def test_a_delay_curved_along_slew_blames_slew_only():
+    # 0.1 s^2 misses the midpoint of 0.25 to 1.25 ns by 25 ps, and of 0.05 to 0.25 ns by only 1 ps
+    job = inverter_job(lambda s, l: 0.02 + 0.1 * s * s + 4 * l)
+    assert characterise.check(job, CORNER, LIMITS) == ({1}, set())
+
+
+def test_a_delay_curved_along_load_blames_load_only():
+    # 60 l^2 misses the midpoint of 0.01 to 0.05 pF by 24 ps, and of 0.002 to 0.01 pF by 0.96 ps
+    job = inverter_job(lambda s, l: 0.02 + 0.3 * s + 60 * l * l)
+    assert characterise.check(job, CORNER, LIMITS) == (set(), {1})
+
+
+def centre_bump(s: float, l: float) -> float:
+    # 50 ps at each cell centre, nothing on the grid lines
+    return 0.1 + 0.1 * s + 2 * l + 0.05 * tent(s, SLEWS) * tent(l, LOADS)
+
+
+def test_a_centre_miss_blames_slew_when_its_slew_midpoints_miss_more():
+    # A 2 ps bump on the slew midpoints stays inside 3.75 % of at least 100 ps
+    job = inverter_job(lambda s, l: centre_bump(s, l) + 0.002 * tent(s, SLEWS))
+    assert characterise.check(job, CORNER, LIMITS) == ({0, 1}, set())
+
+
+def test_a_centre_miss_blames_load_when_its_load_midpoints_miss_more():
+    job = inverter_job(lambda s, l: centre_bump(s, l) + 0.002 * tent(l, LOADS))
+    assert characterise.check(job, CORNER, LIMITS) == (set(), {0, 1})
+
+
+@pytest.mark.parametrize("first, second, worst_slew", [(0.03, 0.06, 0.75), (0.06, 0.03, 0.15)])
+def test_the_worst_miss_is_kept_in_either_order(first, second, worst_slew):
+    job = inverter_job(lambda s, l: 0.1 + first * tent(s, SLEWS, 0) + second * tent(s, SLEWS, 1))
+    assert characterise.check(job, CORNER, LIMITS) == ({0, 1}, set())
+    worst = job.worst["fresh A - rise delay"]
+    assert worst[3] == worst_slew
+    assert worst[1] == pytest.approx(-max(first, second) * 1e3, rel=1e-9)
+
+
+def test_a_missing_point_fails_the_check():
+    job = inverter_job(lambda s, l: 0.1 + s + l)
+    del job.variants[0].measured[("A", "-", 0.75, 0.002)]
+    with pytest.raises(KeyError):
+        characterise.check(job, CORNER, LIMITS)

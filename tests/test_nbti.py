@@ -1,0 +1,129 @@
+"""Threshold-shift model: the hand calculation of doc/nbti.rst and the model's limits."""
+
+import dataclasses
+import math
+from fractions import Fraction
+from pathlib import Path
+
+import pytest
+
+from arbti import config, nbti, spice
+
+CASES = Path(__file__).parent / "cases" / "nbti"
+PROFILE = "ten-year-105C"
+SETS = ("rd-predictive", "rd-h-matched")
+
+# doc/nbti.rst, hand calculation at tt, 105 °C, ten years, duty 0.5, T_clk 0.01 s.
+# Kv and the shift are given for rd-predictive (n = 1/6) and rd-h-matched (n = 1/4).
+C = 29.48123  # nm^2/s
+HAND = {
+    "01v8": dict(vth=0.5516848, tox=4.23, E_ox=0.2951100, fraction=8.174579e-05,
+                 Kv=(1.558922e-05, 6.297451e-05), shift=(0.1650388, 0.1650388)),
+    "01v8_lvt": dict(vth=0.1217809, tox=4.23, E_ox=0.3967421, fraction=8.174579e-05,
+                     Kv=(3.844686e-05, 1.553107e-04), shift=(0.2229795, 0.2591817)),
+    "01v8_hvt": dict(vth=0.6936105, tox=4.23, E_ox=0.2615578, fraction=8.174579e-05,
+                     Kv=(1.130873e-05, 4.568298e-05), shift=(0.1482914, 0.1405662)),
+    "g5v0d10v5": dict(vth=0.7431116, tox=11.75, E_ox=0.2176075, fraction=2.220337e-04,
+                      Kv=(1.551166e-04, 6.266120e-04), shift=(0.2544289, 0.3158941)),
+}
+STATIC_01V8 = 0.6518166     # V, rd-predictive at duty 1
+NEAR_STATIC_01V8 = 0.1874256  # V, rd-predictive at duty 1 - 1e-9
+
+
+def shift(parameters, duty=0.5, vgs=1.8, seconds=315576000.0, period=0.01, vth=0.5516848):
+    return nbti.threshold_shift(vth, 4.23, vgs, 378.15, seconds, duty, period, parameters)
+
+
+@pytest.fixture(scope="module")
+def predictive():
+    return nbti.load_parameter_set("rd-predictive", n="1/6")
+
+
+@pytest.mark.parametrize("flavour", HAND)
+@pytest.mark.parametrize("index", [0, 1], ids=SETS)
+def test_hand_calculation(flavour, index):
+    hand = HAND[flavour]
+    result = nbti.device_shift(flavour, "tt", PROFILE, SETS[index], pin="A")
+    terms = result.terms
+    assert result.vth == pytest.approx(hand["vth"], rel=1e-6)
+    assert result.tox == pytest.approx(hand["tox"], rel=1e-6)
+    assert terms["C"] == pytest.approx(C, rel=1e-6)
+    assert terms["E_ox"] == pytest.approx(hand["E_ox"], rel=1e-6)
+    assert 1.0 - terms["beta"] == pytest.approx(hand["fraction"], rel=1e-6)
+    assert terms["Kv"] == pytest.approx(hand["Kv"][index], rel=1e-6)
+    assert result.volts == pytest.approx(hand["shift"][index], rel=1e-6)
+
+
+def test_matched_set_meets_predictive_at_its_point():
+    first = nbti.device_shift("01v8", "tt", PROFILE, "rd-predictive")
+    second = nbti.device_shift("01v8", "tt", PROFILE, "rd-h-matched")
+    assert second.volts == pytest.approx(first.volts, rel=1e-12)
+    assert (first.n, second.n) == (Fraction(1, 6), Fraction(1, 4))
+
+
+def test_shift_grows_with_overdrive_and_duty(predictive):
+    by_supply = [shift(predictive, vgs=v) for v in (1.6, 1.8, 1.95)]
+    by_duty = [shift(predictive, duty=d) for d in (0.2, 0.5, 0.8, 0.99)]
+    assert by_supply == sorted(by_supply) and len(set(by_supply)) == 3
+    assert by_duty == sorted(by_duty) and len(set(by_duty)) == 4
+
+
+@pytest.mark.parametrize("name", SETS)
+def test_time_slope_approaches_n(name):
+    parameters = nbti.load_parameter_set(name)
+    n = float(parameters.n)
+
+    def slope(seconds):
+        return (math.log(shift(parameters, seconds=seconds * 1.001) / shift(parameters, seconds=seconds))
+                / math.log(1.001))
+
+    assert abs(slope(1e14) - n) < 1e-5
+    assert abs(slope(1e14) - n) < abs(slope(1e8) - n)
+
+
+def test_set_refuses_another_n():
+    with pytest.raises(nbti.NbtiError, match=r"fitted for n = 1/6.*n = 1/4"):
+        nbti.load_parameter_set("rd-predictive", n="1/4")
+    with pytest.raises(nbti.NbtiError, match=r"fitted for n = 1/4"):
+        nbti.load_parameter_set("rd-h-matched", n=1 / 6)
+
+
+@pytest.mark.parametrize("value", [-1e-9, 1 + 1e-9])
+def test_duty_and_probability_outside_unit_range(predictive, value):
+    profile = nbti.load_profile(PROFILE)
+    with pytest.raises(nbti.NbtiError, match="outside"):
+        shift(predictive, duty=value)
+    with pytest.raises(nbti.NbtiError, match="P\\(A = 1\\)"):
+        nbti.duty(dataclasses.replace(profile, inputs={"A": value}), "A")
+    assert nbti.duty(dataclasses.replace(profile, inputs={"A": 1.0}), "A") == 0.0
+    assert nbti.duty(profile, "B") == 0.5
+
+
+def test_profile_file_with_probability_past_one():
+    with pytest.raises(nbti.NbtiError, match=r"probability-above-one\.toml.*'A'"):
+        nbti.load_profile("probability-above-one", folder=CASES)
+
+
+def test_missing_constant_and_garbled_file():
+    with pytest.raises(config.ConfigError, match=r"missing-K\.toml: \[constants\]: 'K' is missing"):
+        nbti.load_parameter_set("missing-K", folder=CASES)
+    with pytest.raises(config.ConfigError, match=r"garbled\.toml: not valid TOML"):
+        nbti.load_parameter_set("garbled", folder=CASES)
+
+
+def test_constant_stress_uses_static_form(predictive):
+    static = [shift(predictive, duty=1.0, period=period) for period in (1e-4, 0.01, 1.0)]
+    assert static[0] == pytest.approx(STATIC_01V8, rel=1e-6)
+    assert static[0] == static[1] == static[2]
+    assert shift(predictive, duty=1 - 1e-9) == pytest.approx(NEAR_STATIC_01V8, rel=1e-6)
+
+
+def test_default_profile():
+    profile = nbti.load_profile(PROFILE)
+    assert (profile.suffix, profile.seconds, profile.kelvin) == ("nbti10y", 315576000.0, 378.15)
+    assert (profile.vdd, profile.period, nbti.duty(profile, "A")) == (None, 0.01, 0.5)
+
+
+def test_unknown_process_section_fails():
+    with pytest.raises(spice.SpiceError, match="section definition nokit not found"):
+        nbti.pmos_threshold("01v8", "nokit", 105.0, 1.8)

@@ -1,0 +1,63 @@
+# arbti
+
+arbti turns NBTI ageing into timing models that a sign-off flow can read. We compute the PMOS
+threshold shift from the reaction-diffusion closed form, put it in series with each PMOS gate of a
+cell's netlist, characterise the cell fresh and aged in ngspice, and write Liberty for both. Every
+number in a written library comes from our own ngspice runs, and each aged netlist says in its
+comments which inputs produced its shifts.
+
+## On a fresh machine
+
+| command | what it does |
+|---|---|
+| `make derates` | the main job on the default profile `ten-year-105C`: fresh and aged tables and Liberty at `tt_025C_1v80`, then `signoff run signoff/arbti.toml` and the pending list |
+| `make check` | the tests, the same characterisation, `signoff run` and the pending list; `.ci/run` calls it |
+
+`.ci/run` installs what CI needs (Debian packages and the pinned Python packages in a venv under
+`build/`), runs `make check` and prints `signoff/pending`. It passes with an empty HOME.
+
+## Tools
+
+| tool | use |
+|---|---|
+| ngspice 45 | every simulation, in batch mode, one thread per run |
+| OpenSTA (`sta`) | reads the written Liberty in tests and in `signoff` |
+| Yosys | reads the written Liberty in tests and in `signoff` |
+| `signoff` | the project's sign-off of each configuration in `signoff/` |
+| sky130A in `$PDK_ROOT` | `libs.tech/combined/sky130.lib.spice` for the devices, the sky130_fd_sc_hd Liberty header for units and thresholds |
+
+Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. What the specification asks
+for and is not built or not met yet stands in `signoff/pending`, one row each with its reason.
+
+Python 3.11 with numpy 2.4.6, scipy 1.17.1, pandas 3.1.2, scikit-learn 1.9.1, lmfit 1.3.4,
+liberty-parser 0.0.29, matplotlib 3.11.2 and pytest 9.2.0, pinned in `pyproject.toml`. PyPI served
+each of them at that version.
+
+## Layout
+
+| path | contents |
+|---|---|
+| `arbti/` | `nbti` (threshold shift), `cells` (netlists), `spice` (decks, cache, workers), `characterise`, `liberty`, `table`, `pending`, `cli` |
+| `spice/cells/`, `spice/decks/` | cell templates and deck templates |
+| `data/` | flavours, corners, NBTI parameter sets and mission profiles |
+| `signoff/` | `signoff` configurations and the pending list |
+| `scripts/` | generators of committed files (`rd-h-matched`, the first-cells report) |
+| `tests/` | pytest; `tests/cases/` holds inputs we write |
+| `doc/` | the hand calculation of the shift and the design review table |
+| `reports/` | short reports, each naming the run that made it |
+
+Nothing under `build/` is committed. `build/netlists/<corner>/<cell>.sp` is the netlist that both
+the characteriser and `signoff` simulate, `build/tables/` holds the measured tables as JSON,
+`build/lib/` the Liberty and `build/cache/` the simulated points, keyed by the content of each deck
+and of every file it reaches.
+
+## Running parts
+
+```
+python -m arbti shift                         # PMOS shift of each flavour under the default profile
+python -m arbti characterise --cells arbti_inv_01v8 --corner tt_025C_1v80
+python -m arbti pending                       # print the open rows; fails if an accuracy gate stands there
+```
+
+`ARBTI_JOBS` sets the number of ngspice workers (the number of cores by default) and
+`ARBTI_CACHE` moves the point cache.
