@@ -309,6 +309,7 @@ def plan(job: CellJob, corner: dict, limits: dict, first: bool) -> list[spice.Sw
         if wanted:
             sweep = spice.Sweep(f"{variant.corner}/{job.cell}/pass{job.passes}", variant.header,
                                 [point for _, point in wanted])
+            sweep.session = f"{variant.corner}/{job.cell}"
             sweep.meaning = dict((point.label, key) for key, point in wanted)
             sweep.variant = variant
             sweeps.append(sweep)
@@ -458,6 +459,15 @@ def characterise(jobs: list[CellJob], corner_of: dict[str, dict], limits: dict,
     """Simulate, check between points and refine until every cell passes or the passes run out."""
     stats = {"loads": 0, "transients": 0, "analysis_s": 0.0, "sweep_wall_s": 0.0, "cached": 0}
     start = time.monotonic()
+    with spice.Runner(workers) as runner:
+        _passes(jobs, corner_of, limits, runner, stats)
+    stats["wall_s"] = time.monotonic() - start
+    stats["workers"] = runner.workers
+    return stats
+
+
+def _passes(jobs: list[CellJob], corner_of: dict, limits: dict, runner: spice.Runner,
+            stats: dict) -> None:
     active = list(jobs)
     for number in range(PASSES):
         sweeps = []
@@ -465,7 +475,7 @@ def characterise(jobs: list[CellJob], corner_of: dict[str, dict], limits: dict,
             job.passes = number
             corner = corner_of[job.cell]
             sweeps += plan(job, corner, limits, first=(number == 0))
-        results = spice.simulate(sweeps, workers)
+        results = runner.simulate(sweeps)
         for sweep in sweeps:
             result = results[sweep.name]
             absorb(sweep, result)
@@ -474,6 +484,9 @@ def characterise(jobs: list[CellJob], corner_of: dict[str, dict], limits: dict,
             stats["analysis_s"] += result.analysis_s
             stats["sweep_wall_s"] += result.wall_s
             stats["cached"] += result.cached
+            print(f"  {sweep.name}: {result.loads} model load(s), {result.transients} transients,"
+                  f" {result.cached} points from the cache, analysis {result.analysis_s:.1f} s,"
+                  f" wall {result.wall_s:.1f} s", flush=True)
         still = []
         for job in active:
             corner = corner_of[job.cell]
@@ -481,21 +494,22 @@ def characterise(jobs: list[CellJob], corner_of: dict[str, dict], limits: dict,
                 slow, load = check(job, corner, limits)
             except (ValueError, KeyError) as error:
                 job.failure = str(error)
-                continue
-            if not slow and not load:
-                job.converged = True
-                continue
-            if number == PASSES - 1:
-                continue
-            job.slews = refine(job.slews, slow)
-            job.loads = refine(job.loads, load)
-            still.append(job)
+                slow, load = set(), set()
+            if slow or load:
+                if number < PASSES - 1:
+                    job.slews = refine(job.slews, slow)
+                    job.loads = refine(job.loads, load)
+                    still.append(job)
+                    continue
+            else:
+                job.converged = not getattr(job, "failure", None)
+
+            # Done with this cell: free its ngspice processes
+            for variant in job.variants:
+                runner.close(f"{variant.corner}/{job.cell}")
         active = still
         if not active:
             break
-    stats["wall_s"] = time.monotonic() - start
-    stats["workers"] = workers or spice.jobs()
-    return stats
 
 
 def worst_between(job: CellJob) -> tuple[str, tuple] | None:

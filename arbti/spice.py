@@ -21,6 +21,7 @@ ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "spice" / "decks"
 BUILD = ROOT / "build"
 MARKER = "arbti_point"
+DONE = "arbti_done"
 
 
 class SpiceError(RuntimeError):
@@ -220,16 +221,7 @@ def cache_write(key: str, sweep: str, label: str, values: dict[str, float]) -> N
     temporary.replace(folder / f"{key}.json")
 
 
-# Running one ngspice process
-
-def deck_text(sweep: Sweep) -> str:
-    lines = [sweep.header.rstrip(), "", ".control", "set noaskquit"]
-    for point in sweep.points:
-        lines.append(f"echo {MARKER} {point.label}")
-        lines.append(point.block.rstrip())
-    lines += [".endc", ".end", ""]
-    return "\n".join(lines)
-
+# Parsing ngspice's output
 
 _VALUE = re.compile(r"^\s*([A-Za-z_][\w]*)\s*=\s*(\S+)")
 _WORDS = re.compile(r"error|warning|failed|too small|singular|abort|not available", re.IGNORECASE)
@@ -302,77 +294,169 @@ def parse_output(text: str, sweep: Sweep, deck: Path) -> SweepResult:
     return result
 
 
-def run_sweep(sweep: Sweep, folder: Path) -> SweepResult:
-    """One ngspice process in its own run folder, one thread, no time limit."""
-    folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / "deck.sp"
-    deck.write_text(deck_text(sweep))
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    command = ngspice_command()
-    if shutil.which(command) is None:
-        raise SpiceError(f"ngspice not found: '{command}' is not on PATH")
-    start = time.monotonic()
-    # One stream, so that each of ngspice's complaints stays beside the point it belongs to
-    done = subprocess.run([command, "-b", deck.name], cwd=folder, stdout=subprocess.PIPE,
-                          stderr=subprocess.STDOUT, text=True, env=environment, stdin=subprocess.DEVNULL)
-    wall = time.monotonic() - start
-    output = done.stdout
-    (folder / "ngspice.log").write_text(output)
-    if done.returncode != 0:
-        tail = "\n".join(output.splitlines()[-20:])
-        raise SpiceError(f"{deck}: ngspice exited with {done.returncode}; its last words:\n{tail}")
-    result = parse_output(output, sweep, deck)
-    result.loads = 1
-    result.wall_s = wall
-    return result
+class Session:
+    """One ngspice process in pipe mode: the deck header is loaded once, points arrive one by one.
+
+    Each point is sent with an end marker and read back to that marker before the next goes,
+    so neither pipe can fill while the other waits.
+    """
+
+    def __init__(self, name: str, header: str, folder: Path):
+        self.name = name
+        self.header = header
+        self.folder = folder
+        folder.mkdir(parents=True, exist_ok=True)
+        self.deck = folder / "deck.sp"
+        self.deck.write_text(header.rstrip() + "\n.end\n")
+        self.log = open(folder / "ngspice.log", "w")
+        self.analysis = 0.0
+        command = ngspice_command()
+        if shutil.which(command) is None:
+            raise SpiceError(f"ngspice not found: '{command}' is not on PATH")
+        environment = dict(os.environ, OMP_NUM_THREADS="1")
+        start = time.monotonic()
+        self.process = subprocess.Popen([command, "-p", self.deck.name], cwd=folder, env=environment,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                        stderr=subprocess.STDOUT, text=True, bufsize=1)
+        self._exchange("set noaskquit")
+        self.load_s = time.monotonic() - start
+
+    def _exchange(self, block: str) -> list[str]:
+        self.process.stdin.write(block.rstrip() + f"\necho {DONE}\n")
+        self.process.stdin.flush()
+        lines = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                self.log.write("".join(lines))
+                self.log.flush()
+                tail = "".join(lines[-20:])
+                raise SpiceError(f"{self.deck}: ngspice ended with {self.process.poll()}; its last"
+                                 f" words:\n{tail}")
+            lines.append(line)
+            if line.strip() == DONE:
+                break
+        self.log.write("".join(lines))
+        return lines
+
+    def run(self, sweep: Sweep) -> SweepResult:
+        start = time.monotonic()
+        text = []
+        for point in sweep.points:
+            text.append(f"{MARKER} {point.label}\n")
+            text += self._exchange(point.block)
+        self.log.flush()
+        result = parse_output("".join(text), sweep, self.deck)
+
+        # ngspice's transient time is cumulative within one process
+        total = result.analysis_s if result.transients else self.analysis
+        result.analysis_s = total - self.analysis
+        self.analysis = total
+        result.wall_s = time.monotonic() - start
+        return result
+
+    def close(self) -> None:
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.flush()
+            except BrokenPipeError:
+                pass
+            self.process.communicate()
+        self.log.close()
 
 
 def _folder_name(name: str) -> str:
     return re.sub(r"[^A-Za-z0-9_.-]+", "_", name)
 
 
-def simulate(sweeps: list[Sweep], workers: int | None = None) -> dict[str, SweepResult]:
-    """Run every sweep's uncached points, one process per sweep, and merge with the cache."""
-    workers = workers or jobs()
-    ngspice_version()
-    merged: dict[str, SweepResult] = {}
-    pending: list[tuple[Sweep, dict[str, str]]] = []
+class Runner:
+    """Sessions kept across calls, one per deck header, and a pool that runs them.
 
-    # The model tree is read once per run
-    trees: dict = {}
-    for sweep in sweeps:
-        result = SweepResult(sweep.name)
-        files = header_digest(sweep.header, ROOT, trees)
-        keys = {p.label: point_key(sweep.header, p.block, files) for p in sweep.points}
-        result.keys = keys
-        uncached = []
-        for point in sweep.points:
-            values = cache_read(keys[point.label])
-            if values is None:
-                uncached.append(point)
-            else:
-                result.values[point.label] = values
-                result.cached += 1
-        merged[sweep.name] = result
-        if uncached:
-            pending.append((Sweep(sweep.name, sweep.header, uncached), keys))
+    The pool's threads only feed pipes; the work is in the ngspice processes, at most `workers`
+    busy at once. A session lives until closed, so a cell's later passes reuse its model load.
+    """
 
-    runs = BUILD / "runs"
-    if not pending:
+    def __init__(self, workers: int | None = None):
+        self.workers = workers or jobs()
+        self.sessions: dict[str, Session] = {}
+        self.trees: dict = {}
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *problem):
+        self.close()
+
+    def close(self, name: str | None = None) -> None:
+        names = [name] if name else list(self.sessions)
+        for each in names:
+            session = self.sessions.pop(each, None)
+            if session is not None:
+                session.close()
+
+    def _session_run(self, sweep: Sweep, session_name: str) -> SweepResult:
+        session = self.sessions.get(session_name)
+        loads = 0
+        if session is None or session.header != sweep.header:
+            if session is not None:
+                session.close()
+            session = Session(session_name, sweep.header, BUILD / "runs" / _folder_name(session_name))
+            self.sessions[session_name] = session
+            loads = 1
+        result = session.run(sweep)
+        result.loads = loads
+        if loads:
+            result.wall_s += session.load_s
+        return result
+
+    def simulate(self, sweeps: list[Sweep]) -> dict[str, SweepResult]:
+        """Every sweep's uncached points, merged with the cache."""
+        ngspice_version()
+        merged: dict[str, SweepResult] = {}
+        pending: list[tuple[Sweep, dict[str, str], str]] = []
+        for sweep in sweeps:
+            result = SweepResult(sweep.name)
+            files = header_digest(sweep.header, ROOT, self.trees)
+            keys = {p.label: point_key(sweep.header, p.block, files) for p in sweep.points}
+            result.keys = keys
+            uncached = []
+            for point in sweep.points:
+                values = cache_read(keys[point.label])
+                if values is None:
+                    uncached.append(point)
+                else:
+                    result.values[point.label] = values
+                    result.cached += 1
+            merged[sweep.name] = result
+            if uncached:
+                session = getattr(sweep, "session", None) or sweep.name
+                pending.append((Sweep(sweep.name, sweep.header, uncached), keys, session))
+
+        if not pending:
+            return merged
+        sessions = [session for _, _, session in pending]
+        if len(set(sessions)) != len(sessions):
+            raise SpiceError("two sweeps of one call share a session; give each its own")
+        with concurrent.futures.ThreadPoolExecutor(max_workers=min(self.workers, len(pending))) as pool:
+            futures = {pool.submit(self._session_run, sweep, session): (sweep, keys)
+                       for sweep, keys, session in pending}
+            for future in concurrent.futures.as_completed(futures):
+                sweep, keys = futures[future]
+                ran = future.result()
+                result = merged[sweep.name]
+                for label, values in ran.values.items():
+                    cache_write(keys[label], sweep.name, label, values)
+                    result.values[label] = values
+                result.errors.update(ran.errors)
+                result.loads += ran.loads
+                result.transients += ran.transients
+                result.analysis_s += ran.analysis_s
+                result.wall_s += ran.wall_s
         return merged
-    with concurrent.futures.ProcessPoolExecutor(max_workers=min(workers, len(pending))) as pool:
-        futures = {pool.submit(run_sweep, sweep, runs / _folder_name(sweep.name)): (sweep, keys)
-                   for sweep, keys in pending}
-        for future in concurrent.futures.as_completed(futures):
-            sweep, keys = futures[future]
-            ran = future.result()
-            result = merged[sweep.name]
-            for label, values in ran.values.items():
-                cache_write(keys[label], sweep.name, label, values)
-                result.values[label] = values
-            result.errors.update(ran.errors)
-            result.loads += ran.loads
-            result.transients += ran.transients
-            result.analysis_s += ran.analysis_s
-            result.wall_s += ran.wall_s
-    return merged
+
+
+def simulate(sweeps: list[Sweep], workers: int | None = None) -> dict[str, SweepResult]:
+    """Run every sweep's uncached points in sessions of their own, then close them."""
+    with Runner(workers) as runner:
+        return runner.simulate(sweeps)
