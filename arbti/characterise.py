@@ -234,21 +234,24 @@ def edges(kind: str, pin: str, side: dict, values: dict, load: float, vdd: float
     swing = limits["upper_rise"] - limits["lower_rise"]
     times = window(slew, load, swing)
     found = {}
-    for tag, start, end in (("r", times["t1"], times["t2"]), ("f", times["t2"], times["stop"])):
-        out = ("rise" if rises else "fall") if tag == "r" else ("fall" if rises else "rise")
+    for tag, start, end, level in (("r", times["t1"], times["t2"], 1), ("f", times["t2"], times["stop"], 0)):
+        out = "rise" if rises == bool(level) else "fall"
         final = values[f"y_{tag}"]
         if (out == "rise" and final < vdd * (1 - SETTLED_FRACTION)) or \
                 (out == "fall" and final > vdd * SETTLED_FRACTION):
-            raise ValueError(f"output not settled after the input {'rise' if tag == 'r' else 'fall'}"
+            raise ValueError(f"output not settled after the input {'rise' if level else 'fall'}"
                              f" ({final:.4g} V at {end * 1e9:.4g} ns)")
-        supply = -values[f"q_{tag}"]
-        ordered = {name: {**side, pin: 1 if tag == "r" else 0}[name] for name in spec.inputs}
-        final_state = cells.when(ordered)
+
+        # Energy beyond leakage and, on a rising output, the load's C V^2
+        state = {**side, pin: level}
+        final_state = cells.when({name: state[name] for name in spec.inputs})
         if final_state not in leakage:
             raise ValueError(f"no leakage for state {final_state}")
+        supply = -values[f"q_{tag}"]
         energy = vdd * supply - vdd * leakage[final_state] * (end - start)
         if out == "rise":
             energy -= load * 1e-12 * vdd * vdd
+
         charge = -values[f"c_{tag}"] if tag == "r" else values[f"c_{tag}"]
         found[out] = {
             "delay": values[f"d_{tag}"] * 1e9,
@@ -449,7 +452,8 @@ def tables_of(job: CellJob, variant: Variant, corner: dict, limits: dict) -> dic
         "cell_leakage_power": sum(item["value"] for item in leakage) / len(leakage),
         "arcs": arcs,
         "corner": variant.corner,
-        "netlist": str(variant.netlist.relative_to(ROOT)),
+        "netlist": str(variant.netlist.resolve().relative_to(ROOT))
+        if variant.netlist.resolve().is_relative_to(ROOT) else str(variant.netlist),
         "runs": keys,
     }
 
@@ -512,11 +516,27 @@ def _passes(jobs: list[CellJob], corner_of: dict, limits: dict, runner: spice.Ru
             break
 
 
-def worst_between(job: CellJob) -> tuple[str, tuple] | None:
-    if not job.worst:
+def worst_between(job: CellJob, label: str | None = None) -> tuple[str, tuple] | None:
+    """The between point that misses most, over one variant or over all."""
+    names = [name for name in job.worst if label is None or name.startswith(f"{label} ")]
+    if not names:
         return None
-    name = max(job.worst, key=lambda k: job.worst[k][0])
+    name = max(names, key=lambda k: job.worst[k][0])
     return name, job.worst[name]
+
+
+def miss(job: CellJob, label: str) -> str | None:
+    """Why a cell must stay out of one variant's library, or None when it may go in."""
+    if getattr(job, "failure", None):
+        return f"failed run: {job.failure}"
+    worst = worst_between(job, label)
+    if worst is None:
+        return "no between point was checked"
+    name, (ratio, error, truth, slew, load) = worst
+    if ratio > 1.0:
+        return (f"between points {name} misses by {error:+.2f} ps on {truth:.2f} ps"
+                f" at {slew} ns, {load} pF after {job.passes + 1} passes")
+    return None
 
 
 def write_tables(path: Path, content: dict) -> None:

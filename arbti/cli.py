@@ -34,6 +34,16 @@ def aged_shifts(cell: str, process: str, profile: nbti.Profile, parameters: nbti
     return found
 
 
+def miss_key(name: str) -> str:
+    """The signoff key under which a cell left out of one corner's library is listed."""
+    cell, corner = name.split("/")
+    return f"arbti:liberty:{cell}/{corner}/present"
+
+
+def unlisted_misses(misses: dict[str, str], rows: dict[str, str]) -> list[str]:
+    return sorted(miss_key(name) for name in misses if not pending.covers(rows, miss_key(name)))
+
+
 def run_characterise(arguments) -> int:
     profile = nbti.load_profile(arguments.profile)
     parameters = nbti.load_parameter_set(arguments.set)
@@ -70,15 +80,9 @@ def run_characterise(arguments) -> int:
     misses, summary = {}, {}
     by_library: dict[tuple, list] = {}
     for job in jobs:
-        worst = characterise.worst_between(job)
         for variant in job.variants:
-            miss = None
-            if getattr(job, "failure", None):
-                miss = f"failed run: {job.failure}"
-            elif worst and worst[1][0] > 1.0:
-                name, (ratio, error, truth, slew, load) = worst
-                miss = (f"between points {name} misses by {error:+.2f} ps on {truth:.2f} ps"
-                        f" at {slew} ns, {load} pF after {job.passes + 1} passes")
+            worst = characterise.worst_between(job, variant.label)
+            miss = characterise.miss(job, variant.label)
             if miss:
                 misses[f"{job.cell}/{variant.corner}"] = miss
                 continue
@@ -118,15 +122,10 @@ def run_characterise(arguments) -> int:
         print(f"  wrote {path}")
 
     # Misses must stand on the pending list
-    listed = pending.read()
-    unlisted = []
+    unlisted = unlisted_misses(misses, pending.read())
     for name, reason in sorted(misses.items()):
-        cell, corner_name = name.split("/")
-        key = f"arbti:liberty:{cell}/{corner_name}/present"
-        state = "listed" if pending.covers(listed, key) else "NOT LISTED"
+        state = "NOT LISTED" if miss_key(name) in unlisted else "listed"
         print(f"  left out {name} ({state}): {reason}")
-        if state != "listed":
-            unlisted.append(key)
     if unlisted:
         print(f"characterise: {len(unlisted)} cell(s) left out and not on signoff/pending", file=sys.stderr)
         return 1

@@ -121,7 +121,8 @@ def render(template: str, **values) -> str:
 _REFERENCE = re.compile(r"^\s*\.(lib|include|inc)\s+(.+?)\s*$", re.IGNORECASE)
 
 
-def _references(text: str, base: Path) -> list[Path]:
+def _references(text: str, base: Path, absolute: bool = False) -> list[Path]:
+    """Files named by .lib and .include lines; with absolute, a relative name is an error."""
     found = []
     for line in text.splitlines():
         match = _REFERENCE.match(line)
@@ -134,6 +135,9 @@ def _references(text: str, base: Path) -> list[Path]:
         if match.group(1).lower() == "lib" and len(words) < 2:
             continue
         target = Path(os.path.expandvars(words[0]))
+        if absolute and not target.is_absolute():
+            raise SpiceError(f"a deck names '{words[0]}' by a relative path; ngspice runs in its own"
+                             " run folder, so decks name files by absolute path")
         found.append(target if target.is_absolute() else base / target)
     return found
 
@@ -171,13 +175,7 @@ def header_digest(header: str, base: Path = ROOT, memo: dict | None = None) -> s
     """Digest of the files that a deck header reaches; memo holds trees already read in this run."""
     memo = {} if memo is None else memo
     digest = hashlib.sha256()
-    for line in header.splitlines():
-        for target in _references(line, Path("/")):
-            words = shlex.split(_REFERENCE.match(line).group(2))
-            if not Path(os.path.expandvars(words[0])).is_absolute():
-                raise SpiceError(f"a deck names '{words[0]}' by a relative path; ngspice runs in"
-                                 " its own run folder, so decks name files by absolute path")
-    for target in _references(header, base):
+    for target in _references(header, base, absolute=True):
         if target not in memo:
             memo[target] = tree_digest(target)
         digest.update(memo[target].encode())

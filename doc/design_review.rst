@@ -50,8 +50,9 @@ First review
      - high
      - The key holds the content of every file a deck reaches, followed recursively, with the
        netlist and the ngspice version.
-     - ``tests/test_spice.py``: a point runs again after one width of an included netlist
-       changes and after one parameter of a nested included model file changes.
+     - ``tests/test_spice.py``: ``test_an_edited_included_file_runs_again`` (one width of an
+       included netlist, one model parameter and one ``.param`` of a nested included file) and
+       ``test_unchanged_rerun_comes_from_the_cache``.
    * - R5
      - Configurations naming ss and ff corners that CI never builds would fail every landing for
        missing Liberty.

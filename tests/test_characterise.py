@@ -332,3 +332,76 @@ def test_a_missing_point_fails_the_check():
     del job.variants[0].measured[("A", "-", 0.75, 0.002)]
     with pytest.raises(KeyError):
         characterise.check(job, CORNER, LIMITS)
+
+
+# Cells left out of a library
+
+def _job_with_worst(worst: dict) -> characterise.CellJob:
+    job = characterise.CellJob("arbti_inv_01v8", "inv", "01v8", [0.01, 0.1], [0.001, 0.01], [])
+    job.worst = worst
+    return job
+
+
+def test_miss_just_past_the_bound_leaves_the_cell_out():
+    job = _job_with_worst({"aged A - rise delay": (1.0001, -3.1, 62.0, 0.05, 0.005),
+                           "fresh A - rise delay": (0.4, 1.0, 50.0, 0.05, 0.005)})
+    assert "aged A - rise delay" in characterise.miss(job, "aged")
+    assert characterise.miss(job, "fresh") is None
+
+
+def test_miss_at_the_bound_keeps_the_cell():
+    job = _job_with_worst({"aged A - rise delay": (1.0, -3.1, 62.0, 0.05, 0.005)})
+    assert characterise.miss(job, "aged") is None
+
+
+def test_miss_picks_the_worst_in_either_order():
+    first = {"aged A - rise delay": (1.2, -4.0, 60.0, 0.05, 0.005),
+             "aged A - fall transition": (1.7, 5.0, 40.0, 0.5, 0.05)}
+    second = dict(reversed(list(first.items())))
+    for worst in (first, second):
+        assert "fall transition" in characterise.miss(_job_with_worst(worst), "aged")
+
+
+def test_failed_run_and_missing_check_leave_the_cell_out():
+    job = _job_with_worst({"aged A - rise delay": (0.2, 0.1, 60.0, 0.05, 0.005)})
+    job.failure = "point p3: no value for d_r"
+    assert characterise.miss(job, "aged").startswith("failed run")
+    assert characterise.miss(_job_with_worst({}), "aged") == "no between point was checked"
+
+
+# Slowest side state through tables_of
+
+def three_input_job(monkeypatch, slow_state: str) -> CellJob:
+    """Arc A of !(A&(B|C)) has three sensitising states; `slow_state` gets the longest delay."""
+    monkeypatch.setitem(cells.KINDS, "oai3", cells.Kind(("A", "B", "C"), "!(A&(B|C))", {}, 6))
+    variant = Variant("fresh", "tt_025C_1v80", Path("oai3.sp"))
+    variant.leakage = {cells.when(state): 1e-11 for state in cells.states(("A", "B", "C"))}
+    for pin in ("A", "B", "C"):
+        for side in cells.sensitising("oai3", pin):
+            label = cells.when(side)
+            extra = 5e-12 if (pin == "A" and label == slow_state) else 0.0
+            charge = 6e-15 if (pin == "A" and label == slow_state) else 4e-15
+            for slew in SLEWS:
+                for load in LOADS:
+                    seconds = (0.02 + 0.3 * slew + 4 * load) * 1e-9 + extra
+                    variant.measured[(pin, label, slew, load)] = {
+                        "d_r": seconds, "t_r": seconds, "q_r": -3e-15, "c_r": -charge, "y_r": 0.0,
+                        "d_f": seconds, "t_f": seconds, "q_f": -2e-14, "c_f": charge, "y_f": VDD,
+                    }
+    return CellJob("arbti_oai3_01v8", "oai3", "01v8", list(SLEWS), list(LOADS), [variant])
+
+
+@pytest.mark.parametrize("slow_state", ["B&!C", "!B&C", "B&C"])
+def test_each_entry_takes_the_slowest_side_state(monkeypatch, slow_state):
+    job = three_input_job(monkeypatch, slow_state)
+    content = characterise.tables_of(job, job.variants[0], CORNER, LIMITS)
+    arc = next(arc for arc in content["arcs"] if arc["related_pin"] == "A")
+    assert arc["side_states"] == ["!B&C", "B&!C", "B&C"]
+    expected = 0.02 + 0.3 * SLEWS[1] + 4 * LOADS[2] + 0.005
+    assert arc["cell_fall"][1][2] == pytest.approx(expected, rel=1e-9)
+    assert arc["cell_rise"][1][2] == pytest.approx(expected, rel=1e-9)
+
+    # Pin capacitance: the largest charge over its states, per input edge
+    assert content["pins"]["A"]["rise_capacitance"] == pytest.approx(6e-15 / VDD * 1e12)
+    assert content["pins"]["A"]["fall_capacitance"] == pytest.approx(6e-15 / VDD * 1e12)
+    assert content["pins"]["B"]["rise_capacitance"] == pytest.approx(4e-15 / VDD * 1e12)

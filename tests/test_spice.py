@@ -236,3 +236,8 @@ def test_a_garbled_analysis_time_fails():
     text = "arbti_point p0\nd_r = 1e-11\nt_r = 1e-11\nTransient analysis time = soon\n"
     with pytest.raises(spice.SpiceError, match="analysis time"):
         spice.parse_output(text, garbled_sweep(), DECK)
+
+
+def test_a_relative_include_in_a_deck_header_fails():
+    with pytest.raises(spice.SpiceError, match="relative path"):
+        spice.header_digest('* deck\n.include "cells/inv.sp"\n')

@@ -1,0 +1,83 @@
+Characterisation
+================
+
+``arbti/characterise.py`` measures every arc of an own cell fresh and aged at one timing corner and
+hands the tables to ``arbti/liberty.py``. This page says how each figure is measured, so that a
+table entry can be traced to the deck that made it.
+
+Netlists
+--------
+
+``arbti/cells.py`` fills the templates of ``spice/cells/`` and writes
+``build/netlists/<corner>/<cell>.sp``. Each PMOS gate sits behind a source
+``Vnbti_<dev> <dev>_g <input> DC {dvth_<dev>}``, device side positive. The fresh netlist holds the
+same sources at 0 V, so the two netlists differ only in their ``.param`` lines, and each aged
+``.param`` has a comment line with the inputs of its shift. The characteriser and ``signoff``
+simulate these files as written.
+
+Decks and sessions
+------------------
+
+``spice/decks/cell_arcs.sp`` loads the combined sky130 models, includes the netlist and drives
+each input from a PWL source into a load capacitor. One ngspice process in pipe mode serves one
+cell at one corner, fresh or aged, for all of its passes. Each point alters the PWL sources and
+the load in place (``alter``), so a point costs a transient and no re-parse, and the models load
+once per cell and corner.
+
+Each point is one transient with two edges. The switching input rises, the output settles, then
+the input falls and the output settles again. The ramp runs from rail to rail in the index slew
+over 0.6, since the index is the 20 % to 80 % time and ``slew_derate_from_library`` is 1. It is
+cut into 20 straight segments, because ngspice steps at every corner of a PWL source and a ramp
+of 17 ps would otherwise get two time steps. The largest time step is 2 ps or 100 ps per pF of
+load, whichever is larger. Each edge is allowed 0.5 ns plus 200 ns per pF after its ramp, and an
+output that has not come within 1 % of its rail by then fails the point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - measurement
+   * - delay
+     - input crossing to output crossing at the kit header's input and output thresholds (50 %)
+   * - transition
+     - output 20 % to 80 % (rise) or 80 % to 20 % (fall), from the kit header
+   * - side state
+     - every state of the other inputs in which the output follows the pin; each table entry takes
+       the slowest state
+   * - pin capacitance
+     - charge delivered by the input's source over the edge window, over Vdd, at the entry
+       nearest 50 ps and 5 fF; ``capacitance`` is the mean of rise and fall
+   * - internal energy
+     - Vdd times the charge from VPWR (which also feeds VPB) over the edge window, less the DC
+       leakage of the state the edge ends in over that window, less C_load Vdd² on a rising
+       output
+   * - leakage
+     - DC current from VPWR in each input state, times Vdd, with its ``when``; the cell figure
+       is the mean over the states
+
+The leakage subtracted from the energy comes from the DC operating points, because the supply
+current read off a transient's last step still rings with the integration.
+
+Index and the between-point check
+---------------------------------
+
+Both axes start from seven geometric points: input slew 0.01 ns to 1.5 ns and load 0.5 fF to
+100 fF for drive 1. Each pass also simulates the centre of every interval and of every cell of the
+grid and compares it with the bilinear lookup that OpenSTA makes from the grid. A miss above
+3.75 % or 1.5 ps, whichever is larger, adds the midpoint of that interval. An on-axis centre
+blames its own axis, and a cell centre blames the axis whose neighbouring centres miss more.
+The bound is three quarters of the specification's arc bound (5 % or 2 ps), which leaves room for
+the difference between our run and the one that judges the table. The fresh and aged variants
+share one grid, so a derate can compare them entry by entry.
+
+After three passes a cell whose worst between point still misses the specification's bound, or
+whose run failed, is left out of that corner's library. ``python -m arbti characterise`` prints
+each one and fails unless ``signoff/pending`` lists it as
+``arbti:liberty:<cell>/<corner>/present``.
+
+Run figures
+-----------
+
+The characteriser prints, for each sweep and in total, the model loads, the transients, the
+points taken from the cache, ngspice's own transient analysis time and the wall time.
+``reports/first-cells.md`` gives the figures of a run from an empty cache on two workers.
