@@ -119,6 +119,13 @@ def main() -> int:
         f"| {stats['loads']} | {stats['transients']} | {stats['cached']} | {stats['analysis_s']:.1f} |"
         f" {stats['wall_s']:.1f} | {figures['cores']} | {stats['wall_s'] / per_core:.2f} |",
         "",
+        "The target is a wall time within 1.2 times the analysis time per worker. This run "
+        + ("meets it." if stats["wall_s"] / per_core <= 1.2 else "misses it.")
+        + f" The sweeps ran for {stats['sweep_wall_s']:.1f} s in all, of which"
+        f" {stats['sweep_wall_s'] - stats['analysis_s']:.1f} s went to the model loads and to"
+        " exchanging points with ngspice, and the workers stood idle for"
+        f" {stats['wall_s'] * figures['cores'] - stats['sweep_wall_s']:.1f} worker-seconds.",
+        "",
         "## Sign-off",
         "",
         f"`signoff run signoff/arbti.toml` on these libraries and netlists ended with `SIGNOFF {verdict}`.",

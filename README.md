@@ -59,5 +59,7 @@ python -m arbti characterise --cells arbti_inv_01v8 --corner tt_025C_1v80
 python -m arbti pending                       # print the open rows; fails if an accuracy gate stands there
 ```
 
-`ARBTI_JOBS` sets the number of ngspice workers (the number of cores by default) and
-`ARBTI_CACHE` moves the point cache.
+`ARBTI_JOBS` sets how many ngspice processes work at once (the number of cores by default) and
+`ARBTI_CACHE` moves the point cache. Each cell at each corner keeps one ngspice process in pipe
+mode through all of its refinement passes, so the models load once per cell and corner;
+`doc/characterisation.rst` describes the decks and measurements.
