@@ -171,11 +171,11 @@ def tree_digest(path: Path) -> str:
     return digest.hexdigest()
 
 
-def header_digest(header: str, base: Path = ROOT, memo: dict | None = None) -> str:
+def header_digest(header: str, memo: dict | None = None) -> str:
     """Digest of the files that a deck header reaches; memo holds trees already read in this run."""
     memo = {} if memo is None else memo
     digest = hashlib.sha256()
-    for target in _references(header, base, absolute=True):
+    for target in _references(header, Path("/"), absolute=True):
         if target not in memo:
             memo[target] = tree_digest(target)
         digest.update(memo[target].encode())
@@ -415,7 +415,7 @@ class Runner:
         pending: list[tuple[Sweep, dict[str, str], str]] = []
         for sweep in sweeps:
             result = SweepResult(sweep.name)
-            files = header_digest(sweep.header, ROOT, self.trees)
+            files = header_digest(sweep.header, self.trees)
             keys = {p.label: point_key(sweep.header, p.block, files) for p in sweep.points}
             result.keys = keys
             uncached = []
