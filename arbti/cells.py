@@ -9,7 +9,7 @@ import string
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import config
+from . import config, files
 
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATES = ROOT / "spice" / "cells"
@@ -160,9 +160,5 @@ def netlist_path(corner: str, cell: str) -> Path:
 
 def write_netlist(cell: str, corner: str, shifts: dict[str, dict] | None, title: str) -> Path:
     kind, flavour_name = split_name(cell)
-    path = netlist_path(corner, cell)
-    path.parent.mkdir(parents=True, exist_ok=True)
     text = netlist_text(kind, flavour_name, shifts, title)
-    if not path.exists() or path.read_text() != text:
-        path.write_text(text)
-    return path
+    return files.replace_text(netlist_path(corner, cell), text)

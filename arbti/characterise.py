@@ -2,14 +2,14 @@
 
 from __future__ import annotations
 
+import concurrent.futures
 import json
-import math
-import os
+import threading
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import cells, config, spice, table
+from . import cells, files, spice, table
 
 ROOT = Path(__file__).resolve().parent.parent
 TABLES = ROOT / "build" / "tables"
@@ -74,8 +74,13 @@ def between_points(slews: list[float], loads: list[float]) -> list[tuple[float, 
     return found
 
 
+def bound_share(error_ps: float, reference_ps: float, percent: float, floor_ps: float) -> float:
+    """An error as a share of its bound, the larger of a percentage and a floor; above 1 misses."""
+    return abs(error_ps) / max(percent / 100.0 * abs(reference_ps), floor_ps)
+
+
 def within(error_ps: float, reference_ps: float, percent: float, floor_ps: float) -> bool:
-    return abs(error_ps) <= max(percent / 100.0 * abs(reference_ps), floor_ps)
+    return bound_share(error_ps, reference_ps, percent, floor_ps) <= 1.0
 
 
 # Thresholds from the kit header
@@ -186,6 +191,9 @@ def edge_lines(tag: str, pin: str, in_edge: str, out_edge: str, start: float, en
 
 
 MEASURES = ("d", "t", "q", "c", "y")
+MEANINGS = {"d": "delay", "t": "output transition", "q": "supply charge", "c": "input pin charge",
+            "y": "settled output"}
+EDGES = {"r": "input rise", "f": "input fall"}
 
 
 def transient_point(kind: str, pin: str, side: dict, slew: float, load: float, vdd: float,
@@ -210,14 +218,15 @@ def transient_point(kind: str, pin: str, side: dict, slew: float, load: float, v
     expects = [f"{m}_{e}" for e in ("r", "f") for m in MEASURES]
     lines += [f"print {name}" for name in expects]
     lines += ["rusage trantime", "destroy all"]
-    return spice.Point("", "\n".join(lines), expects)
+    notes = {f"{m}_{e}": f"{MEANINGS[m]} after the {EDGES[e]}" for m in MEASURES for e in EDGES}
+    return spice.Point("", "\n".join(lines), expects, notes=notes)
 
 
 def leakage_point(kind: str, state: dict, vdd: float) -> spice.Point:
     levels = {name: (vdd * state[name],) * 2 for name in cells.KINDS[kind].inputs}
     lines = alter_lines(kind, levels, window(0.1, 0.001, 1.0), 0.001)
     lines += ["op", "let leak = -i(vpwr)", "print leak", "destroy all"]
-    return spice.Point("", "\n".join(lines), ["leak"])
+    return spice.Point("", "\n".join(lines), ["leak"], notes={"leak": "DC supply current"})
 
 
 # Reading a point
@@ -280,6 +289,7 @@ class CellJob:
     worst: dict = field(default_factory=dict)
     converged: bool = False
     passes: int = 0
+    failure: str | None = None
 
     def arcs(self):
         for pin in cells.KINDS[self.kind].inputs:
@@ -287,8 +297,26 @@ class CellJob:
                 yield pin, side
 
 
+@dataclass(slots=True)
+class CellSweep(spice.Sweep):
+    """A sweep of one cell variant: what each point label stands for, and where results go."""
+
+    meaning: dict = field(default_factory=dict)
+    variant: Variant | None = None
+
+
 def _point_key(pin, side, slew, load):
     return (pin, side_label(side), slew, load)
+
+
+def point_title(job: CellJob, variant: Variant, key: tuple) -> str:
+    """Cell, corner, arc, slew and load of a point, as an error names it."""
+    where = f"{job.cell} at {variant.corner}"
+    if key[0] == "leakage":
+        return f"{where}, leakage in state {key[1]}"
+    pin, side, slew, load = key
+    held = "no side input" if side == "-" else f"side inputs {side}"
+    return f"{where}, arc {pin} to Y with {held}, slew {slew} ns, load {load} pF"
 
 
 def plan(job: CellJob, corner: dict, limits: dict, first: bool) -> list[spice.Sweep]:
@@ -302,24 +330,26 @@ def plan(job: CellJob, corner: dict, limits: dict, first: bool) -> list[spice.Sw
                 if key in variant.measured or key in variant.errors:
                     continue
                 point = transient_point(job.kind, pin, side, slew, load, corner["vdd"], limits)
-                point.label = f"p{len(wanted)}"
                 wanted.append((key, point))
         if first:
             for state in cells.states(cells.KINDS[job.kind].inputs):
                 point = leakage_point(job.kind, state, corner["vdd"])
-                point.label = f"p{len(wanted)}"
                 wanted.append((("leakage", cells.when(state)), point))
+        for number, (key, point) in enumerate(wanted):
+            point.label = f"p{number}"
+            point.title = point_title(job, variant, key)
         if wanted:
-            sweep = spice.Sweep(f"{variant.corner}/{job.cell}/pass{job.passes}", variant.header,
-                                [point for _, point in wanted])
-            sweep.session = f"{variant.corner}/{job.cell}"
-            sweep.meaning = dict((point.label, key) for key, point in wanted)
-            sweep.variant = variant
-            sweeps.append(sweep)
+            sweeps.append(CellSweep(f"{variant.corner}/{job.cell}/pass{job.passes}", variant.header,
+                                    [point for _, point in wanted], session=session_name(job, variant),
+                                    meaning={point.label: key for key, point in wanted}, variant=variant))
     return sweeps
 
 
-def absorb(sweep: spice.Sweep, result: spice.SweepResult) -> None:
+def session_name(job: CellJob, variant: Variant) -> str:
+    return f"{variant.corner}/{job.cell}"
+
+
+def absorb(sweep: CellSweep, result: spice.SweepResult) -> None:
     variant = sweep.variant
     for label, key in sweep.meaning.items():
         if label in result.errors:
@@ -366,8 +396,8 @@ def check(job: CellJob, corner: dict, limits: dict) -> tuple[set[int], set[int]]
                     for (s, l), simulated in between.items():
                         truth = simulated[out][quantity] * 1e3
                         error = table.interpolate(job.slews, job.loads, values, s, l) * 1e3 - truth
-                        ratio[(s, l)] = abs(error) / max(REFINE_PERCENT / 100 * abs(truth), REFINE_PS)
-                        spec = abs(error) / max(ARC_PERCENT / 100 * abs(truth), ARC_PS)
+                        ratio[(s, l)] = bound_share(error, truth, REFINE_PERCENT, REFINE_PS)
+                        spec = bound_share(error, truth, ARC_PERCENT, ARC_PS)
                         if spec > job.worst.get(name, (-1,))[0]:
                             job.worst[name] = (spec, error, truth, s, l)
                     for (s, l), value in ratio.items():
@@ -458,62 +488,99 @@ def tables_of(job: CellJob, variant: Variant, corner: dict, limits: dict) -> dic
     }
 
 
+def lanes(limit: int, variants: int) -> tuple[int, int]:
+    """Cells characterised at once, and ngspice processes per cell, within a process limit.
+
+    A cell keeps one process per variant through all its passes, so its models load once per
+    corner. Below two processes a cell's variants share one, and each pass loads them again.
+    """
+    per_cell = max(1, min(variants, limit))
+    return max(1, limit // per_cell), per_cell
+
+
+class Progress:
+    """Run figures summed over cells, and one printed line per cell, corner and pass."""
+
+    def __init__(self, cells_total: int, report=print):
+        self.stats = {"loads": 0, "transients": 0, "analysis_s": 0.0, "sweep_wall_s": 0.0, "cached": 0,
+                      "points": 0, "failed": 0, "rejected": []}
+        self.cells_total = cells_total
+        self.cells_done = 0
+        self.report = report
+        self.lock = threading.Lock()
+
+    def sweep(self, job: CellJob, sweep: CellSweep, result: spice.SweepResult) -> None:
+        total = len(sweep.meaning)
+        failed = sum(1 for label in sweep.meaning if label in result.errors)
+        with self.lock:
+            for name in ("loads", "transients", "analysis_s", "cached"):
+                self.stats[name] += getattr(result, name)
+            self.stats["sweep_wall_s"] += result.wall_s
+            self.stats["points"] += total
+            self.stats["failed"] += failed
+            self.stats["rejected"] += result.rejected
+            self.report(f"  {sweep.session} pass {job.passes + 1}: {total - failed} of {total} points"
+                        f" measured ({result.cached} from the cache, {failed} failed),"
+                        f" {result.loads} model load(s), {result.transients} transients,"
+                        f" analysis {result.analysis_s:.1f} s, wall {result.wall_s:.1f} s", flush=True)
+
+    def cell(self, job: CellJob) -> None:
+        with self.lock:
+            self.cells_done += 1
+            state = f"failed: {job.failure}" if job.failure else (
+                "converged" if job.converged else "between points still miss")
+            self.report(f"  {job.cell} done after {job.passes + 1} pass(es), {len(job.slews)} x"
+                        f" {len(job.loads)} grid, {state}; {self.cells_done} of {self.cells_total}"
+                        f" cells done", flush=True)
+
+
 def characterise(jobs: list[CellJob], corner_of: dict[str, dict], limits: dict,
-                 workers: int | None = None) -> dict:
-    """Simulate, check between points and refine until every cell passes or the passes run out."""
-    stats = {"loads": 0, "transients": 0, "analysis_s": 0.0, "sweep_wall_s": 0.0, "cached": 0}
+                 workers: int | None = None, report=print) -> dict:
+    """Simulate, check between points and refine until every cell passes or the passes run out.
+
+    Cells run side by side, each with its own ngspice processes for all its passes, so that no
+    more processes than the limit exist at any time.
+    """
     start = time.monotonic()
-    with spice.Runner(workers) as runner:
-        _passes(jobs, corner_of, limits, runner, stats)
+    limit = spice.process_limit(workers)
+    count, per_cell = lanes(limit, max((len(job.variants) for job in jobs), default=1))
+    progress = Progress(len(jobs), report)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=count) as pool:
+        futures = [pool.submit(run_job, job, corner_of[job.cell], limits, spice.Runner(per_cell), progress)
+                   for job in jobs]
+        for future in futures:
+            future.result()
+    stats = progress.stats
     stats["wall_s"] = time.monotonic() - start
-    stats["workers"] = runner.workers
+    stats["workers"] = count * per_cell
     return stats
 
 
-def _passes(jobs: list[CellJob], corner_of: dict, limits: dict, runner: spice.Runner,
-            stats: dict) -> None:
-    active = list(jobs)
-    for number in range(PASSES):
-        sweeps = []
-        for job in active:
+def run_job(job: CellJob, corner: dict, limits: dict, runner: spice.Runner, progress: Progress) -> None:
+    """All passes of one cell on its own runner, which is closed at the end."""
+    with runner:
+        for number in range(PASSES):
             job.passes = number
-            corner = corner_of[job.cell]
-            sweeps += plan(job, corner, limits, first=(number == 0))
-        results = runner.simulate(sweeps)
-        for sweep in sweeps:
-            result = results[sweep.name]
-            absorb(sweep, result)
-            stats["loads"] += result.loads
-            stats["transients"] += result.transients
-            stats["analysis_s"] += result.analysis_s
-            stats["sweep_wall_s"] += result.wall_s
-            stats["cached"] += result.cached
-            print(f"  {sweep.name}: {result.loads} model load(s), {result.transients} transients,"
-                  f" {result.cached} points from the cache, analysis {result.analysis_s:.1f} s,"
-                  f" wall {result.wall_s:.1f} s", flush=True)
-        still = []
-        for job in active:
-            corner = corner_of[job.cell]
+            sweeps = plan(job, corner, limits, first=(number == 0))
+            try:
+                results = runner.simulate(sweeps, on_done=lambda sweep, result: progress.sweep(job, sweep, result))
+            except spice.SpiceError as error:
+                job.failure = str(error)
+                break
+            for sweep in sweeps:
+                absorb(sweep, results[sweep.name])
             try:
                 slow, load = check(job, corner, limits)
             except (ValueError, KeyError) as error:
-                job.failure = str(error)
-                slow, load = set(), set()
-            if slow or load:
-                if number < PASSES - 1:
-                    job.slews = refine(job.slews, slow)
-                    job.loads = refine(job.loads, load)
-                    still.append(job)
-                    continue
-            else:
-                job.converged = not getattr(job, "failure", None)
-
-            # Done with this cell: free its ngspice processes
-            for variant in job.variants:
-                runner.close(f"{variant.corner}/{job.cell}")
-        active = still
-        if not active:
-            break
+                job.failure = f"{type(error).__name__}: {error}"
+                break
+            if not (slow or load):
+                job.converged = True
+                break
+            if number < PASSES - 1:
+                job.slews = refine(job.slews, slow)
+                job.loads = refine(job.loads, load)
+    progress.cell(job)
 
 
 def worst_between(job: CellJob, label: str | None = None) -> tuple[str, tuple] | None:
@@ -527,7 +594,7 @@ def worst_between(job: CellJob, label: str | None = None) -> tuple[str, tuple] |
 
 def miss(job: CellJob, label: str) -> str | None:
     """Why a cell must stay out of one variant's library, or None when it may go in."""
-    if getattr(job, "failure", None):
+    if job.failure:
         return f"failed run: {job.failure}"
     worst = worst_between(job, label)
     if worst is None:
@@ -540,5 +607,4 @@ def miss(job: CellJob, label: str) -> str | None:
 
 
 def write_tables(path: Path, content: dict) -> None:
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps(content, indent=1))
+    files.replace_text(path, json.dumps(content, indent=1))

@@ -4,11 +4,10 @@ from __future__ import annotations
 
 import argparse
 import json
-import os
 import sys
 from pathlib import Path
 
-from . import cells, characterise, config, liberty, nbti, pending, spice
+from . import cells, characterise, config, files, liberty, nbti, pending, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 REPORTS = ROOT / "build" / "reports"
@@ -44,11 +43,30 @@ def unlisted_misses(misses: dict[str, str], rows: dict[str, str]) -> list[str]:
     return sorted(miss_key(name) for name in misses if not pending.covers(rows, miss_key(name)))
 
 
+def outputs(names: list[str], base: str, aged: str) -> list[Path]:
+    """Every file that a characterisation of these cells at one corner writes."""
+    found = [REPORTS / f"characterise-{base}.json"]
+    for cell in names:
+        _, flavour = cells.split_name(cell)
+        for corner in (base, aged):
+            found += [cells.netlist_path(corner, cell), characterise.TABLES / corner / f"{cell}.json",
+                      library_path(flavour, corner)]
+    return sorted(set(found))
+
+
 def run_characterise(arguments) -> int:
     profile = nbti.load_profile(arguments.profile)
     parameters = nbti.load_parameter_set(arguments.set)
     names = arguments.cells.split(",") if arguments.cells else DEFAULT_CELLS
     base = arguments.corner
+    aged_name = f"{base}_{profile.suffix}"
+    for cell in names:
+        config.corner(base, config.flavour(cells.split_name(cell)[1])["supply"])
+
+    # Earlier outputs go first, so that a run stopped halfway leaves none of them behind
+    removed = files.remove(outputs(names, base, aged_name))
+    if removed:
+        print(f"characterise {base}: removed {len(removed)} output(s) of the previous run")
 
     # Netlists, fresh and aged
     jobs, corner_of, shifts = [], {}, {}
@@ -57,7 +75,6 @@ def run_characterise(arguments) -> int:
         kind, flavour_name = cells.split_name(cell)
         supply = config.flavour(flavour_name)["supply"]
         corner = config.corner(base, supply)
-        aged_name = f"{base}_{profile.suffix}"
         if kit is None:
             kit = liberty.kit_header(liberty.kit_path(corner["kit_liberty"]))
         fresh = cells.write_netlist(cell, base, None, f"{cell} at {base}, fresh; written by arbti.cells")
@@ -99,19 +116,18 @@ def run_characterise(arguments) -> int:
     # Liberty per flavour and corner
     written = []
     for (flavour, corner_name, label), contents in sorted(by_library.items()):
-        corner = config.corner(corner_name, config.flavour(flavour)["supply"])
+        corner = config.corner(corner_name, config.flavour(flavour)["supply"], profile.suffix)
         path = library_path(flavour, corner_name)
         extra = {"profile": profile.name, "parameter_set": parameters.name} if label == "aged" else {}
         liberty.write_library(contents, kit, path, library_name(flavour, corner_name), corner, **extra)
         written.append(str(path.relative_to(ROOT)))
 
     # Run figures
-    cores = min(stats["workers"], os.cpu_count() or 1)
+    cores = stats["workers"]
     report = {"corner": base, "profile": profile.name, "parameter_set": parameters.name,
               "cells": names, "stats": stats, "cores": cores, "libraries": written,
               "misses": misses, "between": summary, "ngspice": spice.ngspice_version()}
-    REPORTS.mkdir(parents=True, exist_ok=True)
-    (REPORTS / f"characterise-{base}.json").write_text(json.dumps(report, indent=1))
+    files.replace_text(REPORTS / f"characterise-{base}.json", json.dumps(report, indent=1))
     per_core = stats["analysis_s"] / cores if cores else 0.0
     print(f"characterise {base}: {stats['loads']} model loads, {stats['transients']} transients,"
           f" {stats['cached']} points from the cache, analysis {stats['analysis_s']:.1f} s,"
@@ -120,6 +136,8 @@ def run_characterise(arguments) -> int:
           f"characterise {base}: everything from the cache, wall {stats['wall_s']:.1f} s")
     for path in written:
         print(f"  wrote {path}")
+    for rejected in stats["rejected"]:
+        print(f"  simulated again: {rejected}")
 
     # Misses must stand on the pending list
     unlisted = unlisted_misses(misses, pending.read())
@@ -136,7 +154,7 @@ def run_shift(arguments) -> int:
     profile = nbti.load_profile(arguments.profile)
     parameters = nbti.load_parameter_set(arguments.set)
     for flavour in arguments.flavours.split(","):
-        corner = config.corner(arguments.corner, config.flavour(flavour)["supply"])
+        corner = config.corner(arguments.corner, config.flavour(flavour)["supply"], profile.suffix)
         shift = nbti.device_shift(flavour, corner["process"], profile, parameters, None)
         print(f"{flavour}: {shift.comment()}")
     return 0
@@ -163,7 +181,8 @@ def main(argv: list[str] | None = None) -> int:
     step.add_argument("--profile", default="ten-year-105C")
     step.add_argument("--set", default="rd-predictive", help="NBTI parameter set")
     step.add_argument("--cells", default="", help="comma-separated cell names")
-    step.add_argument("--jobs", type=int, default=None, help="workers (default ARBTI_JOBS or cores)")
+    step.add_argument("--jobs", type=int, default=None,
+                      help="ngspice processes at once (default ARBTI_JOBS or the cores, never more than the cores)")
     step.set_defaults(run=run_characterise)
 
     step = commands.add_parser("shift", help="print the PMOS shift of each flavour")

@@ -2,11 +2,13 @@
 
 from __future__ import annotations
 
+import re
 import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 DATA = ROOT / "data"
+SUFFIX = re.compile(r"[a-z0-9]+")
 
 
 class ConfigError(ValueError):
@@ -63,17 +65,40 @@ def corners(path: Path = DATA / "corners.toml") -> dict[str, dict]:
     return table
 
 
-def corner(name: str, supply: str = "1v8") -> dict:
-    """A timing corner by name; an aged corner is the base name plus the profile's suffix."""
+def check_suffix(suffix, where: str) -> str:
+    """A profile's suffix, which ends aged corner names and must be a plain word."""
+    if not isinstance(suffix, str) or not SUFFIX.fullmatch(suffix):
+        raise ConfigError(f"{where}: 'suffix' must be a plain word of a to z and 0 to 9, not {suffix!r}")
+    return suffix
+
+
+def corner(name: str, supply: str = "1v8", suffix: str | None = None) -> dict:
+    """A timing corner by name.
+
+    A corner of data/corners.toml is fresh. With a profile's suffix, the corner name followed by
+    "_" and the suffix is the aged form of that corner. Every other name is unknown.
+    """
     table = corners()
-    base, _, suffix = name.partition("_nbti")
-    if base not in table:
-        raise ConfigError(f"unknown corner '{name}'; data/corners.toml has {', '.join(table)}")
+    if suffix is not None:
+        check_suffix(suffix, "corner lookup")
+
+    # Fresh or aged
+    known = {}
+    for base in table:
+        known[base] = base
+        if suffix is not None:
+            if f"{base}_{suffix}" in table:
+                raise ConfigError(f"suffix '{suffix}' makes an aged name that is a fresh corner: {base}_{suffix}")
+            known[f"{base}_{suffix}"] = base
+    if name not in known:
+        raise ConfigError(f"unknown corner '{name}'; known corners are {', '.join(known)}")
+    base = known[name]
+
     entry = dict(table[base])
     if supply not in entry["vdd"]:
         raise ConfigError(f"corner '{base}' gives no Vdd for supply class '{supply}'")
     entry["vdd"] = float(entry["vdd"][supply])
     entry["base"] = base
     entry["name"] = name
-    entry["aged"] = bool(suffix)
+    entry["aged"] = name != base
     return entry

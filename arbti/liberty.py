@@ -11,7 +11,7 @@ from pathlib import Path
 from liberty.parser import LibertyParserError, parse_liberty
 from liberty.types import EscapedString
 
-from arbti import spice, table
+from arbti import files, spice, table
 
 KIT_LIB = Path("sky130A") / "libs.ref" / "sky130_fd_sc_hd" / "lib"
 
@@ -341,8 +341,8 @@ def write_library(tables: list[dict], header: dict, path, library_name: str, cor
                   ngspice_version: str | None = None) -> Path:
     """Write one Liberty library for one flavour and corner.
 
-    corner is an entry of config.corner(): name, vdd and temperature are used. An aged corner
-    names its mission profile and NBTI parameter set, a fresh one names neither. The ngspice
+    corner is an entry of config.corner(): name, vdd, temperature and aged are used. An aged
+    corner names its mission profile and NBTI parameter set, a fresh one names neither. The ngspice
     version defaults to the one on PATH.
     """
     path = Path(path)
@@ -351,7 +351,12 @@ def write_library(tables: list[dict], header: dict, path, library_name: str, cor
     _header_units(header)
     vdd = float(number(corner["vdd"]))
     temperature = float(number(corner["temperature"]))
-    aged = corner.get("aged", "_nbti" in corner["name"])
+    if "aged" not in corner:
+        raise LibertyError(f"corner {corner['name']} does not say whether it is aged;"
+                           " take the corner from config.corner()")
+    aged = corner["aged"]
+    if not isinstance(aged, bool):
+        raise LibertyError(f"corner {corner['name']}: 'aged' must be true or false, not {aged!r}")
     if aged and not (profile and parameter_set):
         raise LibertyError(f"corner {corner['name']} is aged; name its profile and parameter set")
     if not aged and (profile or parameter_set):
@@ -414,6 +419,4 @@ def write_library(tables: list[dict], header: dict, path, library_name: str, cor
         _write_cell(out, cell)
     out.close()
 
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join(out.lines) + "\n")
-    return path
+    return files.replace_text(path, "\n".join(out.lines) + "\n")

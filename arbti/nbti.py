@@ -57,6 +57,13 @@ def parse_n(value, where: str) -> Fraction:
     return n
 
 
+def finite(value, what: str) -> float:
+    """A number read from a file; nan and inf would pass every comparison check after it."""
+    if not math.isfinite(value):
+        raise config.ConfigError(f"{what} must be a finite number, not {value}")
+    return float(value)
+
+
 def load_parameter_set(name: str, n=None, folder: Path = SETS) -> ParameterSet:
     """Read data/nbti/<name>.toml; asking for an n the set was not fitted for is an error."""
     path = Path(folder) / f"{name}.toml"
@@ -74,7 +81,8 @@ def load_parameter_set(name: str, n=None, folder: Path = SETS) -> ParameterSet:
         if declared != unit:
             raise config.ConfigError(f"{where}: [units] '{key}' is '{declared}', the model needs '{unit}'")
 
-    values = {key: float(config.require(constants, key, inner)) for key in UNITS if key != "t_e"}
+    values = {key: finite(config.require(constants, key, inner), f"{inner}: '{key}'")
+              for key in UNITS if key != "t_e"}
     for key in ("Ea", "E0", "K", "T0"):
         if values[key] <= 0:
             raise config.ConfigError(f"{inner}: '{key}' must be positive, not {values[key]}")
@@ -87,7 +95,7 @@ def load_parameter_set(name: str, n=None, folder: Path = SETS) -> ParameterSet:
         if t_e != "t_ox":
             raise config.ConfigError(f"{inner}: 't_e' is a length in nm or \"t_ox\", not {t_e!r}")
         t_e = None
-    elif t_e <= 0:
+    elif finite(t_e, f"{inner}: 't_e'") <= 0:
         raise config.ConfigError(f"{inner}: 't_e' must be positive, not {t_e}")
 
     requested = fitted if n is None else parse_n(n, "requested n")
@@ -132,32 +140,55 @@ def unit_fraction(value: float, what: str) -> float:
 
 
 def load_profile(name: str, folder: Path = PROFILES) -> Profile:
-    """Read data/profiles/<name>.toml."""
+    """Read data/profiles/<name>.toml; its suffix must be a plain word that no other profile of
+    the folder uses, because the suffix names the aged corner that the profile writes."""
     path = Path(folder) / f"{name}.toml"
     table = config.load_toml(path)
     where = str(path)
+
+    suffix = config.check_suffix(config.require(table, "suffix", where, str), where)
 
     vdd = config.require(table, "vdd", where, (int, float, str))
     if isinstance(vdd, str):
         if vdd != "nominal":
             raise config.ConfigError(f"{where}: 'vdd' is a value in V or \"nominal\", not {vdd!r}")
         vdd = None
-    elif vdd <= 0:
+    elif finite(vdd, f"{where}: 'vdd'") <= 0:
         raise config.ConfigError(f"{where}: 'vdd' must be positive, not {vdd}")
 
-    years = float(config.require(table, "years", where))
-    period = float(config.require(table, "period", where))
+    years = finite(config.require(table, "years", where), f"{where}: 'years'")
+    period = finite(config.require(table, "period", where), f"{where}: 'period'")
     if years <= 0 or period <= 0:
         raise config.ConfigError(f"{where}: 'years' and 'period' must be positive")
+    temperature = finite(config.require(table, "temperature", where), f"{where}: 'temperature'")
 
     probability = unit_fraction(config.require(table, "probability", where), f"{where}: 'probability'")
     inputs = {pin: unit_fraction(value, f"{where}: [inputs] '{pin}'")
               for pin, value in table.get("inputs", {}).items()}
 
-    return Profile(name=name, suffix=config.require(table, "suffix", where, str), years=years,
-                   temperature=float(config.require(table, "temperature", where)),
+    # Suffix unique in the folder
+    for other in sorted(path.parent.glob("*.toml")):
+        if other != path and sibling_suffix(other) == suffix:
+            raise config.ConfigError(f"{path}: suffix '{suffix}' is also the suffix of {other}; two"
+                                     " profiles with one suffix write the same aged corner")
+
+    return Profile(name=name, suffix=suffix, years=years, temperature=temperature,
                    vdd=None if vdd is None else float(vdd), period=period,
                    probability=probability, inputs=inputs)
+
+
+def sibling_suffix(path: Path) -> str | None:
+    """The suffix of another file in a profile folder, or None when it holds none.
+
+    A file that does not read as TOML, or has no suffix, cannot be loaded as a profile and so
+    can never write an aged corner; we pass over it here and let its own load fail.
+    """
+    try:
+        table = config.load_toml(path)
+    except config.ConfigError:
+        return None
+    suffix = table.get("suffix")
+    return suffix if isinstance(suffix, str) else None
 
 
 def duty(profile: Profile, pin: str | None = None) -> float:
@@ -177,6 +208,10 @@ def shift_terms(vth: float, tox: float, vgs: float, kelvin: float, seconds: floa
     equation (1), which describes alternating stress and would depend on T_clk there.
     """
     duty = unit_fraction(duty, "duty cycle")
+    for value, what in ((vth, "|Vth| (V)"), (tox, "t_ox (nm)"), (vgs, "Vgs (V)"),
+                        (kelvin, "temperature (K)"), (seconds, "stress time (s)"), (period, "T_clk (s)")):
+        if not math.isfinite(value):
+            raise NbtiError(f"{what} must be a finite number, not {value}")
     for value, what in ((tox, "t_ox (nm)"), (kelvin, "temperature (K)"), (period, "T_clk (s)")):
         if not value > 0:
             raise NbtiError(f"{what} must be positive, not {value}")
@@ -204,7 +239,7 @@ def shift_terms(vth: float, tox: float, vgs: float, kelvin: float, seconds: floa
     # Constant stress
     if duty == 1.0:
         terms.update(form="static", shift=(Kv * Kv * seconds) ** n)
-        return terms
+        return below_overdrive(terms)
 
     # Recovery fraction
     recovered = 2.0 * parameters.xi1 * t_e + math.sqrt(parameters.xi2 * C * (1.0 - duty) * period)
@@ -220,6 +255,17 @@ def shift_terms(vth: float, tox: float, vgs: float, kelvin: float, seconds: floa
     bracket = math.sqrt(Kv * Kv * period * duty) / denominator
     terms.update(form="alternating", recovered=recovered, reach=reach, beta=beta,
                  denominator=denominator, bracket=bracket, shift=bracket ** (2.0 * n))
+    return below_overdrive(terms)
+
+
+def below_overdrive(terms: dict) -> dict:
+    """Refuse a shift that would switch the stressed PMOS off; the closed form has no such bound."""
+    shift, overdrive = terms["shift"], terms["overdrive"]
+    if not math.isfinite(shift):
+        raise NbtiError(f"shift is {shift}, not a number of volts ({terms['form']} form)")
+    if shift >= overdrive:
+        raise NbtiError(f"shift {shift:.7g} V reaches the overdrive Vgs - |Vth| = {terms['vgs']:.7g}"
+                        f" - {terms['vth']:.7g} = {overdrive:.7g} V ({terms['form']} form)")
     return terms
 
 
@@ -304,8 +350,13 @@ def device_shift(flavour_name: str, process: str, profile: Profile | str,
 
     threshold = pmos_threshold(device, process, profile.temperature, vdd)
     stress = duty(profile, pin)
-    terms = shift_terms(threshold.vth, threshold.tox, vdd, profile.kelvin, profile.seconds, stress,
-                        profile.period, parameters)
+    try:
+        terms = shift_terms(threshold.vth, threshold.tox, vdd, profile.kelvin, profile.seconds, stress,
+                            profile.period, parameters)
+    except NbtiError as error:
+        gate = f"gate pin {pin}" if pin else "gate pin not named"
+        raise NbtiError(f"{flavour_name} PMOS {device['pmos']}, {gate}, profile '{profile.name}',"
+                        f" parameter set '{parameters.name}': {error}") from None
     return Shift(volts=terms["shift"], flavour=flavour_name, pin=pin, seconds=profile.seconds,
                  duty=stress, period=profile.period, kelvin=profile.kelvin, vdd=vdd,
                  vth=threshold.vth, tox=threshold.tox, n=parameters.n,

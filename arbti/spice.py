@@ -13,6 +13,8 @@ import shlex
 import shutil
 import string
 import subprocess
+import sys
+import threading
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -28,22 +30,38 @@ class SpiceError(RuntimeError):
     """A deck, a point or ngspice itself failed; the message carries ngspice's words."""
 
 
-@dataclass
+@dataclass(slots=True)
 class Point:
-    """One point of a sweep: its control lines and the names it must print."""
+    """One point of a sweep: its control lines and the names it must print.
+
+    The title names the point in an error (cell, arc, slew, load) and notes give the meaning of
+    each printed name.
+    """
 
     label: str
     block: str
     expects: list[str]
+    title: str = ""
+    notes: dict[str, str] = field(default_factory=dict)
+
+    def described(self) -> str:
+        return f"{self.title} (point {self.label})" if self.title else f"point {self.label}"
+
+    def named(self, name: str) -> str:
+        return f"{name} ({self.notes[name]})" if name in self.notes else name
 
 
-@dataclass
+@dataclass(slots=True)
 class Sweep:
-    """One ngspice process: a header that loads models and netlists once, then its points."""
+    """One ngspice process: a header that loads models and netlists once, then its points.
+
+    Sweeps that share a session name run in one ngspice process, one after another.
+    """
 
     name: str
     header: str
     points: list[Point]
+    session: str = ""
 
 
 @dataclass
@@ -52,6 +70,7 @@ class SweepResult:
     values: dict[str, dict[str, float]] = field(default_factory=dict)
     errors: dict[str, str] = field(default_factory=dict)
     keys: dict[str, str] = field(default_factory=dict)
+    rejected: list[str] = field(default_factory=list)
     cached: int = 0
     loads: int = 0
     transients: int = 0
@@ -66,15 +85,22 @@ def ngspice_command() -> str:
 
 
 @functools.lru_cache(maxsize=None)
-def ngspice_version(command: str | None = None) -> str:
+def ngspice_banner(command: str | None = None) -> str:
+    """Everything that 'ngspice -v' prints; the point key holds all of it."""
     command = command or ngspice_command()
     if shutil.which(command) is None:
         raise SpiceError(f"ngspice not found: '{command}' is not on PATH")
-    done = subprocess.run([command, "-v"], capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    match = re.search(r"ngspice-(\d+)", done.stdout + done.stderr)
-    if match is None:
-        raise SpiceError(f"'{command} -v' printed no ngspice version:\n{done.stdout}{done.stderr}")
-    return match.group(0)
+    done = subprocess.run([command, "-n", "-v"], capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    text = done.stdout + done.stderr
+    if re.search(r"ngspice-\d", text) is None:
+        raise SpiceError(f"'{command} -v' printed no ngspice version:\n{text}")
+    return text.strip()
+
+
+@functools.lru_cache(maxsize=None)
+def ngspice_version(command: str | None = None) -> str:
+    """The release as ngspice names it, such as ngspice-45 or ngspice-45.2."""
+    return re.search(r"ngspice-\d[\w.+-]*", ngspice_banner(command)).group(0)
 
 
 def pdk_root() -> Path:
@@ -91,13 +117,31 @@ def models_path() -> Path:
     return path
 
 
+def cores() -> int:
+    """Cores this process may run on, which a container can set below the machine's count."""
+    try:
+        return len(os.sched_getaffinity(0)) or 1
+    except AttributeError:
+        return os.cpu_count() or 1
+
+
 def jobs() -> int:
+    """ARBTI_JOBS, by default the cores, and never more than the cores."""
     value = os.environ.get("ARBTI_JOBS")
     if value is None:
-        return os.cpu_count() or 1
+        return cores()
     if not value.isdigit() or int(value) < 1:
         raise SpiceError(f"ARBTI_JOBS must be a positive count, not '{value}'")
-    return int(value)
+    return min(int(value), cores())
+
+
+def process_limit(workers: int | None) -> int:
+    """How many ngspice processes one run may keep: the workers asked for, capped by the cores."""
+    if workers is None:
+        return jobs()
+    if workers < 1:
+        raise SpiceError(f"the worker count must be positive, not {workers}")
+    return min(workers, cores())
 
 
 # Deck templates
@@ -192,7 +236,7 @@ def _location_free(text: str) -> str:
 def point_key(header: str, block: str, files: str) -> str:
     """Key of one point: deck text, the digest of every file it reaches, the simulator."""
     digest = hashlib.sha256()
-    for part in (_location_free(header), _location_free(block), files, ngspice_version()):
+    for part in (_location_free(header), _location_free(block), files, ngspice_banner()):
         digest.update(part.encode())
         digest.update(b"\0")
     return digest.hexdigest()
@@ -204,19 +248,45 @@ def cache_dir() -> Path:
     return Path(os.environ.get("ARBTI_CACHE", BUILD / "cache"))
 
 
+class CacheEntryError(SpiceError):
+    """A cache entry that fails its digest or does not parse; its point runs again."""
+
+
+def cache_path(key: str) -> Path:
+    return cache_dir() / key[:2] / f"{key}.json"
+
+
+def entry_digest(key: str, sweep: str, label: str, values: dict[str, float]) -> str:
+    """Digest of an entry's content and of the key it is filed under."""
+    text = json.dumps({"key": key, "sweep": sweep, "point": label, "values": values}, sort_keys=True)
+    return hashlib.sha256(text.encode()).hexdigest()
+
+
 def cache_read(key: str) -> dict[str, float] | None:
-    path = cache_dir() / key[:2] / f"{key}.json"
+    """The values stored under a key, None if there are none; a damaged entry is an error."""
+    path = cache_path(key)
     if not path.is_file():
         return None
-    return json.loads(path.read_text())["values"]
+    try:
+        entry = json.loads(path.read_text())
+        values, digest = entry["values"], entry["digest"]
+        stored = entry_digest(key, entry["sweep"], entry["point"], values)
+        numbers = all(isinstance(v, float) and math.isfinite(v) for v in values.values())
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError, KeyError, TypeError, AttributeError) as error:
+        raise CacheEntryError(f"cache entry {path} does not parse ({type(error).__name__}: {error})") from None
+    if digest != stored or not numbers:
+        raise CacheEntryError(f"cache entry {path} fails its digest")
+    return values
 
 
 def cache_write(key: str, sweep: str, label: str, values: dict[str, float]) -> None:
-    folder = cache_dir() / key[:2]
-    folder.mkdir(parents=True, exist_ok=True)
-    temporary = folder / f"{key}.{os.getpid()}.tmp"
-    temporary.write_text(json.dumps({"sweep": sweep, "point": label, "values": values}))
-    temporary.replace(folder / f"{key}.json")
+    path = cache_path(key)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    entry = {"sweep": sweep, "point": label, "values": values,
+             "digest": entry_digest(key, sweep, label, values)}
+    temporary = path.with_name(f"{key}.{os.getpid()}.{threading.get_ident()}.tmp")
+    temporary.write_text(json.dumps(entry))
+    temporary.replace(path)
 
 
 # Parsing ngspice's output
@@ -259,7 +329,7 @@ def parse_output(text: str, sweep: Sweep, deck: Path) -> SweepResult:
     for point in sweep.points:
         if point.label not in segments:
             tail = "\n".join(text.splitlines()[-15:])
-            result.errors[point.label] = (f"{deck}, point {point.label}: ngspice never reached it;"
+            result.errors[point.label] = (f"{deck}, {point.described()}: ngspice never reached it;"
                                           f" its last words:\n{tail}")
             continue
         values: dict[str, float] = {}
@@ -284,8 +354,9 @@ def parse_output(text: str, sweep: Sweep, deck: Path) -> SweepResult:
         missing = [name for name in point.expects if name not in values]
         if garbled or missing:
             words = [line.strip() for line in segments[point.label] if _WORDS.search(line)]
-            problem = f"garbled values {garbled}" if garbled else f"no value for {', '.join(missing)}"
-            result.errors[point.label] = (f"{deck}, point {point.label}: {problem}; ngspice said:\n"
+            problem = (f"garbled values {garbled}" if garbled else
+                       f"no value for {', '.join(point.named(name) for name in missing)}")
+            result.errors[point.label] = (f"{deck}, {point.described()}: {problem}; ngspice said:\n"
                                           + "\n".join(words[:12] or ["(nothing)"]))
         else:
             result.values[point.label] = values
@@ -313,10 +384,13 @@ class Session:
             raise SpiceError(f"ngspice not found: '{command}' is not on PATH")
         environment = dict(os.environ, OMP_NUM_THREADS="1")
         start = time.monotonic()
-        self.process = subprocess.Popen([command, "-p", self.deck.name], cwd=folder, env=environment,
+        # -n keeps a user's or the run folder's .spiceinit from changing a result behind the key
+        self.process = subprocess.Popen([command, "-n", "-p", self.deck.name], cwd=folder, env=environment,
                                         stdin=subprocess.PIPE, stdout=subprocess.PIPE,
                                         stderr=subprocess.STDOUT, text=True, bufsize=1)
-        self._exchange("set noaskquit")
+        # BSIM4 evaluates devices on two OpenMP threads unless num_threads says otherwise, and
+        # ngspice reads it at the first analysis, so it is set before any point runs.
+        self._exchange("set noaskquit\nset num_threads=1")
         self.load_s = time.monotonic() - start
 
     def _exchange(self, block: str) -> list[str]:
@@ -369,16 +443,23 @@ def _folder_name(name: str) -> str:
 
 
 class Runner:
-    """Sessions kept across calls, one per deck header, and a pool that runs them.
+    """Sessions kept across calls, one per session name, and a pool that runs them.
 
-    The pool's threads only feed pipes; the work is in the ngspice processes, at most `workers`
-    busy at once. A session lives until closed, so a cell's later passes reuse its model load.
+    The pool's threads only feed pipes; the work is in the ngspice processes. A runner never
+    keeps more processes than its limit, busy or idle: before it opens a session beyond the
+    limit it closes the idle session used longest ago, whose models then load again if it is
+    needed later. A session otherwise lives until closed, so a cell's later passes reuse its
+    model load.
     """
 
     def __init__(self, workers: int | None = None):
-        self.workers = workers or jobs()
+        self.workers = process_limit(workers)
         self.sessions: dict[str, Session] = {}
         self.trees: dict = {}
+        self._busy: set[str] = set()
+        self._used: dict[str, int] = {}
+        self._clock = 0
+        self._lock = threading.Lock()
 
     def __enter__(self):
         return self
@@ -387,32 +468,60 @@ class Runner:
         self.close()
 
     def close(self, name: str | None = None) -> None:
-        names = [name] if name else list(self.sessions)
-        for each in names:
-            session = self.sessions.pop(each, None)
-            if session is not None:
-                session.close()
+        with self._lock:
+            names = [name] if name else list(self.sessions)
+            gone = [self.sessions.pop(each) for each in names if each in self.sessions]
+        for session in gone:
+            session.close()
+
+    def _claim(self, name: str, header: str) -> tuple[Session | None, list[Session]]:
+        """Mark a session busy; the session to reuse, or None to open one, and those to close."""
+        with self._lock:
+            self._clock += 1
+            self._used[name] = self._clock
+            self._busy.add(name)
+            session = self.sessions.get(name)
+            if session is not None and session.header == header:
+                return session, []
+            closing = [self.sessions.pop(name)] if session is not None else []
+            while len(self.sessions) >= self.workers:
+                idle = [each for each in self.sessions if each not in self._busy]
+                if not idle:
+                    raise SpiceError(f"{len(self.sessions)} ngspice processes are busy at the limit of"
+                                     f" {self.workers}; a session cannot open")
+                oldest = min(idle, key=lambda each: self._used[each])
+                closing.append(self.sessions.pop(oldest))
+            return None, closing
 
     def _session_run(self, sweep: Sweep, session_name: str) -> SweepResult:
-        session = self.sessions.get(session_name)
-        loads = 0
-        if session is None or session.header != sweep.header:
-            if session is not None:
-                session.close()
-            session = Session(session_name, sweep.header, BUILD / "runs" / _folder_name(session_name))
-            self.sessions[session_name] = session
-            loads = 1
-        result = session.run(sweep)
+        try:
+            session, closing = self._claim(session_name, sweep.header)
+            for old in closing:
+                old.close()
+            loads = 0
+            if session is None:
+                session = Session(session_name, sweep.header, BUILD / "runs" / _folder_name(session_name))
+                with self._lock:
+                    self.sessions[session_name] = session
+                loads = 1
+            result = session.run(sweep)
+        finally:
+            with self._lock:
+                self._busy.discard(session_name)
         result.loads = loads
         if loads:
             result.wall_s += session.load_s
         return result
 
-    def simulate(self, sweeps: list[Sweep]) -> dict[str, SweepResult]:
-        """Every sweep's uncached points, merged with the cache."""
+    def simulate(self, sweeps: list[Sweep], on_done=None) -> dict[str, SweepResult]:
+        """Every sweep's uncached points, merged with the cache.
+
+        on_done(sweep, result) is called as each sweep finishes, from the calling thread.
+        """
         ngspice_version()
         merged: dict[str, SweepResult] = {}
         pending: list[tuple[Sweep, dict[str, str], str]] = []
+        finished: list[Sweep] = []
         for sweep in sweeps:
             result = SweepResult(sweep.name)
             files = header_digest(sweep.header, self.trees)
@@ -420,7 +529,12 @@ class Runner:
             result.keys = keys
             uncached = []
             for point in sweep.points:
-                values = cache_read(keys[point.label])
+                try:
+                    values = cache_read(keys[point.label])
+                except CacheEntryError as error:
+                    result.rejected.append(f"{error}; simulating {sweep.name} {point.described()} again")
+                    print(f"arbti: {result.rejected[-1]}", file=sys.stderr, flush=True)
+                    values = None
                 if values is None:
                     uncached.append(point)
                 else:
@@ -428,17 +542,22 @@ class Runner:
                     result.cached += 1
             merged[sweep.name] = result
             if uncached:
-                session = getattr(sweep, "session", None) or sweep.name
-                pending.append((Sweep(sweep.name, sweep.header, uncached), keys, session))
+                session = sweep.session or sweep.name
+                pending.append((sweep, keys, session, uncached))
+            else:
+                finished.append(sweep)
 
+        for sweep in finished:
+            if on_done:
+                on_done(sweep, merged[sweep.name])
         if not pending:
             return merged
-        sessions = [session for _, _, session in pending]
+        sessions = [session for _, _, session, _ in pending]
         if len(set(sessions)) != len(sessions):
             raise SpiceError("two sweeps of one call share a session; give each its own")
         with concurrent.futures.ThreadPoolExecutor(max_workers=min(self.workers, len(pending))) as pool:
-            futures = {pool.submit(self._session_run, sweep, session): (sweep, keys)
-                       for sweep, keys, session in pending}
+            futures = {pool.submit(self._session_run, Sweep(sweep.name, sweep.header, uncached), session):
+                       (sweep, keys) for sweep, keys, session, uncached in pending}
             for future in concurrent.futures.as_completed(futures):
                 sweep, keys = futures[future]
                 ran = future.result()
@@ -451,6 +570,8 @@ class Runner:
                 result.transients += ran.transients
                 result.analysis_s += ran.analysis_s
                 result.wall_s += ran.wall_s
+                if on_done:
+                    on_done(sweep, result)
         return merged
 
 

@@ -133,6 +133,10 @@ field of ``ten-year-105C``  value             meaning
 A PMOS whose gate is driven by X is under stress while X is low, so its duty cycle is
 1 − P(X = 1). A probability or duty outside [0, 1], by any amount, is an error.
 
+The suffix is a plain word of lowercase letters and digits, and the aged form of a corner is the
+corner's name, ``_`` and the suffix. Two profiles in one folder may not share a suffix, because
+both would write the same aged corner. Loading either of them is an error that names both files.
+
 Hand calculation
 ----------------
 
@@ -209,5 +213,8 @@ its shift are the largest of the 1.8 V flavours.
 
 The static form is not bounded by the overdrive. With ``rd-h-matched`` it gives 3.34 V on
 ``g5v0d10v5``, above the 2.56 V overdrive, and 1.661 V on ``01v8_lvt``, just under its 1.678 V.
-A profile with static inputs on those flavours needs its shift checked against the overdrive
-before it reaches a netlist.
+A shift at or above the overdrive V_gs − \|V_th\| would leave the stressed PMOS with no
+channel, so ``shift_terms`` refuses it in either form, and ``device_shift`` adds the flavour, the
+PMOS model, the gate pin, the profile and the parameter set to the error. The static case above
+fails on ``g5v0d10v5`` and passes on ``01v8_lvt``, 17.2 mV below the limit. A constant or t_e that
+is nan or inf is refused when the set is read, since it would pass every later comparison.

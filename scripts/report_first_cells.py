@@ -11,7 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from arbti import spice  # noqa: E402
+from arbti import nbti, spice  # noqa: E402
 
 CELLS = ["arbti_inv_01v8", "arbti_nand2_01v8", "arbti_nor2_01v8"]
 SLEW, LOAD = 0.05, 0.005
@@ -30,7 +30,7 @@ def main() -> int:
 
     build = ROOT / "build"
     figures = json.loads((build / "reports" / f"characterise-{arguments.corner}.json").read_text())
-    aged_corner = f"{arguments.corner}_nbti10y"
+    aged_corner = f"{arguments.corner}_{nbti.load_profile(figures['profile']).suffix}"
     verdict = json.loads((build / "signoff" / "arbti" / "report.json").read_text())["verdict"]
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                             text=True).stdout.strip() or "uncommitted"

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from arbti import cells, characterise
+from arbti import cells, characterise, spice
 from arbti.characterise import CellJob, Variant
 
 # Thresholds as the kit's sky130_fd_sc_hd header gives them
@@ -405,3 +405,157 @@ def test_each_entry_takes_the_slowest_side_state(monkeypatch, slow_state):
     assert content["pins"]["A"]["rise_capacitance"] == pytest.approx(6e-15 / VDD * 1e12)
     assert content["pins"]["A"]["fall_capacitance"] == pytest.approx(6e-15 / VDD * 1e12)
     assert content["pins"]["B"]["rise_capacitance"] == pytest.approx(4e-15 / VDD * 1e12)
+
+
+# The between-point bound through the check
+
+def bump_job(base_ns: float, bump_ps: float) -> CellJob:
+    """A flat delay, bilinear on the grid, missed by bump_ps at one between point only."""
+    point = (0.15, LOADS[1])
+    return inverter_job(lambda s, l: base_ns + (bump_ps * 1e-3 if (s, l) == point else 0.0))
+
+
+@pytest.mark.parametrize("base_ns, bump_ps, blamed", [
+    # 3.75 % of 100 ps is 3.75 ps, above the 1.5 ps floor
+    (0.1, 3.75 / 0.9625 + 0.01, True), (0.1, 3.75 / 0.9625 - 0.01, False),
+    # 3.75 % of 20 ps is 0.75 ps, so the 1.5 ps floor is the bound
+    (0.02, 1.51, True), (0.02, 1.49, False),
+], ids=["past-percent", "inside-percent", "past-floor", "inside-floor"])
+def test_the_check_blames_a_miss_just_past_its_bound(base_ns, bump_ps, blamed):
+    # The between point reads base + bump; the grid interpolates to base, so the error is -bump
+    job = bump_job(base_ns, bump_ps)
+    assert characterise.check(job, CORNER, LIMITS) == (({0} if blamed else set()), set())
+    share = job.worst["fresh A - rise delay"][0]
+    expected = characterise.bound_share(-bump_ps, base_ns * 1e3 + bump_ps, characterise.ARC_PERCENT,
+                                        characterise.ARC_PS)
+    assert share == pytest.approx(expected, rel=1e-9)
+
+
+def test_the_bound_share_is_the_larger_of_percent_and_floor():
+    assert characterise.bound_share(-3.0, 100.0, 5.0, 2.0) == pytest.approx(0.6)
+    assert characterise.bound_share(3.0, 20.0, 5.0, 2.0) == pytest.approx(1.5)
+
+
+# Declared fields and point names
+
+def test_a_cell_sweep_declares_its_fields():
+    job = inverter_job(lambda s, l: 0.1)
+    job.variants[0].measured.clear()
+    job.variants[0].header = "* inverter"
+    sweep = characterise.plan(job, CORNER, LIMITS, first=True)[0]
+    assert isinstance(sweep, characterise.CellSweep)
+    assert sweep.variant is job.variants[0]
+    assert sweep.session == "tt_025C_1v80/arbti_inv_01v8"
+    assert sweep.meaning["p0"] == ("A", "-", SLEWS[0], LOADS[0])
+    with pytest.raises(AttributeError):
+        sweep.spare = 1
+    assert job.failure is None
+
+
+def test_every_point_is_named_by_cell_corner_arc_slew_and_load():
+    job = CellJob("arbti_nor2_01v8", "nor2", "01v8", [0.01, 0.1], [0.0005, 0.005],
+                  [Variant("aged", "tt_025C_1v80_nbti10y", Path("nor2.sp"), header="* nor2")])
+    sweep = characterise.plan(job, CORNER, LIMITS, first=True)[0]
+    titles = {point.label: point.title for point in sweep.points}
+    key = ("A", "!B", 0.01, 0.0005)
+    label = next(label for label, meaning in sweep.meaning.items() if meaning == key)
+    assert titles[label] == ("arbti_nor2_01v8 at tt_025C_1v80_nbti10y, arc A to Y with side inputs !B,"
+                             " slew 0.01 ns, load 0.0005 pF")
+    leakage = next(label for label, meaning in sweep.meaning.items() if meaning == ("leakage", "A&!B"))
+    assert titles[leakage] == "arbti_nor2_01v8 at tt_025C_1v80_nbti10y, leakage in state A&!B"
+
+    # A value ngspice did not print names its input edge
+    point = next(point for point in sweep.points if point.label == label)
+    values = "\n".join(f"{name} = 1e-11" for name in point.expects if name != "y_f")
+    message = spice.parse_output(f"arbti_point {label}\n{values}\n", spice.Sweep("s", "", [point]),
+                                 Path("deck.sp")).errors[label]
+    assert f"arc A to Y with side inputs !B, slew 0.01 ns, load 0.0005 pF (point {label})" in message
+    assert "no value for y_f (settled output after the input fall)" in message
+
+
+# Passes of one cell and the process limit
+
+class FakeRunner:
+    """Answers each point from a delay function, as a session would, and counts the calls."""
+
+    def __init__(self, delay_ns, fail_label=None):
+        self.delay_ns = delay_ns
+        self.fail_label = fail_label
+        self.calls = 0
+        self.closed = False
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *problem):
+        self.closed = True
+
+    def simulate(self, sweeps, on_done=None):
+        self.calls += 1
+        results = {}
+        for sweep in sweeps:
+            result = spice.SweepResult(sweep.name, loads=1 if self.calls == 1 else 0)
+            for label, key in sweep.meaning.items():
+                if label == self.fail_label:
+                    result.errors[label] = f"{sweep.points[0].title}: no value for d_r"
+                elif key[0] == "leakage":
+                    result.values[label] = {"leak": 1e-11}
+                else:
+                    seconds = self.delay_ns(key[2], key[3]) * 1e-9
+                    result.values[label] = {
+                        "d_r": seconds, "t_r": seconds, "q_r": -3e-15, "c_r": -4e-15, "y_r": 0.0,
+                        "d_f": seconds, "t_f": seconds, "q_f": -2e-14, "c_f": 4e-15, "y_f": VDD}
+                result.keys[label] = f"key-{label}"
+            results[sweep.name] = result
+            if on_done:
+                on_done(sweep, result)
+        return results
+
+
+def fresh_inverter() -> CellJob:
+    variant = Variant("fresh", "tt_025C_1v80", Path("inverter.sp"), header="* inverter")
+    return CellJob("arbti_inv_01v8", "inv", "01v8", list(SLEWS), list(LOADS), [variant])
+
+
+def test_each_pass_of_each_variant_prints_a_line_as_it_finishes():
+    lines = []
+    job = fresh_inverter()
+    runner = FakeRunner(lambda s, l: 0.02 + 0.2 * max(0.0, s - 0.75) + 4 * l)
+    progress = characterise.Progress(1, report=lambda text, flush=True: lines.append(text))
+    characterise.run_job(job, CORNER, LIMITS, runner, progress)
+
+    # The kink at 0.75 ns adds that midpoint once, and the second pass converges
+    assert job.converged and job.passes == 1 and runner.calls == 2 and runner.closed
+    assert job.slews == [0.05, 0.25, 0.75, 1.25]
+    def points(slews, loads):
+        return {(a, b) for a in slews for b in loads} | set(characterise.between_points(slews, loads))
+
+    first = len(points(SLEWS, LOADS)) + 2
+    second = len(points(job.slews, job.loads) - points(SLEWS, LOADS))
+    assert (first, second) == (27, 10)
+    assert lines == [
+        f"  tt_025C_1v80/arbti_inv_01v8 pass 1: {first} of {first} points measured (0 from the cache,"
+        " 0 failed), 1 model load(s), 0 transients, analysis 0.0 s, wall 0.0 s",
+        f"  tt_025C_1v80/arbti_inv_01v8 pass 2: {second} of {second} points measured (0 from the cache,"
+        " 0 failed), 0 model load(s), 0 transients, analysis 0.0 s, wall 0.0 s",
+        "  arbti_inv_01v8 done after 2 pass(es), 4 x 3 grid, converged; 1 of 1 cells done",
+    ]
+    assert progress.stats["points"] == first + second
+
+
+def test_a_failed_point_leaves_the_cell_as_a_failure():
+    job = fresh_inverter()
+    runner = FakeRunner(lambda s, l: 0.1, fail_label="p4")
+    characterise.run_job(job, CORNER, LIMITS, runner, characterise.Progress(1, report=lambda *a, **k: None))
+    assert not job.converged
+    assert "no value for d_r" in job.failure
+    assert characterise.miss(job, "fresh").startswith("failed run")
+
+
+@pytest.mark.parametrize("limit, variants, expected", [
+    (8, 2, (4, 2)), (3, 2, (1, 2)), (2, 2, (1, 2)), (1, 2, (1, 1)), (5, 1, (5, 1)),
+])
+def test_cells_at_once_times_processes_per_cell_stay_within_the_limit(limit, variants, expected):
+    count, per_cell = characterise.lanes(limit, variants)
+    assert (count, per_cell) == expected
+    assert count * per_cell <= limit

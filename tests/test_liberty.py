@@ -9,13 +9,14 @@ import pytest
 from liberty.parser import parse_liberty
 from liberty.types import select_cell, select_pin, select_timing_table
 
-from arbti import config, liberty
+from arbti import config, liberty, nbti
 from arbti.table import interpolate
 
 CASES = Path(__file__).parent / "cases" / "liberty"
 KIT_TT = "sky130_fd_sc_hd__tt_025C_1v80.lib"
 FRESH = "arbti_01v8__tt_025C_1v80"
 AGED = "arbti_01v8__tt_025C_1v80_nbti10y"
+SUFFIX = nbti.load_profile("ten-year-105C").suffix
 
 
 @pytest.fixture(scope="module")
@@ -37,7 +38,7 @@ def written(header, tmp_path_factory):
         "fresh": liberty.write_library(tables, header, folder / "fresh.lib", FRESH,
                                        config.corner("tt_025C_1v80")),
         "aged": liberty.write_library(tables, header, folder / "aged.lib", AGED,
-                                      config.corner("tt_025C_1v80_nbti10y"),
+                                      config.corner("tt_025C_1v80_nbti10y", suffix=SUFFIX),
                                       profile="ten-year-105C", parameter_set="rd-predictive"),
         "hv": liberty.write_library(tables, header, folder / "hv.lib",
                                     "arbti_g5v0d10v5__tt_025C_1v80",
@@ -260,7 +261,7 @@ def test_opensta_lookup_matches_interpolate(written, cells, tmp_path, slew, load
 
 def write(cells, header, tmp_path, corner="tt_025C_1v80", **options):
     return liberty.write_library(cells, header, tmp_path / "bad.lib", FRESH,
-                                 config.corner(corner), **options)
+                                 config.corner(corner, suffix=SUFFIX), **options)
 
 
 def test_missing_leakage_state_fails(header, cells, tmp_path):
@@ -322,3 +323,14 @@ def test_aged_corner_needs_its_profile(header, cells, tmp_path):
         write(cells, header, tmp_path, corner="tt_025C_1v80_nbti10y")
     with pytest.raises(liberty.LibertyError, match="is fresh"):
         write(cells, header, tmp_path, profile="ten-year-105C", parameter_set="rd-predictive")
+
+
+@pytest.mark.parametrize("name", ["tt_025C_1v80", "tt_025C_1v80_nbti10y"])
+def test_corner_that_does_not_say_whether_it_is_aged_fails(header, cells, tmp_path, name):
+    corner = config.corner(name, suffix=SUFFIX)
+    del corner["aged"]
+    with pytest.raises(liberty.LibertyError, match=f"corner {name} does not say whether it is aged"):
+        liberty.write_library(cells, header, tmp_path / "bad.lib", FRESH, corner)
+    corner["aged"] = "yes"
+    with pytest.raises(liberty.LibertyError, match=f"corner {name}: 'aged' must be true or false"):
+        liberty.write_library(cells, header, tmp_path / "bad.lib", FRESH, corner)

@@ -2,6 +2,7 @@
 
 import dataclasses
 import math
+import re
 from fractions import Fraction
 from pathlib import Path
 
@@ -10,6 +11,7 @@ import pytest
 from arbti import config, nbti, spice
 
 CASES = Path(__file__).parent / "cases" / "nbti"
+PROFILES = Path(__file__).parent / "cases" / "profiles"
 PROFILE = "ten-year-105C"
 SETS = ("rd-predictive", "rd-h-matched")
 
@@ -28,6 +30,8 @@ HAND = {
 }
 STATIC_01V8 = 0.6518166     # V, rd-predictive at duty 1
 NEAR_STATIC_01V8 = 0.1874256  # V, rd-predictive at duty 1 - 1e-9
+STATIC_MATCHED_LVT = 1.661027  # V, rd-h-matched at duty 1 on 01v8_lvt, 17.2 mV under its overdrive
+TEN_YEARS = 315576000.0     # s
 
 
 def shift(parameters, duty=0.5, vgs=1.8, seconds=315576000.0, period=0.01, vth=0.5516848):
@@ -77,8 +81,9 @@ def test_time_slope_approaches_n(name):
         return (math.log(shift(parameters, seconds=seconds * 1.001) / shift(parameters, seconds=seconds))
                 / math.log(1.001))
 
-    assert abs(slope(1e14) - n) < 1e-5
-    assert abs(slope(1e14) - n) < abs(slope(1e8) - n)
+    # At 1e14 s the shift passes the overdrive, so the long-time end is 1e11 s.
+    assert abs(slope(1e11) - n) < 1e-5
+    assert abs(slope(1e11) - n) < abs(slope(1e8) - n)
 
 
 def test_set_refuses_another_n():
@@ -127,3 +132,107 @@ def test_default_profile():
 def test_unknown_process_section_fails():
     with pytest.raises(spice.SpiceError, match="section definition nokit not found"):
         nbti.pmos_threshold("01v8", "nokit", 105.0, 1.8)
+
+
+# Limits of the parameter sets and profiles
+
+@pytest.mark.parametrize("name, key", [("K-nan", "K"), ("K-inf", "K"), ("t_e-inf", "t_e")])
+def test_non_finite_constant_fails(name, key):
+    where = re.escape(f"{name}.toml: [constants]: '{key}'")
+    with pytest.raises(config.ConfigError, match=rf"{where} must be a finite number, not (nan|inf)"):
+        nbti.load_parameter_set(name, folder=CASES)
+
+
+def test_profile_with_non_finite_temperature_fails():
+    with pytest.raises(config.ConfigError, match=r"temperature-inf\.toml: 'temperature' must be a finite number"):
+        nbti.load_profile("temperature-inf", folder=PROFILES)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("suffix-with-underscore", "'suffix' must be a plain word of a to z and 0 to 9, not 'nbti_10y'"),
+    ("suffix-missing", "'suffix' is missing"),
+])
+def test_profile_suffix_missing_or_not_a_word_fails(name, message):
+    with pytest.raises(config.ConfigError, match=re.escape(f"{name}.toml: {message}")):
+        nbti.load_profile(name, folder=PROFILES)
+
+
+@pytest.mark.parametrize("first, second", [("ten-year-105C", "probability-0.2"),
+                                           ("probability-0.2", "ten-year-105C")])
+def test_suffix_shared_by_two_profiles_fails(first, second):
+    folder = PROFILES / "shared-suffix"
+    pattern = re.escape(f"{folder / first}.toml: suffix 'nbti10y' is also the suffix of {folder / second}.toml")
+    with pytest.raises(config.ConfigError, match=pattern):
+        nbti.load_profile(first, folder=folder)
+
+
+# Shifts that reach the overdrive
+
+@pytest.fixture(scope="module")
+def matched():
+    return nbti.load_parameter_set("rd-h-matched")
+
+
+@pytest.fixture(scope="module")
+def high_voltage():
+    """|Vth| and t_ox of the g5v0d10v5 PMOS at tt, 105 °C and 3.3 V, read through ngspice."""
+    threshold = nbti.pmos_threshold("g5v0d10v5", "tt", 105.0, 3.3)
+    assert threshold.vth == pytest.approx(HAND["g5v0d10v5"]["vth"], rel=1e-6)
+    assert threshold.tox == 11.75
+    return threshold
+
+
+def static(threshold, parameters, seconds=TEN_YEARS):
+    return nbti.shift_terms(threshold.vth, threshold.tox, 3.3, 378.15, seconds, 1.0, 0.01, parameters)
+
+
+def test_static_shift_past_the_overdrive_fails(high_voltage, matched):
+    with pytest.raises(nbti.NbtiError, match=r"shift 3\.336379 V reaches the overdrive"
+                                             r" Vgs - \|Vth\| = 3\.3 - 0\.7431116 = 2\.556888 V"
+                                             r" \(static form\)"):
+        static(high_voltage, matched)
+
+
+def test_static_shift_on_either_side_of_the_overdrive(high_voltage, matched):
+    Kv = static(high_voltage, matched, seconds=1.0)["Kv"]
+    overdrive = 3.3 - high_voltage.vth
+
+    # Time at which (Kv^2 t)^n equals the overdrive
+    limit = overdrive ** (1.0 / float(matched.n)) / Kv ** 2
+    below = static(high_voltage, matched, seconds=limit * (1 - 1e-9))["shift"]
+    assert overdrive * (1 - 1e-9) < below < overdrive
+    with pytest.raises(nbti.NbtiError, match="reaches the overdrive"):
+        static(high_voltage, matched, seconds=limit * (1 + 1e-9))
+
+
+def test_device_past_the_overdrive_is_named():
+    profile = nbti.load_profile("constant-stress", folder=PROFILES)
+    names = ("g5v0d10v5 PMOS sky130_fd_pr__pfet_g5v0d10v5, gate pin A, profile 'constant-stress',"
+             " parameter set 'rd-h-matched': shift 3.336379 V reaches the overdrive")
+    with pytest.raises(nbti.NbtiError, match=re.escape(names)):
+        nbti.device_shift("g5v0d10v5", "tt", profile, "rd-h-matched", pin="A")
+
+
+def test_device_just_below_the_overdrive_passes():
+    profile = nbti.load_profile("constant-stress", folder=PROFILES)
+    shift = nbti.device_shift("01v8_lvt", "tt", profile, "rd-h-matched", pin="A")
+    assert shift.terms["form"] == "static"
+    assert shift.volts == pytest.approx(STATIC_MATCHED_LVT, rel=1e-6)
+    assert shift.terms["overdrive"] - shift.volts == pytest.approx(0.0171924, abs=1e-7)
+
+
+@pytest.mark.parametrize("value", [math.nan, math.inf])
+def test_shift_that_is_not_a_number_fails(value):
+    terms = dict(shift=value, overdrive=1.248315, vgs=1.8, vth=0.5516848, form="static")
+    with pytest.raises(nbti.NbtiError, match=rf"shift is {value}, not a number of volts \(static form\)"):
+        nbti.below_overdrive(terms)
+
+
+@pytest.mark.parametrize("value", [math.nan, math.inf])
+@pytest.mark.parametrize("argument", ["vth", "tox", "vgs", "kelvin", "seconds", "period"])
+def test_non_finite_input_fails(predictive, argument, value):
+    inputs = dict(vth=0.5516848, tox=4.23, vgs=1.8, kelvin=378.15, seconds=TEN_YEARS, duty=0.5,
+                  period=0.01)
+    inputs[argument] = value
+    with pytest.raises(nbti.NbtiError, match="must be a finite number"):
+        nbti.shift_terms(parameters=predictive, **inputs)

@@ -1,10 +1,11 @@
+import json
 import math
 import shutil
 from pathlib import Path
 
 import pytest
 
-from arbti import spice
+from arbti import nbti, spice
 
 CASES = Path(__file__).parent / "cases" / "spice"
 
@@ -15,8 +16,10 @@ RC_DELAY = math.log(2) * 10e3 * 1e-12
 @pytest.fixture
 def version_cache():
     spice.ngspice_version.cache_clear()
+    spice.ngspice_banner.cache_clear()
     yield
     spice.ngspice_version.cache_clear()
+    spice.ngspice_banner.cache_clear()
 
 
 @pytest.fixture
@@ -241,3 +244,197 @@ def test_a_garbled_analysis_time_fails():
 def test_a_relative_include_in_a_deck_header_fails():
     with pytest.raises(spice.SpiceError, match="relative path"):
         spice.header_digest('* deck\n.include "cells/inv.sp"\n')
+
+
+# Trust in a cache entry
+
+def cache_entry(result: spice.SweepResult, label: str = "p0") -> Path:
+    return spice.cache_path(result.keys[label])
+
+
+def test_an_entry_edited_to_another_number_is_reported_and_simulated_again(rc, capsys):
+    first = spice.simulate([rc_sweep(rc, "cache-edited")], workers=1)["tests/spice/cache-edited"]
+    entry = cache_entry(first)
+    edit(entry, json.dumps(first.values["p0"]["tdelay"]), json.dumps(2 * first.values["p0"]["tdelay"]))
+
+    again = spice.simulate([rc_sweep(rc, "cache-edited")], workers=1)["tests/spice/cache-edited"]
+    assert (again.cached, again.loads) == (0, 1)
+    assert again.values == first.values
+    assert len(again.rejected) == 1 and str(entry) in again.rejected[0]
+    assert "digest" in again.rejected[0]
+    assert str(entry) in capsys.readouterr().err
+
+    # The entry written by the rerun is trusted again
+    third = spice.simulate([rc_sweep(rc, "cache-edited")], workers=1)["tests/spice/cache-edited"]
+    assert (third.cached, third.rejected) == (1, [])
+
+
+@pytest.mark.parametrize("damage", ["cut", "empty", "not-utf8", "no-digest"])
+def test_a_damaged_entry_is_reported_by_path_and_simulated_again(rc, damage):
+    name = f"cache-{damage}"
+    first = spice.simulate([rc_sweep(rc, name)], workers=1)[f"tests/spice/{name}"]
+    entry = cache_entry(first)
+    text = entry.read_text()
+    if damage == "cut":
+        entry.write_text(text[: len(text) // 2])
+    elif damage == "empty":
+        entry.write_text("")
+    elif damage == "not-utf8":
+        entry.write_bytes(b"\xff\xfe" + text.encode())
+    else:
+        content = json.loads(text)
+        del content["digest"]
+        entry.write_text(json.dumps(content))
+
+    again = spice.simulate([rc_sweep(rc, name)], workers=1)[f"tests/spice/{name}"]
+    assert (again.cached, again.loads) == (0, 1)
+    assert again.values == first.values
+    assert len(again.rejected) == 1 and str(entry) in again.rejected[0]
+
+
+def test_an_entry_moved_to_another_key_is_refused(rc):
+    sweep = rc_sweep(rc, "cache-moved", targets=(0.5, 0.25))
+    first = spice.simulate([sweep], workers=1)[sweep.name]
+    cache_entry(first, "p1").write_text(cache_entry(first, "p0").read_text())
+
+    again = spice.simulate([rc_sweep(rc, "cache-moved", targets=(0.5, 0.25))], workers=1)[sweep.name]
+    assert (again.cached, again.loads) == (1, 1)
+    assert again.values == first.values
+    assert str(cache_entry(first, "p1")) in again.rejected[0]
+
+
+# ngspice's own settings and version
+
+def test_a_user_spiceinit_does_not_move_a_number(tmp_path, monkeypatch):
+    # gmin = 1e-4 moved the 01v8 PMOS |Vth| from 0.5516848 V to 0.551735 V when ngspice read it
+    values = {}
+    for label, init in (("clean", None), ("gmin", "option gmin=1e-4\n")):
+        home = tmp_path / f"home-{label}"
+        home.mkdir()
+        if init:
+            (home / ".spiceinit").write_text(init)
+        monkeypatch.setenv("HOME", str(home))
+        monkeypatch.setenv("ARBTI_CACHE", str(tmp_path / f"cache-{label}"))
+        values[label] = nbti.pmos_threshold("01v8", "tt", 105.0, 1.8)
+    assert values["gmin"].vth == values["clean"].vth
+    assert values["gmin"].key == values["clean"].key
+
+
+def fake_ngspice(folder: Path, banner: str) -> Path:
+    path = folder / "ngspice"
+    path.write_text(f"#!/bin/sh\ncat <<'BANNER'\n{banner}\nBANNER\n")
+    path.chmod(0o755)
+    return path
+
+
+BANNER = """******
+** ngspice-{release} : Circuit level simulation program
+** Compiled with KLU Direct Linear Solver
+** Creation Date: {date}
+******"""
+
+
+def test_the_version_is_read_in_full(version_cache, tmp_path, monkeypatch):
+    command = fake_ngspice(tmp_path, BANNER.format(release="45.2", date="Thu Jan  1 00:00:01 UTC 1970"))
+    monkeypatch.setenv("ARBTI_NGSPICE", str(command))
+    assert spice.ngspice_version() == "ngspice-45.2"
+
+
+def test_the_key_holds_the_whole_version_banner(version_cache, tmp_path, monkeypatch):
+    keys = {}
+    for release, date in (("45", "Thu Jan  1 00:00:01 UTC 1970"), ("45.2", "Thu Jan  1 00:00:01 UTC 1970"),
+                          ("45.2", "Fri Jan  2 00:00:01 UTC 1970")):
+        folder = tmp_path / f"{release}-{len(keys)}"
+        folder.mkdir()
+        monkeypatch.setenv("ARBTI_NGSPICE", str(fake_ngspice(folder, BANNER.format(release=release, date=date))))
+        spice.ngspice_version.cache_clear()
+        spice.ngspice_banner.cache_clear()
+        keys[(release, date)] = spice.point_key("* deck", "op", "files")
+    assert len(set(keys.values())) == 3
+
+
+# Naming a failed point
+
+def test_a_failed_point_is_named_by_its_title_and_the_meaning_of_the_missing_value():
+    point = spice.Point("p0", "", ["d_r", "y_f"], title="arbti_nor2_01v8 at tt_025C_1v80, A to Y",
+                        notes={"y_f": "settled output after the input fall"})
+    sweep = spice.Sweep("tests/spice/titled", "* titled", [point])
+    message = spice.parse_output("arbti_point p0\nd_r = 3e-11\n", sweep, DECK).errors["p0"]
+    assert "arbti_nor2_01v8 at tt_025C_1v80, A to Y (point p0)" in message
+    assert "no value for y_f (settled output after the input fall)" in message
+
+
+# Declared fields
+
+def test_a_sweep_takes_no_undeclared_field():
+    sweep = spice.Sweep("tests/spice/fields", "* fields", [])
+    sweep.session = "tests/spice/one-session"
+    with pytest.raises(AttributeError):
+        sweep.meaning = {}
+
+
+# Progress and the process limit
+
+def test_each_finished_sweep_is_reported_before_the_call_returns(rc):
+    sweeps = [rc_sweep(rc, "progress-a"), rc_sweep(rc, "progress-b", targets=(0.5, 0.25))]
+    seen = []
+    with spice.Runner(2) as runner:
+        runner.simulate(sweeps, on_done=lambda sweep, result: seen.append((sweep.name, len(result.values))))
+    assert sorted(seen) == [("tests/spice/progress-a", 1), ("tests/spice/progress-b", 2)]
+
+
+def test_a_runner_never_keeps_more_ngspice_processes_than_its_limit(rc, monkeypatch):
+    live, most = set(), [0]
+    opened, closed = spice.Session.__init__, spice.Session.close
+
+    def open_counted(self, *arguments, **named):
+        opened(self, *arguments, **named)
+        live.add(id(self))
+        most[0] = max(most[0], len(live))
+
+    def close_counted(self):
+        live.discard(id(self))
+        closed(self)
+
+    monkeypatch.setattr(spice.Session, "__init__", open_counted)
+    monkeypatch.setattr(spice.Session, "close", close_counted)
+    with spice.Runner(2) as runner:
+        # Each sweep measures another level, so none comes from the cache
+        for name, target in (("limit-a", 0.3), ("limit-b", 0.4), ("limit-c", 0.6)):
+            result = runner.simulate([rc_sweep(rc, name, targets=(target,))])[f"tests/spice/{name}"]
+            assert result.errors == {}
+        assert len(runner.sessions) <= 2
+    assert most[0] == 2
+    assert live == set()
+
+
+@pytest.mark.parametrize("asked", ["3", "64", "1000"])
+def test_the_job_count_never_exceeds_the_cores(monkeypatch, asked):
+    monkeypatch.setattr(spice, "cores", lambda: 2)
+    monkeypatch.setenv("ARBTI_JOBS", asked)
+    assert spice.jobs() == 2
+    assert spice.process_limit(None) == 2
+    assert spice.process_limit(int(asked)) == 2
+
+
+def test_a_job_count_below_the_cores_is_kept(monkeypatch):
+    monkeypatch.setattr(spice, "cores", lambda: 8)
+    monkeypatch.setenv("ARBTI_JOBS", "3")
+    assert spice.jobs() == 3
+    assert spice.process_limit(5) == 5
+
+
+def test_an_ngspice_session_runs_one_thread(tmp_path, monkeypatch):
+    # ngspice's BSIM4 runs two OpenMP threads unless num_threads says otherwise
+    monkeypatch.setenv("ARBTI_CACHE", str(tmp_path / "cache"))
+    header = spice.render("pmos_op.sp", models=spice.models_path(), process="tt", temperature=25,
+                          vdd=1.8, pmos="sky130_fd_pr__pfet_01v8", width=1.0, length=0.15)
+    session = spice.Session("tests/spice/threads", header, tmp_path / "run")
+    try:
+        block = "\n".join(["tran 1p 200p", "print v(d)[0]", "destroy all"])
+        result = session.run(spice.Sweep("tests/spice/threads", header, [spice.Point("p0", block, [])]))
+        assert result.errors == {}
+        threads = list(Path(f"/proc/{session.process.pid}/task").iterdir())
+        assert len(threads) == 1
+    finally:
+        session.close()
