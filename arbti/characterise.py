@@ -552,7 +552,7 @@ def characterise(jobs: list[CellJob], corner_of: dict[str, dict], limits: dict,
             future.result()
     stats = progress.stats
     stats["wall_s"] = time.monotonic() - start
-    stats["workers"] = count * per_cell
+    stats["workers"] = min(count, len(jobs)) * per_cell
     return stats
 
 

@@ -207,6 +207,15 @@ def shift_terms(vth: float, tox: float, vgs: float, kelvin: float, seconds: floa
     At a duty of exactly 1 the stress never pauses, and the static form (Kv^2 t)^n replaces
     equation (1), which describes alternating stress and would depend on T_clk there.
     """
+    try:
+        return _shift_terms(vth, tox, vgs, kelvin, seconds, duty, period, parameters)
+    except OverflowError:
+        raise NbtiError(f"equation (1) overflows with parameter set '{parameters.name}'"
+                        f" (K {parameters.K:g}, E0 {parameters.field:g} V/nm) at t_ox {tox} nm,"
+                        f" Vgs {vgs} V, |Vth| {vth} V") from None
+
+
+def _shift_terms(vth, tox, vgs, kelvin, seconds, duty, period, parameters) -> dict[str, float]:
     duty = unit_fraction(duty, "duty cycle")
     for value, what in ((vth, "|Vth| (V)"), (tox, "t_ox (nm)"), (vgs, "Vgs (V)"),
                         (kelvin, "temperature (K)"), (seconds, "stress time (s)"), (period, "T_clk (s)")):

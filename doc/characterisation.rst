@@ -24,6 +24,12 @@ cell at one corner, fresh or aged, for all of its passes. Each point alters the 
 the load in place (``alter``), so a point costs a transient and no re-parse, and the models load
 once per cell and corner.
 
+Cells run side by side, each with one process per variant for all of its passes, as many cells
+at once as the process limit allows (``ARBTI_JOBS`` or the cores, whichever is smaller). With a
+limit of one, the fresh and aged variants share one process and load the models again at each
+pass. Each session sets ngspice's ``num_threads`` to 1 before its first analysis, because BSIM4
+otherwise evaluates devices on two OpenMP threads, and ``OMP_NUM_THREADS`` does not change that.
+
 Each point is one transient with two edges. The switching input rises, the output settles, then
 the input falls and the output settles again. The ramp runs from rail to rail in the index slew
 over 0.6, since the index is the 20 % to 80 % time and ``slew_derate_from_library`` is 1. It is
@@ -78,6 +84,8 @@ each one and fails unless ``signoff/pending`` lists it as
 Run figures
 -----------
 
-The characteriser prints, for each sweep and in total, the model loads, the transients, the
-points taken from the cache, ngspice's own transient analysis time and the wall time.
+The characteriser prints a line as each cell, corner and pass finishes, with the points measured
+out of the pass's total, those taken from the cache and those that failed, the model loads, the
+transients, ngspice's own transient analysis time and the wall time. A line per finished cell
+gives its grid and whether it converged, and a last line gives the totals.
 ``reports/first-cells.md`` gives the figures of a run from an empty cache on two workers.

@@ -3,9 +3,10 @@ Design review table
 
 The design was reviewed twice before it was built. The first review found nine faults (R1 to
 R9), each shown with a short ngspice or OpenSTA run. The second review read the architecture and found
-three cases (S1 to S3) that were not simulated. This table keeps every finding with the part of
-the project that answers it. Where that part is not built yet, the row names the part that will
-cover it, and ``signoff/pending`` holds it.
+three cases (S1 to S3) that were not simulated. A review of the Release 2 work items found five
+more (D1 to D5), and a review of the built first cells found eleven (C1 to C11). This table keeps
+every finding with the part of the project that answers it. Where that part is not built yet, the
+row names the part that will cover it, and ``signoff/pending`` holds it.
 
 First review
 ------------
@@ -125,3 +126,140 @@ Second review
        timed arc's input slew exceeds its fresh delay and names the paths to time with the aged
        Liberty.
      - ``unbuilt:derate/slow-inputs``
+
+Review of the Release 2 work items
+----------------------------------
+
+One reviewer read the work items for the repairs, the twelve cells, the derates, the kit cells and
+the audit together and looked for faults between them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 30 28
+
+   * - finding
+     - failing case
+     - what we did
+     - covered by
+   * - D1
+     - An audit profile copied from ``ten-year-105C`` keeps its suffix and writes its netlists and
+       Liberty over ``tt_025C_1v80_nbti10y``, which ``signoff`` and the SDC read.
+     - Fixed. A suffix is a plain word, and a profile whose suffix another profile of its folder
+       uses is refused with both files named.
+     - ``tests/test_nbti.py``: ``test_suffix_shared_by_two_profiles_fails`` in both orders.
+   * - D2
+     - At its grid point the derated delay equals the aged table value, so a cross-check through
+       the characteriser's own decks and cache reads the table back.
+     - Not built. The cross-check will use a testbench written apart from the deck templates,
+       outside the cache, within 2 %.
+     - ``unbuilt:derate/crosscheck``
+   * - D3
+     - A slow-input guard that reads OpenSTA's derated delay admits arcs whose fresh delay lies
+       between slew/1.24 and the slew.
+     - Not built. The guard will read the fresh delay, with a test arc placed between the two.
+     - ``unbuilt:derate/slow-inputs``
+   * - D4
+     - Once the overdrive guard exists, a millivolt patch in ``nbti.py`` stops the build before any
+       netlist, so the audit never sees it.
+     - The guard is built (see C4 below). The fault entry will name the check that catches it.
+     - ``unbuilt:fault/millivolt_shift``
+   * - D5
+     - The audit mixes the fit's α with a V_th0 measured at another slew and load.
+     - Not built. The audit will take α, γ and V_th0 from the fit together, or the measured V_th0
+       with bounds set from measured ratios.
+     - ``unbuilt:audit``
+
+Review of the first cells
+-------------------------
+
+The first cells were run as a new user would run them, with bad inputs, interrupts and damaged
+cache entries. The method held, and eleven faults were found in the machinery around it. Each
+case is a test that failed before its fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 30 28
+
+   * - case
+     - failing case
+     - fix
+     - covered by
+   * - C1
+     - A cache entry edited to another valid number came back as cached and went into the
+       Liberty, and an entry cut short stopped every later run with a bare JSON error.
+     - Each entry stores a digest of its content and of the key it is filed under. An entry that
+       fails it or does not parse is reported by path and simulated again.
+     - ``tests/test_spice.py``: ``test_an_entry_edited_to_another_number_is_reported_and_simulated_again``,
+       ``test_a_damaged_entry_is_reported_by_path_and_simulated_again`` (cut, empty, not UTF-8,
+       no digest), ``test_an_entry_moved_to_another_key_is_refused``.
+   * - C2
+     - A ``~/.spiceinit`` with ``option gmin=1e-4`` moved the ``01v8`` \|V_th\| from 0.5516848 V
+       to 0.551735 V under the same key, and ``ngspice-45.2`` was keyed as ``ngspice-45``.
+     - ngspice starts with ``-n``, and the key holds the whole ``ngspice -v`` banner.
+     - ``test_a_user_spiceinit_does_not_move_a_number``, ``test_the_version_is_read_in_full``,
+       ``test_the_key_holds_the_whole_version_banner``.
+   * - C3
+     - ``arbti shift --corner tt_025C_1v80_nbtinokit`` was taken as an aged ``tt_025C_1v80``.
+     - An aged corner is a known corner, ``_`` and the suffix of the profile in use. The suffix
+       is no longer written into the code.
+     - ``tests/test_config.py`` (a profile with the suffix ``nbti3y``, made-up names refused),
+       ``tests/test_cli.py``: ``test_a_made_up_aged_corner_fails``,
+       ``tests/test_liberty.py``: ``test_corner_that_does_not_say_whether_it_is_aged_fails``.
+   * - C4
+     - ``K = nan`` printed a shift of nan V, and ``rd-h-matched`` under constant stress gave
+       3.34 V on ``g5v0d10v5``, above its 2.56 V overdrive, both with exit 0.
+     - A non-finite constant is refused when the set is read. A shift at or above the overdrive
+       is an error naming the device, the profile and the set.
+     - ``tests/test_nbti.py``: ``test_non_finite_constant_fails``,
+       ``test_static_shift_past_the_overdrive_fails``, ``test_device_past_the_overdrive_is_named``,
+       ``test_device_just_below_the_overdrive_passes``.
+   * - C5
+     - After a run that left a cell out, the Liberty of the earlier run stayed in place for a
+       ``signoff run`` by hand to read.
+     - A characterise run removes every output it will write before it starts, and writes each
+       file through a temporary name and a rename.
+     - ``tests/test_cli.py``: ``test_a_failed_run_leaves_no_earlier_liberty_or_table``,
+       ``test_a_cell_left_out_does_not_keep_its_earlier_tables``,
+       ``test_a_write_that_fails_leaves_the_old_file_and_no_part``.
+   * - C6
+     - A failed measurement said ``point p2: no value for y_f``.
+     - Each point carries a title with the cell, corner, arc, side inputs, slew and load, and each
+       printed name its meaning, such as the settled output after the input fall.
+     - ``tests/test_characterise.py``: ``test_every_point_is_named_by_cell_corner_arc_slew_and_load``.
+   * - C7
+     - A row ``kitcells:*`` covered the accuracy item ``kitcells:reference`` unseen, a row
+       ``arbti:liberty:*`` covered every cell left out, and a list with invalid UTF-8 ended in a
+       traceback.
+     - A row names one item and a key with ``*``, ``?`` or ``[`` is an error. The gates
+       ``reference`` and ``arcs`` of any configuration, ``fit:heldout`` and ``paths`` never stand.
+     - ``tests/test_pending.py``: ``test_a_pattern_row_is_refused_with_its_line``,
+       ``test_an_accuracy_row_is_found``, ``test_a_list_that_is_not_utf8_fails_with_its_path_and_line``.
+   * - C8
+     - The between-point check used its own inline bound, whose 1.5 ps floor no test reached.
+     - The check and ``within`` share ``bound_share``.
+     - ``test_the_check_blames_a_miss_just_past_its_bound`` (just past and just inside 3.75 % and
+       1.5 ps).
+   * - C9
+     - ``characterise.py`` set undeclared fields on a ``spice.Sweep`` and read ``CellJob.failure``
+       through ``getattr``.
+     - ``Sweep`` declares ``session``, the characteriser's ``CellSweep`` declares ``meaning`` and
+       ``variant``, and both take no other field.
+     - ``test_a_sweep_takes_no_undeclared_field``, ``test_a_cell_sweep_declares_its_fields``.
+   * - C10
+     - A characterisation printed nothing for minutes.
+     - One line per cell, corner and pass as it finishes, with the points measured out of the
+       pass's total, and one line per finished cell.
+     - ``test_each_finished_sweep_is_reported_before_the_call_returns``,
+       ``test_each_pass_of_each_variant_prints_a_line_as_it_finishes``.
+   * - C11
+     - Ten to fourteen ngspice processes on eight cores made one inverter transient take 1.9 s
+       against 0.07 s.
+     - A runner never keeps more processes than ``ARBTI_JOBS`` or the cores, whichever is
+       smaller, busy or idle. Cells run side by side on processes of their own. We also found
+       that each ngspice process ran BSIM4 on two OpenMP threads, since ngspice's
+       ``num_threads`` defaults to 2 whatever ``OMP_NUM_THREADS`` says, so every session now sets
+       it to 1.
+     - ``test_a_runner_never_keeps_more_ngspice_processes_than_its_limit``,
+       ``test_the_job_count_never_exceeds_the_cores``,
+       ``test_cells_at_once_times_processes_per_cell_stay_within_the_limit``,
+       ``test_an_ngspice_session_runs_one_thread``.

@@ -143,6 +143,12 @@ def test_non_finite_constant_fails(name, key):
         nbti.load_parameter_set(name, folder=CASES)
 
 
+def test_a_constant_that_overflows_the_equation_fails_by_name():
+    huge = nbti.load_parameter_set("K-overflow", folder=CASES)
+    with pytest.raises(nbti.NbtiError, match="equation \\(1\\) overflows with parameter set 'K-overflow'"):
+        nbti.shift_terms(0.55, 4.23, 1.8, 378.15, 3.156e8, 0.5, 0.01, huge)
+
+
 def test_profile_with_non_finite_temperature_fails():
     with pytest.raises(config.ConfigError, match=r"temperature-inf\.toml: 'temperature' must be a finite number"):
         nbti.load_profile("temperature-inf", folder=PROFILES)

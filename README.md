@@ -37,7 +37,7 @@ each of them at that version.
 
 | path | contents |
 |---|---|
-| `arbti/` | `nbti` (threshold shift), `cells` (netlists), `spice` (decks, cache, workers), `characterise`, `liberty`, `table`, `pending`, `cli` |
+| `arbti/` | `nbti` (threshold shift), `cells` (netlists), `spice` (decks, cache, workers), `characterise`, `liberty`, `table`, `pending`, `files` (output writing), `cli` |
 | `spice/cells/`, `spice/decks/` | cell templates and deck templates |
 | `data/` | flavours, corners, NBTI parameter sets and mission profiles |
 | `signoff/` | `signoff` configurations and the pending list |
@@ -59,7 +59,15 @@ python -m arbti characterise --cells arbti_inv_01v8 --corner tt_025C_1v80
 python -m arbti pending                       # print the open rows; fails if an accuracy gate stands there
 ```
 
-`ARBTI_JOBS` sets how many ngspice processes work at once (the number of cores by default) and
-`ARBTI_CACHE` moves the point cache. Each cell at each corner keeps one ngspice process in pipe
-mode through all of its refinement passes, so the models load once per cell and corner;
-`doc/characterisation.rst` describes the decks and measurements.
+`ARBTI_JOBS` sets how many ngspice processes a run keeps at once, by default the number of cores
+and never more than that. Runs started side by side must split the cores between them, for
+example `ARBTI_JOBS=4` for each of two runs on eight cores, because ngspice slows down many times
+over once its processes outnumber the cores. Each ngspice process runs on one thread. `ARBTI_CACHE`
+moves the point cache. Each cell at each corner keeps one ngspice process in pipe mode through all
+of its refinement passes, so the models load once per cell and corner, and the characteriser
+prints a line as each cell, corner and pass finishes. `doc/characterisation.rst` describes the
+decks and measurements.
+
+A point comes from the cache only when its entry passes its own digest. An entry that fails it, or
+does not parse, is named by path and simulated again. ngspice is started with `-n`, so no
+`.spiceinit` of the user or of a run folder changes a result behind the key.
