@@ -545,9 +545,10 @@ def characterise(jobs: list[CellJob], corner_of: dict[str, dict], limits: dict,
     limit = spice.process_limit(workers)
     count, per_cell = lanes(limit, max((len(job.variants) for job in jobs), default=1))
     progress = Progress(len(jobs), report)
+    trees: dict = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=count) as pool:
-        futures = [pool.submit(run_job, job, corner_of[job.cell], limits, spice.Runner(per_cell), progress)
-                   for job in jobs]
+        futures = [pool.submit(run_job, job, corner_of[job.cell], limits, spice.Runner(per_cell, trees),
+                               progress) for job in jobs]
         for future in futures:
             future.result()
     stats = progress.stats

@@ -452,10 +452,11 @@ class Runner:
     model load.
     """
 
-    def __init__(self, workers: int | None = None):
+    def __init__(self, workers: int | None = None, trees: dict | None = None):
         self.workers = process_limit(workers)
         self.sessions: dict[str, Session] = {}
-        self.trees: dict = {}
+        # Digests of the trees that deck headers reach; runners of one run may share them
+        self.trees: dict = {} if trees is None else trees
         self._busy: set[str] = set()
         self._used: dict[str, int] = {}
         self._clock = 0

@@ -438,3 +438,14 @@ def test_an_ngspice_session_runs_one_thread(tmp_path, monkeypatch):
         assert len(threads) == 1
     finally:
         session.close()
+
+
+def test_runners_of_one_run_read_each_tree_once(rc, monkeypatch):
+    read = []
+    digest = spice.tree_digest
+    monkeypatch.setattr(spice, "tree_digest", lambda path: read.append(path) or digest(path))
+    trees = {}
+    for name in ("shared-a", "shared-b"):
+        with spice.Runner(1, trees) as runner:
+            runner.simulate([rc_sweep(rc, name)])
+    assert read == [rc / "netlist.sp"]
