@@ -60,8 +60,8 @@ def run_characterise(arguments) -> int:
     names = arguments.cells.split(",") if arguments.cells else DEFAULT_CELLS
     base = arguments.corner
     aged_name = f"{base}_{profile.suffix}"
-    for cell in names:
-        config.corner(base, config.flavour(cells.split_name(cell)[1])["supply"])
+    corner_of = {cell: config.corner(base, config.flavour(cells.split_name(cell)[1])["supply"])
+                 for cell in names}
 
     # Earlier outputs go first, so that a run stopped halfway leaves none of them behind
     removed = files.remove(outputs(names, base, aged_name))
@@ -69,12 +69,11 @@ def run_characterise(arguments) -> int:
         print(f"characterise {base}: removed {len(removed)} output(s) of the previous run")
 
     # Netlists, fresh and aged
-    jobs, corner_of, shifts = [], {}, {}
+    jobs, shifts = [], {}
     kit = None
     for cell in names:
         kind, flavour_name = cells.split_name(cell)
-        supply = config.flavour(flavour_name)["supply"]
-        corner = config.corner(base, supply)
+        corner = corner_of[cell]
         if kit is None:
             kit = liberty.kit_header(liberty.kit_path(corner["kit_liberty"]))
         fresh = cells.write_netlist(cell, base, None, f"{cell} at {base}, fresh; written by arbti.cells")
@@ -87,7 +86,6 @@ def run_characterise(arguments) -> int:
             variant.header = characterise.header_text(cell, kind, corner, variant.netlist)
         slews, loads = characterise.base_axes()
         jobs.append(characterise.CellJob(cell, kind, flavour_name, slews, loads, variants))
-        corner_of[cell] = corner
     limits = characterise.thresholds(kit)
 
     # Sweeps, checks and refinement

@@ -19,6 +19,8 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from . import files
+
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "spice" / "decks"
 BUILD = ROOT / "build"
@@ -280,13 +282,9 @@ def cache_read(key: str) -> dict[str, float] | None:
 
 
 def cache_write(key: str, sweep: str, label: str, values: dict[str, float]) -> None:
-    path = cache_path(key)
-    path.parent.mkdir(parents=True, exist_ok=True)
     entry = {"sweep": sweep, "point": label, "values": values,
              "digest": entry_digest(key, sweep, label, values)}
-    temporary = path.with_name(f"{key}.{os.getpid()}.{threading.get_ident()}.tmp")
-    temporary.write_text(json.dumps(entry))
-    temporary.replace(path)
+    files.replace_text(cache_path(key), json.dumps(entry))
 
 
 # Parsing ngspice's output
@@ -521,7 +519,7 @@ class Runner:
         """
         ngspice_version()
         merged: dict[str, SweepResult] = {}
-        pending: list[tuple[Sweep, dict[str, str], str]] = []
+        pending: list[tuple[Sweep, dict[str, str], str, list[Point]]] = []
         finished: list[Sweep] = []
         for sweep in sweeps:
             result = SweepResult(sweep.name)
