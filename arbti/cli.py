@@ -5,9 +5,10 @@ from __future__ import annotations
 import argparse
 import json
 import sys
+import time
 from pathlib import Path
 
-from . import cells, characterise, config, files, liberty, nbti, pending, spice
+from . import cells, characterise, config, files, fit, liberty, nbti, pending, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 REPORTS = ROOT / "build" / "reports"
@@ -148,6 +149,107 @@ def run_characterise(arguments) -> int:
     return 0
 
 
+def fit_rows(misses: dict[str, str], flavours: set[str], rows: dict[str, str]) -> tuple[list[str], list[str]]:
+    """Misses of the fit that the pending list lacks, and its fit rows of these flavours that now pass."""
+    unlisted = sorted(key for key in misses if not pending.covers(rows, key))
+    stale = sorted(key for key in rows if key.startswith("fit:model:") and key not in misses
+                   and key.split(":", 2)[2].split("/")[0] in flavours)
+    return unlisted, stale
+
+
+def run_fit(arguments) -> int:
+    profile = nbti.load_profile(arguments.profile)
+    parameters = nbti.load_parameter_set(arguments.set)
+    names = arguments.flavours.split(",")
+    start = time.monotonic()
+
+    # Setup: the default profile's shift sets each flavour's shift range
+    items = {}
+    for name in names:
+        corner = config.corner(arguments.corner, config.flavour(name)["supply"])
+        largest = max(nbti.device_shift(name, corner["process"], profile, parameters, pin).volts
+                      for pin in cells.KINDS["inv"].pmos.values())
+        items[name] = fit.setup(name, arguments.corner, largest)
+        fit.prepare(items[name])
+    removed = files.remove([fit.FIT / name / f"{stage}.csv" for name in names for stage in ("pilot", "samples")]
+                           + [REPORTS / "fit.json"] + [REPORTS / f"fit-{name}-{edge}.png" for name in names
+                                                      for edge in fit.EDGES])
+    if removed:
+        print(f"fit: removed {len(removed)} output(s) of the previous run")
+    limit = spice.process_limit(arguments.jobs)
+    parts = max(1, limit // len(items))
+
+    summaries, failures, totals = {}, {}, []
+    with spice.Runner(limit) as runner:
+        # Pilot grid and the domain it sets
+        print(f"fit: pilot grid of {', '.join(names)} on {limit} process(es)", flush=True)
+        measured, stats = fit.measure(items, {name: fit.pilot_plan(item) for name, item in items.items()},
+                                      runner, parts, "pilot")
+        totals.append(stats)
+        regions = {}
+        for name, (rows, errors) in measured.items():
+            path = fit.write_samples(fit.FIT / name / "pilot.csv", rows)
+            if errors:
+                failures[name] = f"{len(errors)} pilot point(s) failed; the first: {errors[0]}"
+                continue
+            try:
+                regions[name] = fit.domain(fit.read_samples(path), items[name].vdd_range, items[name].load_range)
+            except fit.FitError as error:
+                failures[name] = f"pilot grid: {error}"
+
+        # Samples, fit and proof
+        ready = {name: items[name] for name in regions}
+        print(f"fit: {fit.TRAIN_COUNT} training and {fit.HELDOUT_COUNT} held-out samples of"
+              f" {', '.join(ready) or 'no flavour'}", flush=True)
+        measured, stats = fit.measure(ready, {name: fit.sample_plan(item, regions[name])
+                                              for name, item in ready.items()}, runner, parts, "samples")
+        totals.append(stats)
+    for name, (rows, errors) in measured.items():
+        path = fit.write_samples(fit.FIT / name / "samples.csv", rows)
+        if errors:
+            failures[name] = f"{len(errors)} sample point(s) failed; the first: {errors[0]}"
+            continue
+        try:
+            summaries[name] = fit.analyse(items[name], fit.read_samples(path), regions[name])
+        except fit.FitError as error:
+            failures[name] = str(error)
+            continue
+        fit.plot_errors(summaries[name], REPORTS)
+
+    # Run figures and the summary
+    run = {name: sum(stats[name] for stats in totals) for name in ("loads", "transients", "analysis_s",
+                                                                   "cached", "points")}
+    run.update(wall_s=time.monotonic() - start, workers=limit, ngspice=spice.ngspice_version())
+    summary = {"corner": arguments.corner, "profile": profile.name, "parameter_set": parameters.name,
+               "flavours": summaries, "failures": failures, "run": run}
+    files.replace_text(REPORTS / "fit.json", json.dumps(summary, indent=1))
+    print(f"fit: {run['loads']} model loads, {run['transients']} transients, {run['cached']} points from"
+          f" the cache, analysis {run['analysis_s']:.1f} s, wall {run['wall_s']:.1f} s on {limit} process(es)")
+
+    # Published edges, misses and the pending list
+    rows = pending.read()
+    misses = {}
+    for name, entry in summaries.items():
+        for edge, result in entry["edges"].items():
+            model, checked = result["model"], result["proof"]
+            state = "published" if result["published"] else "LEFT OUT"
+            print(f"  {name} {edge}: alpha {model['alpha']:.4f}, V_th0 {model['vth0']:.4f} V, gamma"
+                  f" {model['gamma']:.4f}, worst held-out error {checked['worst_error']:+.4f} at"
+                  f" {checked['worst_point']} ({checked['misses']} of {checked['points']} past"
+                  f" {checked['bound']}), {state}")
+            if not result["published"]:
+                misses[fit.miss_key(name, edge)] = f"worst held-out error {checked['worst_error']:+.4f}"
+    for name, reason in failures.items():
+        print(f"  {name}: FAILED, {reason}", file=sys.stderr)
+    unlisted, stale = fit_rows(misses, set(summaries), rows)
+    for key in unlisted:
+        print(f"fit: {key} is left out of the published fit and not on signoff/pending ({misses[key]})",
+              file=sys.stderr)
+    for key in stale:
+        print(f"fit: {key} stands on signoff/pending but its fit now passes", file=sys.stderr)
+    return 2 if failures else (1 if unlisted or stale else 0)
+
+
 def run_shift(arguments) -> int:
     profile = nbti.load_profile(arguments.profile)
     parameters = nbti.load_parameter_set(arguments.set)
@@ -183,6 +285,15 @@ def main(argv: list[str] | None = None) -> int:
                       help="ngspice processes at once (default ARBTI_JOBS or the cores, never more than the cores)")
     step.set_defaults(run=run_characterise)
 
+    step = commands.add_parser("fit", help="alpha-power fit per flavour with its held-out proof")
+    step.add_argument("--corner", default="tt_025C_1v80")
+    step.add_argument("--profile", default="ten-year-105C")
+    step.add_argument("--set", default="rd-predictive", help="NBTI parameter set")
+    step.add_argument("--flavours", default="01v8,01v8_lvt,01v8_hvt,g5v0d10v5")
+    step.add_argument("--jobs", type=int, default=None,
+                      help="ngspice processes at once (default ARBTI_JOBS or the cores, never more than the cores)")
+    step.set_defaults(run=run_fit)
+
     step = commands.add_parser("shift", help="print the PMOS shift of each flavour")
     step.add_argument("--corner", default="tt_025C_1v80")
     step.add_argument("--profile", default="ten-year-105C")
@@ -197,6 +308,6 @@ def main(argv: list[str] | None = None) -> int:
     try:
         return arguments.run(arguments)
     except (spice.SpiceError, config.ConfigError, nbti.NbtiError, liberty.LibertyError,
-            characterise.CharacteriseError, cells.CellError, pending.PendingError) as error:
+            characterise.CharacteriseError, cells.CellError, pending.PendingError, fit.FitError) as error:
         print(f"arbti {arguments.command}: {error}", file=sys.stderr)
         return 2

@@ -134,3 +134,18 @@ def test_a_write_that_fails_leaves_the_old_file_and_no_part(tmp_path, monkeypatc
         files.replace_text(target, "new\n")
     assert target.read_text() == "old\n"
     assert sorted(path.name for path in target.parent.iterdir()) == ["library.lib"]
+
+
+# The fit's rows on the pending list
+
+def test_a_fit_miss_must_stand_on_the_list():
+    misses = {"fit:model:01v8_lvt/rise": "worst held-out error +0.0123"}
+    assert cli.fit_rows(misses, {"01v8_lvt"}, {}) == (["fit:model:01v8_lvt/rise"], [])
+    listed = {"fit:model:01v8_lvt/rise": "worst held-out error +0.0123"}
+    assert cli.fit_rows(misses, {"01v8_lvt"}, listed) == ([], [])
+
+
+def test_a_fit_row_that_now_passes_is_stale():
+    rows = {"fit:model:01v8/fall": "worst held-out error +0.0110", "fit:model:g5v0d10v5/rise": "not run here"}
+    assert cli.fit_rows({}, {"01v8"}, rows) == ([], ["fit:model:01v8/fall"])
+    assert cli.fit_rows({}, {"01v8", "g5v0d10v5"}, rows) == ([], ["fit:model:01v8/fall", "fit:model:g5v0d10v5/rise"])

@@ -1,0 +1,650 @@
+"""Alpha-power fit of each flavour's inverter: pilot grid, hypercube samples, held-out proof and delvto."""
+
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+import pandas as pd
+
+from . import cells, config, files, spice
+
+ROOT = Path(__file__).resolve().parent.parent
+FIT = ROOT / "build" / "fit"
+
+# The fit's circuit: the flavour's inverter driven by a 50 ps ramp (20 % to 80 %) into a load
+SLEW_NS = 0.05
+SWING = 0.6
+RAMP_SEGMENTS = 20
+SETTLE_NS = 0.5
+SETTLE_NS_PER_PF = 200.0
+STEP_PS = 2.0
+STEP_PS_PER_PF = 100.0
+SETTLED_FRACTION = 0.01
+
+# Pilot grid and hypercube draws
+PILOT_SHARES = (0.4, 0.8, 1.2)
+SHIFT_SHARE = 1.2
+TRAIN_COUNT = 160
+HELDOUT_COUNT = 40
+TRAIN_SEED = 1
+HELDOUT_SEED = 2
+
+# Bounds of the specification
+PROOF_BOUND = 0.01
+SPREAD_BOUND = 0.01
+FIRST_ORDER_BOUND = 0.01
+
+# Output edges; the rising output is driven by the PMOS
+EDGES = ("rise", "fall")
+SETS = ("pilot", "train", "heldout")
+METHODS = ("fresh", "aged", "delvto")
+COLUMNS = ("set", "index", "vdd", "shift", "load") + tuple(
+    f"{edge}_{method}" for method in METHODS for edge in EDGES) + ("key",)
+
+
+class FitError(ValueError):
+    """A sample file that cannot be read, a flavour without a domain, or a fit that cannot be made."""
+
+
+# Setup of one flavour
+
+@dataclass
+class Setup:
+    flavour: str
+    cell: str
+    pmos: str
+    corner: dict
+    vdd_range: tuple[float, float]
+    load_range: tuple[float, float]
+    pilot_vdd: list[float]
+    pilot_loads: list[float]
+    shift_default: float
+    shift_max: float
+    netlist: Path = field(default=Path())
+    header: str = ""
+
+
+def _pair(flavour: dict, key: str) -> tuple[float, float]:
+    value = flavour.get(key)
+    if not (isinstance(value, list) and len(value) == 2 and all(isinstance(v, (int, float)) for v in value)
+            and 0 < value[0] < value[1]):
+        raise FitError(f"flavour {flavour['name']}: '{key}' must be two increasing positive numbers, not {value!r}")
+    return float(value[0]), float(value[1])
+
+
+def _axis(flavour: dict, key: str, count: int) -> list[float]:
+    value = flavour.get(key)
+    if not (isinstance(value, list) and len(value) == count and all(isinstance(v, (int, float)) for v in value)
+            and all(0 < a < b for a, b in zip(value, value[1:]))):
+        raise FitError(f"flavour {flavour['name']}: '{key}' must be {count} increasing positive numbers,"
+                       f" not {value!r}")
+    return [float(v) for v in value]
+
+
+def setup(flavour_name: str, corner_name: str, shift_default: float) -> Setup:
+    """The fit's domain limits and pilot axes of one flavour, from data/flavours.toml."""
+    flavour = config.flavour(flavour_name)
+    corner = config.corner(corner_name, flavour["supply"])
+    if corner["aged"]:
+        raise FitError(f"the fit runs at a fresh corner, not {corner_name}")
+    if not (math.isfinite(shift_default) and shift_default > 0):
+        raise FitError(f"flavour {flavour_name}: the default profile's shift {shift_default!r} V is not positive")
+    return Setup(flavour=flavour_name, cell=cells.cell_name("inv", flavour_name), pmos=flavour["pmos"],
+                 corner=corner, vdd_range=_pair(flavour, "fit_vdd"), load_range=_pair(flavour, "fit_load"),
+                 pilot_vdd=_axis(flavour, "pilot_vdd", 4), pilot_loads=_axis(flavour, "pilot_loads", 6),
+                 shift_default=shift_default, shift_max=round(SHIFT_SHARE * shift_default, 6))
+
+
+def prepare(item: Setup, folder: Path = FIT) -> None:
+    """Write the fit's inverter netlist and its deck header.
+
+    The netlist holds no shift; each point sets the shift source or the PMOS delvto itself.
+    """
+    text = cells.netlist_text("inv", item.flavour, None,
+                              f"{item.cell} for the alpha-power fit; each point sets its shift source"
+                              " or delvto; written by arbti.fit")
+    item.netlist = files.replace_text(folder / item.flavour / f"{item.cell}.sp", text)
+    item.header = spice.render("fit_inverter.sp", cell=item.cell, corner=item.corner["name"],
+                               models=spice.models_path(), process=item.corner["process"],
+                               netlist=item.netlist, temperature=item.corner["temperature"],
+                               vdd=item.corner["vdd"])
+
+
+# Decks
+
+def _number(value: float) -> str:
+    return f"{value:.7g}"
+
+
+def rounded(value: float) -> float:
+    return float(f"{value:.6g}")
+
+
+def window(load: float) -> dict[str, float]:
+    """Times of one transient in seconds: the input rises at t1 and falls at t2."""
+    ramp = SLEW_NS / SWING * 1e-9
+    settle = (SETTLE_NS + SETTLE_NS_PER_PF * load) * 1e-9 + ramp
+    t1 = 0.1e-9
+    t2 = t1 + ramp + settle
+    return {"ramp": ramp, "t1": t1, "t2": t2, "stop": t2 + ramp + settle}
+
+
+def ramp_values(vdd: float, times: dict) -> list[float]:
+    points = [(0.0, 0.0)]
+    for start, low, high in ((times["t1"], 0.0, vdd), (times["t2"], vdd, 0.0)):
+        for k in range(RAMP_SEGMENTS + 1):
+            points.append((start + times["ramp"] * k / RAMP_SEGMENTS, low + (high - low) * k / RAMP_SEGMENTS))
+    return [value for point in points for value in point]
+
+
+def pmos_instance(item: Setup) -> str:
+    # The kit wraps each model in a subcircuit whose device is M<model>
+    return f"@m.xdut.xmp_a.m{item.pmos}[delvto]"
+
+
+def run_lines(item: Setup, tag: str, shift: float, method: str, vdd: float, times: dict, load: float) -> list[str]:
+    """One transient at one shift, by the gate source or by delvto, and its measurements."""
+    lines = []
+    if method == "delvto":
+        lines.append(f"alter {pmos_instance(item)} = kit_delvto - {_number(shift)}")
+    else:
+        lines.append(f"alter @v.xdut.vnbti_mp_a[dc] = {_number(shift)}")
+    step = times["ramp"] / RAMP_SEGMENTS
+    largest = max(STEP_PS, STEP_PS_PER_PF * load) * 1e-12
+    lines += [f"tran {_number(step)} {_number(times['stop'] + largest)} 0 {_number(largest)}", "rusage trantime"]
+    half = _number(vdd / 2)
+    t1, t2, stop = (_number(times[name]) for name in ("t1", "t2", "stop"))
+    lines += [
+        f"meas tran fall_{tag} trig v(a) val={half} td={t1} rise=1 targ v(y) val={half} td={t1} fall=1",
+        f"meas tran rise_{tag} trig v(a) val={half} td={t2} fall=1 targ v(y) val={half} td={t2} rise=1",
+        f"meas tran low_{tag} find v(y) at={t2}",
+        f"meas tran high_{tag} find v(y) at={stop}",
+    ]
+    if method == "delvto":
+        lines.append(f"alter {pmos_instance(item)} = kit_delvto")
+    lines += ["alter @v.xdut.vnbti_mp_a[dc] = 0", "destroy all"]
+    return lines
+
+
+NOTES = {"fall": "delay of the falling output after the input rise",
+         "rise": "delay of the rising output after the input fall",
+         "low": "settled low output before the input fall",
+         "high": "settled high output at the end"}
+
+
+def sample_point(item: Setup, label: str, vdd: float, load: float, runs: list[tuple[str, float, str]]) -> spice.Point:
+    """A point at one supply and load: one transient per (tag, shift, method)."""
+    times = window(load)
+    lines = [f"alter @vpwr[dc] = {_number(vdd)}",
+             "alter @va[pwl] = [ " + " ".join(_number(v) for v in ramp_values(vdd, times)) + " ]",
+             f"alter cload = {_number(load * 1e-12)}"]
+    expects = []
+    if any(method == "delvto" for _, _, method in runs):
+        lines += [f"let kit_delvto = {pmos_instance(item)}", "print kit_delvto"]
+        expects.append("kit_delvto")
+    notes = {"kit_delvto": "the PMOS delvto that the kit sets"}
+    for tag, shift, method in runs:
+        lines += run_lines(item, tag, shift, method, vdd, times, load)
+        for name in ("fall", "rise", "low", "high"):
+            expects.append(f"{name}_{tag}")
+            notes[f"{name}_{tag}"] = f"{NOTES[name]}, {method} run at shift {_number(shift)} V"
+    lines += [f"print {name}" for name in expects if name != "kit_delvto"]
+    title = f"{item.cell} fit point {label}: Vdd {_number(vdd)} V, load {_number(load)} pF"
+    return spice.Point(label, "\n".join(lines), expects, title=title, notes=notes)
+
+
+# Pilot grid and samples
+
+def pilot_plan(item: Setup) -> list[dict]:
+    """Rows of the pilot grid: each supply and load, fresh and at three shifts."""
+    shifts = [rounded(share * item.shift_default) for share in PILOT_SHARES]
+    rows = []
+    for vdd in item.pilot_vdd:
+        for load in item.pilot_loads:
+            for number, shift in enumerate(shifts):
+                rows.append({"set": "pilot", "index": len(rows), "vdd": vdd, "shift": shift, "load": load,
+                             "tag": f"s{number}"})
+    return rows
+
+
+def draw(count: int, seed: int, vdd_range: tuple[float, float], shift_max: float,
+         load_range: tuple[float, float]) -> list[tuple[float, float, float]]:
+    """Latin-hypercube samples of supply, shift and load (log-uniform), rounded to six digits."""
+    from scipy.stats import qmc
+
+    unit = qmc.LatinHypercube(d=3, rng=seed).random(count)
+    low, high = math.log(load_range[0]), math.log(load_range[1])
+    return [(rounded(vdd_range[0] + u[0] * (vdd_range[1] - vdd_range[0])),
+             rounded(u[1] * shift_max),
+             rounded(math.exp(low + u[2] * (high - low)))) for u in unit]
+
+
+def sample_plan(item: Setup, domain: dict) -> list[dict]:
+    rows = []
+    for name, count, seed in (("train", TRAIN_COUNT, TRAIN_SEED), ("heldout", HELDOUT_COUNT, HELDOUT_SEED)):
+        for index, (vdd, shift, load) in enumerate(draw(count, seed, item.vdd_range, item.shift_max,
+                                                        (domain["load_low"], domain["load_high"]))):
+            rows.append({"set": name, "index": index, "vdd": vdd, "shift": shift, "load": load})
+    return rows
+
+
+def points_of(item: Setup, rows: list[dict]) -> dict[str, tuple[spice.Point, list[dict]]]:
+    """Points of a plan, each with the rows it measures.
+
+    Pilot rows at one supply and load share a point, whose fresh run serves all three shifts.
+    Held-out points run the shift a second time through delvto.
+    """
+    found: dict[str, tuple[spice.Point, list[dict]]] = {}
+    pilot: dict[tuple, list[dict]] = {}
+    for row in rows:
+        if row["set"] == "pilot":
+            pilot.setdefault((row["vdd"], row["load"]), []).append(row)
+            continue
+        label = f"{row['set']}/{row['index']:03d}"
+        runs = [("fresh", 0.0, "fresh"), ("aged", row["shift"], "aged")]
+        if row["set"] == "heldout":
+            runs.append(("delvto", row["shift"], "delvto"))
+        found[label] = (sample_point(item, label, row["vdd"], row["load"], runs), [row])
+    for (vdd, load), group in pilot.items():
+        label = f"pilot/{_number(vdd)}V/{_number(load)}pF"
+        runs = [("fresh", 0.0, "fresh")] + [(row["tag"], row["shift"], "aged") for row in group]
+        found[label] = (sample_point(item, label, vdd, load, runs), group)
+    return found
+
+
+def settled(values: dict, tag: str, vdd: float) -> str | None:
+    low, high = values[f"low_{tag}"], values[f"high_{tag}"]
+    if low > SETTLED_FRACTION * vdd:
+        return f"output not settled low before the input fall ({low:.4g} V)"
+    if high < (1 - SETTLED_FRACTION) * vdd:
+        return f"output not settled high at the end ({high:.4g} V)"
+    return None
+
+
+def measured_rows(item: Setup, planned: dict, results: spice.SweepResult) -> tuple[list[dict], list[str]]:
+    """Sample rows with delays in ns, and the errors of points that failed or did not settle."""
+    rows, errors = [], []
+    for label, (point, group) in planned.items():
+        if label in results.errors:
+            errors.append(results.errors[label])
+            continue
+        values = results.values[label]
+        for row in group:
+            out = {name: row[name] for name in ("set", "index", "vdd", "shift", "load")}
+            aged_tag = row.get("tag", "aged")
+            tags = {"fresh": "fresh", "aged": aged_tag}
+            if row["set"] == "heldout":
+                tags["delvto"] = "delvto"
+            problem = None
+            for method in METHODS:
+                tag = tags.get(method)
+                for edge in EDGES:
+                    out[f"{edge}_{method}"] = values[f"{edge}_{tag}"] * 1e9 if tag else float("nan")
+                if tag and problem is None:
+                    problem = settled(values, tag, row["vdd"])
+            if problem:
+                errors.append(f"{point.title}: {problem}")
+                continue
+            out["key"] = results.keys[label]
+            rows.append(out)
+    return rows, errors
+
+
+# Sample files
+
+def write_samples(path: Path, rows: list[dict]) -> Path:
+    frame = pd.DataFrame(rows, columns=list(COLUMNS))
+    text = "# Fit samples written by arbti.fit: delays in ns, vdd and shift in V, load in pF\n"
+    return files.replace_text(path, text + frame.to_csv(index=False, float_format="%.7g"))
+
+
+def read_samples(path: Path) -> pd.DataFrame:
+    """A sample file, checked: every column, known sets, finite positive numbers where needed."""
+    path = Path(path)
+    if not path.is_file():
+        raise FitError(f"{path}: the sample file is missing")
+    try:
+        frame = pd.read_csv(path, comment="#", dtype={"set": str, "key": str})
+    except (pd.errors.ParserError, pd.errors.EmptyDataError, UnicodeDecodeError, ValueError) as error:
+        raise FitError(f"{path}: the sample file does not parse ({error})") from None
+    missing = [name for name in COLUMNS if name not in frame.columns]
+    if missing:
+        raise FitError(f"{path}: the sample file lacks the column(s) {', '.join(missing)}")
+    if frame.empty:
+        raise FitError(f"{path}: the sample file holds no sample")
+    unknown = sorted(set(frame["set"].astype(str)) - set(SETS))
+    if unknown:
+        raise FitError(f"{path}: unknown sample set(s) {', '.join(unknown)}")
+    numbers = ["vdd", "shift", "load"] + [f"{edge}_{method}" for method in METHODS for edge in EDGES]
+    for name in numbers:
+        converted = pd.to_numeric(frame[name], errors="coerce")
+        bad = converted.isna() & frame[name].notna()
+        if bad.any():
+            line = int(bad.idxmax()) + 3
+            raise FitError(f"{path}:{line}: column {name} holds '{frame[name][bad.idxmax()]}', not a number")
+        frame[name] = converted
+    needed = ["vdd", "shift", "load"] + [f"{edge}_{method}" for method in ("fresh", "aged") for edge in EDGES]
+    for name in needed:
+        values = frame[name].to_numpy(dtype=float)
+        bad = ~np.isfinite(values) | (values < 0) | ((values == 0) & (name != "shift"))
+        if bad.any():
+            line = int(np.argmax(bad)) + 3
+            raise FitError(f"{path}:{line}: column {name} must be finite and positive, not {values[bad][0]}")
+    delvto = frame["set"] == "heldout"
+    for edge in EDGES:
+        values = frame.loc[delvto, f"{edge}_delvto"].to_numpy(dtype=float)
+        if not (np.isfinite(values) & (values > 0)).all():
+            raise FitError(f"{path}: a held-out sample lacks its {edge}_delvto delay")
+    return frame
+
+
+# Domain from the pilot grid
+
+def spreads(pilot: pd.DataFrame, loads: list[float]) -> dict[tuple, float]:
+    """Spread of the aged-to-fresh ratio over the given loads, per supply, shift and edge."""
+    found = {}
+    rows = pilot[pilot["load"].isin(loads)]
+    for (vdd, shift), group in rows.groupby(["vdd", "shift"]):
+        if len(group) < 2:
+            continue
+        for edge in EDGES:
+            ratio = group[f"{edge}_aged"] / group[f"{edge}_fresh"]
+            found[(float(vdd), float(shift), edge)] = float(ratio.max() - ratio.min())
+    return found
+
+
+def worst_spread(found: dict[tuple, float], keep=lambda key: True) -> tuple[float, tuple | None]:
+    """The largest spread among the keys kept, with its key."""
+    best, where = 0.0, None
+    for key, value in found.items():
+        if keep(key) and (where is None or value > best):
+            best, where = value, key
+    return best, where
+
+
+def domain(pilot: pd.DataFrame, vdd_range: tuple[float, float], load_range: tuple[float, float],
+           bound: float = SPREAD_BOUND) -> dict:
+    """The fit's load range: from the lowest pilot load inside the starting range from which the
+    ratio spreads by at most the bound at every supply of the range, up to the range's top.
+
+    The domain never reaches below the starting range, and a flavour with no such load has none.
+    """
+    loads = sorted(float(value) for value in pilot["load"].unique())
+    inside = [load for load in loads if load_range[0] * (1 - 1e-9) <= load <= load_range[1] * (1 + 1e-9)]
+    in_range = lambda key: vdd_range[0] - 1e-9 <= key[0] <= vdd_range[1] + 1e-9
+    if len(inside) < 2 or load_range[1] not in [round(load, 12) for load in inside]:
+        raise FitError(f"the pilot loads {loads} do not span the starting load range {load_range}")
+    low = None
+    for number, load in enumerate(inside[:-1]):
+        value, _ = worst_spread(spreads(pilot, inside[number:]), in_range)
+        if value <= bound:
+            low = load
+            break
+    result = {"vdd_low": vdd_range[0], "vdd_high": vdd_range[1], "load_low": low, "load_high": load_range[1],
+              "bound": bound}
+    if low is None:
+        value, where = worst_spread(spreads(pilot, inside[-2:]), in_range)
+        raise FitError(f"no load range from the pilot grid keeps the ratio's spread within {bound}:"
+                       f" {value:.4f} even between {inside[-2]} and {inside[-1]} pF at {where}")
+    kept = [load for load in loads if low <= load <= load_range[1]]
+    result["spread_inside"], result["spread_inside_at"] = worst_spread(spreads(pilot, kept), in_range)
+    result["spread_start"], result["spread_start_at"] = worst_spread(spreads(pilot, inside), in_range)
+    result["spread_all_loads"], result["spread_all_loads_at"] = worst_spread(spreads(pilot, loads), in_range)
+    below = lambda key: key[0] < vdd_range[0] - 1e-9
+    result["spread_below_vdd"], result["spread_below_vdd_at"] = worst_spread(spreads(pilot, kept), below)
+    return result
+
+
+# The alpha-power model
+
+NAMES = ("k", "cp", "vth0", "alpha", "gamma")
+
+
+@dataclass
+class Model:
+    """D = k (C_L + C_p) Vdd / (Vdd - V_th0 - gamma dVth)^alpha, in ns, pF and V."""
+
+    k: float
+    cp: float
+    vth0: float
+    alpha: float
+    gamma: float
+    errors: dict = field(default_factory=dict)
+
+    def delay(self, vdd, shift, load):
+        vdd, shift, load = (np.asarray(v, dtype=float) for v in (vdd, shift, load))
+        return self.k * (load + self.cp) * vdd / (vdd - self.vth0 - self.gamma * shift) ** self.alpha
+
+    def ratio(self, vdd, shift):
+        vdd, shift = np.asarray(vdd, dtype=float), np.asarray(shift, dtype=float)
+        return ((vdd - self.vth0) / (vdd - self.vth0 - self.gamma * shift)) ** self.alpha
+
+    def first_order(self, vdd, shift):
+        """The first-order relative delay shift, alpha gamma dVth / (Vdd - V_th0)."""
+        vdd, shift = np.asarray(vdd, dtype=float), np.asarray(shift, dtype=float)
+        return self.alpha * self.gamma * shift / (vdd - self.vth0)
+
+    def values(self) -> dict:
+        return {name: getattr(self, name) for name in NAMES}
+
+
+def fit_model(vdd, shift, load, delay, start: dict) -> Model:
+    """Least-squares fit of the model's logarithm to measured delays (lmfit)."""
+    import lmfit
+
+    vdd, shift, load, delay = (np.asarray(v, dtype=float) for v in (vdd, shift, load, delay))
+    if not (len(vdd) == len(shift) == len(load) == len(delay)) or len(vdd) < len(NAMES):
+        raise FitError(f"the fit needs at least {len(NAMES)} delays of equal count, not {len(delay)}")
+    if not (np.isfinite(delay).all() and (delay > 0).all()):
+        raise FitError("the fit was given a delay that is not finite and positive")
+    headroom = float(np.min(vdd))
+    parameters = lmfit.Parameters()
+    parameters.add("k", value=start["k"], min=0)
+    parameters.add("cp", value=start["cp"], min=0, max=float(np.max(load)) * 10)
+    parameters.add("vth0", value=start["vth0"], min=0, max=0.9 * headroom)
+    parameters.add("alpha", value=start["alpha"], min=0.5, max=3.0)
+    parameters.add("gamma", value=start["gamma"], min=-2.0, max=3.0)
+
+    def residual(p):
+        model = Model(*(p[name].value for name in NAMES))
+        drive = vdd - model.vth0 - model.gamma * shift
+        if (drive <= 0).any():
+            return np.full(delay.shape, 1e3)
+        return np.log(model.delay(vdd, shift, load)) - np.log(delay)
+
+    result = lmfit.minimize(residual, parameters, method="least_squares", max_nfev=20000)
+    if not result.success:
+        raise FitError(f"the least-squares fit did not converge: {result.message}")
+    model = Model(*(result.params[name].value for name in NAMES))
+    model.errors = {name: result.params[name].stderr for name in NAMES}
+    return model
+
+
+def start_values(edge: str, vdd_nominal: float, load: np.ndarray, delay: np.ndarray, vdd: np.ndarray) -> dict:
+    vth0, alpha = 0.3 * vdd_nominal, 1.3
+    cp = 0.1 * float(np.min(load))
+    k = float(np.median(delay * (vdd - vth0) ** alpha / ((load + cp) * vdd)))
+    return {"k": k, "cp": cp, "vth0": vth0, "alpha": alpha, "gamma": 1.0 if edge == "rise" else 0.0}
+
+
+def fit_edge(frame: pd.DataFrame, edge: str, vdd_nominal: float) -> Model:
+    """The model of one output edge from the training rows, fresh and aged."""
+    train = frame[frame["set"] == "train"]
+    vdd = np.concatenate([train["vdd"], train["vdd"]])
+    shift = np.concatenate([np.zeros(len(train)), train["shift"]])
+    load = np.concatenate([train["load"], train["load"]])
+    delay = np.concatenate([train[f"{edge}_fresh"], train[f"{edge}_aged"]])
+    return fit_model(vdd, shift, load, delay, start_values(edge, vdd_nominal, load, delay, vdd))
+
+
+# Checks of the fit
+
+def proof(labels, predicted, measured, bound: float = PROOF_BOUND) -> dict:
+    """Predicted against measured ratios at every point: the worst error and whether all lie within."""
+    labels = list(labels)
+    predicted, measured = np.asarray(predicted, dtype=float), np.asarray(measured, dtype=float)
+    if not (len(labels) == len(predicted) == len(measured)) or not labels:
+        raise FitError(f"the proof needs one prediction and one measurement per point"
+                       f" ({len(labels)} labels, {len(predicted)} predicted, {len(measured)} measured)")
+    if not (np.isfinite(predicted).all() and np.isfinite(measured).all()):
+        raise FitError("the proof was given a ratio that is not a number")
+    errors = predicted - measured
+    worst = int(np.argmax(np.abs(errors)))
+    return {"points": len(labels), "worst_error": float(errors[worst]), "worst_point": labels[worst],
+            "misses": int((np.abs(errors) > bound).sum()), "bound": bound,
+            "passed": bool((np.abs(errors) <= bound).all())}
+
+
+def first_order_limit(shifts, errors, bound: float = FIRST_ORDER_BOUND) -> dict:
+    """The largest shift up to which every error lies within the bound, and the first shift past it."""
+    shifts, errors = np.asarray(shifts, dtype=float), np.asarray(errors, dtype=float)
+    if len(shifts) != len(errors) or not len(shifts) or not np.isfinite(errors).all():
+        raise FitError("the first-order limit needs one finite error per shift")
+    order = np.argsort(shifts, kind="stable")
+    missing = np.abs(errors[order]) > bound
+    worst = float(errors[np.argmax(np.abs(errors))])
+    if not missing.any():
+        return {"limit": float(shifts.max()), "first_miss": None, "worst_error": worst, "bound": bound}
+    first = int(np.argmax(missing))
+    miss_shift = float(shifts[order][first])
+    within = shifts[order][:first]
+    within = within[within < miss_shift]
+    return {"limit": float(within.max()) if len(within) else None, "first_miss": miss_shift,
+            "worst_error": worst, "bound": bound}
+
+
+def delvto_difference(frame: pd.DataFrame, edge: str) -> dict:
+    """delvto against gate-source aged delays on the held-out points, in ps and %."""
+    rows = frame[frame["set"] == "heldout"]
+    if rows.empty:
+        raise FitError("no held-out sample to compare delvto with")
+    gate = rows[f"{edge}_aged"].to_numpy(dtype=float)
+    delvto = rows[f"{edge}_delvto"].to_numpy(dtype=float)
+    picoseconds = (delvto - gate) * 1e3
+    percent = (delvto - gate) / gate * 100
+    worst = int(np.argmax(np.abs(percent)))
+    return {"worst_ps": float(picoseconds[np.argmax(np.abs(picoseconds))]), "worst_percent": float(percent[worst]),
+            "mean_ps": float(picoseconds.mean()), "mean_percent": float(percent.mean()),
+            "worst_point": int(rows["index"].iloc[worst]), "worst_sample": sample_of(rows.iloc[worst])}
+
+
+def sample_of(row) -> dict:
+    return {name: float(row[name]) for name in ("vdd", "shift", "load")}
+
+
+# Measurement
+
+def split(points: list, parts: int) -> list[list]:
+    """Points dealt round-robin into at most `parts` non-empty sweeps."""
+    return [chunk for chunk in (points[number::parts] for number in range(max(1, parts))) if chunk]
+
+
+def measure(items: dict[str, Setup], plans: dict[str, list[dict]], runner: spice.Runner, parts: int,
+            stage: str, report=print) -> tuple[dict[str, tuple[list[dict], list[str]]], dict]:
+    """Simulate every flavour's plan in `parts` sessions per flavour; rows and errors per flavour.
+
+    Session names carry no stage, so the sample stage reuses the pilot's processes and models.
+    """
+    sweeps, planned, owner = [], {}, {}
+    for flavour, item in items.items():
+        planned[flavour] = points_of(item, plans[flavour])
+        chunks = split([point for point, _ in planned[flavour].values()], parts)
+        for number, chunk in enumerate(chunks, 1):
+            sweep = spice.Sweep(f"fit/{flavour}/{stage}/{number}", item.header, chunk,
+                                session=f"fit/{flavour}/{number}")
+            sweeps.append(sweep)
+            owner[sweep.name] = flavour
+    stats = {"loads": 0, "transients": 0, "analysis_s": 0.0, "cached": 0, "points": 0, "rejected": []}
+
+    def done(sweep, result):
+        for name in ("loads", "transients", "analysis_s", "cached"):
+            stats[name] += getattr(result, name)
+        stats["points"] += len(sweep.points)
+        stats["rejected"] += result.rejected
+        report(f"  {sweep.name}: {len(sweep.points) - len(result.errors)} of {len(sweep.points)} points"
+               f" measured ({result.cached} from the cache, {len(result.errors)} failed), {result.loads}"
+               f" model load(s), {result.transients} transients, analysis {result.analysis_s:.1f} s", flush=True)
+
+    results = runner.simulate(sweeps, on_done=done)
+    found = {}
+    for flavour, item in items.items():
+        merged = spice.SweepResult(f"fit/{flavour}/{stage}")
+        for sweep in sweeps:
+            if owner[sweep.name] == flavour:
+                result = results[sweep.name]
+                merged.values.update(result.values)
+                merged.errors.update(result.errors)
+                merged.keys.update(result.keys)
+        found[flavour] = measured_rows(item, planned[flavour], merged)
+    return found, stats
+
+
+# Analysis of one flavour
+
+def ratios(frame: pd.DataFrame, edge: str) -> np.ndarray:
+    return (frame[f"{edge}_aged"] / frame[f"{edge}_fresh"]).to_numpy(dtype=float)
+
+
+def analyse(item: Setup, frame: pd.DataFrame, region: dict) -> dict:
+    """Fit, held-out proof, first-order limit and delvto difference per output edge."""
+    heldout = frame[frame["set"] == "heldout"]
+    samples = frame[frame["set"].isin(["train", "heldout"])]
+    if len(frame[frame["set"] == "train"]) != TRAIN_COUNT or len(heldout) != HELDOUT_COUNT:
+        raise FitError(f"{item.flavour}: the samples hold {len(frame[frame['set'] == 'train'])} training and"
+                       f" {len(heldout)} held-out points, not {TRAIN_COUNT} and {HELDOUT_COUNT}")
+    found = {"flavour": item.flavour, "cell": item.cell, "corner": item.corner["name"], "domain": region,
+             "shift_default": item.shift_default, "shift_max": item.shift_max, "edges": {}}
+    nominal = config.flavour(item.flavour)["vdd"]
+    for edge in EDGES:
+        model = fit_edge(frame, edge, nominal)
+        predicted = model.ratio(heldout["vdd"], heldout["shift"])
+        measured = ratios(heldout, edge)
+        labels = [f"heldout/{index:03d}" for index in heldout["index"]]
+        checked = proof(labels, predicted, measured)
+        checked["worst_sample"] = sample_of(heldout.iloc[labels.index(checked["worst_point"])])
+        first = model.first_order(samples["vdd"], samples["shift"]) - (ratios(samples, edge) - 1)
+        delay_errors = np.concatenate([
+            model.delay(heldout["vdd"], 0.0, heldout["load"]) / heldout[f"{edge}_fresh"] - 1,
+            model.delay(heldout["vdd"], heldout["shift"], heldout["load"]) / heldout[f"{edge}_aged"] - 1])
+        found["edges"][edge] = {
+            "model": model.values(), "stderr": model.errors,
+            "alpha_in_range": bool(1 < model.alpha < 2),
+            "delay_error_percent": float(100 * delay_errors[np.argmax(np.abs(delay_errors))]),
+            "proof": checked, "errors": [float(v) for v in predicted - measured],
+            "first_order": first_order_limit(samples["shift"], first),
+            "delvto": delvto_difference(frame, edge),
+            "published": checked["passed"],
+        }
+    return found
+
+
+def plot_errors(summary: dict, folder: Path) -> list[Path]:
+    """One histogram of held-out ratio errors per flavour and edge."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    written = []
+    for edge, entry in summary["edges"].items():
+        figure, axes = plt.subplots(figsize=(5, 3.2))
+        axes.hist(entry["errors"], bins=20, color="0.4")
+        for sign in (-1, 1):
+            axes.axvline(sign * entry["proof"]["bound"], color="red", linestyle="--", linewidth=1)
+        axes.set_xlabel("predicted minus simulated aged-to-fresh ratio")
+        axes.set_ylabel("held-out points")
+        axes.set_title(f"{summary['cell']}, {edge} output")
+        figure.tight_layout()
+        path = folder / f"fit-{summary['flavour']}-{edge}.png"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        figure.savefig(path, dpi=100)
+        plt.close(figure)
+        written.append(path)
+    return written
+
+
+def miss_key(flavour: str, edge: str) -> str:
+    """The pending key of a flavour and edge left out of the published fit."""
+    return f"fit:model:{flavour}/{edge}"
