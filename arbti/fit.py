@@ -557,6 +557,8 @@ def measure(items: dict[str, Setup], plans: dict[str, list[dict]], runner: spice
                                 session=f"fit/{flavour}/{number}")
             sweeps.append(sweep)
             owner[sweep.name] = flavour
+    # Sweeps whose process is still open go first, so that fewer models load again
+    sweeps.sort(key=lambda sweep: sweep.session not in runner.sessions)
     stats = {"loads": 0, "transients": 0, "analysis_s": 0.0, "cached": 0, "points": 0, "rejected": []}
 
     def done(sweep, result):

@@ -456,6 +456,7 @@ class Runner:
         # Digests of the trees that deck headers reach; runners of one run may share them
         self.trees: dict = {} if trees is None else trees
         self._busy: set[str] = set()
+        self._opening: set[str] = set()
         self._used: dict[str, int] = {}
         self._clock = 0
         self._lock = threading.Lock()
@@ -483,13 +484,15 @@ class Runner:
             if session is not None and session.header == header:
                 return session, []
             closing = [self.sessions.pop(name)] if session is not None else []
-            while len(self.sessions) >= self.workers:
+            # A session still starting in another thread holds its place too
+            while len(self.sessions) + len(self._opening) >= self.workers:
                 idle = [each for each in self.sessions if each not in self._busy]
                 if not idle:
-                    raise SpiceError(f"{len(self.sessions)} ngspice processes are busy at the limit of"
-                                     f" {self.workers}; a session cannot open")
+                    raise SpiceError(f"{len(self.sessions) + len(self._opening)} ngspice processes are busy"
+                                     f" at the limit of {self.workers}; a session cannot open")
                 oldest = min(idle, key=lambda each: self._used[each])
                 closing.append(self.sessions.pop(oldest))
+            self._opening.add(name)
             return None, closing
 
     def _session_run(self, sweep: Sweep, session_name: str) -> SweepResult:
@@ -499,9 +502,13 @@ class Runner:
                 old.close()
             loads = 0
             if session is None:
-                session = Session(session_name, sweep.header, BUILD / "runs" / _folder_name(session_name))
-                with self._lock:
-                    self.sessions[session_name] = session
+                try:
+                    session = Session(session_name, sweep.header, BUILD / "runs" / _folder_name(session_name))
+                finally:
+                    with self._lock:
+                        self._opening.discard(session_name)
+                        if session is not None:
+                            self.sessions[session_name] = session
                 loads = 1
             result = session.run(sweep)
         finally:

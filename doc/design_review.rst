@@ -26,8 +26,11 @@ First review
      - high
      - The fit's domain is the load-dominated region found by a pilot grid, with the spread
        outside it reported. Derates never use the fit.
-     - Not built. ``fit.py`` with its pilot grid and held-out proof will cover it
-       (``unbuilt:fit/pilot``, ``unbuilt:fit/model``).
+     - ``arbti/fit.py`` (``doc/fit.rst``). The pilot grid moved the 1.8 V flavours' lowest load
+       from 30 fF to 100 fF, where the ratio's spread over load stays within 0.01, and every
+       flavour and edge then met the held-out proof, in the run that ``reports/fit.md`` names.
+       ``test_domain_moves_up_when_the_spread_is_just_past_the_bound``,
+       ``test_proof_passes_at_the_bound_and_fails_just_past``.
    * - R2
      - The largest ratio over the whole table set the SDC derate to about 2, from entries with a
        1.5 ns input into 0.5 fF, and made a six-inverter chain 37 % to 49 % slow.
@@ -166,7 +169,8 @@ the audit together and looked for faults between them.
    * - D5
      - The audit mixes the fit's α with a V_th0 measured at another slew and load.
      - Not built. The audit will take α, γ and V_th0 from the fit together, or the measured V_th0
-       with bounds set from measured ratios.
+       with bounds set from measured ratios. The fit now writes the three of each published
+       flavour and edge together to ``build/reports/fit.json``.
      - ``unbuilt:audit``
 
 Review of the first cells
@@ -258,8 +262,11 @@ case is a test that failed before its fix.
        smaller, busy or idle. Cells run side by side on processes of their own. We also found
        that each ngspice process ran BSIM4 on two OpenMP threads, since ngspice's
        ``num_threads`` defaults to 2 whatever ``OMP_NUM_THREADS`` says, so every session now sets
-       it to 1.
+       it to 1. The fit later showed three processes under a limit of two, because two pool
+       threads could both claim a place before either process had started. A session that is
+       still starting now holds its place.
      - ``test_a_runner_never_keeps_more_ngspice_processes_than_its_limit``,
+       ``test_sessions_opening_side_by_side_stay_within_the_limit``,
        ``test_the_job_count_never_exceeds_the_cores``,
        ``test_cells_at_once_times_processes_per_cell_stay_within_the_limit``,
        ``test_an_ngspice_session_runs_one_thread``.

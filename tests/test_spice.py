@@ -1,6 +1,8 @@
 import json
 import math
 import shutil
+import threading
+import time
 from pathlib import Path
 
 import pytest
@@ -404,6 +406,37 @@ def test_a_runner_never_keeps_more_ngspice_processes_than_its_limit(rc, monkeypa
             result = runner.simulate([rc_sweep(rc, name, targets=(target,))])[f"tests/spice/{name}"]
             assert result.errors == {}
         assert len(runner.sessions) <= 2
+    assert most[0] == 2
+    assert live == set()
+
+
+def test_sessions_opening_side_by_side_stay_within_the_limit(rc, monkeypatch):
+    live, most = set(), [0]
+    lock = threading.Lock()
+    opened, closed = spice.Session.__init__, spice.Session.close
+
+    def open_slowly(self, *arguments, **named):
+        # Both pool threads claim their place before either process exists
+        time.sleep(0.5)
+        opened(self, *arguments, **named)
+        with lock:
+            live.add(id(self))
+            most[0] = max(most[0], len(live))
+
+    def close_counted(self):
+        with lock:
+            live.discard(id(self))
+        closed(self)
+
+    monkeypatch.setattr(spice.Session, "__init__", open_slowly)
+    monkeypatch.setattr(spice.Session, "close", close_counted)
+    with spice.Runner(2) as runner:
+        first = [rc_sweep(rc, "side-a", targets=(0.3,)), rc_sweep(rc, "side-b", targets=(0.4,))]
+        second = [rc_sweep(rc, "side-c", targets=(0.6,)), rc_sweep(rc, "side-d", targets=(0.7,))]
+        for sweeps in (first, second):
+            results = runner.simulate(sweeps)
+            assert all(result.errors == {} for result in results.values())
+        assert sorted(runner.sessions) == ["tests/spice/side-c", "tests/spice/side-d"]
     assert most[0] == 2
     assert live == set()
 

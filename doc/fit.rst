@@ -1,0 +1,113 @@
+Alpha-power fit
+===============
+
+``arbti/fit.py`` fits the alpha-power delay of each flavour's inverter, fresh and aged, and proves
+the fit on samples it was not fitted to. The derates never use the fit. It tells us how the ageing
+of a delay scales with supply and shift, and it gives the ageing audit a first-order prediction
+whose parameters were fitted together. ``python -m arbti fit`` (``make fit``) runs it, and
+``make check`` includes it. The figures of the last recorded run are in ``reports/fit.md``, which
+names that run.
+
+Circuit
+-------
+
+The inverter is the own cell ``arbti_inv_<flavour>``, written by ``arbti/cells.py`` with its shift
+source at 0 V to ``build/fit/<flavour>/``. ``spice/decks/fit_inverter.sp`` loads the models at the
+fit's corner (``tt_025C_1v80`` unless ``--corner`` says otherwise), drives input A with a straight
+ramp of 50 ps from 20 % to 80 % and loads Y with a capacitor. A point is one supply and one load:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - run
+     - what the point does
+   * - fresh
+     - the shift source at 0 V and the PMOS ``delvto`` as the kit sets it
+   * - aged
+     - the shift source ``Vnbti_mp_a`` at the sample's shift, altered in place
+   * - delvto
+     - held-out points only: the source at 0 V and the PMOS ``delvto`` lowered by the shift, then
+       set back to the kit's value
+   * - pilot shifts
+     - pilot points only: one aged run at each of the three pilot shifts, sharing one fresh run
+
+Each run is one transient in which the input rises and then falls. Delays run from 50 % of the
+input to 50 % of the output and are named by the output edge, so ``rise`` is the edge that the
+PMOS drives. The output must settle within 1 % of a rail before each input edge and at the end,
+otherwise the point fails with its supply and load. Settling time and the largest time step follow
+the load as in the characteriser.
+
+Domain
+------
+
+The starting domain comes from ``data/flavours.toml``: ``fit_vdd`` for the supply, ``fit_load``
+for the load, and shifts from 0 to 1.2 times the largest shift of the profile on the inverter. The
+pilot grid crosses ``pilot_vdd`` (the range and one step below it), ``pilot_loads`` (the range and
+three loads below it) and 0.4, 0.8 and 1.2 times the profile's shift.
+
+The domain's lowest load is the lowest pilot load inside ``fit_load`` from which the aged-to-fresh
+ratio spreads by at most 0.01 over the loads above it, at every pilot supply of the range, every
+shift and both edges. A constant ratio then lies within 0.005 of every load, which leaves the rest
+of the 0.01 proof bound to the model's supply and shift terms. The domain never reaches below
+``fit_load``, and a flavour without such a load fails. The report gives the spread in the domain,
+over the starting loads, over all six loads and at the supply below the range.
+
+Samples and model
+-----------------
+
+160 training samples and 40 held-out samples of supply, shift and load (log-uniform) come from
+two Latin-hypercube draws with the fixed seeds 1 and 2, rounded to six digits. Each sample runs
+fresh and aged. The measured delays go to ``build/fit/<flavour>/samples.csv`` and the pilot grid
+to ``pilot.csv``, and the fit reads them back from there, so a missing or garbled file fails
+before any fit.
+
+The model is D = k (C_L + C_p) Vdd / (Vdd − V_th0 − γ ΔV_th)^α, with D in ns, C in pF and
+voltages in V. We fit k, C_p, V_th0, α and γ per flavour and output edge with lmfit
+(``least_squares``) on the logarithm of the 320 training delays, so that every delay weighs by its
+relative error. α lies in 0.5 to 3 and γ in −2 to 3 during the fit, and the report says whether α
+lies in (1, 2).
+
+Checks
+------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - check
+     - rule
+   * - held-out proof
+     - the ratio ((Vdd − V_th0)/(Vdd − V_th0 − γ ΔV_th))^α lies within 0.01 of the simulated
+       aged-to-fresh ratio at every held-out sample; a flavour and edge that misses is left out of
+       the published fit and must stand on ``signoff/pending`` as ``fit:model:<flavour>/<edge>``
+       with its worst error
+   * - first-order relation
+     - α γ ΔV_th / (Vdd − V_th0) with the edge's fitted parameters against the simulated ratio
+       minus 1 at every training and held-out sample; reported with its worst error and the
+       largest shift below the first sample that misses 0.01
+   * - delvto
+     - the delvto delay minus the gate-source delay at every held-out sample, in ps and %, mean
+       and worst
+
+``python -m arbti fit`` exits 1 when a flavour and edge is left out and not listed, or when a
+listed ``fit:model`` row of a flavour it ran now passes, and 2 when a point fails. The held-out
+proof itself (``fit:heldout``) may never stand on the list.
+
+Outputs
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - file
+     - contents
+   * - ``build/fit/<flavour>/pilot.csv``, ``samples.csv``
+     - the measured delays of every point, with its run key
+   * - ``build/reports/fit.json``
+     - domain, parameters, proof, first-order limit, delvto difference and run figures
+   * - ``build/reports/fit-<flavour>-<edge>.png``
+     - histogram of the held-out ratio errors
+   * - ``reports/fit.md``
+     - the committed summary, written by ``scripts/report_fit.py``

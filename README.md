@@ -11,7 +11,7 @@ comments which inputs produced its shifts.
 | command | what it does |
 |---|---|
 | `make derates` | the main job on the default profile `ten-year-105C`: fresh and aged tables and Liberty at `tt_025C_1v80`, then `signoff run signoff/arbti.toml` and the pending list |
-| `make check` | the tests, the same characterisation, `signoff run` and the pending list; `.ci/run` calls it |
+| `make check` | the tests, the alpha-power fit with its held-out proof, the same characterisation, `signoff run` and the pending list; `.ci/run` calls it |
 
 `.ci/run` installs what CI needs (Debian packages and the pinned Python packages in a venv under
 `build/`), runs `make check` and prints `signoff/pending`. It passes with an empty HOME.
@@ -37,13 +37,13 @@ each of them at that version.
 
 | path | contents |
 |---|---|
-| `arbti/` | `nbti` (threshold shift), `cells` (netlists), `spice` (decks, cache, workers), `characterise`, `liberty`, `table`, `pending`, `files` (output writing), `cli` |
+| `arbti/` | `nbti` (threshold shift), `cells` (netlists), `spice` (decks, cache, workers), `characterise`, `liberty`, `table`, `fit` (alpha-power fit and its held-out proof), `pending`, `files` (output writing), `cli` |
 | `spice/cells/`, `spice/decks/` | cell templates and deck templates |
 | `data/` | flavours, corners, NBTI parameter sets and mission profiles |
 | `signoff/` | `signoff` configurations and the pending list |
-| `scripts/` | generators of committed files (`rd-h-matched`, the first-cells report) |
+| `scripts/` | generators of committed files (`rd-h-matched`, the first-cells report, the fit report) |
 | `tests/` | pytest; `tests/cases/` holds inputs we write |
-| `doc/` | the hand calculation of the shift and the design review table |
+| `doc/` | the hand calculation of the shift, the characterisation, the fit and the design review table |
 | `reports/` | short reports, each naming the run that made it |
 
 Nothing under `build/` is committed. `build/netlists/<corner>/<cell>.sp` is the netlist that both
@@ -56,6 +56,7 @@ and of every file it reaches.
 ```
 python -m arbti shift                         # PMOS shift of each flavour under the default profile
 python -m arbti characterise --cells arbti_inv_01v8 --corner tt_025C_1v80
+python -m arbti fit                           # pilot grid, fit, held-out proof and delvto of every flavour
 python -m arbti pending                       # print the open rows; fails if an accuracy gate stands there
 ```
 
@@ -66,7 +67,7 @@ over once its processes outnumber the cores. Each ngspice process runs on one th
 moves the point cache. Each cell at each corner keeps one ngspice process in pipe mode through all
 of its refinement passes, so the models load once per cell and corner, and the characteriser
 prints a line as each cell, corner and pass finishes. `doc/characterisation.rst` describes the
-decks and measurements.
+decks and measurements, and `doc/fit.rst` the fit, its domain and its proof.
 
 A point comes from the cache only when its entry passes its own digest. An entry that fails it, or
 does not parse, is named by path and simulated again. ngspice is started with `-n`, so no
