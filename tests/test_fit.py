@@ -306,3 +306,28 @@ def test_delvto_agrees_with_the_gate_source_at_one_point(tmp_path, monkeypatch):
     assert abs(delvto - gate) < 0.03
     assert abs(values["fall_aged"] / values["fall_fresh"] - 1) < 0.01
     assert abs(values["fall_delvto"] / values["fall_fresh"] - 1) < 0.01
+
+
+# Settling and the flavour's fit data
+
+@pytest.mark.parametrize("low, high, problem", [
+    (0.017, 1.783, None),
+    (0.0181, 1.79, "not settled low"),
+    (0.0, 1.7819, "not settled high"),
+])
+def test_an_output_must_settle_within_one_percent(low, high, problem):
+    found = fit.settled({"low_aged": low, "high_aged": high}, "aged", 1.8)
+    assert (found is None) if problem is None else (problem in found)
+
+
+@pytest.mark.parametrize("key, value, message", [
+    ("fit_load", [0.3, 0.03], "two increasing"),
+    ("fit_load", None, "two increasing"),
+    ("pilot_vdd", [1.4, 1.6, 1.8], "4 increasing"),
+    ("pilot_loads", [0.001, 0.003, 0.01, 0.03, 0.1, "0.3"], "6 increasing"),
+])
+def test_garbled_fit_data_of_a_flavour_fails(monkeypatch, key, value, message):
+    flavour = dict(config.flavour("01v8"), **{key: value})
+    monkeypatch.setattr(config, "flavour", lambda name: flavour)
+    with pytest.raises(fit.FitError, match=message):
+        fit.setup("01v8", "tt_025C_1v80", 0.165)
