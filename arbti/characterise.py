@@ -25,7 +25,10 @@ REFINE_PERCENT = 3.75
 REFINE_PS = 1.5
 ARC_PERCENT = 5.0
 ARC_PS = 2.0
-PASSES = 3
+
+# Three passes left the aged arbti_nor2_01v8_lvt rise transition 3.52 ps off on 70.11 ps at
+# 0.142 ns and 0.5 fF, just past the arc bound, so a fourth pass may add points
+PASSES = 4
 
 # Reference entry for pin capacitance (nearest index values)
 CAPACITANCE_SLEW = 0.05

@@ -8,12 +8,13 @@ import sys
 import time
 from pathlib import Path
 
-from . import cells, characterise, config, files, fit, liberty, nbti, pending, spice
+from . import cells, characterise, config, files, fit, liberty, mapping, nbti, pending, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 REPORTS = ROOT / "build" / "reports"
 LIBRARIES = ROOT / "build" / "lib"
-DEFAULT_CELLS = ["arbti_inv_01v8", "arbti_nand2_01v8", "arbti_nor2_01v8"]
+FLAVOURS = ("01v8", "01v8_lvt", "01v8_hvt", "g5v0d10v5")
+DEFAULT_CELLS = [cells.cell_name(kind, flavour) for flavour in FLAVOURS for kind in cells.KINDS]
 
 
 def library_name(flavour: str, corner: str) -> str:
@@ -44,12 +45,13 @@ def unlisted_misses(misses: dict[str, str], rows: dict[str, str]) -> list[str]:
     return sorted(miss_key(name) for name in misses if not pending.covers(rows, miss_key(name)))
 
 
-def outputs(names: list[str], base: str, aged: str) -> list[Path]:
-    """Every file that a characterisation of these cells at one corner writes."""
+def outputs(names: list[str], base: str, corner_of: dict[str, dict], suffix: str) -> list[Path]:
+    """Every file that a characterisation of these cells at their corners writes."""
     found = [REPORTS / f"characterise-{base}.json"]
     for cell in names:
         _, flavour = cells.split_name(cell)
-        for corner in (base, aged):
+        fresh = corner_of[cell]["name"]
+        for corner in (fresh, f"{fresh}_{suffix}"):
             found += [cells.netlist_path(corner, cell), characterise.TABLES / corner / f"{cell}.json",
                       library_path(flavour, corner)]
     return sorted(set(found))
@@ -59,30 +61,35 @@ def run_characterise(arguments) -> int:
     profile = nbti.load_profile(arguments.profile)
     parameters = nbti.load_parameter_set(arguments.set)
     names = arguments.cells.split(",") if arguments.cells else DEFAULT_CELLS
+
+    # The corner given names the process and temperature; each cell runs at its supply's corner
     base = arguments.corner
-    aged_name = f"{base}_{profile.suffix}"
-    corner_of = {cell: config.corner(base, config.flavour(cells.split_name(cell)[1])["supply"])
+    corner_of = {cell: config.corner_for(base, config.flavour(cells.split_name(cell)[1])["supply"])
                  for cell in names}
+    kits = sorted({corner["kit_liberty"] for corner in corner_of.values()})
+    if len(kits) != 1:
+        raise config.ConfigError(f"the corners of {base} take units from {len(kits)} kit Liberty files"
+                                 f" ({', '.join(kits)}); one characterisation needs one")
+    kit = liberty.kit_header(liberty.kit_path(kits[0]))
 
     # Earlier outputs go first, so that a run stopped halfway leaves none of them behind
-    removed = files.remove(outputs(names, base, aged_name))
+    removed = files.remove(outputs(names, base, corner_of, profile.suffix))
     if removed:
         print(f"characterise {base}: removed {len(removed)} output(s) of the previous run")
 
     # Netlists, fresh and aged
     jobs, shifts = [], {}
-    kit = None
     for cell in names:
         kind, flavour_name = cells.split_name(cell)
         corner = corner_of[cell]
-        if kit is None:
-            kit = liberty.kit_header(liberty.kit_path(corner["kit_liberty"]))
-        fresh = cells.write_netlist(cell, base, None, f"{cell} at {base}, fresh; written by arbti.cells")
+        fresh_name = corner["name"]
+        aged_name = f"{fresh_name}_{profile.suffix}"
+        fresh = cells.write_netlist(cell, fresh_name, None, f"{cell} at {fresh_name}, fresh; written by arbti.cells")
         shifts[cell] = aged_shifts(cell, corner["process"], profile, parameters)
         aged = cells.write_netlist(cell, aged_name, shifts[cell],
                                    f"{cell} at {aged_name}, aged by {profile.name} with"
                                    f" {parameters.name}; written by arbti.cells")
-        variants = [characterise.Variant("fresh", base, fresh), characterise.Variant("aged", aged_name, aged)]
+        variants = [characterise.Variant("fresh", fresh_name, fresh), characterise.Variant("aged", aged_name, aged)]
         for variant in variants:
             variant.header = characterise.header_text(cell, kind, corner, variant.netlist)
         slews, loads = characterise.base_axes()
@@ -166,10 +173,10 @@ def run_fit(arguments) -> int:
     # Setup: the default profile's shift sets each flavour's shift range
     items = {}
     for name in names:
-        corner = config.corner(arguments.corner, config.flavour(name)["supply"])
+        corner = config.corner_for(arguments.corner, config.flavour(name)["supply"])
         largest = max(nbti.device_shift(name, corner["process"], profile, parameters, pin).volts
                       for pin in cells.KINDS["inv"].pmos.values())
-        items[name] = fit.setup(name, arguments.corner, largest)
+        items[name] = fit.setup(name, corner["name"], largest)
         fit.prepare(items[name])
     removed = files.remove([fit.FIT / name / f"{stage}.csv" for name in names for stage in ("pilot", "samples")]
                            + [REPORTS / "fit.json"] + [REPORTS / f"fit-{name}-{edge}.png" for name in names
@@ -250,11 +257,30 @@ def run_fit(arguments) -> int:
     return 2 if failures else (1 if unlisted or stale else 0)
 
 
+def run_map(arguments) -> int:
+    profile = nbti.load_profile(arguments.profile)
+    libraries = []
+    for flavour in arguments.flavours.split(","):
+        corner = config.corner_for(arguments.corner, config.flavour(flavour)["supply"])
+        for name in (corner["name"], f"{corner['name']}_{profile.suffix}"):
+            libraries.append(library_path(flavour, name))
+    files.remove([REPORTS / f"map-{arguments.corner}.json"])
+    counts, failures = mapping.map_all(libraries)
+    report = {"design": str(mapping.DESIGN.relative_to(ROOT)), "counts": counts, "failures": failures}
+    files.replace_text(REPORTS / f"map-{arguments.corner}.json", json.dumps(report, indent=1))
+    for name, found in counts.items():
+        cells_text = ", ".join(f"{count} {cell}" for cell, count in found.items())
+        print(f"map {name}: {sum(found.values())} cells ({cells_text})")
+    for name, reason in failures.items():
+        print(f"map {name}: FAILED, {reason}", file=sys.stderr)
+    return 1 if failures else 0
+
+
 def run_shift(arguments) -> int:
     profile = nbti.load_profile(arguments.profile)
     parameters = nbti.load_parameter_set(arguments.set)
     for flavour in arguments.flavours.split(","):
-        corner = config.corner(arguments.corner, config.flavour(flavour)["supply"], profile.suffix)
+        corner = config.corner_for(arguments.corner, config.flavour(flavour)["supply"])
         shift = nbti.device_shift(flavour, corner["process"], profile, parameters, None)
         print(f"{flavour}: {shift.comment()}")
     return 0
@@ -289,10 +315,16 @@ def main(argv: list[str] | None = None) -> int:
     step.add_argument("--corner", default="tt_025C_1v80")
     step.add_argument("--profile", default="ten-year-105C")
     step.add_argument("--set", default="rd-predictive", help="NBTI parameter set")
-    step.add_argument("--flavours", default="01v8,01v8_lvt,01v8_hvt,g5v0d10v5")
+    step.add_argument("--flavours", default=",".join(FLAVOURS))
     step.add_argument("--jobs", type=int, default=None,
                       help="ngspice processes at once (default ARBTI_JOBS or the cores, never more than the cores)")
     step.set_defaults(run=run_fit)
+
+    step = commands.add_parser("map", help="map the small design with every written Liberty (Yosys, abc)")
+    step.add_argument("--corner", default="tt_025C_1v80")
+    step.add_argument("--profile", default="ten-year-105C")
+    step.add_argument("--flavours", default=",".join(FLAVOURS))
+    step.set_defaults(run=run_map)
 
     step = commands.add_parser("shift", help="print the PMOS shift of each flavour")
     step.add_argument("--corner", default="tt_025C_1v80")
@@ -308,6 +340,7 @@ def main(argv: list[str] | None = None) -> int:
     try:
         return arguments.run(arguments)
     except (spice.SpiceError, config.ConfigError, nbti.NbtiError, liberty.LibertyError,
-            characterise.CharacteriseError, cells.CellError, pending.PendingError, fit.FitError) as error:
+            characterise.CharacteriseError, cells.CellError, pending.PendingError, fit.FitError,
+            mapping.MappingError) as error:
         print(f"arbti {arguments.command}: {error}", file=sys.stderr)
         return 2

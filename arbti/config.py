@@ -54,13 +54,24 @@ def flavour(name: str) -> dict:
     return table[name]
 
 
+def supply_word(vdd: float) -> str:
+    """Vdd as a corner name writes it: 1.8 V is 1v80, 3.3 V is 3v30."""
+    hundredths = round(vdd * 100)
+    return f"{hundredths // 100}v{hundredths % 100:02d}"
+
+
 def corners(path: Path = DATA / "corners.toml") -> dict[str, dict]:
     table = load_toml(path)
     for name, corner in table.items():
         where = f"{path}: [{name}]"
         require(corner, "process", where, str)
         require(corner, "temperature", where)
-        require(corner, "vdd", where, dict)
+        require(corner, "supply", where, str)
+        require(corner, "vdd", where)
+        require(corner, "kit_liberty", where, str)
+        if not name.endswith("_" + supply_word(corner["vdd"])):
+            raise ConfigError(f"{where}: the name must end in _{supply_word(corner['vdd'])}, its Vdd")
+        corner["vdd"] = float(corner["vdd"])
         corner["name"] = name
     return table
 
@@ -72,8 +83,8 @@ def check_suffix(suffix, where: str) -> str:
     return suffix
 
 
-def corner(name: str, supply: str = "1v8", suffix: str | None = None) -> dict:
-    """A timing corner by name.
+def corner(name: str, supply: str | None = None, suffix: str | None = None) -> dict:
+    """A timing corner by name, and the supply class it must serve when one is given.
 
     A corner of data/corners.toml is fresh. With a profile's suffix, the corner name followed by
     "_" and the suffix is the aged form of that corner. Every other name is unknown.
@@ -95,10 +106,26 @@ def corner(name: str, supply: str = "1v8", suffix: str | None = None) -> dict:
     base = known[name]
 
     entry = dict(table[base])
-    if supply not in entry["vdd"]:
-        raise ConfigError(f"corner '{base}' gives no Vdd for supply class '{supply}'")
-    entry["vdd"] = float(entry["vdd"][supply])
+    if supply is not None and supply != entry["supply"]:
+        raise ConfigError(f"corner '{base}' serves supply class '{entry['supply']}', not '{supply}'")
     entry["base"] = base
     entry["name"] = name
     entry["aged"] = name != base
     return entry
+
+
+def corner_for(name: str, supply: str, suffix: str | None = None) -> dict:
+    """The corner of another supply class at the process and temperature of a named corner.
+
+    tt_025C_1v80 for supply class 5v0 is tt_025C_3v30; an aged name gives the aged sibling.
+    """
+    given = corner(name, None, suffix)
+    siblings = [entry for entry in corners().values()
+                if (entry["process"], entry["temperature"]) == (given["process"], given["temperature"])
+                and entry["supply"] == supply]
+    if len(siblings) != 1:
+        found = ", ".join(entry["name"] for entry in siblings) or "none"
+        raise ConfigError(f"corner '{given['base']}' has {len(siblings)} sibling(s) for supply class"
+                          f" '{supply}' ({found}); data/corners.toml needs exactly one")
+    base = siblings[0]["name"]
+    return corner(f"{base}_{suffix}" if given["aged"] else base, supply, suffix)

@@ -85,9 +85,12 @@ def _axis(flavour: dict, key: str, count: int) -> list[float]:
 
 
 def setup(flavour_name: str, corner_name: str, shift_default: float) -> Setup:
-    """The fit's domain limits and pilot axes of one flavour, from data/flavours.toml."""
+    """The fit's domain limits and pilot axes of one flavour, from data/flavours.toml.
+
+    The corner names the process and temperature; the flavour's supply picks its sibling.
+    """
     flavour = config.flavour(flavour_name)
-    corner = config.corner(corner_name, flavour["supply"])
+    corner = config.corner_for(corner_name, flavour["supply"])
     if corner["aged"]:
         raise FitError(f"the fit runs at a fresh corner, not {corner_name}")
     if not (math.isfinite(shift_default) and shift_default > 0):

@@ -28,6 +28,11 @@ CELL_LOAD_UNIT = (1.0, "pf")
 
 DELAY_TEMPLATE = "arbti_delay"
 ENERGY_TEMPLATE = "arbti_energy"
+
+
+def template_name(base: str, arc: dict) -> str:
+    """The template of an arc's tables, named by its grid size, such as arbti_delay_7x8."""
+    return f"{base}_{len(arc['index_1'])}x{len(arc['index_2'])}"
 TIMING_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 POWER_TABLES = ("rise_power", "fall_power")
 SENSES = ("positive_unate", "negative_unate", "non_unate")
@@ -323,14 +328,14 @@ def _write_cell(out: _Lines, cell: dict) -> None:
         out.add(f'timing_sense : "{arc["timing_sense"]}";')
         out.add('timing_type : "combinational";')
         for kind in TIMING_TABLES:
-            out.table(kind, DELAY_TEMPLATE, arc["index_1"], arc["index_2"], arc[kind], where)
+            out.table(kind, template_name(DELAY_TEMPLATE, arc), arc["index_1"], arc["index_2"], arc[kind], where)
         out.close()
     for arc in cell["arcs"]:
         where = f"cell {name} arc {arc['related_pin']}"
         out.open("internal_power ()")
         out.add(f'related_pin : "{arc["related_pin"]}";')
         for kind in POWER_TABLES:
-            out.table(kind, ENERGY_TEMPLATE, arc["index_1"], arc["index_2"], arc[kind], where)
+            out.table(kind, template_name(ENERGY_TEMPLATE, arc), arc["index_1"], arc["index_2"], arc[kind], where)
         out.close()
     out.close()
     out.close()
@@ -378,6 +383,12 @@ def write_library(tables: list[dict], header: dict, path, library_name: str, cor
     ageing = f"ageing {profile} with parameter set {parameter_set}" if aged else "fresh"
     out = _Lines()
     out.add(f"/* arbti, corner {corner['name']}, {ageing}, {ngspice_version} */")
+    source = corner.get("kit_liberty", "the kit's sky130_fd_sc_hd Liberty")
+    if abs(vdd - header["nom_voltage"]) > 1e-9:
+        out.add(f"/* Units and thresholds come from the header of {source} at {number(header['nom_voltage'])} V,"
+                f" while these cells run at {number(vdd)} V. */")
+    else:
+        out.add(f"/* Units and thresholds come from the header of {source}. */")
     out.open(f'library ("{library_name}")')
 
     # Liberty readers expect delay_model before any other attribute.
@@ -405,15 +416,25 @@ def write_library(tables: list[dict], header: dict, path, library_name: str, cor
     out.close()
     out.add(f'default_operating_conditions : "{corner["name"]}";')
 
-    # Templates; each table carries its own indices
-    out.open(f'lu_table_template ("{DELAY_TEMPLATE}")')
-    out.add('variable_1 : "input_net_transition";')
-    out.add('variable_2 : "total_output_net_capacitance";')
-    out.close()
-    out.open(f'power_lut_template ("{ENERGY_TEMPLATE}")')
-    out.add('variable_1 : "input_transition_time";')
-    out.add('variable_2 : "total_output_net_capacitance";')
-    out.close()
+    # Templates, one per grid size. Each table carries its own indices, which override the
+    # template's; the template still holds indices of its size, because ABC's Liberty reader
+    # (yosys abc -liberty) crashes on a template without them.
+    sizes = {}
+    for cell in sorted(tables, key=lambda cell: cell["cell"]):
+        for arc in cell["arcs"]:
+            sizes.setdefault((len(arc["index_1"]), len(arc["index_2"])), arc)
+    for _, arc in sorted(sizes.items()):
+        for group, base, variables in (("lu_table_template", DELAY_TEMPLATE,
+                                        ("input_net_transition", "total_output_net_capacitance")),
+                                       ("power_lut_template", ENERGY_TEMPLATE,
+                                        ("input_transition_time", "total_output_net_capacitance"))):
+            name = template_name(base, arc)
+            out.open(f'{group} ("{name}")')
+            out.add(f'variable_1 : "{variables[0]}";')
+            out.add(f'variable_2 : "{variables[1]}";')
+            out.add(f"index_1 ({_index(arc['index_1'], f'template {name} index_1')});")
+            out.add(f"index_2 ({_index(arc['index_2'], f'template {name} index_2')});")
+            out.close()
 
     for cell in sorted(tables, key=lambda cell: cell["cell"]):
         _write_cell(out, cell)

@@ -64,6 +64,24 @@ output that has not come within 1 % of its rail by then fails the point.
 The leakage subtracted from the energy comes from the DC operating points, because the supply
 current read off a transient's last step still rings with the integration.
 
+Corners and supplies
+--------------------
+
+``--corner`` names a process and temperature. Each cell runs at the corner of that process and
+temperature for its flavour's supply class, so ``tt_025C_1v80`` puts the ``g5v0d10v5`` cells at
+``tt_025C_3v30``. ``data/corners.toml`` holds one corner per supply class, and a corner whose
+name does not end in its own Vdd is refused. Units and thresholds come from the kit's
+sky130_fd_sc_hd Liberty of the same process and temperature for both supplies, and the 3.3 V
+Liberty says so in a comment at its top.
+
+Liberty tables
+--------------
+
+Every table carries its own ``index_1`` and ``index_2``. Each grid size gets its own templates
+(``arbti_delay_<slews>x<loads>`` and ``arbti_energy_<slews>x<loads>``) holding indices of that
+size, because ABC's Liberty reader crashes on a template without indices, and it asserts that a
+table's indices have the template's size.
+
 Index and the between-point check
 ---------------------------------
 
@@ -76,7 +94,7 @@ The bound is three quarters of the specification's arc bound (5 % or 2 ps), whic
 the difference between our run and the one that judges the table. The fresh and aged variants
 share one grid, so a derate can compare them entry by entry.
 
-After three passes a cell whose worst between point still misses the specification's bound, or
+After four passes a cell whose worst between point still misses the specification's bound, or
 whose run failed, is left out of that corner's library. ``python -m arbti characterise`` prints
 each one and fails unless ``signoff/pending`` lists it as
 ``arbti:liberty:<cell>/<corner>/present``.
@@ -88,4 +106,4 @@ The characteriser prints a line as each cell, corner and pass finishes, with the
 out of the pass's total, those taken from the cache and those that failed, the model loads, the
 transients, ngspice's own transient analysis time and the wall time. A line per finished cell
 gives its grid and whether it converged, and a last line gives the totals.
-``reports/first-cells.md`` gives the figures of a run from an empty cache on two workers.
+``reports/cells.md`` gives the figures of a run from an empty cache on two workers.

@@ -205,6 +205,10 @@ static ΔV_th at ω = 1 (V)              1.057690        1.661027        0.90085
 The design review found about 165 mV for ``01v8`` and about 254 mV for ``g5v0d10v5`` at 3.3 V.
 Our 165.0 mV and 254.4 mV agree with both.
 
+Under ``rd-predictive`` each shift is a small share of its overdrive: 13.2 % for ``01v8``,
+13.3 % for ``01v8_lvt``, 13.4 % for ``01v8_hvt`` and 10.0 % for ``g5v0d10v5``. The cells report
+names any flavour at 40 % or more, where the first-order delay relation no longer holds.
+
 Properties to keep in mind
 --------------------------
 

@@ -4,7 +4,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from arbti import cells, characterise, cli, spice
+from arbti import cells, characterise, cli, config, spice
 
 
 # Cells left out of a library
@@ -50,8 +50,8 @@ def build(tmp_path, monkeypatch):
     return tmp_path
 
 
-def stale_outputs(names, base="tt_025C_1v80", aged="tt_025C_1v80_nbti10y"):
-    found = cli.outputs(names, base, aged)
+def stale_outputs(names, base="tt_025C_1v80"):
+    found = cli.outputs(names, base, {cell: {"name": base} for cell in names}, "nbti10y")
     for path in found:
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text("left by an earlier run\n")
@@ -59,20 +59,29 @@ def stale_outputs(names, base="tt_025C_1v80", aged="tt_025C_1v80_nbti10y"):
 
 
 def test_the_outputs_of_a_run_are_every_file_it_writes(build):
-    found = cli.outputs(["arbti_inv_01v8", "arbti_nand2_01v8"], "tt_025C_1v80", "tt_025C_1v80_nbti10y")
+    names = ["arbti_inv_01v8", "arbti_nand2_01v8", "arbti_inv_g5v0d10v5"]
+    corner_of = {cell: config.corner_for("tt_025C_1v80", config.flavour(cells.split_name(cell)[1])["supply"])
+                 for cell in names}
+    found = cli.outputs(names, "tt_025C_1v80", corner_of, "nbti10y")
     names = sorted(path.relative_to(build).as_posix() for path in found)
     assert names == [
         "lib/tt_025C_1v80/arbti_01v8__tt_025C_1v80.lib",
         "lib/tt_025C_1v80_nbti10y/arbti_01v8__tt_025C_1v80_nbti10y.lib",
+        "lib/tt_025C_3v30/arbti_g5v0d10v5__tt_025C_3v30.lib",
+        "lib/tt_025C_3v30_nbti10y/arbti_g5v0d10v5__tt_025C_3v30_nbti10y.lib",
         "netlists/tt_025C_1v80/arbti_inv_01v8.sp",
         "netlists/tt_025C_1v80/arbti_nand2_01v8.sp",
         "netlists/tt_025C_1v80_nbti10y/arbti_inv_01v8.sp",
         "netlists/tt_025C_1v80_nbti10y/arbti_nand2_01v8.sp",
+        "netlists/tt_025C_3v30/arbti_inv_g5v0d10v5.sp",
+        "netlists/tt_025C_3v30_nbti10y/arbti_inv_g5v0d10v5.sp",
         "reports/characterise-tt_025C_1v80.json",
         "tables/tt_025C_1v80/arbti_inv_01v8.json",
         "tables/tt_025C_1v80/arbti_nand2_01v8.json",
         "tables/tt_025C_1v80_nbti10y/arbti_inv_01v8.json",
         "tables/tt_025C_1v80_nbti10y/arbti_nand2_01v8.json",
+        "tables/tt_025C_3v30/arbti_inv_g5v0d10v5.json",
+        "tables/tt_025C_3v30_nbti10y/arbti_inv_g5v0d10v5.json",
     ]
 
 
@@ -114,7 +123,7 @@ def test_a_cell_left_out_does_not_keep_its_earlier_tables(build, monkeypatch, ca
 
 
 def test_an_unknown_corner_removes_nothing(build):
-    stale = stale_outputs(["arbti_inv_01v8"], "tt_025C_1v80_nbti10y", "tt_025C_1v80_nbti10y_nbti10y")
+    stale = stale_outputs(["arbti_inv_01v8"], "tt_025C_1v80_nbti10y")
     assert cli.main(["characterise", "--cells", "arbti_inv_01v8", "--corner", "tt_025C_1v80_nbti10y"]) == 2
     assert all(path.exists() for path in stale)
 

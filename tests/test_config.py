@@ -8,7 +8,7 @@ import pytest
 from arbti import config, nbti
 
 PROFILES = Path(__file__).parent / "cases" / "profiles"
-KNOWN = "tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95"
+KNOWN = "tt_025C_1v80, tt_025C_3v30, ss_100C_1v60, ss_100C_3v00, ff_n40C_1v95, ff_n40C_3v60"
 
 
 def test_fresh_corner():
@@ -25,10 +25,10 @@ def test_aged_name_without_a_suffix_fails(name):
 
 def test_default_profile_ages_each_corner():
     suffix = nbti.load_profile("ten-year-105C").suffix
-    entry = config.corner("ss_100C_1v60_nbti10y", "5v0", suffix)
-    assert (entry["name"], entry["base"], entry["aged"]) == ("ss_100C_1v60_nbti10y", "ss_100C_1v60", True)
+    entry = config.corner("ss_100C_3v00_nbti10y", "5v0", suffix)
+    assert (entry["name"], entry["base"], entry["aged"]) == ("ss_100C_3v00_nbti10y", "ss_100C_3v00", True)
     assert (entry["process"], entry["vdd"], entry["temperature"]) == ("ss", 3.0, 100.0)
-    assert config.corner("ss_100C_1v60", "5v0", suffix)["aged"] is False
+    assert config.corner("ss_100C_3v00", "5v0", suffix)["aged"] is False
 
 
 def test_profile_with_another_suffix():
@@ -50,7 +50,7 @@ def test_profile_with_another_suffix():
     "tt_025C_1v80_NBTI3Y",
 ])
 def test_other_names_under_a_suffix_fail(name):
-    listed = "tt_025C_1v80, tt_025C_1v80_nbti3y, ss_100C_1v60, ss_100C_1v60_nbti3y"
+    listed = "tt_025C_1v80, tt_025C_1v80_nbti3y, tt_025C_3v30, tt_025C_3v30_nbti3y, ss_100C_1v60"
     with pytest.raises(config.ConfigError, match=rf"unknown corner '{re.escape(name)}'.*{listed}"):
         config.corner(name, suffix="nbti3y")
 
@@ -62,8 +62,59 @@ def test_suffix_that_is_not_a_plain_word_fails(suffix):
 
 
 def test_unknown_supply_class_fails():
-    with pytest.raises(config.ConfigError, match="corner 'tt_025C_1v80' gives no Vdd for supply class 'nokit'"):
+    with pytest.raises(config.ConfigError, match="corner 'tt_025C_1v80' serves supply class '1v8', not 'nokit'"):
         config.corner("tt_025C_1v80_nbti3y", "nokit", "nbti3y")
+
+
+def test_a_corner_of_the_other_supply_fails():
+    with pytest.raises(config.ConfigError, match="corner 'tt_025C_1v80' serves supply class '1v8', not '5v0'"):
+        config.corner("tt_025C_1v80", "5v0")
+    with pytest.raises(config.ConfigError, match="corner 'tt_025C_3v30' serves supply class '5v0', not '1v8'"):
+        config.corner("tt_025C_3v30_nbti10y", "1v8", "nbti10y")
+
+
+@pytest.mark.parametrize("given, supply, expected", [
+    ("tt_025C_1v80", "5v0", "tt_025C_3v30"),
+    ("tt_025C_3v30", "1v8", "tt_025C_1v80"),
+    ("tt_025C_1v80", "1v8", "tt_025C_1v80"),
+    ("ss_100C_1v60", "5v0", "ss_100C_3v00"),
+    ("ff_n40C_3v60", "1v8", "ff_n40C_1v95"),
+    ("tt_025C_1v80_nbti10y", "5v0", "tt_025C_3v30_nbti10y"),
+])
+def test_each_supply_finds_its_sibling_corner(given, supply, expected):
+    entry = config.corner_for(given, supply, "nbti10y")
+    assert entry["name"] == expected and entry["supply"] == supply
+    assert entry["aged"] == given.endswith("_nbti10y")
+    assert entry["vdd"] == {"1v8": {"tt": 1.8, "ss": 1.6, "ff": 1.95}, "5v0": {"tt": 3.3, "ss": 3.0, "ff": 3.6}}[supply][entry["process"]]
+
+
+def test_a_sibling_that_is_missing_or_twice_fails(monkeypatch):
+    table = config.corners()
+    del table["tt_025C_3v30"]
+    monkeypatch.setattr(config, "corners", lambda: table)
+    with pytest.raises(config.ConfigError, match="0 sibling"):
+        config.corner_for("tt_025C_1v80", "5v0")
+    table["tt_025C_3v31"] = dict(table["tt_025C_1v80"], supply="5v0", vdd=3.31, name="tt_025C_3v31")
+    table["tt_025C_3v32"] = dict(table["tt_025C_1v80"], supply="5v0", vdd=3.32, name="tt_025C_3v32")
+    with pytest.raises(config.ConfigError, match="2 sibling"):
+        config.corner_for("tt_025C_1v80", "5v0")
+
+
+@pytest.mark.parametrize("name, vdd, good", [
+    ("tt_025C_3v30", 3.3, True),
+    ("tt_025C_1v80", 3.3, False),
+    ("tt_025C_3v30", 3.29, False),
+    ("ss_100C_1v60", 1.6, True),
+])
+def test_a_corner_name_carries_its_vdd(tmp_path, name, vdd, good):
+    path = tmp_path / "corners.toml"
+    path.write_text(f'[{name}]\nprocess = "tt"\ntemperature = 25.0\nsupply = "5v0"\nvdd = {vdd}\n'
+                    f'kit_liberty = "sky130_fd_sc_hd__tt_025C_1v80.lib"\n')
+    if good:
+        assert config.corners(path)[name]["vdd"] == vdd
+    else:
+        with pytest.raises(config.ConfigError, match="must end in"):
+            config.corners(path)
 
 
 def test_suffix_that_names_a_fresh_corner_fails(monkeypatch):

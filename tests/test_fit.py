@@ -255,7 +255,8 @@ def test_every_flavour_has_a_fit_setup_and_an_inverter():
         assert f"{flavour['pmos']} w={flavour['pmos_w']:g} l={flavour['pmos_l']:g}" in text
         assert f"{flavour['nmos']} w={flavour['nmos_w']:g} l={flavour['nmos_l']:g}" in text
     high = fit.setup("g5v0d10v5", "tt_025C_1v80", 0.25)
-    assert high.corner["vdd"] == 3.3 and high.load_range == (0.09, 0.9)
+    assert high.corner["name"] == "tt_025C_3v30" and high.corner["vdd"] == 3.3
+    assert high.load_range == (0.09, 0.9)
 
 
 def test_setup_refuses_an_aged_corner_and_a_bad_shift():

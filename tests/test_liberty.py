@@ -41,8 +41,8 @@ def written(header, tmp_path_factory):
                                       config.corner("tt_025C_1v80_nbti10y", suffix=SUFFIX),
                                       profile="ten-year-105C", parameter_set="rd-predictive"),
         "hv": liberty.write_library(tables, header, folder / "hv.lib",
-                                    "arbti_g5v0d10v5__tt_025C_1v80",
-                                    config.corner("tt_025C_1v80", "5v0")),
+                                    "arbti_g5v0d10v5__tt_025C_3v30",
+                                    config.corner("tt_025C_3v30", "5v0")),
     }
 
 
@@ -123,7 +123,7 @@ def test_round_trip_of_a_table_value_and_an_index(written, cells):
 
     inverter = select_cell(library, "arbti_inv_01v8")
     power = select_pin(inverter, "Y").get_group("internal_power").get_group("rise_power")
-    assert power.args == ["arbti_energy"]
+    assert power.args == ["arbti_energy_7x7"]
     assert power.get_array("values")[6][0] == float(liberty.number(cells[0]["arcs"][0]["rise_power"][6][0]))
     assert select_pin(inverter, "A")["rise_capacitance"] == 0.002402
 
@@ -148,6 +148,8 @@ def test_library_header_and_conditions(written):
     maps = {entry[0].value: entry[1] for entry in library.get_attributes("voltage_map")}
     assert maps == {"VPWR": 1.8, "VGND": 0, "VPB": 1.8, "VNB": 0}
 
+    assert ("/* Units and thresholds come from the header of sky130_fd_sc_hd__tt_025C_1v80.lib at 1.8 V,"
+            " while these cells run at 3.3 V. */") in written["hv"].read_text()
     hv = read_back(written["hv"])
     assert hv.get_group("operating_conditions")["voltage"] == 3.3
     assert hv["nom_voltage"] == 3.3
@@ -209,12 +211,24 @@ def test_numbers_have_seven_significant_digits(header, cells, tmp_path):
 
 def test_nothing_comes_from_the_kit_library(written):
     text = written["fresh"].read_text()
-    assert "sky130_fd_sc_hd" not in text
+    # Only the comment that names where the units come from may name the kit Liberty
+    assert "sky130_fd_sc_hd" not in re.sub(r"/\*.*?\*/", "", text, flags=re.DOTALL)
+    assert "/* Units and thresholds come from the header of sky130_fd_sc_hd__tt_025C_1v80.lib. */" in text
     library = read_back(written["fresh"])
-    assert [group.args[0] for group in library.get_groups("lu_table_template")] == ["arbti_delay"]
-    assert [group.args[0] for group in library.get_groups("power_lut_template")] == ["arbti_energy"]
+    assert [group.args[0] for group in library.get_groups("lu_table_template")] == ["arbti_delay_7x7",
+                                                                                   "arbti_delay_8x7"]
+    assert [group.args[0] for group in library.get_groups("power_lut_template")] == ["arbti_energy_7x7",
+                                                                                    "arbti_energy_8x7"]
+
+
+def test_each_template_holds_indices_of_its_size(written, cells):
+    library = read_back(written["fresh"])
     for group in library.get_groups("lu_table_template") + library.get_groups("power_lut_template"):
-        assert "index_1" not in group and "index_2" not in group
+        rows, columns = (int(size) for size in str(group.args[0]).strip("\"").rsplit("_", 1)[1].split("x"))
+        assert group.get_array("index_1").shape == (1, rows)
+        assert group.get_array("index_2").shape == (1, columns)
+    nand = select_cell(library, "arbti_nand2_01v8")
+    assert select_timing_table(select_pin(nand, "Y"), "B", "cell_fall").args == ["arbti_delay_8x7"]
 
 
 # OpenSTA and Yosys

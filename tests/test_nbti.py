@@ -242,3 +242,12 @@ def test_non_finite_input_fails(predictive, argument, value):
     inputs[argument] = value
     with pytest.raises(nbti.NbtiError, match="must be a finite number"):
         nbti.shift_terms(parameters=predictive, **inputs)
+
+
+@pytest.mark.parametrize("flavour, share", [("01v8", 0.1322), ("01v8_lvt", 0.1329), ("01v8_hvt", 0.1340),
+                                            ("g5v0d10v5", 0.0995)])
+def test_each_shift_is_a_small_share_of_its_overdrive(flavour, share):
+    # doc/nbti.rst gives these shares; the cells report names a flavour at 40 % or more
+    hand = HAND[flavour]
+    vdd = config.flavour(flavour)["vdd"]
+    assert hand["shift"][0] / (vdd - hand["vth"]) == pytest.approx(share, abs=5e-5)

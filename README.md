@@ -10,8 +10,8 @@ comments which inputs produced its shifts.
 
 | command | what it does |
 |---|---|
-| `make derates` | the main job on the default profile `ten-year-105C`: fresh and aged tables and Liberty at `tt_025C_1v80`, then `signoff run signoff/arbti.toml` and the pending list |
-| `make check` | the tests, the alpha-power fit with its held-out proof, the same characterisation, `signoff run` and the pending list; `.ci/run` calls it |
+| `make derates` | the main job on the default profile `ten-year-105C`: fresh and aged tables and Liberty of the twelve own cells at tt (`tt_025C_1v80`, and `tt_025C_3v30` for `g5v0d10v5`), then `signoff run` of `signoff/arbti.toml` and `signoff/arbti_hv.toml` and the pending list |
+| `make check` | the tests, the alpha-power fit with its held-out proof, the same characterisation, the Yosys mapping of `tests/cases/small_design.v` with every written Liberty, both `signoff run`s and the pending list; `.ci/run` calls it |
 
 `.ci/run` installs what CI needs (Debian packages and the pinned Python packages in a venv under
 `build/`), runs `make check` and prints `signoff/pending`. It passes with an empty HOME.
@@ -22,7 +22,7 @@ comments which inputs produced its shifts.
 |---|---|
 | ngspice 45 | every simulation, in batch mode, one thread per run |
 | OpenSTA (`sta`) | reads the written Liberty in tests and in `signoff` |
-| Yosys | reads the written Liberty in tests and in `signoff` |
+| Yosys | reads the written Liberty in tests and in `signoff`, and maps `tests/cases/small_design.v` with it (`synth/map.tcl`) |
 | `signoff` | the project's sign-off of each configuration in `signoff/` |
 | sky130A in `$PDK_ROOT` | `libs.tech/combined/sky130.lib.spice` for the devices, the sky130_fd_sc_hd Liberty header for units and thresholds |
 
@@ -37,11 +37,12 @@ each of them at that version.
 
 | path | contents |
 |---|---|
-| `arbti/` | `nbti` (threshold shift), `cells` (netlists), `spice` (decks, cache, workers), `characterise`, `liberty`, `table`, `fit` (alpha-power fit and its held-out proof), `pending`, `files` (output writing), `cli` |
+| `arbti/` | `nbti` (threshold shift), `cells` (netlists), `spice` (decks, cache, workers), `characterise`, `liberty`, `table`, `fit` (alpha-power fit and its held-out proof), `mapping` (Yosys), `pending`, `files` (output writing), `cli` |
 | `spice/cells/`, `spice/decks/` | cell templates and deck templates |
+| `synth/` | the Yosys mapping script |
 | `data/` | flavours, corners, NBTI parameter sets and mission profiles |
-| `signoff/` | `signoff` configurations and the pending list |
-| `scripts/` | generators of committed files (`rd-h-matched`, the first-cells report, the fit report) |
+| `signoff/` | `signoff` configurations (`arbti.toml` for the nine 1.8 V cells, `arbti_hv.toml` for the three g5v0d10v5 cells) and the pending list |
+| `scripts/` | generators of committed files (`rd-h-matched`, the cells report, the fit report) |
 | `tests/` | pytest; `tests/cases/` holds inputs we write |
 | `doc/` | the hand calculation of the shift, the characterisation, the fit and the design review table |
 | `reports/` | short reports, each naming the run that made it |
