@@ -4,7 +4,8 @@ Design review table
 The design was reviewed twice before it was built. The first review found nine faults (R1 to
 R9), each shown with a short ngspice or OpenSTA run. The second review read the architecture and found
 three cases (S1 to S3) that were not simulated. A review of the Release 2 work items found five
-more (D1 to D5), and a review of the built first cells found eleven (C1 to C11). This table keeps
+more (D1 to D5), a review of the built first cells found eleven (C1 to C11), and the runs of
+the fit and the twelve cells found three (B1 to B3). This table keeps
 every finding with the part of the project that answers it. Where that part is not built yet, the
 row names the part that will cover it, and ``signoff/pending`` holds it.
 
@@ -270,3 +271,35 @@ case is a test that failed before its fix.
        ``test_the_job_count_never_exceeds_the_cores``,
        ``test_cells_at_once_times_processes_per_cell_stay_within_the_limit``,
        ``test_an_ngspice_session_runs_one_thread``.
+
+Found while building the fit and the twelve cells
+-------------------------------------------------
+
+These were found by runs, not by a review. Each has a test or a named run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 30 24
+
+   * - finding
+     - case
+     - fix
+     - covered by
+   * - B1
+     - ABC's Liberty reader (``yosys abc -liberty``) crashed on every written library, because
+       our table templates held no indices.
+     - One template per grid size, with indices of that size. Each table still carries its own.
+     - ``test_each_template_holds_indices_of_its_size``,
+       ``test_the_design_maps_onto_the_library_cells``.
+   * - B2
+     - ABC's default mapper for a Liberty (``&nf``) crashed on the own libraries, which have no
+       buffer. A copy with a buffer cell added mapped.
+     - ``synth/map.tcl`` runs Yosys's default script with ABC's classic ``map`` in place of
+       ``&nf``.
+     - ``test_the_design_maps_onto_the_library_cells``.
+   * - B3
+     - Three passes of the between-point check left the aged ``arbti_nor2_01v8_lvt`` rise
+       transition 3.52 ps off on 70.11 ps at 0.142 ns and 0.5 fF, just past the arc bound.
+     - A fourth pass. Every cell converged within it in the run that ``reports/cells.md``
+       names.
+     - ``reports/cells.md``.
