@@ -1,5 +1,6 @@
 # arbti: NBTI ageing derates for sky130.
-# make derates    the main job on the default profile (tt_025C_1v80 unless CORNERS is given)
+# make derates    the main job on the default profile (tt_025C_1v80 unless CORNERS is given):
+#                 tables, Liberty, SDC derates, signoff and the pending list
 # make map        Yosys maps the small design with every written Liberty
 # make fit        the alpha-power fit of every flavour's inverter and its held-out proof
 # make check      the tests and every check that CI runs
@@ -12,14 +13,31 @@ ifeq ($(CORNERS),all)
 override CORNERS := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
 endif
 
-.PHONY: derates characterise fit map signoff tests pending check clean
+.PHONY: derates characterise derate sdc paths crosscheck fit map signoff tests pending check clean
 
-derates: characterise signoff pending
+derates: characterise derate signoff pending
 
 characterise:
 	@for corner in $(CORNERS); do \
 	  $(PYTHON) -m arbti characterise --corner $$corner --profile $(PROFILE) --set $(SET) || exit 1; \
 	done
+
+derate: characterise
+	@for corner in $(CORNERS); do \
+	  $(PYTHON) -m arbti derate --corner $$corner --profile $(PROFILE) || exit 1; \
+	done
+
+# OpenSTA reads each fresh Liberty with its SDC
+sdc: derate
+	$(PYTHON) -m arbti sdc --profile $(PROFILE)
+
+# One inverter per flavour, fresh Liberty plus SDC against its aged netlist
+paths: derate
+	$(PYTHON) -m arbti paths --profile $(PROFILE)
+
+# Tests that read the built outputs: the derate cross-check against a separate testbench
+crosscheck: derate
+	$(PYTHON) -m pytest -q -m built
 
 fit:
 	$(PYTHON) -m arbti fit --profile $(PROFILE) --set $(SET)
@@ -38,7 +56,7 @@ tests:
 pending:
 	$(PYTHON) -m arbti pending
 
-check: tests fit characterise map signoff pending
+check: tests fit characterise derate sdc paths crosscheck map signoff pending
 
 clean:
 	rm -rf build

@@ -455,10 +455,13 @@ def tables_of(job: CellJob, variant: Variant, corner: dict, limits: dict) -> dic
             raise CharacteriseError(f"{job.cell} {pin}: non-unate arcs are not characterised yet")
         arc = {"related_pin": pin, "timing_sense": senses.pop(),
                "index_1": job.slews, "index_2": job.loads}
+        arc["sides"] = {}
         for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition",
                      "rise_power", "fall_power"):
             worst, chosen = table.slowest({label: entry[name] for label, entry in states.items()})
             arc[name] = worst
+            if name.startswith("cell_"):
+                arc["sides"][name] = chosen
         arc["side_states"] = sorted(states)
         arcs.append(arc)
         rise, fall = max(capacitance["rise"]), max(capacitance["fall"])

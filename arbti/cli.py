@@ -8,7 +8,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import cells, characterise, config, files, fit, liberty, mapping, nbti, pending, spice
+from . import cells, characterise, config, derate, files, fit, liberty, mapping, nbti, paths, pending, spice, sta
 
 ROOT = Path(__file__).resolve().parent.parent
 REPORTS = ROOT / "build" / "reports"
@@ -276,6 +276,92 @@ def run_map(arguments) -> int:
     return 1 if failures else 0
 
 
+def run_derate(arguments) -> int:
+    profile = nbti.load_profile(arguments.profile)
+    figures_path = REPORTS / f"characterise-{arguments.corner}.json"
+    if not figures_path.is_file():
+        raise derate.DerateError(f"{figures_path} is missing; characterise {arguments.corner} first")
+    figures = json.loads(figures_path.read_text())
+    report_path = REPORTS / f"derate-{arguments.corner}.json"
+    report = {"corner": arguments.corner, "profile": profile.name, "parameter_set": figures["parameter_set"],
+              "libraries": {}}
+
+    for flavour in arguments.flavours.split(","):
+        corner = config.corner_for(arguments.corner, config.flavour(flavour)["supply"])
+        fresh_name, aged_name = corner["name"], f"{corner['name']}_{profile.suffix}"
+        library = library_name(flavour, fresh_name)
+        path = derate.sdc_path(fresh_name, flavour, aged_name)
+        files.remove([path, report_path])
+
+        # Every cell of the flavour that was characterised needs both tables
+        names = [cell for cell in figures["cells"] if cells.split_name(cell)[1] == flavour]
+        if not names:
+            raise derate.DerateError(f"{figures_path} names no cell of flavour {flavour}")
+        found = []
+        for cell in names:
+            for corner_name in (fresh_name, aged_name):
+                reason = figures["misses"].get(f"{cell}/{corner_name}")
+                if reason:
+                    raise derate.DerateError(f"no derate for {cell}: it was left out of {corner_name} ({reason})")
+            found += derate.derates(derate.read_tables(characterise.TABLES / fresh_name / f"{cell}.json"),
+                                    derate.read_tables(characterise.TABLES / aged_name / f"{cell}.json"))
+        derate.write_sdc(path, library, aged_name, found)
+        report["libraries"][library] = {"sdc": str(path.relative_to(ROOT)), "aged_corner": aged_name,
+                                        "liberty": str(library_path(flavour, fresh_name).relative_to(ROOT)),
+                                        "derates": [derate.summary(each) for each in found]}
+        print(f"derate {library}: {len(found)} derates in {path.relative_to(ROOT)}")
+        for each in found:
+            marked = " (below 1)" if each.value < 1 else ""
+            print(f"  {each.cell} -{each.input_edge} {derate.value_text(each.value)}{marked}")
+    files.replace_text(report_path, json.dumps(report, indent=1))
+    return 0
+
+
+def run_sdc(arguments) -> int:
+    profile = nbti.load_profile(arguments.profile)
+    for flavour in arguments.flavours.split(","):
+        corner = config.corner_for(arguments.corner, config.flavour(flavour)["supply"])
+        aged_name = f"{corner['name']}_{profile.suffix}"
+        liberty_file = library_path(flavour, corner["name"])
+        sdc = derate.sdc_path(corner["name"], flavour, aged_name)
+        count = sta.read_sdc(liberty_file, sdc, ROOT / "build" / "sta" / "read_sdc" / sdc.stem)
+        print(f"sdc {sdc.relative_to(ROOT)}: OpenSTA read {count} derates with {liberty_file.name}, no warning")
+    return 0
+
+
+def run_paths(arguments) -> int:
+    profile = nbti.load_profile(arguments.profile)
+    report_path = REPORTS / f"paths-{arguments.corner}.json"
+    files.remove([report_path])
+    found, kits = [], {}
+    for flavour in arguments.flavours.split(","):
+        corner = config.corner_for(arguments.corner, config.flavour(flavour)["supply"])
+        aged_name = f"{corner['name']}_{profile.suffix}"
+        if corner["kit_liberty"] not in kits:
+            kits[corner["kit_liberty"]] = characterise.thresholds(liberty.kit_header(liberty.kit_path(corner["kit_liberty"])))
+        found += paths.check_inverter(flavour, corner, aged_name, library_path(flavour, corner["name"]),
+                                      derate.sdc_path(corner["name"], flavour, aged_name), kits[corner["kit_liberty"]])
+
+    # Each inverter, edge and point against the bound
+    rows = []
+    for each in found:
+        state = "within" if each.within else "MISSES"
+        print(f"paths {each.cell} {each.output_edge} output at {each.slew} ns, {each.load} pF: OpenSTA"
+              f" {each.sta * 1e3:.2f} ps, ngspice {each.spice * 1e3:.2f} ps, {each.error_percent:+.2f} %"
+              f" ({state} {paths.PATH_PERCENT:g} %)")
+        rows.append({"cell": each.cell, "output_edge": each.output_edge, "slew": each.slew, "load": each.load,
+                     "sta_ns": each.sta, "spice_ns": each.spice, "error_percent": each.error_percent,
+                     "within": each.within})
+    files.replace_text(report_path, json.dumps({"corner": arguments.corner, "bound_percent": paths.PATH_PERCENT,
+                                                "inverters": rows}, indent=1))
+    misses = [each for each in found if not each.within]
+    if misses:
+        print(f"paths: {len(misses)} of {len(found)} single-inverter paths miss {paths.PATH_PERCENT:g} %",
+              file=sys.stderr)
+        return 1
+    return 0
+
+
 def run_shift(arguments) -> int:
     profile = nbti.load_profile(arguments.profile)
     parameters = nbti.load_parameter_set(arguments.set)
@@ -320,6 +406,24 @@ def main(argv: list[str] | None = None) -> int:
                       help="ngspice processes at once (default ARBTI_JOBS or the cores, never more than the cores)")
     step.set_defaults(run=run_fit)
 
+    step = commands.add_parser("derate", help="late cell derates per library cell and input edge, as SDC")
+    step.add_argument("--corner", default="tt_025C_1v80")
+    step.add_argument("--profile", default="ten-year-105C")
+    step.add_argument("--flavours", default=",".join(FLAVOURS))
+    step.set_defaults(run=run_derate)
+
+    step = commands.add_parser("sdc", help="OpenSTA reads each fresh Liberty with its SDC of derates")
+    step.add_argument("--corner", default="tt_025C_1v80")
+    step.add_argument("--profile", default="ten-year-105C")
+    step.add_argument("--flavours", default=",".join(FLAVOURS))
+    step.set_defaults(run=run_sdc)
+
+    step = commands.add_parser("paths", help="one inverter per flavour: fresh Liberty plus SDC against ngspice")
+    step.add_argument("--corner", default="tt_025C_1v80")
+    step.add_argument("--profile", default="ten-year-105C")
+    step.add_argument("--flavours", default=",".join(FLAVOURS))
+    step.set_defaults(run=run_paths)
+
     step = commands.add_parser("map", help="map the small design with every written Liberty (Yosys, abc)")
     step.add_argument("--corner", default="tt_025C_1v80")
     step.add_argument("--profile", default="ten-year-105C")
@@ -341,6 +445,6 @@ def main(argv: list[str] | None = None) -> int:
         return arguments.run(arguments)
     except (spice.SpiceError, config.ConfigError, nbti.NbtiError, liberty.LibertyError,
             characterise.CharacteriseError, cells.CellError, pending.PendingError, fit.FitError,
-            mapping.MappingError) as error:
+            mapping.MappingError, derate.DerateError, paths.PathError, sta.StaError) as error:
         print(f"arbti {arguments.command}: {error}", file=sys.stderr)
         return 2

@@ -38,8 +38,9 @@ First review
      - high
      - The derate is the largest ratio over entries whose fresh delay is at least the input slew,
        and the SDC names the worst excluded entry.
-     - Not built. ``derate.py`` and the chain and inverter path checks of ``paths.py`` will cover
-       it (``unbuilt:derate/sdc``, ``unbuilt:paths/chain``).
+     - ``arbti/derate.py``, ``test_an_entry_at_its_slew_is_used_and_one_just_below_is_not``, and the
+       single-inverter paths (``python -m arbti paths``). The chain is not built
+       (``unbuilt:paths/chain``).
    * - R3
      - OpenSTA derates a cell by the edge at its input and keeps one value per cell and edge, so a
        rising-output ratio written under ``-rise`` aged the NMOS-driven edge, and NAND2 lines
@@ -47,8 +48,9 @@ First review
      - high
      - One line per library cell and input edge with the largest value over its arcs, the output
        edge named in the comment.
-     - Not built. The derate cross-check through OpenSTA and the single-inverter paths will cover
-       it (``unbuilt:derate/crosscheck``, ``unbuilt:paths/inverters``).
+     - ``test_the_largest_ratio_is_picked_in_any_order``, ``test_a_positive_unate_rise_goes_under_rise``,
+       ``test_opensta_applies_each_derate_to_its_own_edge``, the cross-check
+       ``test_opensta_derated_arc_matches_the_aged_testbench`` and the single-inverter paths.
    * - R4
      - The cache key missed files reached through ``.lib`` and ``.include``, so a changed model
        parameter, width or planted netlist came back from the cache.
@@ -126,10 +128,10 @@ Second review
    * - S3
      - With the fresh Liberty and the SDC, a slow input is derated by the flat factor although its
        aged delay is twice the fresh one, because the exclusion lives only in an SDC comment.
-     - Not built. Its row in ``signoff/pending`` asks for an OpenSTA Tcl check that fails when a
-       timed arc's input slew exceeds its fresh delay and names the paths to time with the aged
-       Liberty.
-     - ``unbuilt:derate/slow-inputs``
+     - ``sta/slow_inputs.tcl`` fails when a timed arc's input slew exceeds its fresh delay and
+       names the paths to time with the aged Liberty.
+     - ``test_a_slow_input_into_the_inverter_names_the_path``,
+       ``test_a_fast_input_into_the_inverter_passes``.
 
 Review of the Release 2 work items
 ----------------------------------
@@ -154,14 +156,19 @@ the audit together and looked for faults between them.
    * - D2
      - At its grid point the derated delay equals the aged table value, so a cross-check through
        the characteriser's own decks and cache reads the table back.
-     - Not built. The cross-check will use a testbench written apart from the deck templates,
-       outside the cache, within 2 %.
-     - ``unbuilt:derate/crosscheck``
+     - The cross-check runs ``tests/cases/crosscheck/inverter_tb.sp``, written apart from the deck
+       templates, in batch mode outside the cache, within 2 %. It starts from a DC point, where the
+       characteriser runs two edges. On the four inverters it agreed with the derate to 0.001 %.
+     - ``test_the_derate_matches_a_separate_testbench``,
+       ``test_opensta_derated_arc_matches_the_aged_testbench``.
    * - D3
      - A slow-input guard that reads OpenSTA's derated delay admits arcs whose fresh delay lies
        between slew/1.24 and the slew.
-     - Not built. The guard will read the fresh delay, with a test arc placed between the two.
-     - ``unbuilt:derate/slow-inputs``
+     - The guard reads the arc's delay from OpenSTA's timing graph, which holds the Liberty value
+       before any derate. A made-up arc of 0.098 ns at a 0.100 ns slew with a derate of 1.25 fails,
+       and one of 0.100 ns at 0.098 ns passes.
+     - ``test_a_fresh_delay_just_below_the_slew_fails_though_the_derated_one_is_above``,
+       ``test_a_fresh_delay_just_above_the_slew_passes``.
    * - D4
      - Once the overdrive guard exists, a millivolt patch in ``nbti.py`` stops the build before any
        netlist, so the audit never sees it.

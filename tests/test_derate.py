@@ -1,0 +1,180 @@
+import copy
+import json
+from pathlib import Path
+
+import pytest
+
+from arbti import derate
+
+CASES = Path(__file__).parent / "cases" / "derate"
+SLEWS = [0.01, 0.1]
+LOADS = [0.001, 0.01]
+
+
+def arc(pin, rise, fall, sense="negative_unate", slews=SLEWS, loads=LOADS):
+    sides = [["-"] * len(loads) for _ in slews]
+    return {"related_pin": pin, "timing_sense": sense, "index_1": list(slews), "index_2": list(loads),
+            "cell_rise": rise, "cell_fall": fall, "sides": {"cell_rise": sides, "cell_fall": copy.deepcopy(sides)}}
+
+
+def cell(name, arcs, prefix="f"):
+    # Run keys such as fA010000...: fresh or aged, pin, then the entry's row and column
+    runs = {f"{each['related_pin']} - {slew} {load}": f"{prefix}{each['related_pin']}{i}{j}".ljust(64, "0")
+            for each in arcs for i, slew in enumerate(each["index_1"]) for j, load in enumerate(each["index_2"])}
+    return {"cell": name, "output": "Y", "corner": "tt_025C_1v80", "arcs": arcs, "runs": runs}
+
+
+def pair(fresh_arcs, aged_arcs, name="arbti_nand2_01v8"):
+    return cell(name, fresh_arcs), cell(name, aged_arcs, "a")
+
+
+# Fresh delays are all at least the slew except the slow-input column noted
+FRESH = [[0.020, 0.050], [0.120, 0.150]]
+
+
+def by_edge(found):
+    return {each.input_edge: each for each in found}
+
+
+# The largest ratio
+
+@pytest.mark.parametrize("reverse_arcs", [False, True])
+@pytest.mark.parametrize("reverse_rows", [False, True])
+def test_the_largest_ratio_is_picked_in_any_order(reverse_arcs, reverse_rows):
+    rise_a = [[0.024, 0.060], [0.144, 0.180]]   # 1.2 everywhere
+    rise_b = [[0.024, 0.065], [0.144, 0.180]]   # 1.3 at slew 0.01, load 0.01
+    arcs_fresh = [arc("A", FRESH, FRESH), arc("B", FRESH, FRESH)]
+    arcs_aged = [arc("A", rise_a, FRESH), arc("B", rise_b, FRESH)]
+    if reverse_arcs:
+        arcs_fresh, arcs_aged = arcs_fresh[::-1], arcs_aged[::-1]
+    if reverse_rows:
+        for each in arcs_fresh + arcs_aged:
+            each["index_1"] = each["index_1"][::-1]
+            for key in ("cell_rise", "cell_fall"):
+                each[key] = each[key][::-1]
+                each["sides"][key] = each["sides"][key][::-1]
+    found = by_edge(derate.derates(*pair(arcs_fresh, arcs_aged)))
+    chosen = found["fall"].chosen
+    assert (chosen.pin, chosen.output_edge, chosen.slew, chosen.load) == ("B", "rise", 0.01, 0.01)
+    assert found["fall"].value == pytest.approx(1.3)
+    assert found["rise"].value == pytest.approx(1.0)
+
+
+def test_an_entry_at_its_slew_is_used_and_one_just_below_is_not():
+    fresh = [[0.020, 0.050], [0.100, 0.150]]     # 0.100 ns at a 0.1 ns slew: used
+    aged = [[0.024, 0.060], [0.150, 0.180]]      # 1.5 there
+    found = by_edge(derate.derates(*pair([arc("A", fresh, fresh)], [arc("A", aged, fresh)], "arbti_inv_01v8")))
+    assert found["fall"].value == pytest.approx(1.5) and found["fall"].excluded is None
+
+    fresh_below = [[0.020, 0.050], [0.0999, 0.150]]
+    found = by_edge(derate.derates(*pair([arc("A", fresh_below, fresh_below)], [arc("A", aged, fresh_below)],
+                                         "arbti_inv_01v8")))
+    assert found["fall"].value == pytest.approx(1.2)
+    assert found["fall"].excluded.ratio == pytest.approx(0.150 / 0.0999)
+    assert (found["fall"].excluded.slew, found["fall"].excluded.load) == (0.1, 0.001)
+
+
+def test_a_cell_with_no_entry_left_fails_with_its_name():
+    slow = [[0.005, 0.009], [0.05, 0.09]]   # every fresh delay below its slew
+    with pytest.raises(derate.DerateError, match="arbti_inv_01v8: no entry with an input fall"):
+        derate.derates(*pair([arc("A", slow, FRESH)], [arc("A", slow, FRESH)], "arbti_inv_01v8"))
+
+
+def test_a_positive_unate_rise_goes_under_rise():
+    aged = [[0.025, 0.060], [0.144, 0.180]]
+    found = by_edge(derate.derates(*pair([arc("A", FRESH, FRESH, "positive_unate")],
+                                         [arc("A", aged, FRESH, "positive_unate")], "arbti_buf_01v8")))
+    assert found["rise"].chosen.output_edge == "rise"
+    assert found["rise"].value == pytest.approx(1.25)
+    assert found["fall"].value == pytest.approx(1.0)
+    text = derate.sdc_text("arbti_01v8__tt_025C_1v80", "tt_025C_1v80_nbti10y", list(found.values()))
+    assert "set_timing_derate -late -cell_delay -rise 1.25 [get_lib_cells arbti_01v8__tt_025C_1v80/arbti_buf_01v8]" in text
+
+
+def test_a_non_unate_arc_is_refused():
+    with pytest.raises(derate.DerateError, match="not unate"):
+        derate.derates(*pair([arc("A", FRESH, FRESH, "non_unate")], [arc("A", FRESH, FRESH, "non_unate")]))
+
+
+# The SDC
+
+def test_the_sdc_names_the_edge_arc_point_runs_and_excluded_entries():
+    # Rising output: ratios 1.21856, 1.2, then 1.501502 excluded (0.0999 ns below 0.1 ns), 1.2
+    fresh = [[0.020, 0.050], [0.0999, 0.150]]
+    aged = [[0.0243712, 0.060], [0.150, 0.180]]
+    # Falling output: 0.998, 0.9982, then 0.998999 excluded, 0.998
+    falls_aged = [[0.01996, 0.04991], [0.0998, 0.1497]]
+    found = derate.derates(*pair([arc("A", fresh, fresh)], [arc("A", aged, falls_aged)], "arbti_inv_01v8"))
+    text = derate.sdc_text("arbti_01v8__tt_025C_1v80", "tt_025C_1v80_nbti10y", found)
+    assert text.splitlines() == [
+        "# arbti late cell derates for library arbti_01v8__tt_025C_1v80 from the aged corner"
+        " tt_025C_1v80_nbti10y; written by arbti.derate",
+        "# arbti_inv_01v8 Y rise from A fall: 1.21856 at slew 0.01 ns, load 0.001 pF (runs fA000000, aA000000)",
+        "# slower inputs reach 1.501502 (0.1 ns, 0.001 pF) and are covered by the aged Liberty only",
+        "set_timing_derate -late -cell_delay -fall 1.21856 [get_lib_cells arbti_01v8__tt_025C_1v80/arbti_inv_01v8]",
+        "# arbti_inv_01v8 Y fall from A rise: 0.9982 at slew 0.01 ns, load 0.01 pF (runs fA010000, aA010000)",
+        "# slower inputs reach 0.998999 (0.1 ns, 0.001 pF) and are covered by the aged Liberty only",
+        "set_timing_derate -late -cell_delay -rise 0.9982 [get_lib_cells arbti_01v8__tt_025C_1v80/arbti_inv_01v8]",
+    ]
+
+
+def test_a_cell_without_slow_entries_says_so():
+    aged = [[0.024, 0.060], [0.144, 0.180]]
+    found = derate.derates(*pair([arc("A", FRESH, FRESH)], [arc("A", aged, FRESH)], "arbti_inv_01v8"))
+    assert "# no entry has an input slew above its fresh delay" in derate.sdc_text("lib", "aged", found)
+
+
+@pytest.mark.parametrize("value, text", [(0.99812345, "0.9981235"), (1.2437123, "1.243713"),
+                                         (1.2437120, "1.243712"), (0.9982, "0.9982"), (1.0, "1")])
+def test_a_derate_is_written_to_seven_digits_rounded_up(value, text):
+    # Below 1 it is written as measured, never raised to 1
+    assert derate.value_text(value) == text
+    assert float(text) >= value
+
+
+# Missing and garbled tables
+
+def test_a_missing_table_fails(tmp_path):
+    with pytest.raises(derate.DerateError, match="missing"):
+        derate.read_tables(tmp_path / "arbti_inv_01v8.json")
+
+
+@pytest.mark.parametrize("damage", ["cut", "no_sides", "no_arcs", "text"])
+def test_a_garbled_table_fails(tmp_path, damage):
+    content = cell("arbti_inv_01v8", [arc("A", FRESH, FRESH)])
+    text = json.dumps(content)
+    if damage == "cut":
+        text = text[: len(text) // 2]
+    elif damage == "no_sides":
+        del content["arcs"][0]["sides"]
+        text = json.dumps(content)
+    elif damage == "no_arcs":
+        content["arcs"] = []
+        text = json.dumps(content)
+    else:
+        text = "not a table"
+    path = tmp_path / "arbti_inv_01v8.json"
+    path.write_text(text)
+    with pytest.raises(derate.DerateError):
+        derate.read_tables(path)
+
+
+def test_a_negative_delay_is_excluded_and_names_no_worst_ratio():
+    # A slow input into a light load: the fresh output crosses before the input does
+    fresh = [[0.020, 0.050], [-0.003, 0.150]]
+    aged = [[0.024, 0.060], [-0.0001, 0.180]]
+    found = by_edge(derate.derates(*pair([arc("A", fresh, FRESH)], [arc("A", aged, FRESH)], "arbti_inv_01v8")))
+    assert found["fall"].value == pytest.approx(1.2) and found["fall"].used == 3
+    assert found["fall"].excluded is None
+
+
+def test_a_delay_that_is_not_a_number_fails():
+    bad = [[0.020, float("nan")], [0.120, 0.150]]
+    with pytest.raises(derate.DerateError, match="is not a delay"):
+        derate.derates(*pair([arc("A", FRESH, FRESH)], [arc("A", bad, FRESH)], "arbti_inv_01v8"))
+
+
+def test_grids_that_differ_fail():
+    aged = arc("A", FRESH, FRESH, slews=[0.01, 0.2])
+    with pytest.raises(derate.DerateError, match="grids differ"):
+        derate.derates(*pair([arc("A", FRESH, FRESH)], [aged], "arbti_inv_01v8"))

@@ -10,8 +10,8 @@ comments which inputs produced its shifts.
 
 | command | what it does |
 |---|---|
-| `make derates` | the main job on the default profile `ten-year-105C`: fresh and aged tables and Liberty of the twelve own cells at tt (`tt_025C_1v80`, and `tt_025C_3v30` for `g5v0d10v5`), then `signoff run` of `signoff/arbti.toml` and `signoff/arbti_hv.toml` and the pending list |
-| `make check` | the tests, the alpha-power fit with its held-out proof, the same characterisation, the Yosys mapping of `tests/cases/small_design.v` with every written Liberty, both `signoff run`s and the pending list; `.ci/run` calls it |
+| `make derates` | the main job on the default profile `ten-year-105C`: fresh and aged tables and Liberty of the twelve own cells at tt (`tt_025C_1v80`, and `tt_025C_3v30` for `g5v0d10v5`), the SDC of late derates per library, then `signoff run` of `signoff/arbti.toml` and `signoff/arbti_hv.toml` and the pending list |
+| `make check` | the tests, the alpha-power fit with its held-out proof, the same characterisation and derates, OpenSTA reading each SDC, the single-inverter paths, the derate cross-check, the Yosys mapping of `tests/cases/small_design.v` with every written Liberty, both `signoff run`s and the pending list; `.ci/run` calls it |
 
 `.ci/run` installs what CI needs (Debian packages and the pinned Python packages in a venv under
 `build/`), runs `make check` and prints `signoff/pending`. It passes with an empty HOME.
@@ -21,7 +21,7 @@ comments which inputs produced its shifts.
 | tool | use |
 |---|---|
 | ngspice 45 | every simulation, in batch mode, one thread per run |
-| OpenSTA (`sta`) | reads the written Liberty in tests and in `signoff` |
+| OpenSTA (`sta`) | reads the written Liberty and SDC, times the single-inverter paths and runs the slow-input guard |
 | Yosys | reads the written Liberty in tests and in `signoff`, and maps `tests/cases/small_design.v` with it (`synth/map.tcl`) |
 | `signoff` | the project's sign-off of each configuration in `signoff/` |
 | sky130A in `$PDK_ROOT` | `libs.tech/combined/sky130.lib.spice` for the devices, the sky130_fd_sc_hd Liberty header for units and thresholds |
@@ -37,14 +37,14 @@ each of them at that version.
 
 | path | contents |
 |---|---|
-| `arbti/` | `nbti` (threshold shift), `cells` (netlists), `spice` (decks, cache, workers), `characterise`, `liberty`, `table`, `fit` (alpha-power fit and its held-out proof), `mapping` (Yosys), `pending`, `files` (output writing), `cli` |
+| `arbti/` | `nbti` (threshold shift), `cells` (netlists), `spice` (decks, cache, workers), `characterise`, `liberty`, `table`, `fit` (alpha-power fit and its held-out proof), `derate` (SDC), `sta` (OpenSTA sessions), `paths` (timed paths), `mapping` (Yosys), `pending`, `files` (output writing), `cli` |
 | `spice/cells/`, `spice/decks/` | cell templates and deck templates |
-| `synth/` | the Yosys mapping script |
+| `sta/`, `synth/` | OpenSTA Tcl (reading the SDC, the slow-input guard) and the Yosys mapping script |
 | `data/` | flavours, corners, NBTI parameter sets and mission profiles |
 | `signoff/` | `signoff` configurations (`arbti.toml` for the nine 1.8 V cells, `arbti_hv.toml` for the three g5v0d10v5 cells) and the pending list |
-| `scripts/` | generators of committed files (`rd-h-matched`, the cells report, the fit report) |
-| `tests/` | pytest; `tests/cases/` holds inputs we write |
-| `doc/` | the hand calculation of the shift, the characterisation, the fit and the design review table |
+| `scripts/` | generators of committed files (`rd-h-matched`, the cells, fit and derates reports) |
+| `tests/` | pytest; `tests/cases/` holds inputs we write. Tests marked `built` read the outputs of `make derates` and run after it (`make crosscheck`); a plain `pytest` leaves them out |
+| `doc/` | the hand calculation of the shift, the characterisation, the fit, the derates, the mapping and the design review table |
 | `reports/` | short reports, each naming the run that made it |
 
 Nothing under `build/` is committed. `build/netlists/<corner>/<cell>.sp` is the netlist that both
@@ -58,6 +58,10 @@ and of every file it reaches.
 python -m arbti shift                         # PMOS shift of each flavour under the default profile
 python -m arbti characterise --cells arbti_inv_01v8 --corner tt_025C_1v80
 python -m arbti fit                           # pilot grid, fit, held-out proof and delvto of every flavour
+python -m arbti derate                        # SDC of late derates from the tables of the last characterisation
+python -m arbti sdc                           # OpenSTA reads each fresh Liberty with its SDC
+python -m arbti paths                         # one inverter per flavour, fresh Liberty plus SDC against ngspice
+python -m arbti map                           # Yosys maps tests/cases/small_design.v with every written Liberty
 python -m arbti pending                       # print the open rows; fails if an accuracy gate stands there
 ```
 
