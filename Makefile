@@ -45,10 +45,12 @@ fit:
 map: characterise
 	$(PYTHON) -m arbti map --profile $(PROFILE)
 
-# Both configurations run whole, and a failure of either fails the target
+# Every configuration runs whole, and a failure of any fails the target
+SIGNOFF_CONFIGS = signoff/arbti.toml signoff/arbti_hv.toml signoff/kitcells.toml
 signoff: characterise
-	signoff run signoff/arbti.toml; first=$$?; signoff run signoff/arbti_hv.toml; second=$$?; \
-	  test $$first -eq 0 && test $$second -eq 0
+	@failed=0; for config in $(SIGNOFF_CONFIGS); do \
+	  echo "signoff run $$config"; signoff run $$config || failed=1; \
+	done; test $$failed -eq 0
 
 tests:
 	$(PYTHON) -m pytest -q

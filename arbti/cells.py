@@ -23,10 +23,21 @@ SITE_HEIGHT = 2.72
 
 @dataclass(frozen=True)
 class Kind:
+    """What the characteriser needs of a cell: pins, logic, ports and area.
+
+    An own kind names its PMOS devices and estimates its area. A kit cell carries its name, its
+    output pin, the port order of the kit netlist, its drive and the area of its LEF macro.
+    """
+
     inputs: tuple[str, ...]
     function: str
     pmos: dict  # device name -> gating input
     devices: int
+    name: str = ""
+    output: str = "Y"
+    subckt_ports: tuple[str, ...] = ()
+    drive: int = 1
+    lef_area: float | None = None
 
     @property
     def sites(self) -> int:
@@ -35,7 +46,19 @@ class Kind:
 
     @property
     def area(self) -> float:
+        if self.lef_area is not None:
+            return self.lef_area
         return round(self.sites * SITE_WIDTH * SITE_HEIGHT, 4)
+
+    @property
+    def area_note(self) -> str:
+        if self.lef_area is not None:
+            return "size of the kit's LEF macro"
+        return f"estimate from the hd site ({SITE_WIDTH} um x {SITE_HEIGHT} um) and the device count"
+
+    @property
+    def ports(self) -> tuple[str, ...]:
+        return self.subckt_ports or self.inputs + SUPPLY_PINS + (self.output,)
 
 
 KINDS = {
@@ -61,13 +84,32 @@ def split_name(cell: str) -> tuple[str, str]:
     return match.group(1), match.group(2)
 
 
-def ports(kind: str) -> tuple[str, ...]:
-    return KINDS[kind].inputs + SUPPLY_PINS + ("Y",)
+def spec_of(kind) -> Kind:
+    """An own kind by its word, or a Kind as it is (a kit cell)."""
+    if isinstance(kind, Kind):
+        return kind
+    if kind not in KINDS:
+        raise CellError(f"unknown kind '{kind}'; own kinds are {', '.join(KINDS)}")
+    return KINDS[kind]
+
+
+def ports(kind) -> tuple[str, ...]:
+    return spec_of(kind).ports
 
 
 # Logic
 
 _TOKEN = re.compile(r"\s*(?:([A-Za-z_]\w*)|(.))")
+
+
+def sense(kind, pin: str, side: dict[str, int]) -> str:
+    """positive_unate when the output follows the pin in this side state, else negative_unate."""
+    spec = spec_of(kind)
+    low = evaluate(spec.function, {**side, pin: 0})
+    high = evaluate(spec.function, {**side, pin: 1})
+    if low == high:
+        raise CellError(f"{spec.name or kind} pin {pin}: side state {when(side) or '-'} does not sensitise it")
+    return "positive_unate" if high > low else "negative_unate"
 
 
 def evaluate(function: str, state: dict[str, int]) -> int:
@@ -96,9 +138,9 @@ def when(state: dict[str, int]) -> str:
     return "&".join(name if value else f"!{name}" for name, value in state.items())
 
 
-def sensitising(kind: str, pin: str) -> list[dict[str, int]]:
+def sensitising(kind, pin: str) -> list[dict[str, int]]:
     """Side states in which the output follows the pin."""
-    spec = KINDS[kind]
+    spec = spec_of(kind)
     others = [name for name in spec.inputs if name != pin]
     found = []
     for side in states(others):

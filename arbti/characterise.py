@@ -136,13 +136,13 @@ def pwl_values(level_0: float, level_1: float, times: dict) -> list[float]:
     return [value for point in points for value in point]
 
 
-def header_text(cell: str, kind: str, corner: dict, netlist: Path) -> str:
+def header_text(cell: str, kind, corner: dict, netlist: Path) -> str:
     # Points alter these sources and the load in place, so each point costs no re-parse.
     idle = window(0.1, 0.001, 1.0)
     sources = "\n".join(f"V{pin.lower()} {pin.lower()} 0 pwl("
                          + " ".join(_number(v) for v in pwl_values(0.0, 0.0, idle)) + ")"
-                         for pin in cells.KINDS[kind].inputs)
-    nodes = {"VGND": "vgnd", "VNB": "vgnd", "VPB": "vpwr", "VPWR": "vpwr", "Y": "y"}
+                         for pin in cells.spec_of(kind).inputs)
+    nodes = {"VGND": "vgnd", "VNB": "vgnd", "VPB": "vpwr", "VPWR": "vpwr", cells.spec_of(kind).output: "y"}
     connections = " ".join(nodes.get(port, port.lower()) for port in cells.ports(kind))
     return spice.render("cell_arcs.sp", cell=cell, corner=corner["name"], models=spice.models_path(),
                         process=corner["process"], netlist=netlist,
@@ -150,9 +150,9 @@ def header_text(cell: str, kind: str, corner: dict, netlist: Path) -> str:
                         connections=connections)
 
 
-def alter_lines(kind: str, levels: dict[str, tuple[float, float]], times: dict, load: float) -> list[str]:
+def alter_lines(kind, levels: dict[str, tuple[float, float]], times: dict, load: float) -> list[str]:
     lines = []
-    for name in cells.KINDS[kind].inputs:
+    for name in cells.spec_of(kind).inputs:
         values = " ".join(_number(v) for v in pwl_values(*levels[name], times))
         lines.append(f"alter @v{name.lower()}[pwl] = [ {values} ]")
     lines.append(f"alter cload = {_number(load * 1e-12)}")
@@ -199,12 +199,12 @@ MEANINGS = {"d": "delay", "t": "output transition", "q": "supply charge", "c": "
 EDGES = {"r": "input rise", "f": "input fall"}
 
 
-def transient_point(kind: str, pin: str, side: dict, slew: float, load: float, vdd: float,
+def transient_point(kind, pin: str, side: dict, slew: float, load: float, vdd: float,
                     limits: dict) -> spice.Point:
     """Input rises then falls; each edge is measured over its own settled window."""
     swing = limits["upper_rise"] - limits["lower_rise"]
     times = window(slew, load, swing)
-    spec = cells.KINDS[kind]
+    spec = cells.spec_of(kind)
     out_low = cells.evaluate(spec.function, {**side, pin: 0})
     out_high = cells.evaluate(spec.function, {**side, pin: 1})
     out_after_rise = "rise" if out_high > out_low else "fall"
@@ -225,8 +225,8 @@ def transient_point(kind: str, pin: str, side: dict, slew: float, load: float, v
     return spice.Point("", "\n".join(lines), expects, notes=notes)
 
 
-def leakage_point(kind: str, state: dict, vdd: float) -> spice.Point:
-    levels = {name: (vdd * state[name],) * 2 for name in cells.KINDS[kind].inputs}
+def leakage_point(kind, state: dict, vdd: float) -> spice.Point:
+    levels = {name: (vdd * state[name],) * 2 for name in cells.spec_of(kind).inputs}
     lines = alter_lines(kind, levels, window(0.1, 0.001, 1.0), 0.001)
     lines += ["op", "let leak = -i(vpwr)", "print leak", "destroy all"]
     return spice.Point("", "\n".join(lines), ["leak"], notes={"leak": "DC supply current"})
@@ -234,14 +234,14 @@ def leakage_point(kind: str, state: dict, vdd: float) -> spice.Point:
 
 # Reading a point
 
-def edges(kind: str, pin: str, side: dict, values: dict, load: float, vdd: float,
+def edges(kind, pin: str, side: dict, values: dict, load: float, vdd: float,
           slew: float, limits: dict, leakage: dict[str, float]) -> dict[str, dict]:
     """Delay, transition, energy and pin capacitance per output edge, from one point.
 
     The leakage subtracted over each window is the DC supply current of the state the edge
     ends in; a current read off the transient's last step rings with the integration.
     """
-    spec = cells.KINDS[kind]
+    spec = cells.spec_of(kind)
     rises = cells.evaluate(spec.function, {**side, pin: 1}) > cells.evaluate(spec.function, {**side, pin: 0})
     swing = limits["upper_rise"] - limits["lower_rise"]
     times = window(slew, load, swing)
@@ -284,7 +284,7 @@ def side_label(side: dict) -> str:
 @dataclass
 class CellJob:
     cell: str
-    kind: str
+    kind: str | cells.Kind
     flavour: str
     slews: list[float]
     loads: list[float]
@@ -295,7 +295,7 @@ class CellJob:
     failure: str | None = None
 
     def arcs(self):
-        for pin in cells.KINDS[self.kind].inputs:
+        for pin in cells.spec_of(self.kind).inputs:
             for side in cells.sensitising(self.kind, pin):
                 yield pin, side
 
@@ -335,7 +335,7 @@ def plan(job: CellJob, corner: dict, limits: dict, first: bool) -> list[spice.Sw
                 point = transient_point(job.kind, pin, side, slew, load, corner["vdd"], limits)
                 wanted.append((key, point))
         if first:
-            for state in cells.states(cells.KINDS[job.kind].inputs):
+            for state in cells.states(cells.spec_of(job.kind).inputs):
                 point = leakage_point(job.kind, state, corner["vdd"])
                 wanted.append((("leakage", cells.when(state)), point))
         for number, (key, point) in enumerate(wanted):
@@ -426,22 +426,30 @@ def refine(axis: list[float], intervals: set[int]) -> list[float]:
     return sorted(set(axis) | {middle[i] for i in intervals})
 
 
+def arc_of(pin: str, sense: str, states: dict[str, dict], slews: list[float], loads: list[float]) -> dict:
+    """One arc's tables, each entry from the slowest of the given side states."""
+    arc = {"related_pin": pin, "timing_sense": sense, "index_1": slews, "index_2": loads, "sides": {}}
+    for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition", "rise_power", "fall_power"):
+        worst, chosen = table.slowest({label: entry[name] for label, entry in states.items()})
+        arc[name] = worst
+        if name.startswith("cell_"):
+            arc["sides"][name] = chosen
+    arc["side_states"] = sorted(states)
+    return arc
+
+
 def tables_of(job: CellJob, variant: Variant, corner: dict, limits: dict) -> dict:
     """The cell's Liberty content at one corner, each entry from its slowest side state."""
-    spec = cells.KINDS[job.kind]
+    spec = cells.spec_of(job.kind)
     arcs, pins = [], {}
     for pin in spec.inputs:
-        states = {}
         capacitance = {"rise": [], "fall": []}
         reference = (min(job.slews, key=lambda s: abs(s - CAPACITANCE_SLEW)),
                      min(job.loads, key=lambda l: abs(l - CAPACITANCE_LOAD)))
-        senses = set()
+        by_sense: dict[str, dict] = {}
         for side in cells.sensitising(job.kind, pin):
             grid = {(s, l): grid_edges(job, variant, pin, side, s, l, corner, limits)
                     for s in job.slews for l in job.loads}
-            rises = cells.evaluate(spec.function, {**side, pin: 1}) > \
-                cells.evaluate(spec.function, {**side, pin: 0})
-            senses.add("positive_unate" if rises else "negative_unate")
             entry = {}
             for out in ("rise", "fall"):
                 entry[f"cell_{out}"] = [[grid[(s, l)][out]["delay"] for l in job.loads] for s in job.slews]
@@ -450,20 +458,11 @@ def tables_of(job: CellJob, variant: Variant, corner: dict, limits: dict) -> dic
                 entry[f"{out}_power"] = [[grid[(s, l)][out]["energy"] for l in job.loads]
                                          for s in job.slews]
                 capacitance[grid[reference][out]["input"]].append(grid[reference][out]["capacitance"])
-            states[side_label(side)] = entry
-        if len(senses) != 1:
-            raise CharacteriseError(f"{job.cell} {pin}: non-unate arcs are not characterised yet")
-        arc = {"related_pin": pin, "timing_sense": senses.pop(),
-               "index_1": job.slews, "index_2": job.loads}
-        arc["sides"] = {}
-        for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition",
-                     "rise_power", "fall_power"):
-            worst, chosen = table.slowest({label: entry[name] for label, entry in states.items()})
-            arc[name] = worst
-            if name.startswith("cell_"):
-                arc["sides"][name] = chosen
-        arc["side_states"] = sorted(states)
-        arcs.append(arc)
+            by_sense.setdefault(cells.sense(job.kind, pin, side), {})[side_label(side)] = entry
+
+        # A non-unate pin gets one arc per sense, each from the side states of that sense
+        for sense in sorted(by_sense):
+            arcs.append(arc_of(pin, sense, by_sense[sense], job.slews, job.loads))
         rise, fall = max(capacitance["rise"]), max(capacitance["fall"])
         pins[pin] = {"capacitance": (rise + fall) / 2, "rise_capacitance": rise, "fall_capacitance": fall}
 
@@ -478,11 +477,12 @@ def tables_of(job: CellJob, variant: Variant, corner: dict, limits: dict) -> dic
     return {
         "cell": job.cell,
         "flavour": job.flavour,
-        "kind": job.kind,
+        "kind": spec.name or job.kind,
         "function": spec.function,
         "area": spec.area,
+        "area_note": spec.area_note,
         "inputs": list(spec.inputs),
-        "output": "Y",
+        "output": spec.output,
         "pins": pins,
         "leakage": leakage,
         "cell_leakage_power": sum(item["value"] for item in leakage) / len(leakage),
@@ -502,6 +502,24 @@ def lanes(limit: int, variants: int) -> tuple[int, int]:
     """
     per_cell = max(1, min(variants, limit))
     return max(1, limit // per_cell), per_cell
+
+
+class Budget:
+    """ngspice processes still free under the limit; a cell takes one per variant while it runs."""
+
+    def __init__(self, limit: int):
+        self.free = limit
+        self.condition = threading.Condition()
+
+    def take(self, count: int) -> None:
+        with self.condition:
+            self.condition.wait_for(lambda: self.free >= count)
+            self.free -= count
+
+    def give(self, count: int) -> None:
+        with self.condition:
+            self.free += count
+            self.condition.notify_all()
 
 
 class Progress:
@@ -549,17 +567,28 @@ def characterise(jobs: list[CellJob], corner_of: dict[str, dict], limits: dict,
     """
     start = time.monotonic()
     limit = spice.process_limit(workers)
-    count, per_cell = lanes(limit, max((len(job.variants) for job in jobs), default=1))
+    budget = Budget(limit)
     progress = Progress(len(jobs), report)
     trees: dict = {}
-    with concurrent.futures.ThreadPoolExecutor(max_workers=count) as pool:
-        futures = [pool.submit(run_job, job, corner_of[job.cell], limits, spice.Runner(per_cell, trees),
-                               progress) for job in jobs]
+
+    def budgeted(job: CellJob) -> None:
+        # A fresh-only cell needs one process, a cell with an aged variant two
+        _, need = lanes(limit, len(job.variants))
+        budget.take(need)
+        try:
+            run_job(job, corner_of[job.cell], limits, spice.Runner(need, trees), progress)
+        finally:
+            budget.give(need)
+
+    # The cells with most arcs and variants start first, so that none of them is left running alone
+    order = sorted(jobs, key=lambda job: -len(list(job.arcs())) * len(job.variants))
+    with concurrent.futures.ThreadPoolExecutor(max_workers=limit) as pool:
+        futures = [pool.submit(budgeted, job) for job in order]
         for future in futures:
             future.result()
     stats = progress.stats
     stats["wall_s"] = time.monotonic() - start
-    stats["workers"] = min(count, len(jobs)) * per_cell
+    stats["workers"] = min(limit, sum(lanes(limit, len(job.variants))[1] for job in jobs))
     return stats
 
 

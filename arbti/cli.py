@@ -8,13 +8,29 @@ import sys
 import time
 from pathlib import Path
 
-from . import cells, characterise, config, derate, files, fit, liberty, mapping, nbti, paths, pending, spice, sta
+from . import cells, characterise, config, derate, files, fit, kit, liberty, mapping, nbti, paths, pending, spice, sta
 
 ROOT = Path(__file__).resolve().parent.parent
 REPORTS = ROOT / "build" / "reports"
 LIBRARIES = ROOT / "build" / "lib"
 FLAVOURS = ("01v8", "01v8_lvt", "01v8_hvt", "g5v0d10v5")
-DEFAULT_CELLS = [cells.cell_name(kind, flavour) for flavour in FLAVOURS for kind in cells.KINDS]
+OWN_CELLS = [cells.cell_name(kind, flavour) for flavour in FLAVOURS for kind in cells.KINDS]
+
+# Kit cells, fresh from the kit's netlist, held to the kit's own tables
+KIT_CELLS = ["sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__nand3_1", "sky130_fd_sc_hd__nor2_4",
+             "sky130_fd_sc_hd__a21oi_1", "sky130_fd_sc_hd__mux2i_1", "sky130_fd_sc_hd__clkbuf_8"]
+KIT_SUPPLY = "1v8"
+DEFAULT_CELLS = OWN_CELLS + KIT_CELLS
+
+
+def family(cell: str) -> tuple[str, str, bool]:
+    """The flavour or kit of a cell, its supply class, and whether it is an own cell."""
+    if kit.is_kit_cell(cell):
+        name, _ = kit.split(cell)
+        kit.kit_root(name)
+        return name, KIT_SUPPLY, False
+    _, flavour = cells.split_name(cell)
+    return flavour, config.flavour(flavour)["supply"], True
 
 
 def library_name(flavour: str, corner: str) -> str:
@@ -49,11 +65,13 @@ def outputs(names: list[str], base: str, corner_of: dict[str, dict], suffix: str
     """Every file that a characterisation of these cells at their corners writes."""
     found = [REPORTS / f"characterise-{base}.json"]
     for cell in names:
-        _, flavour = cells.split_name(cell)
+        name, _, own = family(cell)
         fresh = corner_of[cell]["name"]
-        for corner in (fresh, f"{fresh}_{suffix}"):
-            found += [cells.netlist_path(corner, cell), characterise.TABLES / corner / f"{cell}.json",
-                      library_path(flavour, corner)]
+        # A kit cell runs fresh from the kit's own netlist, which is never ours to remove
+        for corner in (fresh, f"{fresh}_{suffix}") if own else (fresh,):
+            found += [characterise.TABLES / corner / f"{cell}.json", library_path(name, corner)]
+            if own:
+                found.append(cells.netlist_path(corner, cell))
     return sorted(set(found))
 
 
@@ -64,13 +82,13 @@ def run_characterise(arguments) -> int:
 
     # The corner given names the process and temperature; each cell runs at its supply's corner
     base = arguments.corner
-    corner_of = {cell: config.corner_for(base, config.flavour(cells.split_name(cell)[1])["supply"])
-                 for cell in names}
+    families = {cell: family(cell) for cell in names}
+    corner_of = {cell: config.corner_for(base, families[cell][1]) for cell in names}
     kits = sorted({corner["kit_liberty"] for corner in corner_of.values()})
     if len(kits) != 1:
         raise config.ConfigError(f"the corners of {base} take units from {len(kits)} kit Liberty files"
                                  f" ({', '.join(kits)}); one characterisation needs one")
-    kit = liberty.kit_header(liberty.kit_path(kits[0]))
+    header = liberty.kit_header(liberty.kit_path(kits[0]))
 
     # Earlier outputs go first, so that a run stopped halfway leaves none of them behind
     removed = files.remove(outputs(names, base, corner_of, profile.suffix))
@@ -80,9 +98,16 @@ def run_characterise(arguments) -> int:
     # Netlists, fresh and aged
     jobs, shifts = [], {}
     for cell in names:
-        kind, flavour_name = cells.split_name(cell)
         corner = corner_of[cell]
         fresh_name = corner["name"]
+        if not families[cell][2]:
+            spec = kit.spec(cell, corner["kit_liberty"])
+            variant = characterise.Variant("fresh", fresh_name, kit.netlist_path(families[cell][0]))
+            variant.header = characterise.header_text(cell, spec, corner, variant.netlist)
+            slews, loads = characterise.base_axes(spec.drive)
+            jobs.append(characterise.CellJob(cell, spec, families[cell][0], slews, loads, [variant]))
+            continue
+        kind, flavour_name = cells.split_name(cell)
         aged_name = f"{fresh_name}_{profile.suffix}"
         fresh = cells.write_netlist(cell, fresh_name, None, f"{cell} at {fresh_name}, fresh; written by arbti.cells")
         shifts[cell] = aged_shifts(cell, corner["process"], profile, parameters)
@@ -94,7 +119,7 @@ def run_characterise(arguments) -> int:
             variant.header = characterise.header_text(cell, kind, corner, variant.netlist)
         slews, loads = characterise.base_axes()
         jobs.append(characterise.CellJob(cell, kind, flavour_name, slews, loads, variants))
-    limits = characterise.thresholds(kit)
+    limits = characterise.thresholds(header)
 
     # Sweeps, checks and refinement
     stats = characterise.characterise(jobs, corner_of, limits, arguments.jobs)
@@ -110,7 +135,7 @@ def run_characterise(arguments) -> int:
                 misses[f"{job.cell}/{variant.corner}"] = miss
                 continue
             content = characterise.tables_of(job, variant, corner_of[job.cell], limits)
-            content["shifts"] = shifts[job.cell] if variant.label == "aged" else None
+            content["shifts"] = shifts.get(job.cell) if variant.label == "aged" else None
             content["between"] = {"passes": job.passes + 1, "converged": job.converged,
                                   "worst": worst[0] if worst else None,
                                   "worst_ratio": worst[1][0] if worst else None,
@@ -122,10 +147,11 @@ def run_characterise(arguments) -> int:
     # Liberty per flavour and corner
     written = []
     for (flavour, corner_name, label), contents in sorted(by_library.items()):
-        corner = config.corner(corner_name, config.flavour(flavour)["supply"], profile.suffix)
+        supply = next(families[cell][1] for cell in names if families[cell][0] == flavour)
+        corner = config.corner(corner_name, supply, profile.suffix)
         path = library_path(flavour, corner_name)
         extra = {"profile": profile.name, "parameter_set": parameters.name} if label == "aged" else {}
-        liberty.write_library(contents, kit, path, library_name(flavour, corner_name), corner, **extra)
+        liberty.write_library(contents, header, path, library_name(flavour, corner_name), corner, **extra)
         written.append(str(path.relative_to(ROOT)))
 
     # Run figures
@@ -264,6 +290,9 @@ def run_map(arguments) -> int:
         corner = config.corner_for(arguments.corner, config.flavour(flavour)["supply"])
         for name in (corner["name"], f"{corner['name']}_{profile.suffix}"):
             libraries.append(library_path(flavour, name))
+    kits = sorted({kit.split(cell)[0] for cell in KIT_CELLS})
+    for name in kits:
+        libraries.append(library_path(name, config.corner_for(arguments.corner, KIT_SUPPLY)["name"]))
     files.remove([REPORTS / f"map-{arguments.corner}.json"])
     counts, failures = mapping.map_all(libraries)
     report = {"design": str(mapping.DESIGN.relative_to(ROOT)), "counts": counts, "failures": failures}
@@ -294,7 +323,7 @@ def run_derate(arguments) -> int:
         files.remove([path, report_path])
 
         # Every cell of the flavour that was characterised needs both tables
-        names = [cell for cell in figures["cells"] if cells.split_name(cell)[1] == flavour]
+        names = [cell for cell in figures["cells"] if not kit.is_kit_cell(cell) and cells.split_name(cell)[1] == flavour]
         if not names:
             raise derate.DerateError(f"{figures_path} names no cell of flavour {flavour}")
         found = []
@@ -445,6 +474,6 @@ def main(argv: list[str] | None = None) -> int:
         return arguments.run(arguments)
     except (spice.SpiceError, config.ConfigError, nbti.NbtiError, liberty.LibertyError,
             characterise.CharacteriseError, cells.CellError, pending.PendingError, fit.FitError,
-            mapping.MappingError, derate.DerateError, paths.PathError, sta.StaError) as error:
+            mapping.MappingError, derate.DerateError, paths.PathError, sta.StaError, kit.KitError) as error:
         print(f"arbti {arguments.command}: {error}", file=sys.stderr)
         return 2

@@ -281,8 +281,8 @@ def _header_units(header: dict) -> None:
 def _write_cell(out: _Lines, cell: dict) -> None:
     name = cell["cell"]
     out.open(f'cell ("{name}")')
-    out.add(f"area : {number(cell['area'])}; "
-            f"/* estimate from the hd site ({HD_SITE}) and the device count */")
+    note = cell.get("area_note", f"estimate from the hd site ({HD_SITE}) and the device count")
+    out.add(f"area : {number(cell['area'])}; /* {note} */")
     out.add(f"cell_leakage_power : {number(cell['cell_leakage_power'])};")
 
     # Supply pins
@@ -330,12 +330,19 @@ def _write_cell(out: _Lines, cell: dict) -> None:
         for kind in TIMING_TABLES:
             out.table(kind, template_name(DELAY_TEMPLATE, arc), arc["index_1"], arc["index_2"], arc[kind], where)
         out.close()
-    for arc in cell["arcs"]:
-        where = f"cell {name} arc {arc['related_pin']}"
+    # One energy group per input pin; a non-unate pin's two arcs give the larger entry
+    for pin in dict.fromkeys(arc["related_pin"] for arc in cell["arcs"]):
+        group = [arc for arc in cell["arcs"] if arc["related_pin"] == pin]
+        first = group[0]
+        if any((arc["index_1"], arc["index_2"]) != (first["index_1"], first["index_2"]) for arc in group):
+            raise LibertyError(f"cell {name}: the arcs from {pin} have different grids")
+        where = f"cell {name} arc {pin}"
         out.open("internal_power ()")
-        out.add(f'related_pin : "{arc["related_pin"]}";')
+        out.add(f'related_pin : "{pin}";')
         for kind in POWER_TABLES:
-            out.table(kind, template_name(ENERGY_TEMPLATE, arc), arc["index_1"], arc["index_2"], arc[kind], where)
+            values = [[max(arc[kind][i][j] for arc in group) for j in range(len(first["index_2"]))]
+                      for i in range(len(first["index_1"]))]
+            out.table(kind, template_name(ENERGY_TEMPLATE, first), first["index_1"], first["index_2"], values, where)
         out.close()
     out.close()
     out.close()

@@ -74,6 +74,35 @@ name does not end in its own Vdd is refused. Units and thresholds come from the 
 sky130_fd_sc_hd Liberty of the same process and temperature for both supplies, and the 3.3 V
 Liberty says so in a comment at its top.
 
+Kit cells
+---------
+
+Six sky130_fd_sc_hd cells run fresh beside the own cells, from the kit's own netlist
+``libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice`` included as it is, so that ``signoff``
+can hold our tables to the shipped ones. ``arbti/kit.py`` describes each cell from the kit's files
+and takes no figure from them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - item
+     - source
+   * - port order
+     - the cell's ``.subckt`` line in the kit netlist
+   * - pins, directions, output function
+     - the cell's group in the kit Liberty of the corner
+   * - area
+     - ``SIZE`` of the cell's macro in the kit LEF
+   * - drive
+     - the number that ends the cell name; the load axis scales with it
+
+Every other figure is measured as for an own cell. A pin whose side states give both senses, such
+as S of ``mux2i_1``, gets one arc per sense, each entry from the slowest side state of that sense.
+Its energy table is one group per pin, holding the larger entry of the two. A buffer such as
+``clkbuf_8`` gives a positive-unate arc on its output X. The kit cells go to the library
+``arbti_sky130_fd_sc_hd__<corner>``, and ``signoff/kitcells.toml`` holds them to the kit's tables.
+
 Liberty tables
 --------------
 

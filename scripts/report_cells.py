@@ -62,7 +62,8 @@ def main() -> int:
         "|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     tables, large = {}, set()
-    for cell in figures["cells"]:
+    own = [cell for cell in figures["cells"] if cell.startswith("arbti_")]
+    for cell in own:
         _, flavour = cells.split_name(cell)
         fresh_corner = config.corner_for(arguments.corner, config.flavour(flavour)["supply"])["name"]
         fresh = json.loads((build / "tables" / fresh_corner / f"{cell}.json").read_text())
@@ -92,7 +93,7 @@ def main() -> int:
         "| cell | arc | output edge | slew (ns) | load (pF) | fresh (ps) | aged (ps) | aged / fresh | runs |",
         "|---|---|---|---|---|---|---|---|---|",
     ]
-    for cell in figures["cells"]:
+    for cell in own:
         fresh, aged = tables[cell]
         for arc_fresh, arc_aged in zip(fresh["arcs"], aged["arcs"]):
             i = nearest(arc_fresh["index_1"], SLEW)
@@ -124,7 +125,7 @@ def main() -> int:
         "| cell | corner | slews x loads | passes | worst between point | share of the bound |",
         "|---|---|---|---|---|---|",
     ]
-    for cell in figures["cells"]:
+    for cell in own:
         for content in tables[cell]:
             arc = content["arcs"][0]
             between = content["between"]

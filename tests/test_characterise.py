@@ -559,3 +559,28 @@ def test_cells_at_once_times_processes_per_cell_stay_within_the_limit(limit, var
     count, per_cell = characterise.lanes(limit, variants)
     assert (count, per_cell) == expected
     assert count * per_cell <= limit
+
+
+def test_the_process_budget_never_lends_more_than_its_limit():
+    import threading
+    import time
+
+    budget = characterise.Budget(3)
+    held, most, lock = [0], [0], threading.Lock()
+
+    def job(need):
+        budget.take(need)
+        with lock:
+            held[0] += need
+            most[0] = max(most[0], held[0])
+        time.sleep(0.02)
+        with lock:
+            held[0] -= need
+        budget.give(need)
+
+    threads = [threading.Thread(target=job, args=(need,)) for need in (2, 1, 2, 1, 2, 1, 1)]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    assert most[0] <= 3 and budget.free == 3
