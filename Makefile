@@ -13,7 +13,7 @@ ifeq ($(CORNERS),all)
 override CORNERS := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
 endif
 
-.PHONY: derates characterise derate sdc paths crosscheck fit map signoff tests pending check clean
+.PHONY: derates characterise derate sdc paths crosscheck audit fit map signoff tests pending check clean
 
 derates: characterise derate signoff pending
 
@@ -39,6 +39,10 @@ paths: derate
 crosscheck: derate
 	$(PYTHON) -m pytest -q -m built
 
+# The ageing audit of every aged netlist and table; it takes alpha, gamma and V_th0 from the fit
+audit: characterise fit
+	$(PYTHON) -m arbti audit --tables --profile $(PROFILE) --set $(SET)
+
 fit:
 	$(PYTHON) -m arbti fit --profile $(PROFILE) --set $(SET)
 
@@ -58,7 +62,7 @@ tests:
 pending:
 	$(PYTHON) -m arbti pending
 
-check: tests fit characterise derate sdc paths crosscheck map signoff pending
+check: tests fit characterise derate sdc paths crosscheck map audit signoff pending
 
 clean:
 	rm -rf build

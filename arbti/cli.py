@@ -8,7 +8,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import cells, characterise, config, derate, files, fit, kit, liberty, mapping, nbti, paths, pending, spice, sta
+from . import audit, cells, characterise, config, derate, files, fit, kit, liberty, mapping, nbti, paths, pending, spice, sta
 
 ROOT = Path(__file__).resolve().parent.parent
 REPORTS = ROOT / "build" / "reports"
@@ -75,6 +75,29 @@ def outputs(names: list[str], base: str, corner_of: dict[str, dict], suffix: str
     return sorted(set(found))
 
 
+def write_netlists(cell: str, corner: dict, profile: nbti.Profile, parameters: nbti.ParameterSet) -> tuple:
+    """The fresh and aged netlists of an own cell at its fresh corner, and the shifts of the aged one."""
+    fresh_name = corner["name"]
+    aged_name = f"{fresh_name}_{profile.suffix}"
+    fresh = cells.write_netlist(cell, fresh_name, None, f"{cell} at {fresh_name}, fresh; written by arbti.cells")
+    shifts = aged_shifts(cell, corner["process"], profile, parameters)
+    aged = cells.write_netlist(cell, aged_name, shifts, f"{cell} at {aged_name}, aged by {profile.name} with"
+                               f" {parameters.name}; written by arbti.cells")
+    return fresh, aged, shifts
+
+
+def run_netlists(arguments) -> int:
+    profile = nbti.load_profile(arguments.profile)
+    parameters = nbti.load_parameter_set(arguments.set)
+    for cell in arguments.cells.split(","):
+        _, supply, own = family(cell)
+        if not own:
+            raise cells.CellError(f"{cell} is a kit cell; its netlist is the kit's own")
+        fresh, aged, _ = write_netlists(cell, config.corner_for(arguments.corner, supply), profile, parameters)
+        print(f"netlists {cell}: {fresh.relative_to(ROOT)}, {aged.relative_to(ROOT)}")
+    return 0
+
+
 def run_characterise(arguments) -> int:
     profile = nbti.load_profile(arguments.profile)
     parameters = nbti.load_parameter_set(arguments.set)
@@ -109,11 +132,7 @@ def run_characterise(arguments) -> int:
             continue
         kind, flavour_name = cells.split_name(cell)
         aged_name = f"{fresh_name}_{profile.suffix}"
-        fresh = cells.write_netlist(cell, fresh_name, None, f"{cell} at {fresh_name}, fresh; written by arbti.cells")
-        shifts[cell] = aged_shifts(cell, corner["process"], profile, parameters)
-        aged = cells.write_netlist(cell, aged_name, shifts[cell],
-                                   f"{cell} at {aged_name}, aged by {profile.name} with"
-                                   f" {parameters.name}; written by arbti.cells")
+        fresh, aged, shifts[cell] = write_netlists(cell, corner, profile, parameters)
         variants = [characterise.Variant("fresh", fresh_name, fresh), characterise.Variant("aged", aged_name, aged)]
         for variant in variants:
             variant.header = characterise.header_text(cell, kind, corner, variant.netlist)
@@ -305,6 +324,60 @@ def run_map(arguments) -> int:
     return 1 if failures else 0
 
 
+def run_audit(arguments) -> int:
+    profile = nbti.load_profile(arguments.profile)
+    parameters = nbti.load_parameter_set(arguments.set)
+    names = arguments.cells.split(",") if arguments.cells else OWN_CELLS
+    fit_path = REPORTS / "fit.json"
+    if not fit_path.is_file():
+        raise audit.AuditError(f"{fit_path} is missing; the audit takes alpha, gamma and V_th0 from the fit")
+    fitted = json.loads(fit_path.read_text())["flavours"]
+    report_path = REPORTS / f"audit-{arguments.corner}.json"
+    files.remove([report_path])
+
+    # The run's profile, the two duty profiles and the static one, read by the audit itself
+    names_of = {audit.NOMINAL: profile.name, **audit.DUTY_PROFILES, audit.STATIC: audit.STATIC_PROFILE}
+    profiles = {label: audit.read_toml(audit.PROFILES / f"{name}.toml") for label, name in names_of.items()}
+
+    # Aged netlists: the run's as written, the others through the product's own path
+    jobs, headers = [], {}
+    for cell in names:
+        kind, flavour = cells.split_name(cell)
+        corner = config.corner_for(arguments.corner, config.flavour(flavour)["supply"])
+        netlists = {audit.NOMINAL: cells.netlist_path(f"{corner['name']}_{profile.suffix}", cell)}
+        for label, name in names_of.items():
+            if label != audit.NOMINAL:
+                netlists[label] = write_netlists(cell, corner, nbti.load_profile(name), parameters)[1]
+        jobs.append(audit.Job(cell, kind, flavour, corner, netlists, cells.netlist_path(corner["name"], cell)))
+        if corner["kit_liberty"] not in headers:
+            headers[corner["kit_liberty"]] = liberty.kit_header(liberty.kit_path(corner["kit_liberty"]))
+    limits = characterise.thresholds(next(iter(headers.values())))
+
+    # The written tables, when asked
+    tables = None
+    if arguments.tables:
+        tables = {}
+        for job in jobs:
+            tables[(job.cell, "fresh")] = derate.read_tables(characterise.TABLES / job.corner["name"] / f"{job.cell}.json")
+            tables[(job.cell, "aged")] = derate.read_tables(
+                characterise.TABLES / f"{job.corner['name']}_{profile.suffix}" / f"{job.cell}.json")
+
+    report = audit.audit(jobs, fitted, profiles, limits, arguments.jobs, tables)
+    files.replace_text(report_path, json.dumps(report, indent=1))
+    for row in report["arcs"]:
+        print(f"audit {row['cell']} {row['pin']} to Y: rise {row['rise_minus_1']:+.4f} in {row['lower']:.4f} to"
+              f" {row['upper']:.4f} (halved {row['half_minus_1']:+.4f}, doubled {row['double_minus_1']:+.4f}),"
+              f" fall {row['fall']:.4f}")
+    for problem in report["problems"]:
+        print(f"audit FAILED: {problem}", file=sys.stderr)
+    if report["problems"]:
+        return 1
+    tight = report["tightest_rise"]
+    print(f"audit: {len(report['arcs'])} arcs and {len(report['sources'])} shift sources pass; the tightest rising"
+          f" margin is {tight['rise_margin']:.3f} of the prediction on {tight['cell']} {tight['pin']} to Y")
+    return 0
+
+
 def run_derate(arguments) -> int:
     profile = nbti.load_profile(arguments.profile)
     figures_path = REPORTS / f"characterise-{arguments.corner}.json"
@@ -435,6 +508,23 @@ def main(argv: list[str] | None = None) -> int:
                       help="ngspice processes at once (default ARBTI_JOBS or the cores, never more than the cores)")
     step.set_defaults(run=run_fit)
 
+    step = commands.add_parser("netlists", help="write the fresh and aged netlists of own cells")
+    step.add_argument("--corner", default="tt_025C_1v80")
+    step.add_argument("--profile", default="ten-year-105C")
+    step.add_argument("--set", default="rd-predictive", help="NBTI parameter set")
+    step.add_argument("--cells", required=True, help="comma-separated own cell names")
+    step.set_defaults(run=run_netlists)
+
+    step = commands.add_parser("audit", help="the ageing audit of the aged netlists and tables")
+    step.add_argument("--corner", default="tt_025C_1v80")
+    step.add_argument("--profile", default="ten-year-105C")
+    step.add_argument("--set", default="rd-predictive", help="NBTI parameter set")
+    step.add_argument("--cells", default="", help="comma-separated own cell names (default all twelve)")
+    step.add_argument("--tables", action="store_true", help="also check the written tables at the audit's point")
+    step.add_argument("--jobs", type=int, default=None,
+                      help="ngspice processes at once (default ARBTI_JOBS or the cores, never more than the cores)")
+    step.set_defaults(run=run_audit)
+
     step = commands.add_parser("derate", help="late cell derates per library cell and input edge, as SDC")
     step.add_argument("--corner", default="tt_025C_1v80")
     step.add_argument("--profile", default="ten-year-105C")
@@ -474,6 +564,7 @@ def main(argv: list[str] | None = None) -> int:
         return arguments.run(arguments)
     except (spice.SpiceError, config.ConfigError, nbti.NbtiError, liberty.LibertyError,
             characterise.CharacteriseError, cells.CellError, pending.PendingError, fit.FitError,
-            mapping.MappingError, derate.DerateError, paths.PathError, sta.StaError, kit.KitError) as error:
+            mapping.MappingError, derate.DerateError, paths.PathError, sta.StaError, kit.KitError,
+            audit.AuditError) as error:
         print(f"arbti {arguments.command}: {error}", file=sys.stderr)
         return 2

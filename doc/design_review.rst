@@ -90,8 +90,9 @@ First review
      - medium
      - At the fastest index slew the falling ratio lies within 2 % of 1 and the rising ratio
        reaches half the first-order prediction, besides the netlist scan.
-     - Not built. The ageing audit with ``tests/faults/nmos_shift.patch`` will cover it
-       (``unbuilt:audit``, ``unbuilt:fault/nmos_shift``).
+     - The ``nmos_shift`` fault entry of ``signoff/arbti.toml``: the audit's netlist scan names
+       ``arbti_inv_01v8 A to Y``, and its falling bound of 2 % and rising bounds fail too.
+       ``test_a_source_on_an_nmos_gate_fails_naming_the_arc``.
    * - R9
      - Reltol, gear and a 10 % wider PMOS moved a derate by 1.5e-5 to 1e-4, far below the planned
        thresholds, so the bench flagged nothing.
@@ -115,10 +116,13 @@ Second review
      - The audit as planned passes an aged NOR2 whose A-side PMOS has no source, and a shift wrong
        by a factor of 2, because half the first-order prediction is a bound any ratio near 1
        meets.
-     - The audit is not built. Its row in ``signoff/pending`` now asks for exactly one source on
-       every PMOS gate with a value within 1 % of an independent shift, and an upper and a lower
-       bound on the rising ratio minus 1.
-     - ``unbuilt:audit``
+     - ``arbti/audit.py`` asks for exactly one source on every PMOS gate, each within 1 % of its
+       own evaluation of equation (1), and bounds the rising ratio minus 1 from both sides at 0.9
+       and 2 times the first-order prediction. Each run also measures every shift halved and
+       doubled and fails when either lands inside the bounds.
+     - ``test_two_sources_on_one_gate_and_none_on_another_fail``,
+       ``test_a_source_just_past_one_percent_fails``,
+       ``test_the_rising_ratio_just_past_each_bound_fails``, and ``reports/audit.md``.
    * - S2
      - An input parked low (P = 0, so ω = 1) got the alternating form's 187 mV, which also moved
        with T_clk, where the static reaction-diffusion form gives about 652 mV.
@@ -151,7 +155,9 @@ the audit together and looked for faults between them.
      - An audit profile copied from ``ten-year-105C`` keeps its suffix and writes its netlists and
        Liberty over ``tt_025C_1v80_nbti10y``, which ``signoff`` and the SDC read.
      - Fixed. A suffix is a plain word, and a profile whose suffix another profile of its folder
-       uses is refused with both files named.
+       uses is refused with both files named. The audit profiles carry ``nbti10yp80``,
+       ``nbti10yp20`` and ``nbti10yp00``, without the underscore of ``nbti10y_p20``, because a suffix
+       is one plain word.
      - ``tests/test_nbti.py``: ``test_suffix_shared_by_two_profiles_fails`` in both orders.
    * - D2
      - At its grid point the derated delay equals the aged table value, so a cross-check through
@@ -172,14 +178,17 @@ the audit together and looked for faults between them.
    * - D4
      - Once the overdrive guard exists, a millivolt patch in ``nbti.py`` stops the build before any
        netlist, so the audit never sees it.
-     - The guard is built (see C4 below). The fault entry will name the check that catches it.
-     - ``unbuilt:fault/millivolt_shift``
+     - The ``millivolt_shift`` patch sits in the netlist writer, after the guard of ``nbti.py``,
+       and the audit's own overdrive check on the netlist catches it and names the arc.
+     - The ``millivolt_shift`` fault entry of ``signoff/arbti.toml``,
+       ``test_a_shift_at_the_overdrive_fails``.
    * - D5
      - The audit mixes the fit's α with a V_th0 measured at another slew and load.
-     - Not built. The audit will take α, γ and V_th0 from the fit together, or the measured V_th0
-       with bounds set from measured ratios. The fit now writes the three of each published
-       flavour and edge together to ``build/reports/fit.json``.
-     - ``unbuilt:audit``
+     - The audit takes α, γ and V_th0 of the fit's rising edge together from
+       ``build/reports/fit.json`` and fails when the fit publishes none for a flavour. Its bounds
+       were set from the measured ratios, which run 1.14 to 1.53 times the prediction at 10 ps
+       and 41.35 fF.
+     - ``test_the_first_order_prediction_by_hand`` and ``reports/audit.md``.
 
 Review of the first cells
 -------------------------

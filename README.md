@@ -11,7 +11,7 @@ comments which inputs produced its shifts.
 | command | what it does |
 |---|---|
 | `make derates` | the main job on the default profile `ten-year-105C`: fresh and aged tables and Liberty of the twelve own cells at tt (`tt_025C_1v80`, and `tt_025C_3v30` for `g5v0d10v5`) and fresh ones of six kit cells, the SDC of late derates per library, then `signoff run` of `signoff/arbti.toml`, `arbti_hv.toml` and `kitcells.toml` and the pending list |
-| `make check` | the tests, the alpha-power fit with its held-out proof, the same characterisation and derates, OpenSTA reading each SDC, the single-inverter paths, the derate cross-check, the Yosys mapping of `tests/cases/small_design.v` with every written Liberty, both `signoff run`s and the pending list; `.ci/run` calls it |
+| `make check` | the tests, the alpha-power fit with its held-out proof, the same characterisation and derates, OpenSTA reading each SDC, the single-inverter paths, the derate cross-check, the Yosys mapping of `tests/cases/small_design.v` with every written Liberty, the ageing audit, the `signoff run` of each configuration with its planted faults, and the pending list; `.ci/run` calls it |
 
 `.ci/run` installs what CI needs (Debian packages and the pinned Python packages in a venv under
 `build/`), runs `make check` and prints `signoff/pending`. It passes with an empty HOME.
@@ -37,14 +37,14 @@ each of them at that version.
 
 | path | contents |
 |---|---|
-| `arbti/` | `nbti` (threshold shift), `cells` (netlists), `spice` (decks, cache, workers), `characterise`, `liberty`, `table`, `fit` (alpha-power fit and its held-out proof), `derate` (SDC), `sta` (OpenSTA sessions), `paths` (timed paths), `mapping` (Yosys), `kit` (kit cells read from the kit's files), `pending`, `files` (output writing), `cli` |
+| `arbti/` | `nbti` (threshold shift), `cells` (netlists), `spice` (decks, cache, workers), `characterise`, `liberty`, `table`, `fit` (alpha-power fit and its held-out proof), `derate` (SDC), `sta` (OpenSTA sessions), `paths` (timed paths), `mapping` (Yosys), `kit` (kit cells read from the kit's files), `audit` (the ageing audit), `pending`, `files` (output writing), `cli` |
 | `spice/cells/`, `spice/decks/` | cell templates and deck templates |
 | `sta/`, `synth/` | OpenSTA Tcl (reading the SDC, the slow-input guard) and the Yosys mapping script |
 | `data/` | flavours, corners, NBTI parameter sets and mission profiles |
 | `signoff/` | `signoff` configurations (`arbti.toml` for the nine 1.8 V cells, `arbti_hv.toml` for the three g5v0d10v5 cells, `kitcells.toml` for the six kit cells against the kit's tables) and the pending list |
-| `scripts/` | generators of committed files (`rd-h-matched`, the cells, fit, derates and kit-cells reports) |
-| `tests/` | pytest; `tests/cases/` holds inputs we write. Tests marked `built` read the outputs of `make derates` and run after it (`make crosscheck`); a plain `pytest` leaves them out |
-| `doc/` | the hand calculation of the shift, the characterisation, the fit, the derates, the mapping and the design review table |
+| `scripts/` | generators of committed files (`rd-h-matched`, the cells, fit, derates, kit-cells and audit reports) |
+| `tests/` | pytest; `tests/cases/` holds inputs we write and `tests/faults/` the planted faults. Tests marked `built` read the outputs of `make derates` and run after it (`make crosscheck`); a plain `pytest` leaves them out |
+| `doc/` | the hand calculation of the shift, the characterisation, the fit, the derates, the mapping, the audit and the design review table |
 | `reports/` | short reports, each naming the run that made it |
 
 Nothing under `build/` is committed. `build/netlists/<corner>/<cell>.sp` is the netlist that both
@@ -62,6 +62,7 @@ python -m arbti derate                        # SDC of late derates from the tab
 python -m arbti sdc                           # OpenSTA reads each fresh Liberty with its SDC
 python -m arbti paths                         # one inverter per flavour, fresh Liberty plus SDC against ngspice
 python -m arbti map                           # Yosys maps tests/cases/small_design.v with every written Liberty
+python -m arbti audit --tables                # the ageing audit of every aged netlist and table
 python -m arbti pending                       # print the open rows; fails if an accuracy gate stands there
 ```
 
