@@ -490,71 +490,34 @@ def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="arbti", description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
 
-    step = commands.add_parser("characterise", help="fresh and aged NLDM tables and Liberty")
-    step.add_argument("--corner", default="tt_025C_1v80")
-    step.add_argument("--profile", default="ten-year-105C")
-    step.add_argument("--set", default="rd-predictive", help="NBTI parameter set")
-    step.add_argument("--cells", default="", help="comma-separated cell names")
-    step.add_argument("--jobs", type=int, default=None,
-                      help="ngspice processes at once (default ARBTI_JOBS or the cores, never more than the cores)")
-    step.set_defaults(run=run_characterise)
+    def step(name: str, summary: str, run, *options: str):
+        """A subcommand with the usual options it names."""
+        found = commands.add_parser(name, help=summary)
+        found.add_argument("--corner", default="tt_025C_1v80")
+        found.add_argument("--profile", default="ten-year-105C")
+        if "set" in options:
+            found.add_argument("--set", default="rd-predictive", help="NBTI parameter set")
+        if "flavours" in options:
+            found.add_argument("--flavours", default=",".join(FLAVOURS))
+        if "jobs" in options:
+            found.add_argument("--jobs", type=int, default=None, help="ngspice processes at once (default"
+                               " ARBTI_JOBS or the cores, never more than the cores)")
+        found.set_defaults(run=run)
+        return found
 
-    step = commands.add_parser("fit", help="alpha-power fit per flavour with its held-out proof")
-    step.add_argument("--corner", default="tt_025C_1v80")
-    step.add_argument("--profile", default="ten-year-105C")
-    step.add_argument("--set", default="rd-predictive", help="NBTI parameter set")
-    step.add_argument("--flavours", default=",".join(FLAVOURS))
-    step.add_argument("--jobs", type=int, default=None,
-                      help="ngspice processes at once (default ARBTI_JOBS or the cores, never more than the cores)")
-    step.set_defaults(run=run_fit)
-
-    step = commands.add_parser("netlists", help="write the fresh and aged netlists of own cells")
-    step.add_argument("--corner", default="tt_025C_1v80")
-    step.add_argument("--profile", default="ten-year-105C")
-    step.add_argument("--set", default="rd-predictive", help="NBTI parameter set")
-    step.add_argument("--cells", required=True, help="comma-separated own cell names")
-    step.set_defaults(run=run_netlists)
-
-    step = commands.add_parser("audit", help="the ageing audit of the aged netlists and tables")
-    step.add_argument("--corner", default="tt_025C_1v80")
-    step.add_argument("--profile", default="ten-year-105C")
-    step.add_argument("--set", default="rd-predictive", help="NBTI parameter set")
-    step.add_argument("--cells", default="", help="comma-separated own cell names (default all twelve)")
-    step.add_argument("--tables", action="store_true", help="also check the written tables at the audit's point")
-    step.add_argument("--jobs", type=int, default=None,
-                      help="ngspice processes at once (default ARBTI_JOBS or the cores, never more than the cores)")
-    step.set_defaults(run=run_audit)
-
-    step = commands.add_parser("derate", help="late cell derates per library cell and input edge, as SDC")
-    step.add_argument("--corner", default="tt_025C_1v80")
-    step.add_argument("--profile", default="ten-year-105C")
-    step.add_argument("--flavours", default=",".join(FLAVOURS))
-    step.set_defaults(run=run_derate)
-
-    step = commands.add_parser("sdc", help="OpenSTA reads each fresh Liberty with its SDC of derates")
-    step.add_argument("--corner", default="tt_025C_1v80")
-    step.add_argument("--profile", default="ten-year-105C")
-    step.add_argument("--flavours", default=",".join(FLAVOURS))
-    step.set_defaults(run=run_sdc)
-
-    step = commands.add_parser("paths", help="one inverter per flavour: fresh Liberty plus SDC against ngspice")
-    step.add_argument("--corner", default="tt_025C_1v80")
-    step.add_argument("--profile", default="ten-year-105C")
-    step.add_argument("--flavours", default=",".join(FLAVOURS))
-    step.set_defaults(run=run_paths)
-
-    step = commands.add_parser("map", help="map the small design with every written Liberty (Yosys, abc)")
-    step.add_argument("--corner", default="tt_025C_1v80")
-    step.add_argument("--profile", default="ten-year-105C")
-    step.add_argument("--flavours", default=",".join(FLAVOURS))
-    step.set_defaults(run=run_map)
-
-    step = commands.add_parser("shift", help="print the PMOS shift of each flavour")
-    step.add_argument("--corner", default="tt_025C_1v80")
-    step.add_argument("--profile", default="ten-year-105C")
-    step.add_argument("--set", default="rd-predictive")
-    step.add_argument("--flavours", default="01v8,01v8_lvt,01v8_hvt,g5v0d10v5")
-    step.set_defaults(run=run_shift)
+    step("characterise", "fresh and aged NLDM tables and Liberty", run_characterise, "set", "jobs") \
+        .add_argument("--cells", default="", help="comma-separated cell names")
+    step("fit", "alpha-power fit per flavour with its held-out proof", run_fit, "set", "flavours", "jobs")
+    step("netlists", "write the fresh and aged netlists of own cells", run_netlists, "set") \
+        .add_argument("--cells", required=True, help="comma-separated own cell names")
+    audit_step = step("audit", "the ageing audit of the aged netlists and tables", run_audit, "set", "jobs")
+    audit_step.add_argument("--cells", default="", help="comma-separated own cell names (default all twelve)")
+    audit_step.add_argument("--tables", action="store_true", help="also check the written tables at the audit's point")
+    step("derate", "late cell derates per library cell and input edge, as SDC", run_derate, "flavours")
+    step("sdc", "OpenSTA reads each fresh Liberty with its SDC of derates", run_sdc, "flavours")
+    step("paths", "one inverter per flavour: fresh Liberty plus SDC against ngspice", run_paths, "flavours")
+    step("map", "map the small design with every written Liberty (Yosys, abc)", run_map, "flavours")
+    step("shift", "print the PMOS shift of each flavour", run_shift, "set", "flavours")
 
     step = commands.add_parser("pending", help="print signoff/pending; fail on an accuracy gate")
     step.set_defaults(run=run_pending)

@@ -155,6 +155,9 @@ def main() -> int:
         "",
         "## Run time",
         "",
+        f"The run characterised {len(figures['cells'])} cells, the {len(own)} own ones fresh and aged and"
+        f" {len(figures['cells']) - len(own)} kit cells fresh, and these figures cover all of them.",
+        "",
         "| model loads | transients | points from the cache | ngspice analysis (s) | wall (s) | workers | wall over analysis per worker |",
         "|---|---|---|---|---|---|---|",
         f"| {stats['loads']} | {stats['transients']} | {stats['cached']} | {stats['analysis_s']:.1f} |"

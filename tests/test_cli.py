@@ -1,6 +1,5 @@
 """The command line: cells left out must be listed, and a run leaves no stale output behind."""
 
-from types import SimpleNamespace
 
 import pytest
 

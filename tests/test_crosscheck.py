@@ -13,7 +13,7 @@ from pathlib import Path
 
 import pytest
 
-from arbti import cells, config, derate, paths, spice
+from arbti import cells, config, paths, spice
 
 pytestmark = pytest.mark.built
 
