@@ -5,7 +5,9 @@
 # make fit        the alpha-power fit of every flavour's inverter and its held-out proof
 # make check      the tests and every check that CI runs
 
-PYTHON ?= python3
+# The pinned Python packages live in a venv under build/, made on first use; .ci/run makes the same one
+VENV = build/venv/bin/python
+PYTHON ?= $(VENV)
 PROFILE ?= ten-year-105C
 SET ?= rd-predictive
 CORNERS ?= tt_025C_1v80
@@ -13,11 +15,17 @@ ifeq ($(CORNERS),all)
 override CORNERS := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
 endif
 
-.PHONY: derates characterise derate sdc paths crosscheck audit fit map signoff tests pending check clean
+.PHONY: derates venv characterise derate sdc paths crosscheck audit fit map signoff tests pending check clean
+
+venv: $(VENV)
+
+$(VENV):
+	python3 -m venv build/venv
+	$(VENV) -m pip install -q --disable-pip-version-check .
 
 derates: characterise derate signoff pending
 
-characterise:
+characterise: venv
 	@for corner in $(CORNERS); do \
 	  $(PYTHON) -m arbti characterise --corner $$corner --profile $(PROFILE) --set $(SET) || exit 1; \
 	done
@@ -43,7 +51,7 @@ crosscheck: derate
 audit: characterise fit
 	$(PYTHON) -m arbti audit --tables --profile $(PROFILE) --set $(SET)
 
-fit:
+fit: venv
 	$(PYTHON) -m arbti fit --profile $(PROFILE) --set $(SET)
 
 map: characterise
@@ -56,10 +64,10 @@ signoff: characterise
 	  echo "signoff run $$config"; signoff run $$config || failed=1; \
 	done; test $$failed -eq 0
 
-tests:
+tests: venv
 	$(PYTHON) -m pytest -q
 
-pending:
+pending: venv
 	$(PYTHON) -m arbti pending
 
 check: tests fit characterise derate sdc paths crosscheck map audit signoff pending

@@ -13,8 +13,9 @@ comments which inputs produced its shifts.
 | `make derates` | the main job on the default profile `ten-year-105C`: fresh and aged tables and Liberty of the twelve own cells at tt (`tt_025C_1v80`, and `tt_025C_3v30` for `g5v0d10v5`) and fresh ones of six kit cells, the SDC of late derates per library, then `signoff run` of `signoff/arbti.toml`, `arbti_hv.toml` and `kitcells.toml` and the pending list |
 | `make check` | the tests, the alpha-power fit with its held-out proof, the same characterisation and derates, OpenSTA reading each SDC, the single-inverter paths, the derate cross-check, the Yosys mapping of `tests/cases/small_design.v` with every written Liberty, the ageing audit, the `signoff run` of each configuration with its planted faults, and the pending list; `.ci/run` calls it |
 
-`.ci/run` installs what CI needs (Debian packages and the pinned Python packages in a venv under
-`build/`), runs `make check` and prints `signoff/pending`. It passes with an empty HOME.
+Both make the venv `build/venv` with the pinned Python packages on first use. `.ci/run` installs
+what CI needs (Debian packages and the same venv), runs `make check` and prints `signoff/pending`.
+It passes with an empty HOME.
 
 ## Tools
 
