@@ -512,8 +512,10 @@ class Runner:
                 loads = 1
             result = session.run(sweep)
         finally:
+            # A session that never started, even when closing an old one failed, holds no place
             with self._lock:
                 self._busy.discard(session_name)
+                self._opening.discard(session_name)
         result.loads = loads
         if loads:
             result.wall_s += session.load_s

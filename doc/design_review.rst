@@ -281,9 +281,10 @@ case is a test that failed before its fix.
        ``num_threads`` defaults to 2 whatever ``OMP_NUM_THREADS`` says, so every session now sets
        it to 1. The fit later showed three processes under a limit of two, because two pool
        threads could both claim a place before either process had started. A session that is
-       still starting now holds its place.
+       still starting now holds its place, and gives it back when its start fails.
      - ``test_a_runner_never_keeps_more_ngspice_processes_than_its_limit``,
        ``test_sessions_opening_side_by_side_stay_within_the_limit``,
+       ``test_a_session_whose_start_failed_holds_no_place``,
        ``test_the_job_count_never_exceeds_the_cores``,
        ``test_cells_at_once_times_processes_per_cell_stay_within_the_limit``,
        ``test_an_ngspice_session_runs_one_thread``.

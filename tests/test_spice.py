@@ -441,6 +441,23 @@ def test_sessions_opening_side_by_side_stay_within_the_limit(rc, monkeypatch):
     assert live == set()
 
 
+def test_a_session_whose_start_failed_holds_no_place(rc, monkeypatch):
+    closed = spice.Session.close
+
+    def refuse(self):
+        closed(self)
+        raise OSError("the old process could not be closed")
+
+    with spice.Runner(1) as runner:
+        runner.simulate([rc_sweep(rc, "place-a", targets=(0.3,))])
+        monkeypatch.setattr(spice.Session, "close", refuse)
+        with pytest.raises(OSError):
+            runner.simulate([rc_sweep(rc, "place-b", targets=(0.4,))])
+        monkeypatch.setattr(spice.Session, "close", closed)
+        result = runner.simulate([rc_sweep(rc, "place-c", targets=(0.6,))])["tests/spice/place-c"]
+        assert result.errors == {} and list(runner.sessions) == ["tests/spice/place-c"]
+
+
 @pytest.mark.parametrize("asked", ["3", "64", "1000"])
 def test_the_job_count_never_exceeds_the_cores(monkeypatch, asked):
     monkeypatch.setattr(spice, "cores", lambda: 2)
