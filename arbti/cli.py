@@ -435,14 +435,15 @@ def run_paths(arguments) -> int:
     profile = nbti.load_profile(arguments.profile)
     report_path = REPORTS / f"paths-{arguments.corner}.json"
     files.remove([report_path])
-    found, kits = [], {}
+    requests, kits = [], {}
     for flavour in arguments.flavours.split(","):
         corner = config.corner_for(arguments.corner, config.flavour(flavour)["supply"])
         aged_name = f"{corner['name']}_{profile.suffix}"
         if corner["kit_liberty"] not in kits:
             kits[corner["kit_liberty"]] = characterise.thresholds(liberty.kit_header(liberty.kit_path(corner["kit_liberty"])))
-        found += paths.check_inverter(flavour, corner, aged_name, library_path(flavour, corner["name"]),
-                                      derate.sdc_path(corner["name"], flavour, aged_name), kits[corner["kit_liberty"]])
+        requests.append((flavour, corner, aged_name, library_path(flavour, corner["name"]),
+                         derate.sdc_path(corner["name"], flavour, aged_name), kits[corner["kit_liberty"]]))
+    found = paths.check_inverters(requests)
 
     # Each inverter, edge and point against the bound
     rows = []

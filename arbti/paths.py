@@ -57,30 +57,30 @@ def sta_delays(liberty: Path, sdc: Path | None, cell: str, slew: float, load: fl
             raise PathError(f"{path} is missing")
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "path_top.v").write_text(inverter_verilog(cell))
-    found = {}
-    for edge in ("rise", "fall"):
-        script = "\n".join([
-            f"read_liberty {Path(liberty).resolve()}",
-            f"read_verilog {(folder / 'path_top.v').resolve()}",
-            "link_design path_top",
-            *([f"read_sdc {Path(sdc).resolve()}"] if sdc else []),
-            f"set_input_transition {slew} [get_ports in]",
-            f"set_load {load} [get_ports out]",
-            f"report_checks -unconstrained -path_delay max -{edge}_to [get_ports out] -digits 6",
-        ]) + "\n"
-        output = sta.run(script, folder / edge)
-        arrivals = _ARRIVAL.findall(output)
-        if len(arrivals) != 1:
-            raise PathError(f"{cell}: OpenSTA reported {len(arrivals)} arrival times for the {edge} output:\n"
-                            f"{output[-1500:]}")
-        found[edge] = float(arrivals[0])
-    return found
+
+    # One session times both output edges, the rising one first
+    script = "\n".join([
+        f"read_liberty {Path(liberty).resolve()}",
+        f"read_verilog {(folder / 'path_top.v').resolve()}",
+        "link_design path_top",
+        *([f"read_sdc {Path(sdc).resolve()}"] if sdc else []),
+        f"set_input_transition {slew} [get_ports in]",
+        f"set_load {load} [get_ports out]",
+        *(f"report_checks -unconstrained -path_delay max -{edge}_to [get_ports out] -digits 6"
+          for edge in ("rise", "fall")),
+    ]) + "\n"
+    output = sta.run(script, folder)
+    arrivals = _ARRIVAL.findall(output)
+    if len(arrivals) != 2:
+        raise PathError(f"{cell}: OpenSTA reported {len(arrivals)} arrival times for the two output edges:\n"
+                        f"{output[-1500:]}")
+    return {"rise": float(arrivals[0]), "fall": float(arrivals[1])}
 
 
 # ngspice
 
-def spice_delays(cell: str, netlist: Path, corner: dict, limits: dict, points) -> dict[tuple, dict[str, float]]:
-    """The inverter's delay per output edge at each (slew, load), in ns, from its netlist."""
+def spice_point_sweep(cell: str, netlist: Path, corner: dict, limits: dict, points) -> spice.Sweep:
+    """One sweep of the inverter's netlist at each (slew, load)."""
     kind, _ = cells.split_name(cell)
     header = characterise.header_text(cell, kind, corner, netlist)
     wanted = []
@@ -89,15 +89,17 @@ def spice_delays(cell: str, netlist: Path, corner: dict, limits: dict, points) -
         point.label = f"p{number}"
         point.title = f"{cell} at {corner['name']}, path point, slew {slew} ns, load {load} pF"
         wanted.append(point)
-    name = f"paths/{corner['name']}/{cell}"
-    result = spice.simulate([spice.Sweep(name, header, wanted)], workers=1)[name]
+    return spice.Sweep(f"paths/{corner['name']}/{cell}", header, wanted)
+
+
+def spice_delays(cell: str, result: spice.SweepResult, vdd: float, points) -> dict[tuple, dict[str, float]]:
+    """The inverter's delay per output edge at each (slew, load), in ns, from its sweep."""
     found = {}
     for number, (slew, load) in enumerate(points):
         label = f"p{number}"
         if label in result.errors:
             raise PathError(result.errors[label])
         values = result.values[label]
-        vdd = corner["vdd"]
         if values["y_r"] > characterise.SETTLED_FRACTION * vdd or values["y_f"] < (1 - characterise.SETTLED_FRACTION) * vdd:
             raise PathError(f"{cell} at {slew} ns, {load} pF: the output did not settle")
         # The input rises first, so d_r is the falling output and d_f the rising one
@@ -117,22 +119,34 @@ def inside_domain(fresh: dict, slew: float, load: float) -> bool:
     return True
 
 
-def check_inverter(flavour: str, fresh_corner: dict, aged_corner: str, liberty: Path, sdc: Path,
-                   limits: dict, folder: Path = RUNS, points=INVERTER_POINTS) -> list[Comparison]:
-    """Fresh Liberty plus SDC in OpenSTA against ngspice on the aged netlist, per point and edge."""
-    cell = cells.cell_name("inv", flavour)
-    fresh = derate.read_tables(characterise.TABLES / fresh_corner["name"] / f"{cell}.json")
-    for slew, load in points:
-        if not inside_domain(fresh, slew, load):
-            raise PathError(f"{cell}: {slew} ns into {load} pF lies outside the derate's domain"
-                            " (a fresh delay below the input slew)")
-    netlist = cells.netlist_path(aged_corner, cell)
-    if not netlist.is_file():
-        raise PathError(f"{netlist} is missing")
-    simulated = spice_delays(cell, netlist, dict(fresh_corner, name=aged_corner, aged=True), limits, points)
+def check_inverters(requests: list[tuple], folder: Path = RUNS, points=INVERTER_POINTS,
+                    workers: int | None = None) -> list[Comparison]:
+    """Fresh Liberty plus SDC in OpenSTA against ngspice on the aged netlist, per point and edge.
+
+    Each request is (flavour, fresh corner, aged corner name, Liberty, SDC, limits). The ngspice
+    runs of every inverter go in one call, side by side within the process limit.
+    """
+    sweeps, checked = [], []
+    for flavour, fresh_corner, aged_corner, liberty, sdc, limits in requests:
+        cell = cells.cell_name("inv", flavour)
+        fresh = derate.read_tables(characterise.TABLES / fresh_corner["name"] / f"{cell}.json")
+        for slew, load in points:
+            if not inside_domain(fresh, slew, load):
+                raise PathError(f"{cell}: {slew} ns into {load} pF lies outside the derate's domain"
+                                " (a fresh delay below the input slew)")
+        netlist = cells.netlist_path(aged_corner, cell)
+        if not netlist.is_file():
+            raise PathError(f"{netlist} is missing")
+        aged = dict(fresh_corner, name=aged_corner, aged=True)
+        sweeps.append(spice_point_sweep(cell, netlist, aged, limits, points))
+        checked.append((cell, aged["vdd"], liberty, sdc))
+    results = spice.simulate(sweeps, workers)
+
     found = []
-    for slew, load in points:
-        timed = sta_delays(liberty, sdc, cell, slew, load, folder / cell / f"{slew}ns_{load}pF")
-        for edge in ("rise", "fall"):
-            found.append(Comparison(cell, edge, slew, load, timed[edge], simulated[(slew, load)][edge]))
+    for sweep, (cell, vdd, liberty, sdc) in zip(sweeps, checked):
+        simulated = spice_delays(cell, results[sweep.name], vdd, points)
+        for slew, load in points:
+            timed = sta_delays(liberty, sdc, cell, slew, load, folder / cell / f"{slew}ns_{load}pF")
+            for edge in ("rise", "fall"):
+                found.append(Comparison(cell, edge, slew, load, timed[edge], simulated[(slew, load)][edge]))
     return found

@@ -4,8 +4,9 @@ from __future__ import annotations
 
 import argparse
 import json
-import subprocess
 from pathlib import Path
+
+import reporting
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -18,8 +19,7 @@ def main() -> int:
     arguments = parser.parse_args()
 
     report = json.loads((ROOT / "build" / "reports" / f"audit-{arguments.corner}.json").read_text())
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                            text=True).stdout.strip() or "uncommitted"
+    commit = reporting.commit()
     if report["problems"]:
         raise SystemExit("the audit run failed; its report is not written: " + report["problems"][0])
 
@@ -75,9 +75,7 @@ def main() -> int:
         f" {fall['cell']} {fall['pin']} to Y.",
         "",
     ]
-    Path(arguments.out).write_text("\n".join(lines))
-    print(f"wrote {arguments.out}")
-    return 0
+    return reporting.write(arguments.out, lines)
 
 
 if __name__ == "__main__":

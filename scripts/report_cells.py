@@ -4,9 +4,10 @@ from __future__ import annotations
 
 import argparse
 import json
-import subprocess
 import sys
 from pathlib import Path
+
+import reporting
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -40,8 +41,7 @@ def main() -> int:
     figures = json.loads((build / "reports" / f"characterise-{arguments.corner}.json").read_text())
     mapped = json.loads((build / "reports" / f"map-{arguments.corner}.json").read_text())
     suffix = nbti.load_profile(figures["profile"]).suffix
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                            text=True).stdout.strip() or "uncommitted"
+    commit = reporting.commit()
 
     lines = [
         "# Own cells: inverter, NAND2 and NOR2 of every flavour at tt, fresh and aged",
@@ -179,9 +179,7 @@ def main() -> int:
         listed = config.load_toml(ROOT / "signoff" / f"{name}.toml")["library"]["cells"]
         lines.append(f"| `signoff/{name}.toml` | {len(listed)} | {verdict(name)} |")
     lines.append("")
-    Path(arguments.out).write_text("\n".join(lines))
-    print(f"wrote {arguments.out}")
-    return 0
+    return reporting.write(arguments.out, lines)
 
 
 if __name__ == "__main__":

@@ -4,9 +4,10 @@ from __future__ import annotations
 
 import argparse
 import json
-import subprocess
 import sys
 from pathlib import Path
+
+import reporting
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -24,8 +25,7 @@ def main() -> int:
     reports = ROOT / "build" / "reports"
     derates = json.loads((reports / f"derate-{arguments.corner}.json").read_text())
     timed = json.loads((reports / f"paths-{arguments.corner}.json").read_text())
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                            text=True).stdout.strip() or "uncommitted"
+    commit = reporting.commit()
 
     lines = [
         "# Late cell derates of the own cells at tt",
@@ -89,9 +89,7 @@ def main() -> int:
         f" at {worst['slew']:g} ns and {worst['load']:g} pF.",
         "",
     ]
-    Path(arguments.out).write_text("\n".join(lines))
-    print(f"wrote {arguments.out}")
-    return 0
+    return reporting.write(arguments.out, lines)
 
 
 if __name__ == "__main__":

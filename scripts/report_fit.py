@@ -4,9 +4,10 @@ from __future__ import annotations
 
 import argparse
 import json
-import subprocess
 import sys
 from pathlib import Path
+
+import reporting
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -33,8 +34,7 @@ def main() -> int:
     arguments = parser.parse_args()
 
     summary = json.loads((ROOT / "build" / "reports" / "fit.json").read_text())
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                            text=True).stdout.strip() or "uncommitted"
+    commit = reporting.commit()
     flavours = summary["flavours"]
     run = summary["run"]
 
@@ -143,9 +143,7 @@ def main() -> int:
         "The error histograms are written to `build/reports/fit-<flavour>-<edge>.png` and are not committed.",
         "",
     ]
-    Path(arguments.out).write_text("\n".join(lines))
-    print(f"wrote {arguments.out}")
-    return 0
+    return reporting.write(arguments.out, lines)
 
 
 if __name__ == "__main__":

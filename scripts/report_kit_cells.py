@@ -4,12 +4,13 @@ from __future__ import annotations
 
 import argparse
 import json
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 import pandas as pd
+
+import reporting
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIGURATION = "kitcells"
@@ -37,8 +38,7 @@ def main() -> int:
     missing = {"cell", "arc", "table", "index", "own_ps", "kit_ps"} - set(frame.columns)
     if missing:
         raise SystemExit(f"signoff's reference table lacks {', '.join(sorted(missing))}")
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                            text=True).stdout.strip() or "uncommitted"
+    commit = reporting.commit()
     reference = report["checks"]["reference"]
 
     lines = [
@@ -102,9 +102,7 @@ def main() -> int:
         figure.savefig(plots / f"kit-{cell}.png", dpi=100)
         plt.close(figure)
 
-    Path(arguments.out).write_text("\n".join(lines))
-    print(f"wrote {arguments.out}")
-    return 0
+    return reporting.write(arguments.out, lines)
 
 
 if __name__ == "__main__":

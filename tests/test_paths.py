@@ -74,5 +74,5 @@ def test_a_point_outside_the_domain_fails_with_its_cell(tmp_path, monkeypatch):
     content["arcs"][0].update(timing_sense="negative_unate", sides={"cell_rise": [], "cell_fall": []})
     (folder / "arbti_inv_01v8.json").write_text(json.dumps(content))
     with pytest.raises(paths.PathError, match="arbti_inv_01v8: 0.9 ns into 0.002 pF lies outside"):
-        paths.check_inverter("01v8", config.corner("tt_025C_1v80"), "tt_025C_1v80_nbti10y", tmp_path / "a.lib",
-                             tmp_path / "a.sdc", {}, tmp_path, points=((0.02, 0.004), (0.9, 0.002)))
+        paths.check_inverters([("01v8", config.corner("tt_025C_1v80"), "tt_025C_1v80_nbti10y", tmp_path / "a.lib",
+                                tmp_path / "a.sdc", {})], tmp_path, points=((0.02, 0.004), (0.9, 0.002)))
