@@ -1001,7 +1001,7 @@ def main(argv: list[str] | None = None) -> int:
     except (spice.SpiceError, config.ConfigError, nbti.NbtiError, liberty.LibertyError,
             characterise.CharacteriseError, cells.CellError, pending.PendingError, fit.FitError,
             mapping.MappingError, derate.DerateError, paths.PathError, sta.StaError, kit.KitError,
-            audit.AuditError, offgrid.OffgridError, UsageError) as error:
+            audit.AuditError, offgrid.OffgridError, files.FolderError, UsageError) as error:
         print(f"arbti {arguments.command}: {error}", file=sys.stderr)
         return 2
     finally:

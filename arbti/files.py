@@ -5,6 +5,7 @@ from __future__ import annotations
 import hashlib
 import json
 import os
+import tempfile
 import threading
 from pathlib import Path
 
@@ -27,6 +28,27 @@ def replace_text(path, text: str) -> Path:
     finally:
         temporary.unlink(missing_ok=True)
     return path
+
+
+class FolderError(RuntimeError):
+    """An output folder that a command cannot create or write."""
+
+
+def check_writable(folders) -> None:
+    """Fail, naming the first folder, unless each can be made and a file written in it.
+
+    Commands call this before they remove or simulate anything. A probe file is written and removed
+    rather than asking os.access, which says yes to root whatever the folder's mode.
+    """
+    for folder in map(Path, dict.fromkeys(folders)):
+        try:
+            folder.mkdir(parents=True, exist_ok=True)
+            handle, probe = tempfile.mkstemp(prefix=".probe.", dir=folder)
+            os.close(handle)
+            os.unlink(probe)
+        except OSError as problem:
+            reason = problem.strerror or type(problem).__name__
+            raise FolderError(f"{folder}: cannot write there ({reason}); nothing was removed or simulated") from None
 
 
 def remove(paths) -> list[Path]:

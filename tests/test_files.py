@@ -83,3 +83,26 @@ def test_remove_returns_only_what_existed(tmp_path):
     kept.write_text("x")
     assert files.remove([kept, tmp_path / "b.lib"]) == [kept]
     assert not kept.exists()
+
+
+def test_a_writable_folder_passes_and_is_made(tmp_path):
+    folder = tmp_path / "build" / "sdc" / "tt_025C_1v80"
+    files.check_writable([folder, folder])
+    assert folder.is_dir() and list(folder.iterdir()) == []
+
+
+def test_a_folder_where_a_file_stands_fails_naming_it(tmp_path):
+    (tmp_path / "sdc").write_text("a file where a folder should be\\n")
+    folder = tmp_path / "sdc" / "tt_025C_3v30"
+    with pytest.raises(files.FolderError, match=f"{folder}: cannot write there"):
+        files.check_writable([tmp_path, folder])
+
+
+def test_a_folder_that_refuses_a_file_fails(tmp_path, monkeypatch):
+    # The tests run as root, for whom a folder's mode refuses nothing, so the refusal is made here
+    def refuse(prefix, dir):
+        raise PermissionError(13, "Permission denied")
+
+    monkeypatch.setattr(files.tempfile, "mkstemp", refuse)
+    with pytest.raises(files.FolderError, match=f"{tmp_path}: cannot write there \\(Permission denied\\)"):
+        files.check_writable([tmp_path])
