@@ -89,11 +89,13 @@ def write_netlists(cell: str, corner: dict, profile: nbti.Profile, parameters: n
     """The fresh and aged netlists of an own cell at its fresh corner, and the shifts of the aged one."""
     fresh_name = corner["name"]
     aged_name = f"{fresh_name}_{profile.suffix}"
-    fresh = cells.write_netlist(cell, fresh_name, None, f"{cell} at {fresh_name}, fresh; written by arbti.cells")
+    remarks = "".join(f"; {remark}" for remark in config.corner_remarks(corner))
+    fresh = cells.write_netlist(cell, fresh_name, None,
+                                f"{cell} at {fresh_name}, fresh; written by arbti.cells{remarks}")
     if shifts is None:
         shifts = aged_shifts(cell, corner["process"], profile, parameters)
     aged = cells.write_netlist(cell, aged_name, shifts, f"{cell} at {aged_name}, aged by {profile.name} with"
-                               f" {parameters.name}; written by arbti.cells")
+                               f" {parameters.name}; written by arbti.cells{remarks}")
     return fresh, aged, shifts
 
 
@@ -247,17 +249,21 @@ def run_netlists(arguments) -> int:
     parameters = nbti.load_parameter_set(arguments.set)
     names = names_of(arguments.cells, "--cells", "cell", [])
 
-    # Every cell and its shifts before any netlist is written
-    planned = []
+    # Every cell and its corner, then the folders, then the shifts, before any netlist is written
+    corners = {}
     for cell in names:
         _, supply, own = family(cell)
         if not own:
             raise cells.CellError(f"{cell} is a kit cell; its netlist is the kit's own")
-        corner = config.corner_for(arguments.corner, supply)
-        planned.append((cell, corner, aged_shifts(cell, corner["process"], profile, parameters)))
+        corners[cell] = config.corner_for(arguments.corner, supply)
+    files.check_writable([cells.NETLISTS / name for corner in corners.values()
+                          for name in (corner["name"], f"{corner['name']}_{profile.suffix}")]
+                         + spice.run_folders())
+    planned = [(cell, corner, aged_shifts(cell, corner["process"], profile, parameters))
+               for cell, corner in corners.items()]
     for cell, corner, shifts in planned:
         fresh, aged, _ = write_netlists(cell, corner, profile, parameters, shifts)
-        remarks = nbti.remarks(profile, cells.split_name(cell)[1])
+        remarks = nbti.remarks(profile, cells.split_name(cell)[1]) + config.corner_remarks(corner)
         print(f"netlists {cell}: {shown(fresh)}, {shown(aged)}" + "".join(f"; {remark}" for remark in remarks))
     return 0
 
@@ -313,21 +319,26 @@ def run_characterise(arguments) -> int:
             if other not in names:
                 checked_tables(other, corner, label == "aged", profile.name, parameters.name, ngspice)
     report_path = REPORTS / f"characterise-{base}.json"
-    earlier = read_report(report_path, characterise.CharacteriseError) if report_path.exists() else None
+    if report_path.exists():
+        read_report(report_path, characterise.CharacteriseError)
+    removing = outputs(names, corner_of, profile.suffix)
+    files.check_writable([REPORTS, *{path.parent for path in removing}, *spice.run_folders()])
 
     # Shifts last, as each one runs ngspice once for the PMOS threshold
     shifts = {cell: aged_shifts(cell, corner_of[cell]["process"], profile, parameters)
               for cell in names if families[cell][2]}
 
     # Earlier outputs go first, so that a run stopped halfway leaves none of them behind; the
-    # report names this run's cells as left out until it is through
+    # report names this run's cells as left out until it is through. Runs side by side each
+    # change the report as it stands, under its lock.
     run = new_run()
     keys = [f"{cell}/{corner['name']}" for cell in names for _, corner in variants[cell]]
-    removing = outputs(names, corner_of, profile.suffix)
-    started = started_report(earlier, run, keys, names, {shown(path) for path in removing}, base, profile,
-                             parameters)
-    files.replace_text(report_path, json.dumps(started, indent=1))
-    removed = files.remove(removing)
+    with files.locked(report_path):
+        earlier = read_report(report_path, characterise.CharacteriseError) if report_path.exists() else None
+        started = started_report(earlier, run, keys, names, {shown(path) for path in removing}, base, profile,
+                                 parameters)
+        files.replace_text(report_path, json.dumps(started, indent=1))
+        removed = files.remove(removing)
     if removed:
         print(f"characterise {base}: run {run} removed {len(removed)} output(s) of earlier runs")
 
@@ -364,54 +375,57 @@ def run_characterise(arguments) -> int:
     if arguments.check == "full":
         write_calibration(REPORTS / f"between-{base}.csv", calibration)
 
-    # Tables, each naming this run, and the cells left out
-    misses, summary = {}, {}
-    written: dict[tuple, dict] = {}
-    for job in jobs:
-        corners = dict(variants[job.cell])
-        for variant in job.variants:
-            worst = characterise.worst_between(job, variant.label)
-            miss = characterise.miss(job, variant.label)
-            if miss:
-                misses[f"{job.cell}/{variant.corner}"] = miss
+    # Tables, Liberty and the report under the report's lock, each library from the tables that stand
+    with files.locked(report_path):
+        misses, summary = {}, {}
+        written: dict[tuple, dict] = {}
+        for job in jobs:
+            corners = dict(variants[job.cell])
+            for variant in job.variants:
+                worst = characterise.worst_between(job, variant.label)
+                miss = characterise.miss(job, variant.label)
+                if miss:
+                    misses[f"{job.cell}/{variant.corner}"] = miss
+                    continue
+                aged = variant.label == "aged"
+                content = characterise.tables_of(job, variant, corner_of[job.cell], limits)
+                content["shifts"] = shifts.get(job.cell) if aged else None
+                content["between"] = {"passes": job.passes + 1, "converged": job.converged, "check": job.mode,
+                                      "points": dict(job.counts),
+                                      "worst": worst[0] if worst else None,
+                                      "worst_ratio": worst[1][0] if worst else None,
+                                      "worst_error_ps": worst[1][1] if worst else None}
+                content["made"] = characterise.made_record(run, corners[variant.label], variant.netlist,
+                                                           profile.name if aged else None,
+                                                           parameters.name if aged else None, ngspice)
+                characterise.write_tables(characterise.TABLES / variant.corner / f"{job.cell}.json", content)
+                written.setdefault((families[job.cell][0], variant.corner), {})[job.cell] = content
+                summary[f"{job.cell}/{variant.corner}"] = content["between"]
+
+        # Liberty per flavour and corner, from the tables of every cell it holds
+        libraries = {}
+        for (name, corner_name), (label, corner) in sorted(touched.items()):
+            members = dict(written.get((name, corner_name), {}))
+            for other in library_members(name, corner_name):
+                if other not in members:
+                    members[other] = checked_tables(other, corner, label == "aged", profile.name, parameters.name,
+                                                    ngspice)
+            if not members:
                 continue
-            aged = variant.label == "aged"
-            content = characterise.tables_of(job, variant, corner_of[job.cell], limits)
-            content["shifts"] = shifts.get(job.cell) if aged else None
-            content["between"] = {"passes": job.passes + 1, "converged": job.converged, "check": job.mode,
-                                  "points": dict(job.counts),
-                                  "worst": worst[0] if worst else None,
-                                  "worst_ratio": worst[1][0] if worst else None,
-                                  "worst_error_ps": worst[1][1] if worst else None}
-            content["made"] = characterise.made_record(run, corners[variant.label], variant.netlist,
-                                                       profile.name if aged else None,
-                                                       parameters.name if aged else None, ngspice)
-            characterise.write_tables(characterise.TABLES / variant.corner / f"{job.cell}.json", content)
-            written.setdefault((families[job.cell][0], variant.corner), {})[job.cell] = content
-            summary[f"{job.cell}/{variant.corner}"] = content["between"]
+            path = library_path(name, corner_name)
+            extra = ({"profile": profile.name, "parameter_set": parameters.name,
+                      "remarks": nbti.remarks(profile, name)} if label == "aged" else {})
+            liberty.write_library([members[cell] for cell in sorted(members)], header, path,
+                                  library_name(name, corner_name), corner, **extra)
+            libraries[path] = members
 
-    # Liberty per flavour and corner, from the tables of every cell it holds
-    libraries = {}
-    for (name, corner_name), (label, corner) in sorted(touched.items()):
-        members = dict(written.get((name, corner_name), {}))
-        for other in library_members(name, corner_name):
-            if other not in members:
-                members[other] = checked_tables(other, corner, label == "aged", profile.name, parameters.name,
-                                                ngspice)
-        if not members:
-            continue
-        path = library_path(name, corner_name)
-        extra = ({"profile": profile.name, "parameter_set": parameters.name,
-                  "remarks": nbti.remarks(profile, name)} if label == "aged" else {})
-        liberty.write_library([members[cell] for cell in sorted(members)], header, path,
-                              library_name(name, corner_name), corner, **extra)
-        libraries[path] = members
-
-    # Run figures
-    cores = stats["workers"]
-    figures = {"cells": names, "stats": stats, "cores": cores, "ngspice": ngspice}
-    report = finished_report(started, run, keys, misses, summary, libraries, figures)
-    files.replace_text(report_path, json.dumps(report, indent=1))
+        # Run figures
+        cores = stats["workers"]
+        figures = {"cells": names, "stats": stats, "cores": cores, "ngspice": ngspice}
+        latest = read_report(report_path, characterise.CharacteriseError) if report_path.exists() else None
+        report = finished_report(started_report(latest, run, [], names, set(), base, profile, parameters), run, keys,
+                                 misses, summary, libraries, figures)
+        files.replace_text(report_path, json.dumps(report, indent=1))
     per_core = stats["analysis_s"] / cores if cores else 0.0
     print(f"characterise {base}: {stats['loads']} model loads, {stats['transients']} transients,"
           f" {stats['cached']} points from the cache, analysis {stats['analysis_s']:.1f} s,"
@@ -541,6 +555,8 @@ def run_fit(arguments) -> int:
     for line in remark_lines("fit", profile, names, corners.values()):
         print(line)
 
+    files.check_writable([REPORTS, *(fit.FIT / name for name in names), *spice.run_folders()])
+
     # Setup: the default profile's shift sets each flavour's shift range
     items = {}
     for name, corner in corners.items():
@@ -634,20 +650,38 @@ def run_fit(arguments) -> int:
     return 2 if failures else (1 if unlisted or stale else 0)
 
 
+KIT_LIBRARIES = tuple(dict.fromkeys(kit.split(cell)[0] for cell in KIT_CELLS))
+
+
 def run_map(arguments) -> int:
     profile = nbti.load_profile(arguments.profile)
     libraries = []
-    for flavour in names_of(arguments.flavours, "--flavours", "flavour", FLAVOURS):
-        corner = config.corner_for(arguments.corner, config.flavour(flavour)["supply"])
-        for name in (corner["name"], f"{corner['name']}_{profile.suffix}"):
-            libraries.append(library_path(flavour, name))
-    kits = sorted({kit.split(cell)[0] for cell in KIT_CELLS})
-    for name in kits:
-        libraries.append(library_path(name, config.corner_for(arguments.corner, KIT_SUPPLY)["name"]))
-    files.remove([REPORTS / f"map-{arguments.corner}.json"])
+    for name in names_of(arguments.flavours, "--flavours", "flavour or kit", FLAVOURS + KIT_LIBRARIES):
+        if name in KIT_LIBRARIES:
+            libraries.append(library_path(name, config.corner_for(arguments.corner, KIT_SUPPLY)["name"]))
+            continue
+        corner = config.corner_for(arguments.corner, config.flavour(name)["supply"])
+        for corner_name in (corner["name"], f"{corner['name']}_{profile.suffix}"):
+            libraries.append(library_path(name, corner_name))
+    missing = [shown(path) for path in libraries if not path.is_file()]
+    if missing:
+        raise mapping.MappingError(f"{', '.join(missing)} missing; characterise first or name other flavours")
+
+    # The other libraries' entries of an earlier report stay
+    report_path = REPORTS / f"map-{arguments.corner}.json"
+    ours = {path.stem for path in libraries}
+    kept, note = kept_entries(report_path, ("counts", "failures"), (), profile.name, mapping.MappingError, "map report")
+    kept = {key: {name: value for name, value in files.field(kept, key, dict, report_path, mapping.MappingError).items()
+                  if name not in ours} for key in kept}
+    files.check_writable([REPORTS, mapping.RUNS])
+    files.remove([report_path])
     counts, failures = mapping.map_all(libraries)
-    report = {"design": str(mapping.DESIGN.relative_to(ROOT)), "counts": counts, "failures": failures}
-    files.replace_text(REPORTS / f"map-{arguments.corner}.json", json.dumps(report, indent=1))
+    report = {"design": str(mapping.DESIGN.relative_to(ROOT)), "profile": profile.name,
+              "counts": dict(sorted({**kept.get("counts", {}), **counts}.items())),
+              "failures": dict(sorted({**kept.get("failures", {}), **failures}.items()))}
+    files.replace_text(report_path, json.dumps(report, indent=1))
+    if note:
+        print(f"map: {note}")
     for name, found in counts.items():
         cells_text = ", ".join(f"{count} {cell}" for cell, count in found.items())
         print(f"map {name}: {sum(found.values())} cells ({cells_text})")
@@ -669,38 +703,45 @@ def run_audit(arguments) -> int:
     fitted = fit.read_summary(fit_path)["flavours"]
     report_path = REPORTS / f"audit-{arguments.corner}.json"
     flavours = [cells.split_name(cell)[1] for cell in names]
-    for line in remark_lines("audit", profile, flavours, [config.corner_for(arguments.corner,
-                                                                            config.flavour(flavour)["supply"])
-                                                          for flavour in flavours]):
+    corners = {cell: config.corner_for(arguments.corner, config.flavour(flavour)["supply"])
+               for cell, flavour in zip(names, flavours)}
+    for line in remark_lines("audit", profile, flavours, corners.values()):
         print(line)
-    files.remove([report_path])
 
     # The run's profile, the two duty profiles and the static one, read by the audit itself
     names_of_profiles = {audit.NOMINAL: profile.name, **audit.DUTY_PROFILES, audit.STATIC: audit.STATIC_PROFILE}
     profiles = {label: audit.read_toml(audit.PROFILES / f"{name}.toml") for label, name in names_of_profiles.items()}
+    duty_profiles = {label: nbti.load_profile(name) for label, name in names_of_profiles.items() if label != audit.NOMINAL}
 
-    # Aged netlists: the run's as written, the others through the product's own path
-    jobs, headers = [], {}
-    for cell in names:
-        kind, flavour = cells.split_name(cell)
-        corner = config.corner_for(arguments.corner, config.flavour(flavour)["supply"])
-        netlists = {audit.NOMINAL: cells.netlist_path(f"{corner['name']}_{profile.suffix}", cell)}
-        for label, name in names_of_profiles.items():
-            if label != audit.NOMINAL:
-                netlists[label] = write_netlists(cell, corner, nbti.load_profile(name), parameters)[1]
-        jobs.append(audit.Job(cell, kind, flavour, corner, netlists, cells.netlist_path(corner["name"], cell)))
+    # The run's netlists and, when asked, the written tables, checked before anything is written
+    headers = {}
+    for cell, corner in corners.items():
+        for netlist in (cells.netlist_path(corner["name"], cell),
+                        cells.netlist_path(f"{corner['name']}_{profile.suffix}", cell)):
+            if not netlist.is_file():
+                raise audit.AuditError(f"{shown(netlist)} is missing; characterise {cell} or write its netlists first")
         if corner["kit_liberty"] not in headers:
             headers[corner["kit_liberty"]] = liberty.kit_header(liberty.kit_path(corner["kit_liberty"]))
     limits = characterise.thresholds(next(iter(headers.values())))
-
-    # The written tables, when asked, checked against their netlists, profile and parameter set
     tables = None
     if arguments.tables:
         tables = {}
-        for job in jobs:
-            for label, corner in variants_of(job.cell, job.corner, profile):
-                tables[(job.cell, label)] = checked_tables(job.cell, corner, label == "aged", profile.name,
-                                                           parameters.name)
+        for cell, corner in corners.items():
+            for label, each in variants_of(cell, corner, profile):
+                tables[(cell, label)] = checked_tables(cell, each, label == "aged", profile.name, parameters.name)
+    files.check_writable([REPORTS, *spice.run_folders(),
+                          *(cells.NETLISTS / f"{corner['name']}_{each.suffix}" for corner in corners.values()
+                            for each in duty_profiles.values())])
+    files.remove([report_path])
+
+    # Aged netlists: the run's as written, the others through the product's own path
+    jobs = []
+    for cell, corner in corners.items():
+        kind, flavour = cells.split_name(cell)
+        netlists = {audit.NOMINAL: cells.netlist_path(f"{corner['name']}_{profile.suffix}", cell)}
+        for label, each in duty_profiles.items():
+            netlists[label] = write_netlists(cell, corner, each, parameters)[1]
+        jobs.append(audit.Job(cell, kind, flavour, corner, netlists, cells.netlist_path(corner["name"], cell)))
 
     report = audit.audit(jobs, fitted, profiles, limits, arguments.jobs, tables)
     files.replace_text(report_path, json.dumps(report, indent=1))
@@ -754,46 +795,72 @@ def derates_of(flavour: str, base: str, profile: nbti.Profile, figures: dict, fi
     return corner, aged_corner, found
 
 
+def kept_entries(path: Path, keys, ours, profile: str, error: type[Exception], what: str) -> tuple[dict, str]:
+    """The entries of an earlier report that this run does not make, and a note when the report was
+    made under another profile and so keeps none of them.
+
+    `keys` is either a tuple of the report's own keys that hold entries, or the one key whose
+    object holds them.
+    """
+    if not path.exists():
+        return {}, ""
+    content = files.read_json(path, error, what)
+    if not isinstance(content, dict):
+        raise error(f"{path}: the {what} holds {type(content).__name__}, not an object")
+    made_under = files.field(content, "profile", str, path, error)
+    holder = files.field(content, keys, dict, path, error) if isinstance(keys, str) else content
+    names = list(holder) if isinstance(keys, str) else keys
+    found = {name: holder[name] for name in names if name in holder and name not in ours}
+    if found and made_under != profile:
+        return {}, f"{shown(path)} was made under profile {made_under}, so its other entries go"
+    return found, ""
+
+
 def run_derate(arguments) -> int:
     profile = nbti.load_profile(arguments.profile)
     flavours = names_of(arguments.flavours, "--flavours", "flavour", FLAVOURS)
-    for flavour in flavours:
-        config.flavour(flavour)
+    corners = {flavour: config.corner_for(arguments.corner, config.flavour(flavour)["supply"]) for flavour in flavours}
     figures_path = REPORTS / f"characterise-{arguments.corner}.json"
     if not figures_path.is_file():
         raise derate.DerateError(f"{figures_path} is missing; characterise {arguments.corner} first")
     figures = read_report(figures_path, derate.DerateError)
     report_path = REPORTS / f"derate-{arguments.corner}.json"
-    report = {"corner": arguments.corner, "profile": profile.name, "parameter_set": figures["parameter_set"],
-              "libraries": {}}
-    for line in remark_lines("derate", profile, flavours, [config.corner_for(arguments.corner,
-                                                                             config.flavour(flavour)["supply"])
-                                                           for flavour in flavours]):
+    ours = {library_name(flavour, corner["name"]) for flavour, corner in corners.items()}
+    kept, note = kept_entries(report_path, "libraries", ours, profile.name, derate.DerateError, "derate report")
+    for line in remark_lines("derate", profile, flavours, corners.values()):
         print(line)
 
     # Every flavour's derates first, then every SDC; a run that fails leaves none of them
-    wanted = []
-    for flavour in flavours:
-        corner = config.corner_for(arguments.corner, config.flavour(flavour)["supply"])
-        wanted.append(derate.sdc_path(corner["name"], flavour, f"{corner['name']}_{profile.suffix}"))
+    wanted = [derate.sdc_path(corner["name"], flavour, f"{corner['name']}_{profile.suffix}")
+              for flavour, corner in corners.items()]
+    files.check_writable([REPORTS, *(path.parent for path in wanted)])
+    report = {"corner": arguments.corner, "profile": profile.name, "parameter_set": figures["parameter_set"],
+              "libraries": dict(kept)}
     try:
         computed = [(flavour, *derates_of(flavour, arguments.corner, profile, figures, figures_path))
                     for flavour in flavours]
-        files.remove([report_path])
         for (flavour, corner, aged_corner, found), path in zip(computed, wanted):
             library = library_name(flavour, corner["name"])
             derate.write_sdc(path, library, aged_corner["name"], found)
             report["libraries"][library] = {"sdc": shown(path), "aged_corner": aged_corner["name"],
                                             "liberty": shown(library_path(flavour, corner["name"])),
                                             "derates": [derate.summary(each) for each in found]}
+        report["libraries"] = dict(sorted(report["libraries"].items()))
         files.replace_text(report_path, json.dumps(report, indent=1))
     except BaseException:
-        removed = files.remove([*wanted, report_path])
+        # The other libraries' entries stay in the report, without this run's
+        removed = files.remove(wanted)
+        if kept:
+            files.replace_text(report_path, json.dumps(dict(report, libraries=kept), indent=1))
+        else:
+            removed += files.remove([report_path])
         if removed:
             print(f"derate: removed {', '.join(shown(path) for path in removed)}; either every SDC asked for"
                   " stands or none", file=sys.stderr)
         raise
 
+    if note:
+        print(f"derate: {note}")
     for (flavour, corner, _, found), path in zip(computed, wanted):
         print(f"derate {library_name(flavour, corner['name'])}: {len(found)} derates in {shown(path)}")
         for each in found:
@@ -804,12 +871,17 @@ def run_derate(arguments) -> int:
 
 def run_sdc(arguments) -> int:
     profile = nbti.load_profile(arguments.profile)
+    planned = []
     for flavour in names_of(arguments.flavours, "--flavours", "flavour", FLAVOURS):
         corner = config.corner_for(arguments.corner, config.flavour(flavour)["supply"])
-        aged_name = f"{corner['name']}_{profile.suffix}"
-        liberty_file = library_path(flavour, corner["name"])
-        sdc = derate.sdc_path(corner["name"], flavour, aged_name)
-        count = sta.read_sdc(liberty_file, sdc, ROOT / "build" / "sta" / "read_sdc" / sdc.stem)
+        sdc = derate.sdc_path(corner["name"], flavour, f"{corner['name']}_{profile.suffix}")
+        planned.append((library_path(flavour, corner["name"]), sdc, ROOT / "build" / "sta" / "read_sdc" / sdc.stem))
+    missing = [shown(path) for liberty_file, sdc, _ in planned for path in (liberty_file, sdc) if not path.is_file()]
+    if missing:
+        raise sta.StaError(f"{', '.join(missing)} missing; characterise and derate first")
+    files.check_writable([folder for _, _, folder in planned])
+    for liberty_file, sdc, folder in planned:
+        count = sta.read_sdc(liberty_file, sdc, folder)
         print(f"sdc {shown(sdc)}: OpenSTA read {count} derates with {liberty_file.name}, no warning")
     return 0
 
@@ -828,8 +900,6 @@ def run_paths(arguments) -> int:
         config.flavour(flavour)
     spice.process_limit(arguments.jobs)
     report_path = REPORTS / f"paths-{arguments.corner}.json"
-    files.remove([report_path])
-    report = {"corner": arguments.corner, "profile": profile.name, "bound_percent": paths.PATH_PERCENT}
     kits, failures = {}, []
 
     def limits_of(corner: dict) -> dict:
@@ -837,6 +907,7 @@ def run_paths(arguments) -> int:
             kits[corner["kit_liberty"]] = characterise.thresholds(liberty.kit_header(liberty.kit_path(corner["kit_liberty"])))
         return kits[corner["kit_liberty"]]
 
+    # Inputs of every part asked for, before the report or a run folder is touched
     if "inverters" in parts:
         requests = []
         for flavour in flavours:
@@ -844,6 +915,27 @@ def run_paths(arguments) -> int:
             aged_name = f"{corner['name']}_{profile.suffix}"
             requests.append((flavour, corner, aged_name, library_path(flavour, corner["name"]),
                              derate.sdc_path(corner["name"], flavour, aged_name), limits_of(corner)))
+        paths.check_inverter_inputs(requests)
+    if "chain" in parts:
+        chain = paths.read_chain(paths.CHAIN)
+        chain_corner = paths.corner_of(chain, arguments.corner)
+        ways = paths.chain_ways(chain, chain_corner["name"], f"{chain_corner['name']}_{profile.suffix}",
+                                library_path, derate.sdc_path)
+        metal = paths.read_metal(paths.techlef_path())
+        paths.check_chain_inputs(chain, ways, chain_corner["name"])
+    kept, note = kept_entries(report_path, PATH_PARTS, parts, profile.name, paths.PathError, "paths report")
+    files.check_writable([REPORTS, paths.RUNS, *spice.run_folders()])
+
+    # The parts of this run leave the report first, so that a run stopped halfway leaves none of them
+    report = {"corner": arguments.corner, "profile": profile.name, "bound_percent": paths.PATH_PERCENT, **kept}
+    if kept:
+        files.replace_text(report_path, json.dumps(report, indent=1))
+    else:
+        files.remove([report_path])
+    if note:
+        print(f"paths: {note}")
+
+    if "inverters" in parts:
         found = paths.check_inverters(requests, workers=arguments.jobs)
 
         # Each inverter, edge and point against the bound
@@ -862,16 +954,12 @@ def run_paths(arguments) -> int:
             failures.append(f"{len(misses)} of {len(found)} single-inverter paths miss {paths.PATH_PERCENT:g} %")
 
     if "chain" in parts:
-        chain = paths.read_chain()
-        corner = paths.corner_of(chain, arguments.corner)
-        aged_name = f"{corner['name']}_{profile.suffix}"
-        ways = paths.chain_ways(chain, corner["name"], aged_name, library_path, derate.sdc_path)
-        metal = paths.read_metal(paths.techlef_path())
         spef = paths.write_spef(chain, metal, paths.WIRE_LENGTHS, paths.RUNS / "chain" / "wires.spef")
         lengths = ", ".join(f"{length:g}" for length in paths.WIRE_LENGTHS.values())
         print(f"paths chain: {shown(spef)} puts {metal.layer} wires of {lengths} um on"
               f" {', '.join(paths.WIRE_LENGTHS)}, {paths.WIRE_SEGMENTS} segments each")
-        run = paths.check_chain(ways, corner["name"], limits_of(corner), spef, workers=arguments.jobs)
+        run = paths.check_chain(ways, chain_corner["name"], limits_of(chain_corner), spef, verilog=paths.CHAIN,
+                                workers=arguments.jobs)
 
         # Each way, variant, slew and edge, the worst of each way and variant, the SDF and the guard
         for each in run.comparisons:
@@ -902,7 +990,8 @@ def run_paths(arguments) -> int:
             failures.append(f"{len(run.readback_misses)} chain paths read back from their SDF differ from the"
                             " timed ones")
 
-    files.replace_text(report_path, json.dumps(report, indent=1))
+    order = ("corner", "profile", "bound_percent", *PATH_PARTS)
+    files.replace_text(report_path, json.dumps({key: report[key] for key in order if key in report}, indent=1))
     for failure in failures:
         print(f"paths: {failure}", file=sys.stderr)
     return 1 if failures else 0
@@ -911,10 +1000,12 @@ def run_paths(arguments) -> int:
 def run_shift(arguments) -> int:
     profile = nbti.load_profile(arguments.profile)
     parameters = nbti.load_parameter_set(arguments.set)
-    for flavour in names_of(arguments.flavours, "--flavours", "flavour", FLAVOURS):
-        corner = config.corner_for(arguments.corner, config.flavour(flavour)["supply"])
+    flavours = names_of(arguments.flavours, "--flavours", "flavour", FLAVOURS)
+    corners = {flavour: config.corner_for(arguments.corner, config.flavour(flavour)["supply"]) for flavour in flavours}
+    files.check_writable(spice.run_folders())
+    for flavour, corner in corners.items():
         shift = nbti.device_shift(flavour, corner["process"], profile, parameters, None)
-        print(f"{flavour}: {shift.comment()}")
+        print(f"{flavour}: {shift.comment()}" + "".join(f"; {remark}" for remark in config.corner_remarks(corner)))
     return 0
 
 
@@ -942,7 +1033,7 @@ def main(argv: list[str] | None = None) -> int:
         if "set" in options:
             found.add_argument("--set", default="rd-predictive", help="NBTI parameter set")
         if "flavours" in options:
-            found.add_argument("--flavours", default=",".join(FLAVOURS))
+            found.add_argument("--flavours", default=None, help="comma-separated flavours (default all four)")
         if "jobs" in options:
             found.add_argument("--jobs", type=int, default=None, help="ngspice processes at once (default"
                                " ARBTI_JOBS or the cores, never more than the cores)")

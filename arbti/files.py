@@ -2,6 +2,8 @@
 
 from __future__ import annotations
 
+import contextlib
+import fcntl
 import hashlib
 import json
 import os
@@ -49,6 +51,20 @@ def check_writable(folders) -> None:
         except OSError as problem:
             reason = problem.strerror or type(problem).__name__
             raise FolderError(f"{folder}: cannot write there ({reason}); nothing was removed or simulated") from None
+
+
+@contextlib.contextmanager
+def locked(path):
+    """Hold an exclusive lock beside `path` while a report that runs side by side share is read,
+    changed and written, so that no run's record is lost."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path.with_name(f".{path.name}.lock"), "a") as handle:
+        fcntl.flock(handle, fcntl.LOCK_EX)
+        try:
+            yield
+        finally:
+            fcntl.flock(handle, fcntl.LOCK_UN)
 
 
 def remove(paths) -> list[Path]:

@@ -361,6 +361,19 @@ class Shift:
                 + "".join(f"; {remark}" for remark in self.remarks))
 
 
+# A shift below a microvolt moves a delay by about one part in a million, under the bench's
+# resolution of two units in the seventh digit, so such a profile ages nothing a table can show.
+NEGLIGIBLE_SHIFT = 1e-6
+
+
+def shift_remarks(volts: float, profile: Profile) -> list[str]:
+    """A remark when a profile gives a shift too small for any table to resolve, else none."""
+    if volts >= NEGLIGIBLE_SHIFT:
+        return []
+    return [f"shift {volts:.3g} V lies below {NEGLIGIBLE_SHIFT:g} V: profile '{profile.name}' (T_clk"
+            f" {profile.period:g} s, {profile.years:g} years) ages nothing that a table resolves"]
+
+
 def device_shift(flavour_name: str, process: str, profile: Profile | str,
                  parameter_set: ParameterSet | str, pin: str | None = None) -> Shift:
     """The shift of the flavour's PMOS driven by `pin`, under a profile, with its inputs."""
@@ -386,4 +399,4 @@ def device_shift(flavour_name: str, process: str, profile: Profile | str,
                  duty=stress, period=profile.period, kelvin=profile.kelvin, vdd=vdd,
                  vth=threshold.vth, tox=threshold.tox, n=parameters.n,
                  parameter_set=parameters.name, key=threshold.key, terms=terms,
-                 remarks=tuple(remarks(profile, device)))
+                 remarks=tuple(remarks(profile, device) + shift_remarks(terms["shift"], profile)))

@@ -129,6 +129,18 @@ def inside_domain(fresh: dict, slew: float, load: float) -> bool:
     return True
 
 
+def check_inverter_inputs(requests: list[tuple], points=INVERTER_POINTS) -> None:
+    """Every file that the single inverters read, and each point inside the derate's domain."""
+    for flavour, fresh_corner, aged_corner, liberty, sdc, _ in requests:
+        cell = cells.cell_name("inv", flavour)
+        fresh = derate.read_tables(characterise.TABLES / fresh_corner["name"] / f"{cell}.json")
+        for slew, load in points:
+            if not inside_domain(fresh, slew, load):
+                raise PathError(f"{cell}: {slew} ns into {load} pF lies outside the derate's domain"
+                                " (a fresh delay below the input slew)")
+        _present(cells.netlist_path(aged_corner, cell), liberty, sdc)
+
+
 def check_inverters(requests: list[tuple], folder: Path = RUNS, points=INVERTER_POINTS,
                     workers: int | None = None) -> list[Comparison]:
     """Fresh Liberty plus SDC in OpenSTA against ngspice on the aged netlist, per point and edge.
@@ -136,17 +148,11 @@ def check_inverters(requests: list[tuple], folder: Path = RUNS, points=INVERTER_
     Each request is (flavour, fresh corner, aged corner name, Liberty, SDC, limits). The ngspice
     runs of every inverter go in one call, side by side within the process limit.
     """
+    check_inverter_inputs(requests, points)
     sweeps, checked = [], []
     for flavour, fresh_corner, aged_corner, liberty, sdc, limits in requests:
         cell = cells.cell_name("inv", flavour)
-        fresh = derate.read_tables(characterise.TABLES / fresh_corner["name"] / f"{cell}.json")
-        for slew, load in points:
-            if not inside_domain(fresh, slew, load):
-                raise PathError(f"{cell}: {slew} ns into {load} pF lies outside the derate's domain"
-                                " (a fresh delay below the input slew)")
         netlist = cells.netlist_path(aged_corner, cell)
-        if not netlist.is_file():
-            raise PathError(f"{netlist} is missing")
         aged = dict(fresh_corner, name=aged_corner, aged=True)
         sweeps.append(spice_point_sweep(cell, netlist, aged, limits, points))
         checked.append((cell, aged["vdd"], liberty, sdc))
@@ -407,8 +413,8 @@ def read_metal(path: Path, layer: str = WIRE_LAYER) -> Metal:
             found[name] = float(values[0][0])
         except ValueError:
             raise PathError(f"{path}: layer {layer} gives {name} as '{values[0][0]}', not a number") from None
-        if found[name] <= 0:
-            raise PathError(f"{path}: layer {layer} gives {name} {found[name]}, not a positive value")
+        if not math.isfinite(found[name]) or found[name] <= 0:
+            raise PathError(f"{path}: layer {layer} gives {name} {values[0][0]}, not a positive finite value")
     return Metal(layer, found["WIDTH"], found["RPERSQ"], found["CPERSQDIST"], found["EDGECAPACITANCE"], path.name)
 
 
@@ -996,6 +1002,14 @@ def chain_domain(chain: Chain, fresh_corner: str, slews) -> None:
                             " lies outside the derate's domain (a fresh delay below the input slew)")
 
 
+def check_chain_inputs(chain: Chain, ways: list[Way], fresh_corner: str, slews=CHAIN_SLEWS) -> None:
+    """Every file that the chain reads besides its SPEF, and each slew inside the derate's domain."""
+    chain_domain(chain, fresh_corner, slews)
+    for way in ways:
+        _present(*way.liberties, *way.sdcs,
+                 *(cells.netlist_path(way.corner, cell) for cell in dict.fromkeys(stage.cell for stage in chain.stages)))
+
+
 def check_chain(ways: list[Way], fresh_corner: str, limits: dict, spef: Path, folder: Path = RUNS / "chain",
                 verilog: Path = CHAIN, slews=CHAIN_SLEWS, load: float = CHAIN_LOAD,
                 workers: int | None = None) -> ChainRun:
@@ -1004,7 +1018,7 @@ def check_chain(ways: list[Way], fresh_corner: str, limits: dict, spef: Path, fo
     before = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     chain = read_chain(verilog)
     corner = corner_of(chain, fresh_corner)
-    chain_domain(chain, corner["name"], slews)
+    check_chain_inputs(chain, ways, corner["name"], slews)
     wires = read_spef(spef, chain)
     variants = {"direct": None, "wired": spef}
 

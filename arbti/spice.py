@@ -136,7 +136,8 @@ def jobs() -> int:
     value = os.environ.get("ARBTI_JOBS")
     if value is None:
         return cores()
-    if not value.isdigit() or int(value) < 1:
+    # str.isdigit also takes superscripts such as '²', which int() refuses
+    if not re.fullmatch(r"[0-9]+", value) or int(value) < 1:
         raise SpiceError(f"ARBTI_JOBS must be a positive count, not '{value}'")
     return min(int(value), cores())
 
@@ -252,6 +253,11 @@ def point_key(header: str, block: str, files: str) -> str:
 
 def cache_dir() -> Path:
     return Path(os.environ.get("ARBTI_CACHE", BUILD / "cache"))
+
+
+def run_folders() -> list[Path]:
+    """The folders that a command writes as soon as it simulates: run folders and the point cache."""
+    return [BUILD / "runs", cache_dir()]
 
 
 class CacheEntryError(SpiceError):

@@ -362,3 +362,11 @@ def test_an_unknown_part_of_the_paths_check_fails_before_anything_runs(capsys):
 
 def test_the_chain_no_longer_stands_on_the_pending_list():
     assert not [key for key in pending.read() if key.startswith("unbuilt:paths")]
+
+
+@pytest.mark.parametrize("value", ["1e400", "nan", "inf"])
+def test_a_sheet_resistance_that_is_not_finite_fails_naming_the_lef(tmp_path, value):
+    path = changed(tmp_path, paths.techlef_path(), "RESISTANCE RPERSQ 0.125 ;", f"RESISTANCE RPERSQ {value} ;",
+                   "nokit.tlef")
+    with pytest.raises(paths.PathError, match=rf"nokit\.tlef: layer met1 gives RPERSQ {value}, not a positive finite"):
+        paths.read_metal(path)

@@ -242,7 +242,8 @@ def files_of(folder):
 
 # Inputs are checked before any output is removed or simulated
 
-@pytest.mark.parametrize("setting", [{"ARBTI_JOBS": "abc"}, {"ARBTI_JOBS": "0"}, {"--jobs": "0"}, {"--jobs": "-1"}])
+@pytest.mark.parametrize("setting", [{"ARBTI_JOBS": "abc"}, {"ARBTI_JOBS": "0"}, {"ARBTI_JOBS": "\u00b2"},
+                                     {"--jobs": "0"}, {"--jobs": "-1"}])
 def test_a_bad_job_count_removes_nothing(fake, monkeypatch, capsys, setting):
     assert cli.main(["characterise", "--cells", ",".join(FLAVOUR_01V8)]) == 0
     before = files_of(fake)

@@ -277,3 +277,32 @@ def test_each_command_names_the_remarks_once():
     lines = cli.remark_lines("derate", profile, ["01v8", "01v8_lvt"], [corner, corner])
     assert lines == [f"derate: {HIGH.format('01v8', 1.95)}", f"derate: {HIGH.format('01v8_lvt', 1.95)}",
                      f"derate: {CORNER.format('tt_025C_1v80')}"]
+
+
+# A shift too small for any table
+
+def test_a_period_that_leaves_no_shift_is_named(threshold, capsys):
+    assert cli.main(["shift", "--profile", "period-1e-300", "--flavours", "01v8"]) == 0
+    line = capsys.readouterr().out
+    assert re.search(r"^01v8: dvth [0-9.]+e-51 V .*; shift [0-9.]+e-51 V lies below 1e-06 V: profile"
+                     r" 'period-1e-300' \(T_clk 1e-300 s, 10 years\) ages nothing that a table resolves$", line)
+
+
+def test_a_shift_just_under_a_microvolt_is_named_and_one_at_it_is_not():
+    profile = nbti.load_profile("period-1e-300", folder=PROFILES)
+    assert nbti.shift_remarks(0.999999e-6, profile) and not nbti.shift_remarks(1e-6, profile)
+
+
+# A corner outside the range, in the shift and the netlists
+
+def test_shift_and_netlists_at_a_hot_corner_name_it(threshold, monkeypatch, tmp_path, capsys):
+    original = config.corners
+    monkeypatch.setattr(config, "corners", lambda: original(CASES / "corners" / "hot.toml"))
+    monkeypatch.setattr(cells, "NETLISTS", tmp_path)
+    corner = CORNER.format("tt_150C_1v80")
+    assert cli.main(["shift", "--corner", "tt_150C_1v80", "--flavours", "01v8"]) == 0
+    assert capsys.readouterr().out.rstrip().endswith(f"; {corner}")
+    assert cli.main(["netlists", "--corner", "tt_150C_1v80", "--cells", "arbti_inv_01v8"]) == 0
+    assert capsys.readouterr().out.rstrip().endswith(f"; {corner}")
+    for name in ("tt_150C_1v80", "tt_150C_1v80_nbti10y"):
+        assert corner in (tmp_path / name / "arbti_inv_01v8.sp").read_text().splitlines()[0]
