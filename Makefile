@@ -58,9 +58,10 @@ fit: venv
 map: characterise
 	$(PYTHON) -m arbti map --profile $(PROFILE)
 
-# Every configuration runs whole, and a failure of any fails the target
+# Every configuration runs whole, and a failure of any fails the target. The planted faults' audit
+# takes alpha, gamma and V_th0 from the fit, so the fit comes first.
 SIGNOFF_CONFIGS = signoff/arbti.toml signoff/arbti_hv.toml signoff/kitcells.toml
-signoff: characterise
+signoff: characterise fit
 	@failed=0; for config in $(SIGNOFF_CONFIGS); do \
 	  echo "signoff run $$config"; signoff run $$config || failed=1; \
 	done; test $$failed -eq 0

@@ -1095,6 +1095,12 @@ def main(argv: list[str] | None = None) -> int:
             audit.AuditError, offgrid.OffgridError, files.FolderError, UsageError) as error:
         print(f"arbti {arguments.command}: {error}", file=sys.stderr)
         return 2
+    except BrokenPipeError:
+        raise
+    except OSError as error:
+        # Each command checks its folders first, so this is a file that changed under the run
+        print(f"arbti {arguments.command}: {error}", file=sys.stderr)
+        return 2
     finally:
         for number, handler in handlers.items():
             signal.signal(number, signal.SIG_IGN if received else handler)

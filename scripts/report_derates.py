@@ -25,6 +25,10 @@ def main() -> int:
     reports = ROOT / "build" / "reports"
     derates = json.loads((reports / f"derate-{arguments.corner}.json").read_text())
     timed = json.loads((reports / f"paths-{arguments.corner}.json").read_text())
+    if "inverters" not in timed:
+        print(f"report_derates: paths-{arguments.corner}.json holds no single inverters; run"
+              " python -m arbti paths --parts inverters first", file=sys.stderr)
+        return 1
     commit = reporting.commit()
     flavours = sorted({cells.split_name(each["cell"])[1] for entry in derates["libraries"].values()
                        for each in entry["derates"]})

@@ -306,3 +306,14 @@ def test_shift_and_netlists_at_a_hot_corner_name_it(threshold, monkeypatch, tmp_
     assert capsys.readouterr().out.rstrip().endswith(f"; {corner}")
     for name in ("tt_150C_1v80", "tt_150C_1v80_nbti10y"):
         assert corner in (tmp_path / name / "arbti_inv_01v8.sp").read_text().splitlines()[0]
+
+
+def test_the_derates_report_needs_the_inverters_of_the_paths_report(scripts, monkeypatch, tmp_path, capsys):
+    _, report_derates, reports = scripts
+    (reports / "derate-tt_025C_1v80.json").write_text(json.dumps({"corner": "tt_025C_1v80", "profile": "ten-year-105C",
+                                                                  "parameter_set": "rd-predictive", "libraries": {}}))
+    (reports / "paths-tt_025C_1v80.json").write_text(json.dumps({"bound_percent": 10, "chain": {}}))
+    monkeypatch.setattr(sys, "argv", ["report_derates", "--run", "a test", "--out", str(tmp_path / "report.md")])
+    assert report_derates.main() == 1
+    assert "holds no single inverters" in capsys.readouterr().err
+    assert not (tmp_path / "report.md").exists()

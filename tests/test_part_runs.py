@@ -246,3 +246,13 @@ def test_one_sdc_folder_that_cannot_be_written_keeps_the_other_sdcs(derated, cap
     assert f"{blocked}: cannot write there" in capsys.readouterr().err
     assert files_of(derated) == before
     assert (cli.REPORTS / f"derate-{FRESH}.json").exists() and derate.sdc_path(FRESH, "01v8", AGED).exists()
+
+
+def test_a_write_that_fails_after_the_checks_ends_in_one_line(derated, monkeypatch, capsys):
+    def full(path, text):
+        raise OSError(28, "No space left on device", str(path))
+
+    monkeypatch.setattr(files, "replace_text", full)
+    assert cli.main(["derate", "--flavours", "01v8"]) == 2
+    error = capsys.readouterr().err
+    assert error.count("\n") == 1 and "No space left on device" in error

@@ -10,7 +10,7 @@ comments which inputs produced its shifts.
 
 | command | what it does |
 |---|---|
-| `make derates` | the main job on the default profile `ten-year-105C`: fresh and aged tables and Liberty of the twelve own cells at tt (`tt_025C_1v80`, and `tt_025C_3v30` for `g5v0d10v5`) and fresh ones of six kit cells, the SDC of late derates per library, then `signoff run` of `signoff/arbti.toml`, `arbti_hv.toml` and `kitcells.toml` and the pending list |
+| `make derates` | the main job on the default profile `ten-year-105C`: fresh and aged tables and Liberty of the twelve own cells at tt (`tt_025C_1v80`, and `tt_025C_3v30` for `g5v0d10v5`) and fresh ones of six kit cells, the SDC of late derates per library, the alpha-power fit that the planted faults' audit reads, then `signoff run` of `signoff/arbti.toml`, `arbti_hv.toml` and `kitcells.toml` and the pending list |
 | `make check` | the tests, the alpha-power fit with its held-out proof, the same characterisation and derates, OpenSTA reading each SDC, the single-inverter paths and the six-cell chain (aged Liberty, and fresh Liberty plus SDC, against the transistor chain, with and without met1 wires from a SPEF, its SDF written and read back), the derate cross-check, the Yosys mapping of `tests/cases/small_design.v` with every written Liberty, the ageing audit, the `signoff run` of each configuration with its planted faults, and the pending list; `.ci/run` calls it |
 
 Both make the venv `build/venv` on first use, with the pinned Python packages and arbti itself
@@ -66,6 +66,7 @@ python -m arbti sdc                           # OpenSTA reads each fresh Liberty
 python -m arbti paths                         # one inverter per flavour, then the six-cell chain in three ways
 python -m arbti paths --parts chain            # the chain alone
 python -m arbti map                           # Yosys maps tests/cases/small_design.v with every written Liberty
+python -m arbti map --flavours 01v8,sky130_fd_sc_hd   # one flavour's two libraries and the kit cells' one
 python -m arbti audit --tables                # the ageing audit of every aged netlist and table
 python -m arbti pending                       # print the open rows; fails if an accuracy gate stands there
 python -m arbti characterise --check full     # every between point in every side state, with each point's predicted share
@@ -84,14 +85,17 @@ differences call for, with a fixed verification set, as `doc/characterisation.rs
 `reports/cost.md` gives what that saved and what it cost in accuracy. `doc/fit.rst` describes the
 fit, its domain and its proof.
 
-A run of some cells (`characterise --cells ...`) or some flavours (`fit --flavours ...`) replaces
-only their own outputs. Each Liberty is assembled from the tables of every cell of its flavour in
-`build/tables/<corner>/`, and the characterise report and `fit.json` keep the other entries. Each
-table and fit entry names the run that made it, and a table also records the digests of its
-netlist, profile and parameter set. When one of them has changed since, the command and `derate`
-stop and name the cell rather than mix it in. `derate` writes every SDC it was asked for or none.
-Every command checks all of its arguments, cell names and job counts before it removes or
-simulates anything.
+A run of some cells (`characterise --cells ...`), some flavours (`fit`, `derate` and `map` with
+`--flavours`) or some parts (`paths --parts`) replaces only their own outputs and keeps the other
+entries of its report, unless that report was made under another profile. Each Liberty is
+assembled from the tables of every cell of its flavour in `build/tables/<corner>/`. Each table and
+fit entry names the run that made it, and a table also records the digests of its netlist, profile
+and parameter set. When one of them has changed since, the command and `derate` stop and name the
+cell rather than mix it in. `derate` writes every SDC it was asked for or none. Runs of
+`characterise` side by side change the characterise report under a lock, each from the report as
+it then stands, so no run's record is lost. Every command checks all of its arguments, cell names,
+job counts, input files and output folders before it removes or simulates anything, and fails in
+one line naming what it could not use.
 
 A profile or corner temperature outside the models' −40 °C to 125 °C, or a stress supply above the
 flavour's highest fit supply, is named as model extrapolation in the command's output, the aged
