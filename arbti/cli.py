@@ -439,6 +439,7 @@ def run_characterise(arguments) -> int:
 def run_offgrid(arguments) -> int:
     """Fixed off-grid points of each flavour and kit cell, run directly, against lookup in the tables."""
     profile = nbti.load_profile(arguments.profile)
+    parameters = nbti.load_parameter_set(arguments.set)
     limit = spice.process_limit(arguments.jobs)
     names = names_of(arguments.cells, "--cells", "cell", DEFAULT_CELLS)
     tables_root = Path(arguments.tables) if arguments.tables else characterise.TABLES
@@ -467,12 +468,15 @@ def run_offgrid(arguments) -> int:
         for target, point in offgrid.assign(offgrid.sample(*characterise.base_axes(drive)), targets):
             assigned.setdefault((target.cell, target.variant), []).append((target.pin, point))
 
-    # Tables first, so that a missing one fails before any run
+    # Tables first, each from the netlist that runs now, so that a missing or stale one fails
+    # before any run; a folder kept from an earlier run is held to the same check, because its
+    # lookup against another netlist's runs would measure the change of netlist, not the grid
     tables = {}
     for cell, label in assigned:
         corner = dict(variants[cell])[label]
-        path = tables_root / corner["name"] / f"{cell}.json"
-        tables[(cell, label)] = derate.read_tables(path, cell, corner["name"])
+        tables[(cell, label)] = offgrid.checked_tables(tables_root / corner["name"] / f"{cell}.json", cell, corner,
+                                                       label == "aged", netlist_of(cell, corner["name"]),
+                                                       profile.name, parameters.name)
 
     # Runs
     sweeps, meanings = [], {}
@@ -970,7 +974,7 @@ def main(argv: list[str] | None = None) -> int:
     step("map", "map the small design with every written Liberty (Yosys, abc)", run_map, "flavours")
     step("shift", "print the PMOS shift of each flavour", run_shift, "set", "flavours")
     offgrid_step = step("offgrid", "fixed off-grid points run directly against lookup in the written tables",
-                        run_offgrid, "jobs")
+                        run_offgrid, "set", "jobs")
     offgrid_step.add_argument("--cells", default=None, help="comma-separated cell names (default the own and kit cells)")
     offgrid_step.add_argument("--tables", default=None, help="the table folder to look up (default build/tables)")
     offgrid_step.add_argument("--name", default="now", help="a word naming the tables in the report's file name")

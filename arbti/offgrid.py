@@ -7,7 +7,7 @@ from dataclasses import dataclass
 
 from scipy.stats import qmc
 
-from . import cells, characterise, table
+from . import cells, characterise, derate, table
 
 COUNT = 40
 SEED = 16
@@ -120,7 +120,22 @@ def worst(rows: list[dict]) -> dict | None:
     return found
 
 
-# Runs and the comparison of one corner
+# Tables, runs and the comparison of one corner
+
+def checked_tables(path, cell: str, corner: dict, aged: bool, netlist, profile: str, parameter_set: str) -> dict:
+    """A cell's tables from any folder, refused unless they come from the netlist that the run
+    simulates and, when aged, from the profile and parameter set given.
+
+    The netlist is known by its digest, so tables kept from an earlier run pass as long as the
+    netlist they were made from is the one there now.
+    """
+    shifts = derate.netlist_shifts(netlist) if aged else None
+    content = characterise.read_tables(path, cell, corner["name"], aged, shifts)
+    expected = characterise.made_record(None, corner, netlist, profile if aged else None,
+                                        parameter_set if aged else None)
+    characterise.check_made(path, content, expected)
+    return content
+
 
 def plan(cell: str, kind, variant: str, corner: dict, netlist, assigned: list[tuple[str, tuple]],
          limits: dict):

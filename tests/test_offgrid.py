@@ -1,6 +1,11 @@
+import json
+import shutil
+
 import pytest
 
-from arbti import characterise, offgrid
+from arbti import cells, characterise, cli, files, offgrid, spice
+from test_cli import AGED, FRESH, build, fake, files_of  # noqa: F401  the fake characterisation, which runs no ngspice
+
 
 SLEWS, LOADS = characterise.base_axes()
 
@@ -44,7 +49,6 @@ def edges_of(delay_rise, delay_fall, transition_rise=0.05, transition_fall=0.04)
 
 @pytest.mark.parametrize("order", [("A1&!A2", "!A1&A2"), ("!A1&A2", "A1&!A2")])
 def test_the_run_takes_the_slowest_state_in_either_order(order):
-    from arbti import cells
     kind = cells.Kind(("A1", "A2", "B1"), "!((A1&A2)|B1)", {}, 0, name="kit_a21oi")
     values = {"A1&!A2": edges_of(0.030, 0.020), "!A1&A2": edges_of(0.025, 0.028)}
     found = offgrid.simulated(kind, "B1", {label: values[label] for label in order}, "negative_unate")
@@ -52,7 +56,6 @@ def test_the_run_takes_the_slowest_state_in_either_order(order):
 
 
 def test_a_sense_with_no_state_fails():
-    from arbti import cells
     with pytest.raises(offgrid.OffgridError):
         offgrid.simulated(cells.KINDS["inv"], "A", {"-": edges_of(0.03, 0.02)}, "positive_unate")
 
@@ -126,6 +129,107 @@ def test_a_point_without_its_run_fails():
 
 
 def test_a_missing_table_folder_fails(tmp_path, capsys):
-    from arbti import cli
     assert cli.main(["offgrid", "--tables", str(tmp_path / "none")]) == 2
     assert "no such table folder" in capsys.readouterr().err
+
+
+# The command over tables of the fake characterisation, with runs that need no ngspice
+
+CELL = "arbti_inv_01v8"
+
+# The planes that the fake characterisation writes as tables, aged rising delay 1.25 times the fresh
+PLANES = {"cell_rise": 0.03, "rise_transition": 0.02, "cell_fall": 0.02, "fall_transition": 0.015}
+
+
+def plane(name, variant, slew, load):
+    scale = 1.25 if variant == "aged" and name == "cell_rise" else 1.0
+    return (PLANES[name] + 0.5 * slew + 5.0 * load) * scale
+
+
+@pytest.fixture
+def runs(fake, monkeypatch):
+    """The inverter's tables from the fake characterisation, and runs that give their planes exactly.
+
+    The list returned collects the sweeps of every simulation asked for.
+    """
+    assert cli.main(["characterise", "--cells", CELL]) == 0
+    meanings, asked = {}, []
+    real_plan = offgrid.plan
+
+    def plan(cell, kind, variant, *rest):
+        sweep, meaning = real_plan(cell, kind, variant, *rest)
+        meanings[(cell, variant)] = meaning
+        return sweep, meaning
+
+    def simulate(sweeps, workers=None):
+        asked.append(sweeps)
+        results = {}
+        for sweep in sweeps:
+            cell, variant = sweep.name.split("/")[-2:]
+            values = {}
+            for label, key in meanings[(cell, variant)].items():
+                if key[0] == "leakage":
+                    values[label] = {"leak": 1e-11}
+                    continue
+                _, _, slew, load = key
+                # The input rises first, so the inverter's output falls after the first edge
+                values[label] = dict(raw(0.0, 0.0), d_r=plane("cell_fall", variant, slew, load) * 1e-9,
+                                     t_r=plane("fall_transition", variant, slew, load) * 1e-9,
+                                     d_f=plane("cell_rise", variant, slew, load) * 1e-9,
+                                     t_f=plane("rise_transition", variant, slew, load) * 1e-9)
+            results[sweep.name] = spice.SweepResult(sweep.name, values=values)
+        return results
+
+    monkeypatch.setattr(offgrid, "plan", plan)
+    monkeypatch.setattr(spice, "simulate", simulate)
+    return asked
+
+
+def scale_tables(corner, factor):
+    path = characterise.TABLES / corner / f"{CELL}.json"
+    content = json.loads(path.read_text())
+    for arc in content["arcs"]:
+        for name in offgrid.TABLES:
+            arc[name] = [[value * factor for value in row] for row in arc[name]]
+    files.replace_text(path, json.dumps(content, indent=1))
+
+
+def offgrid_report(name="now"):
+    return json.loads((cli.REPORTS / f"offgrid-{FRESH}-{name}.json").read_text())
+
+
+def edit_shift(old=".param dvth_mp_a = 0.165", new=".param dvth_mp_a = 0.2"):
+    netlist = cells.netlist_path(AGED, CELL)
+    text = netlist.read_text()
+    assert old in text
+    netlist.write_text(text.replace(old, new))
+
+
+@pytest.mark.parametrize("folder", ["default", "kept"])
+def test_a_table_older_than_its_aged_netlist_is_refused_before_any_run(runs, capsys, folder):
+    kept = cli.REPORTS.parent / "kept"
+    shutil.copytree(characterise.TABLES, kept)
+    given = ["--tables", str(kept)] if folder == "kept" else []
+    edit_shift()
+    assert cli.main(["offgrid", "--cells", CELL, *given]) == 2
+    error = capsys.readouterr().err
+    assert f"{AGED}/{CELL}.json" in error and "mp_a" in error
+    assert (str(kept) in error) == (folder == "kept")
+    assert runs == []
+    assert not (cli.REPORTS / f"offgrid-{FRESH}-now.json").exists()
+
+
+def test_a_table_whose_netlist_changed_elsewhere_is_refused(runs, capsys):
+    netlist = cells.netlist_path(AGED, CELL)
+    netlist.write_text(netlist.read_text() + "* edited\n")
+    assert cli.main(["offgrid", "--cells", CELL]) == 2
+    error = capsys.readouterr().err
+    assert CELL in error and "netlist" in error and "changed since" in error
+    assert runs == []
+
+
+def test_a_table_of_another_parameter_set_is_refused(runs, capsys):
+    assert cli.main(["offgrid", "--cells", CELL, "--set", "rd-h-matched"]) == 2
+    error = capsys.readouterr().err
+    assert CELL in error and "parameter set rd-predictive, not rd-h-matched" in error
+    assert runs == []
