@@ -449,6 +449,7 @@ def run_offgrid(arguments) -> int:
     corner_of = {cell: config.corner_for(arguments.corner, families[cell][1]) for cell in names}
     header = liberty.kit_header(liberty.kit_path(corner_of[names[0]]["kit_liberty"]))
     limits = characterise.thresholds(header)
+    report_path = REPORTS / f"offgrid-{arguments.corner}-{arguments.name}.json"
 
     # Points: 40 per flavour over its cells, arcs and variants, 40 per kit cell over its arcs
     groups: dict[str, list[str]] = {}
@@ -490,16 +491,18 @@ def run_offgrid(arguments) -> int:
     results = spice.simulate(sweeps, workers=limit)
 
     # Lookup against the runs
-    report = {"corner": arguments.corner, "tables": shown(tables_root), "groups": {}}
-    failed = []
+    report = {"corner": arguments.corner, "profile": profile.name, "parameter_set": parameters.name,
+              "tables": shown(tables_root), "bound": {"percent": characterise.ARC_PERCENT,
+                                                      "floor_ps": characterise.ARC_PS}, "groups": {}}
+    failed, past = [], []
     for group, members in groups.items():
         rows = []
         for cell in members:
             for label, corner in variants[cell]:
                 if (cell, label) not in assigned:
                     continue
-                name, meaning = meanings[(cell, label)]
-                result = results[name]
+                sweep_name, meaning = meanings[(cell, label)]
+                result = results[sweep_name]
                 if result.errors:
                     failed.append(next(iter(result.errors.values())))
                     continue
@@ -508,20 +511,27 @@ def run_offgrid(arguments) -> int:
                          offgrid.judge(cell, kinds[cell], tables[(cell, label)], assigned[(cell, label)], values,
                                        corner, limits)]
         worst = offgrid.worst(rows)
-        past = [row for row in rows if row["share"] > 1.0]
+        beyond = offgrid.past(rows)
+        past += beyond
         report["groups"][group] = {"points": len({(row["cell"], row["variant"], row["slew"], row["load"])
-                                                  for row in rows}), "worst": worst, "past": past}
+                                                  for row in rows}), "worst": worst, "past": beyond}
         if worst:
             print(f"offgrid {group}: worst share {worst['share']:.3f} on {worst['cell']} {worst['variant']}"
                   f" {worst['pin']} {worst['table']} at {worst['slew']} ns, {worst['load']} pF"
                   f" ({worst['error_ps']:+.2f} ps on {worst['run_ns'] * 1e3:.2f} ps)")
-        for row in past:
-            print(f"  past the bound: {row['cell']} {row['variant']} {row['pin']} {row['table']} at {row['slew']} ns,"
-                  f" {row['load']} pF, {row['error_ps']:+.2f} ps, share {row['share']:.3f}")
-    files.replace_text(REPORTS / f"offgrid-{arguments.corner}-{arguments.name}.json", json.dumps(report, indent=1))
+    report["failed"] = failed
+    files.replace_text(report_path, json.dumps(report, indent=1))
+    print(f"offgrid: report in {shown(report_path)}")
+
+    # Each lookup past the bound and each failed run, one line each
+    for row in past:
+        print(f"offgrid: past the bound: {offgrid.past_line(row)}", file=sys.stderr)
+    if past:
+        print(f"offgrid: {len(past)} lookup(s) past the arc bound ({characterise.ARC_PERCENT:g} % or"
+              f" {characterise.ARC_PS:g} ps)", file=sys.stderr)
     for reason in failed:
         print(f"offgrid: FAILED, {reason}", file=sys.stderr)
-    return 2 if failed else 0
+    return 2 if failed else 1 if past else 0
 
 
 def fit_rows(misses: dict[str, str], flavours: set[str], rows: dict[str, str]) -> tuple[list[str], list[str]]:

@@ -111,6 +111,16 @@ def compare(arc: dict, truth: dict[str, float], slew: float, load: float) -> lis
     return rows
 
 
+def past(rows: list[dict]) -> list[dict]:
+    """The rows whose error lies past the arc bound; a share of exactly 1 is within it."""
+    return [row for row in rows if row["share"] > 1.0]
+
+
+def past_line(row: dict) -> str:
+    return (f"{row['cell']} {row['variant']} {row['pin']} {row['table']} at {row['slew']} ns, {row['load']} pF:"
+            f" {row['error_ps']:+.2f} ps, share {row['share']:.3f}")
+
+
 def worst(rows: list[dict]) -> dict | None:
     """The row with the largest share; the first of equal ones."""
     found = None

@@ -6,7 +6,6 @@ import pytest
 from arbti import cells, characterise, cli, files, offgrid, spice
 from test_cli import AGED, FRESH, build, fake, files_of  # noqa: F401  the fake characterisation, which runs no ngspice
 
-
 SLEWS, LOADS = characterise.base_axes()
 
 
@@ -133,6 +132,23 @@ def test_a_missing_table_folder_fails(tmp_path, capsys):
     assert "no such table folder" in capsys.readouterr().err
 
 
+# The verdict of a run: rows past the arc bound, each named in one line
+
+def test_a_share_of_exactly_one_is_within_and_just_past_it_is_not():
+    rows = [{"share": 1.0}, {"share": 1.0 + 1e-9}, {"share": 0.999}]
+    assert offgrid.past(rows) == [{"share": 1.0 + 1e-9}]
+    assert offgrid.past(rows[::-1]) == [{"share": 1.0 + 1e-9}]
+    assert offgrid.past([]) == []
+
+
+def test_a_row_past_the_bound_names_its_point_in_one_line():
+    row = {"cell": "arbti_inv_01v8", "variant": "aged", "pin": "A", "table": "cell_rise", "slew": 0.3,
+           "load": 0.035, "lookup_ns": 0.2, "run_ns": 0.1, "error_ps": 100.0, "share": 20.0}
+    line = offgrid.past_line(row)
+    assert "\n" not in line
+    assert line == "arbti_inv_01v8 aged A cell_rise at 0.3 ns, 0.035 pF: +100.00 ps, share 20.000"
+
+
 # The command over tables of the fake characterisation, with runs that need no ngspice
 
 CELL = "arbti_inv_01v8"
@@ -196,6 +212,55 @@ def scale_tables(corner, factor):
 
 def offgrid_report(name="now"):
     return json.loads((cli.REPORTS / f"offgrid-{FRESH}-{name}.json").read_text())
+
+
+def test_tables_that_match_their_runs_pass(runs, capsys):
+    assert cli.main(["offgrid", "--cells", CELL]) == 0
+    assert len(runs) == 1
+    entry = offgrid_report()["groups"]["01v8"]
+    assert entry["past"] == [] and entry["worst"]["share"] < 1e-6
+    assert "past the bound" not in capsys.readouterr().err
+
+
+def test_a_table_scaled_by_one_and_a_half_exits_1_naming_every_point(runs, capsys):
+    scale_tables(AGED, 1.5)
+    assert cli.main(["offgrid", "--cells", CELL]) == 1
+    error = capsys.readouterr().err
+    past = offgrid_report()["groups"]["01v8"]["past"]
+    assert len(past) == 20 * len(offgrid.TABLES)
+    assert {row["variant"] for row in past} == {"aged"}
+    lines = [line for line in error.splitlines() if line.startswith("offgrid: past the bound: ")]
+    assert len(lines) == len(past)
+    for row in past:
+        assert f"offgrid: past the bound: {offgrid.past_line(row)}" in lines
+    assert f"{CELL} aged A cell_rise at " in error
+
+
+@pytest.mark.parametrize("share, code", [(0.99, 0), (1.01, 1)])
+def test_a_point_just_inside_the_bound_passes_and_one_just_past_fails(runs, capsys, share, code):
+    # Every run is at least 22 ps, and the bound is 5 % above 40 ps, so a table scaled by
+    # 1 + 0.05 share reaches that share at its slowest points and less below 40 ps
+    scale_tables(FRESH, 1 + characterise.ARC_PERCENT / 100 * share)
+    assert cli.main(["offgrid", "--cells", CELL]) == code
+    worst = offgrid_report()["groups"]["01v8"]["worst"]
+    assert worst["share"] == pytest.approx(share) and worst["variant"] == "fresh"
+    assert ("past the bound" in capsys.readouterr().err) == (code == 1)
+
+
+def test_a_failed_run_exits_2_and_keeps_the_report(runs, monkeypatch, capsys):
+    judged = spice.simulate
+
+    def one_fails(sweeps, workers=None):
+        results = judged(sweeps, workers)
+        aged = next(name for name in results if name.endswith("/aged"))
+        results[aged].errors["p0"] = "ngspice stopped at p0"
+        return results
+
+    monkeypatch.setattr(spice, "simulate", one_fails)
+    scale_tables(FRESH, 1.5)
+    assert cli.main(["offgrid", "--cells", CELL]) == 2
+    assert "offgrid: FAILED, ngspice stopped at p0" in capsys.readouterr().err
+    assert {row["variant"] for row in offgrid_report()["groups"]["01v8"]["past"]} == {"fresh"}
 
 
 def edit_shift(old=".param dvth_mp_a = 0.165", new=".param dvth_mp_a = 0.2"):
