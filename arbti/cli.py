@@ -438,6 +438,7 @@ def run_characterise(arguments) -> int:
 
 def run_offgrid(arguments) -> int:
     """Fixed off-grid points of each flavour and kit cell, run directly, against lookup in the tables."""
+    name = offgrid.check_name(arguments.name)
     profile = nbti.load_profile(arguments.profile)
     parameters = nbti.load_parameter_set(arguments.set)
     limit = spice.process_limit(arguments.jobs)
@@ -449,7 +450,7 @@ def run_offgrid(arguments) -> int:
     corner_of = {cell: config.corner_for(arguments.corner, families[cell][1]) for cell in names}
     header = liberty.kit_header(liberty.kit_path(corner_of[names[0]]["kit_liberty"]))
     limits = characterise.thresholds(header)
-    report_path = REPORTS / f"offgrid-{arguments.corner}-{arguments.name}.json"
+    report_path = REPORTS / f"offgrid-{arguments.corner}-{name}.json"
 
     # Points: 40 per flavour over its cells, arcs and variants, 40 per kit cell over its arcs
     groups: dict[str, list[str]] = {}
@@ -478,6 +479,7 @@ def run_offgrid(arguments) -> int:
         tables[(cell, label)] = offgrid.checked_tables(tables_root / corner["name"] / f"{cell}.json", cell, corner,
                                                        label == "aged", netlist_of(cell, corner["name"]),
                                                        profile.name, parameters.name)
+    files.check_writable([report_path.parent])
 
     # Runs
     sweeps, meanings = [], {}

@@ -3,6 +3,7 @@
 from __future__ import annotations
 
 import math
+import re
 from dataclasses import dataclass
 
 from scipy.stats import qmc
@@ -15,10 +16,19 @@ SEED = 16
 LAST_SLEW, LAST_LOAD, LAST_BOTH = 3, 3, 2
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 QUANTITY = {"cell": "delay", "transition": "transition"}
+# A report's name is one plain word, so that its file stays in the report folder
+NAME = re.compile(r"[A-Za-z0-9_-]+")
 
 
 class OffgridError(ValueError):
     """A table or a run that the comparison cannot use."""
+
+
+def check_name(name: str) -> str:
+    if not NAME.fullmatch(name):
+        raise OffgridError(f"--name {name!r} is not one plain word of letters, digits, '-' and '_';"
+                           " it names the report's file")
+    return name
 
 
 def _rounded(value: float) -> float:

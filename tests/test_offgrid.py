@@ -298,3 +298,25 @@ def test_a_table_of_another_parameter_set_is_refused(runs, capsys):
     error = capsys.readouterr().err
     assert CELL in error and "parameter set rd-predictive, not rd-h-matched" in error
     assert runs == []
+
+
+@pytest.mark.parametrize("name", ["../../x", "", "a b", "x/y", "now\n", ".."])
+def test_a_name_that_is_not_one_plain_word_fails_before_anything_runs(runs, capsys, name):
+    before = files_of(cli.REPORTS.parent)
+    assert cli.main(["offgrid", "--cells", CELL, "--name", name]) == 2
+    assert "--name" in capsys.readouterr().err
+    assert runs == [] and files_of(cli.REPORTS.parent) == before
+
+
+def test_a_plain_word_with_digits_dashes_and_underscores_names_the_report(runs):
+    assert cli.main(["offgrid", "--cells", CELL, "--name", "before-2_a"]) == 0
+    assert offgrid_report("before-2_a")["groups"]["01v8"]["past"] == []
+
+
+def test_a_report_folder_that_cannot_be_written_fails_before_any_run(runs, monkeypatch, capsys):
+    blocked = cli.REPORTS.parent / "blocked"
+    blocked.write_text("a file where the report folder's parent should be\n")
+    monkeypatch.setattr(cli, "REPORTS", blocked / "reports")
+    assert cli.main(["offgrid", "--cells", CELL]) == 2
+    assert f"{blocked / 'reports'}: cannot write there" in capsys.readouterr().err
+    assert runs == []
