@@ -162,6 +162,43 @@ whose run failed, is left out of that corner's library. ``python -m arbti charac
 each one and fails unless ``signoff/pending`` lists it as
 ``arbti:liberty:<cell>/<corner>/present``.
 
+Off-grid points
+---------------
+
+``python -m arbti offgrid`` checks the written tables away from their grid. It places 40 fixed
+points per flavour over its cells, arcs and variants, and 40 per kit cell over its arcs,
+log-uniform inside the starting axes and some in their last intervals. Each point runs directly
+in every side state of its pin, and each timing table of the arc is looked up bilinearly there
+against the slowest state of the arc's sense. The error of each lookup is given as its share of
+the specification's arc bound (5 % or 2 ps), and ``build/reports/offgrid-<corner>-<name>.json``
+holds the worst share of each flavour or kit cell and every lookup past the bound.
+
+``--tables`` looks up the tables of another folder, such as one kept from an earlier run, against
+the same runs, which is how ``reports/cost.md`` compares two characterisations. Before any run,
+each table must come from the netlist that is simulated now, known by its digest, and an aged one
+from the profile and parameter set given (``--profile``, ``--set``), as ``derate`` asks. A table
+that does not is refused with its cell and what changed, in a kept folder as well, because its
+lookup against another netlist's runs would measure the change of netlist rather than the grid.
+``--name`` must be one plain word of letters, digits, ``-`` and ``_``, since it names the report.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 90
+
+   * - exit
+     - meaning
+   * - 0
+     - every lookup lies within the arc bound, a share of exactly 1 included
+   * - 1
+     - at least one lookup lies past the bound, and stderr names each in one line with its cell,
+       variant, pin, table, slew, load, error and share
+   * - 2
+     - a run failed, or an input was refused before any run: a missing or stale table, a name
+       that is not one plain word, or a report folder that cannot be written
+
+The report is written whenever the runs took place, so also on exit 1 and on a failed run. A
+refused input writes none and leaves the earlier report as it was.
+
 Run figures
 -----------
 
