@@ -3,11 +3,12 @@
 from __future__ import annotations
 
 import math
+import re
 from dataclasses import dataclass
 
 from scipy.stats import qmc
 
-from . import cells, characterise, table
+from . import cells, characterise, derate, table
 
 COUNT = 40
 SEED = 16
@@ -15,10 +16,19 @@ SEED = 16
 LAST_SLEW, LAST_LOAD, LAST_BOTH = 3, 3, 2
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 QUANTITY = {"cell": "delay", "transition": "transition"}
+# A report's name is one plain word, so that its file stays in the report folder
+NAME = re.compile(r"[A-Za-z0-9_-]+")
 
 
 class OffgridError(ValueError):
     """A table or a run that the comparison cannot use."""
+
+
+def check_name(name: str) -> str:
+    if not NAME.fullmatch(name):
+        raise OffgridError(f"--name {name!r} is not one plain word of letters, digits, '-' and '_';"
+                           " it names the report's file")
+    return name
 
 
 def _rounded(value: float) -> float:
@@ -111,6 +121,16 @@ def compare(arc: dict, truth: dict[str, float], slew: float, load: float) -> lis
     return rows
 
 
+def past(rows: list[dict]) -> list[dict]:
+    """The rows whose error lies past the arc bound; a share of exactly 1 is within it."""
+    return [row for row in rows if row["share"] > 1.0]
+
+
+def past_line(row: dict) -> str:
+    return (f"{row['cell']} {row['variant']} {row['pin']} {row['table']} at {row['slew']} ns, {row['load']} pF:"
+            f" {row['error_ps']:+.2f} ps, share {row['share']:.3f}")
+
+
 def worst(rows: list[dict]) -> dict | None:
     """The row with the largest share; the first of equal ones."""
     found = None
@@ -120,7 +140,22 @@ def worst(rows: list[dict]) -> dict | None:
     return found
 
 
-# Runs and the comparison of one corner
+# Tables, runs and the comparison of one corner
+
+def checked_tables(path, cell: str, corner: dict, aged: bool, netlist, profile: str, parameter_set: str) -> dict:
+    """A cell's tables from any folder, refused unless they come from the netlist that the run
+    simulates and, when aged, from the profile and parameter set given.
+
+    The netlist is known by its digest, so tables kept from an earlier run pass as long as the
+    netlist they were made from is the one there now.
+    """
+    shifts = derate.netlist_shifts(netlist) if aged else None
+    content = characterise.read_tables(path, cell, corner["name"], aged, shifts)
+    expected = characterise.made_record(None, corner, netlist, profile if aged else None,
+                                        parameter_set if aged else None)
+    characterise.check_made(path, content, expected)
+    return content
+
 
 def plan(cell: str, kind, variant: str, corner: dict, netlist, assigned: list[tuple[str, tuple]],
          limits: dict):
