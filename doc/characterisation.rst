@@ -70,6 +70,17 @@ output that has not come within 1 % of its rail by then fails the point.
 The leakage subtracted from the energy comes from the DC operating points, because the supply
 current read off a transient's last step still rings with the integration.
 
+``signoff`` compares these three figures only roughly, so ``tests/test_figures.py`` (``make
+crosscheck``) holds them to a second simulation, ``tests/cases/figures/inverter_tb.sp``, written
+apart from the characteriser and run in batch mode on the netlist it simulated. For the inverter of
+each flavour at its fresh tt corner, each edge starts from its own DC point instead of following the
+other. The test compares the input pin's three capacitances at the reference entry, the leakage
+of both ``when`` states and the cell's mean, and ``rise_power`` and ``fall_power`` at 0.282311 ns
+and 0.0413519 pF, a point of the starting grid. Each must lie within 1 % of the testbench, where
+our run found every figure within 0.04 %. A capacitance doubled, the two leakage states or energy
+tables swapped, or the load's C·Vdd² left in ``rise_power`` miss by far more, and the plain test run
+shows that on planted copies of the 01v8 inverter's Liberty.
+
 Corners and supplies
 --------------------
 
