@@ -4,6 +4,7 @@ from __future__ import annotations
 
 import concurrent.futures
 import json
+import math
 import threading
 import time
 from dataclasses import dataclass, field
@@ -55,11 +56,17 @@ def rounded(value: float) -> float:
 
 
 def geometric(first: float, last: float, count: int) -> list[float]:
+    if not (0 < first < math.inf and 0 < last < math.inf) or count < 2:
+        raise CharacteriseError(f"a geometric axis needs two positive ends and two points or more,"
+                                f" not {first!r} to {last!r} in {count}")
     ratio = (last / first) ** (1.0 / (count - 1))
     return [rounded(first * ratio**k) for k in range(count)]
 
 
-def base_axes(drive: float = 1.0) -> tuple[list[float], list[float]]:
+def base_axes(drive: float = 1.0, cell: str = "") -> tuple[list[float], list[float]]:
+    if isinstance(drive, bool) or not isinstance(drive, (int, float)) or not 0 < drive < math.inf:
+        raise CharacteriseError(f"{cell or 'a cell'}: drive {drive!r} is not a positive number, so it gives"
+                                f" no load axis")
     slews = geometric(*BASE_SLEWS, BASE_POINTS)
     loads = geometric(BASE_LOADS[0] * drive, BASE_LOADS[1] * drive, BASE_POINTS)
     return slews, loads

@@ -131,3 +131,22 @@ def test_the_liberty_holds_both_senses_and_one_energy_group_per_pin(mux, tmp_pat
     # Templates are our own, never the kit's
     assert set(re.findall(r"(?:lu_table|power_lut)_template \(\"(\w+)\"\)", text)) == {"arbti_delay_3x3",
                                                                                      "arbti_energy_3x3"}
+
+
+# Drive of a _0 cell
+
+
+@pytest.mark.parametrize("drive", [0, -0.1, 0.0, float("nan"), float("inf"), None, "1"])
+def test_the_load_axis_refuses_a_drive_that_is_not_positive(drive):
+    with pytest.raises(characterise.CharacteriseError, match="sky130_fd_sc_hd__and2_0: drive .* is not a positive"):
+        characterise.base_axes(drive, "sky130_fd_sc_hd__and2_0")
+
+
+def test_the_load_axis_takes_a_small_positive_drive():
+    assert characterise.base_axes(1e-3)[1][0] == pytest.approx(0.0005e-3)
+
+
+@pytest.mark.parametrize("first, last, count", [(0.0, 0.1, 7), (0.1, 0.0, 7), (-0.1, 0.1, 7), (0.1, 1.0, 1)])
+def test_a_geometric_axis_needs_positive_ends_and_two_points(first, last, count):
+    with pytest.raises(characterise.CharacteriseError, match="geometric axis"):
+        characterise.geometric(first, last, count)
