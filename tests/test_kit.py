@@ -133,7 +133,105 @@ def test_the_liberty_holds_both_senses_and_one_energy_group_per_pin(mux, tmp_pat
                                                                                      "arbti_energy_3x3"}
 
 
+# Kinds that characterise does not build yet
+
+@pytest.mark.parametrize("cell, message", [
+    ("sky130_fd_sc_hd__einvp_1", "output Z is three-state, and three-state outputs are not supported"),
+    ("sky130_fd_sc_hd__einvn_0", "output Z is three-state, and three-state outputs are not supported"),
+    ("sky130_fd_sc_hd__ebufn_2", "output Z is three-state, and three-state outputs are not supported"),
+    ("sky130_fd_sc_hd__dfxtp_1", "sequential (it has an ff group), and sequential cells (an ff, latch or"
+                                 " statetable group) are not supported"),
+    ("sky130_fd_sc_hd__dlxtp_1", "sequential (it has a latch group)"),
+    ("sky130_fd_sc_hd__dlclkp_1", "sequential (it has a statetable group)"),
+    ("sky130_fd_sc_hd__fa_1", "has 2 outputs (COUT, SUM), and cells with two outputs or none are not supported"),
+    ("sky130_fd_sc_hd__decap_3", "has no output, and cells with two outputs or none are not supported"),
+    ("sky130_fd_sc_hd__lpflow_clkbufkapwr_1", "has extra supply pins KAPWR"),
+    ("sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1", "has extra supply pins VPWRIN"),
+    ("sky130_fd_sc_hd__macro_sparecell", "output LO is the constant 0, and constant outputs are not supported"),
+])
+def test_a_kind_not_built_yet_is_refused_by_name(cell, message):
+    with pytest.raises(kit.KitError) as error:
+        kit.spec(cell, KIT_TT)
+    assert f"'{cell}'" in str(error.value) and message in str(error.value)
+
+
+def test_a_subcircuit_line_that_runs_on_keeps_its_last_ports():
+    assert kit.subckt_ports("sky130_fd_sc_hd__sdfbbn_1")[-2:] == ("Q", "Q_N")
+
+
+def liberty_cells(name: str) -> list[str]:
+    return re.findall(r'^\s*cell\s*\(\s*"?(\w+)"?\s*\)', liberty.kit_path(name).read_text(), re.MULTILINE)
+
+
+def test_a_scan_of_the_tt_liberty_accepts_the_one_output_logic_cells():
+    accepted, refused = {}, {}
+    for cell in liberty_cells(KIT_TT):
+        try:
+            accepted[cell] = kit.spec(cell, KIT_TT).drive
+        except (kit.KitError, cells.CellError) as error:
+            refused[cell] = str(error)
+    assert len(accepted) + len(refused) == 428
+
+    # 299 take their drive from the name, six _0 cells from their netlist
+    named = [cell for cell, drive in accepted.items() if not cell.endswith("_0")]
+    assert len(named) == 299
+    assert all(accepted[cell] == int(cell.rsplit("_", 1)[1]) for cell in named)
+    zero = {cell.partition("__")[2]: drive for cell, drive in accepted.items() if cell.endswith("_0")}
+    assert sorted(zero) == ["a2111oi_0", "a21boi_0", "and2_0", "o21ai_0", "o311ai_0", "or2_0"]
+    assert all(0 < drive < 1 for drive in zero.values())
+
+    # Three-state cells by name, sequential cells by their groups in the Liberty text
+    three_state = [cell for cell in refused if re.search(r"__e(bufn|invn|invp)_\d+$", cell)]
+    assert len(three_state) == 13
+    assert all("three-state outputs are not supported" in refused[cell] for cell in three_state)
+    path = liberty.kit_path(KIT_TT)
+    sequential = [cell for cell in liberty_cells(KIT_TT)
+                  if re.search(r"^\s*(ff|latch|statetable)\s*\(", kit.cell_group(cell, path),
+                               re.MULTILINE)]
+    assert len(sequential) == 69
+    assert all("sequential cells (an ff, latch or statetable group) are not supported" in refused.get(cell, "")
+               for cell in sequential)
+
+
 # Drive of a _0 cell
+
+def test_a_zero_cell_takes_its_drive_from_its_output_devices_against_its_one_cell():
+    # and2_0 has 0.42 um and 0.64 um on X, and2_1 has 0.65 um and 1.0 um
+    spec = kit.spec("sky130_fd_sc_hd__and2_0", KIT_TT)
+    assert spec.drive == pytest.approx(0.642)
+    slews, loads = characterise.base_axes(spec.drive)
+    assert loads[0] == pytest.approx(0.0005 * 0.642) and loads[-1] == pytest.approx(0.1 * 0.642)
+
+
+@pytest.fixture
+def made_up_netlist(monkeypatch):
+    path = Path(__file__).parent / "cases" / "kit" / "made_up.spice"
+    monkeypatch.setattr(kit, "netlist_path", lambda name: path)
+    return path
+
+
+def test_a_zero_cell_without_a_one_cell_is_held_to_inv_1(made_up_netlist):
+    # 0.42 um and 0.64 um on Y against 0.5 um and 1.5 um of the made-up inv_1
+    assert kit.drive("sky130_fd_sc_hd__nokit_0", "Y") == pytest.approx(0.53)
+    assert kit.subckt_ports("sky130_fd_sc_hd__nokit_0")[-1] == "Y"
+
+
+def test_a_zero_cell_is_held_to_its_own_one_cell_before_inv_1(made_up_netlist):
+    # 0.8 um against 1.6 um; inv_1 would give 0.4
+    assert kit.drive("sky130_fd_sc_hd__nokitpair_0", "Y") == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("cell, message", [
+    ("sky130_fd_sc_hd__nokitwidth_0", "device X0 of 'sky130_fd_sc_hd__nokitwidth_0' has no width we can read"),
+    ("sky130_fd_sc_hd__nokitgarbled_0", "device X0 of 'sky130_fd_sc_hd__nokitgarbled_0' has no width we can read"),
+    ("sky130_fd_sc_hd__nokitzero_0", "device X0 of 'sky130_fd_sc_hd__nokitzero_0' has width 0u"),
+    ("sky130_fd_sc_hd__nokitopen_0", "'sky130_fd_sc_hd__nokitopen_0' has no transistor on its output Y"),
+    ("sky130_fd_sc_hd__nokitcut_0", "the subcircuit of 'sky130_fd_sc_hd__nokitcut_0' has no .ends"),
+    ("sky130_fd_sc_hd__nokitmissing_0", "no cell 'sky130_fd_sc_hd__nokitmissing_0' in its netlist"),
+])
+def test_a_zero_cell_whose_netlist_gives_no_drive_fails(made_up_netlist, cell, message):
+    with pytest.raises(kit.KitError, match=re.escape(message)):
+        kit.drive(cell, "Y")
 
 
 @pytest.mark.parametrize("drive", [0, -0.1, 0.0, float("nan"), float("inf"), None, "1"])
@@ -150,3 +248,22 @@ def test_the_load_axis_takes_a_small_positive_drive():
 def test_a_geometric_axis_needs_positive_ends_and_two_points(first, last, count):
     with pytest.raises(characterise.CharacteriseError, match="geometric axis"):
         characterise.geometric(first, last, count)
+
+
+# Reading a cell group
+
+def test_the_outline_of_a_group_keeps_pin_attributes_and_state_groups():
+    group = ('cell ("c") {\n  area : 1;\n  ff ("IQ", "IQ_N") { next_state : "D"; }\n'
+             '  pin ("Q") {\n    direction : "output";\n    timing () {\n      cell_rise ("t") { values ("1, 2"); }\n'
+             '    }\n    function : "IQ";\n  }\n}')
+    assert kit.outline(group) == ('cell ("c") {\n  area : 1;\n  ff ("IQ", "IQ_N") { next_state : "D"; }\n'
+                                  '  pin ("Q") {\n    direction : "output";\n    function : "IQ";\n  }\n}')
+
+
+def test_a_cell_group_that_does_not_close_fails_with_the_file(tmp_path, monkeypatch):
+    path = tmp_path / "nokit_cut.lib"
+    text = kit.cell_group("sky130_fd_sc_hd__mux2i_1", liberty.kit_path(KIT_TT))
+    path.write_text("library (nokit) {\n" + text[: len(text) // 2])
+    monkeypatch.setattr(kit.liberty, "kit_path", lambda name: path)
+    with pytest.raises(kit.KitError, match="nokit_cut.lib: the group of 'sky130_fd_sc_hd__mux2i_1' does not close"):
+        kit.spec("sky130_fd_sc_hd__mux2i_1", "nokit_cut.lib")
