@@ -299,6 +299,7 @@ def run_characterise(arguments) -> int:
     limits = characterise.thresholds(header)
     variants = {cell: variants_of(cell, corner_of[cell], profile) for cell in names}
     specs = {cell: kit.spec(cell, corner_of[cell]["kit_liberty"]) for cell in names if not families[cell][2]}
+    axes = {cell: characterise.base_axes(specs[cell].drive if cell in specs else 1.0, cell) for cell in names}
 
     for line in remark_lines("characterise", profile, [families[cell][0] for cell in names if families[cell][2]],
                              corner_of.values()):
@@ -339,7 +340,7 @@ def run_characterise(arguments) -> int:
         if not families[cell][2]:
             variant = characterise.Variant("fresh", fresh_name, kit.netlist_path(families[cell][0]))
             variant.header = characterise.header_text(cell, specs[cell], corner, variant.netlist)
-            slews, loads = characterise.base_axes(specs[cell].drive)
+            slews, loads = axes[cell]
             jobs.append(characterise.CellJob(cell, specs[cell], families[cell][0], slews, loads, [variant]))
             continue
         kind, flavour_name = cells.split_name(cell)
@@ -348,7 +349,7 @@ def run_characterise(arguments) -> int:
         found = [characterise.Variant(label, each["name"], netlists[label]) for label, each in variants[cell]]
         for variant in found:
             variant.header = characterise.header_text(cell, kind, corner, variant.netlist)
-        slews, loads = characterise.base_axes()
+        slews, loads = axes[cell]
         jobs.append(characterise.CellJob(cell, kind, flavour_name, slews, loads, found))
 
     # Sweeps, checks and refinement

@@ -1,10 +1,11 @@
+import json
 import re
 from pathlib import Path
 
 import pytest
 from liberty.parser import parse_liberty
 
-from arbti import cells, characterise, config, kit, liberty, table
+from arbti import cells, characterise, cli, config, kit, liberty, table
 from arbti.characterise import CellJob, Variant
 
 KIT_TT = "sky130_fd_sc_hd__tt_025C_1v80.lib"
@@ -248,6 +249,53 @@ def test_the_load_axis_takes_a_small_positive_drive():
 def test_a_geometric_axis_needs_positive_ends_and_two_points(first, last, count):
     with pytest.raises(characterise.CharacteriseError, match="geometric axis"):
         characterise.geometric(first, last, count)
+
+
+# characterise checks every named kit cell before it touches an output
+
+@pytest.fixture
+def planted(tmp_path, monkeypatch):
+    """A report, a table and a library of an earlier run in the test's folders; no simulation."""
+    monkeypatch.setattr(cli, "LIBRARIES", tmp_path / "lib")
+    monkeypatch.setattr(cli, "REPORTS", tmp_path / "reports")
+    monkeypatch.setattr(characterise, "TABLES", tmp_path / "tables")
+    monkeypatch.setattr(cells, "NETLISTS", tmp_path / "netlists")
+
+    def no_simulation(*arguments, **named):
+        raise AssertionError("simulated before every cell was checked")
+
+    monkeypatch.setattr(characterise, "characterise", no_simulation)
+    monkeypatch.setenv("ARBTI_JOBS", "2")
+    found = [cli.REPORTS / "characterise-tt_025C_1v80.json",
+             characterise.TABLES / "tt_025C_1v80" / "sky130_fd_sc_hd__inv_2.json",
+             cli.library_path("sky130_fd_sc_hd", "tt_025C_1v80")]
+    for path in found:
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(f"planted {path.name}\n")
+
+    # A report that reads as an earlier run's, so that nothing stops at it
+    found[0].write_text(json.dumps({"corner": "tt_025C_1v80", "profile": "ten-year-105C", "parameter_set": "planted",
+                                    "cells": [], "misses": {}, "between": {}, "tables": {}, "libraries": [],
+                                    "runs": {}}))
+    return tmp_path
+
+
+@pytest.mark.parametrize("bad, message", [
+    ("sky130_fd_sc_hd__einvp_1", "three-state outputs are not supported"),
+    ("sky130_fd_sc_hd__dfxtp_1", "sequential cells (an ff, latch or statetable group) are not supported"),
+    ("sky130_fd_sc_hd__and2_0", "sky130_fd_sc_hd__and2_0: drive 0 is not a positive number"),
+])
+def test_one_bad_kit_cell_in_a_list_stops_characterise_before_it_touches_anything(planted, monkeypatch, capsys,
+                                                                                  bad, message):
+    if bad.endswith("_0"):
+        # The drive that the name's _0 gave before
+        named = kit.drive
+        monkeypatch.setattr(kit, "drive", lambda cell, *rest: 0 if cell == bad else named(cell, *rest))
+    before = {path: path.read_bytes() for path in planted.rglob("*") if path.is_file()}
+    assert cli.main(["characterise", "--cells", f"sky130_fd_sc_hd__inv_2,{bad}"]) == 2
+    err = capsys.readouterr().err
+    assert message in err and len(err.strip().splitlines()) == 1
+    assert {path: path.read_bytes() for path in planted.rglob("*") if path.is_file()} == before
 
 
 # Reading a cell group
