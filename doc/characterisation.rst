@@ -101,7 +101,22 @@ and takes no figure from them.
    * - area
      - ``SIZE`` of the cell's macro in the kit LEF
    * - drive
-     - the number that ends the cell name; the load axis scales with it
+     - the number that ends the cell name, or for a ``_0`` cell its netlist; the load axis scales
+       with it
+
+A ``_0`` cell would get a load axis of zero from its name, so we take its drive from the kit
+netlist instead. We sum the widths of the transistors whose drain or source is on the output net
+and divide by the same sum for the ``_1`` of that cell, or for ``inv_1`` where the kit has no
+``_1`` of it, rounded to three decimals. ``and2_0`` has 0.42 µm and 0.64 µm on X against 0.65 µm
+and 1.0 µm in ``and2_1``, which gives 0.642. The load axis refuses a drive that is not a positive
+number.
+
+``characterise`` reads every named cell before it removes or writes anything, and refuses the
+kinds it does not build yet, naming the kind. These are cells with a three-state output
+(``ebufn``, ``einvn``, ``einvp``), sequential cells (an ``ff``, ``latch`` or ``statetable``
+group), cells with two outputs or none, cells with supply pins other than VGND, VNB, VPB and VPWR
+(the ``lpflow`` power cells) and cells whose output is a constant. Of the 428 cells in the kit's
+tt Liberty it accepts 305, which are 299 with their drive from the name and the six ``_0`` cells.
 
 Every other figure is measured as for an own cell. A pin whose side states give both senses, such
 as S of ``mux2i_1``, gets one arc per sense, each entry from the slowest side state of that sense.
