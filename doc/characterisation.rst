@@ -115,7 +115,8 @@ number.
 kinds it does not build yet, naming the kind. These are cells with a three-state output
 (``ebufn``, ``einvn``, ``einvp``), sequential cells (an ``ff``, ``latch`` or ``statetable``
 group), cells with two outputs or none, cells with supply pins other than VGND, VNB, VPB and VPWR
-(the ``lpflow`` power cells) and cells whose output is a constant. Of the 428 cells in the kit's
+(the ``lpflow`` cells on KAPWR, LOWLVPWR or VPWRIN) and cells whose output is a constant. The
+``lpflow`` isolation cells have the four usual supplies and run as plain logic. Of the 428 cells in the kit's
 tt Liberty it accepts 305, which are 299 with their drive from the name and the six ``_0`` cells.
 
 Every other figure is measured as for an own cell. A pin whose side states give both senses, such
