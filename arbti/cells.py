@@ -36,7 +36,7 @@ class Kind:
     name: str = ""
     output: str = "Y"
     subckt_ports: tuple[str, ...] = ()
-    drive: int = 1
+    drive: float = 1
     lef_area: float | None = None
 
     @property

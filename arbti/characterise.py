@@ -639,7 +639,7 @@ def lanes(limit: int, variants: int) -> tuple[int, int]:
 PART_POINTS = 150
 
 
-def first_cost(job: CellJob) -> int:
+def first_cost(job: CellJob) -> float:
     """The first round of one variant in drive-1 transients.
 
     A transient's window grows with the load axis, which scales with the drive, so a kit cell of
