@@ -750,7 +750,7 @@ def derates_of(flavour: str, base: str, profile: nbti.Profile, figures: dict, fi
                                          f" {f'run {named}' if named else 'no run'} for it;"
                                          f" characterise {cell} again")
             both[label] = content
-        found += derate.derates(both["fresh"], both["aged"])
+        found += derate.derates(both["fresh"], both["aged"], profile.name, base)
     return corner, aged_corner, found
 
 

@@ -16,7 +16,8 @@ EDGES = ("rise", "fall")
 
 
 class DerateError(ValueError):
-    """A table that is missing or garbled, two grids that differ, or a cell with no entry to use."""
+    """A table that is missing or garbled, an aged grid with points the fresh one lacks, or a cell with
+    no entry to use."""
 
 
 @dataclass(frozen=True)
@@ -211,8 +212,29 @@ def _run(content: dict, key: str, place: str, label: str) -> str:
     return run
 
 
-def entries(fresh: dict, aged: dict) -> list[Entry]:
-    """Every entry of every arc and output edge, fresh and aged side by side."""
+def joining_command(cell: str, profile: str | None, corner: str | None) -> str:
+    """The characterise command that puts a cell's fresh and aged tables on one grid again."""
+    words = ["characterise", "--cells", cell]
+    if corner:
+        words += ["--corner", corner]
+    if profile:
+        words += ["--profile", profile]
+    return " ".join(words)
+
+
+def lacking(fresh_index: list, aged_index: list) -> list[str]:
+    # Every digit is shown, as a value a step beside a fresh one pairs with none
+    return [repr(float(value)) for value in aged_index if value not in fresh_index]
+
+
+def entries(fresh: dict, aged: dict, profile: str | None = None, corner: str | None = None) -> list[Entry]:
+    """Every entry of every arc and output edge on the aged grid, fresh and aged side by side.
+
+    The fresh grid may be finer: a run under another profile refines the fresh tables, which
+    every profile shares, past the aged tables of this one. Each aged index value must then be a
+    fresh index value too, so that both entries are runs at the same point. profile and corner
+    name the aged tables' profile and the base corner in the message of grids that do not pair.
+    """
     cell = fresh["cell"]
     if aged["cell"] != cell:
         raise DerateError(f"fresh tables of {cell} paired with aged tables of {aged['cell']}")
@@ -223,36 +245,47 @@ def entries(fresh: dict, aged: dict) -> list[Entry]:
         if pin not in aged_arcs:
             raise DerateError(f"{cell}: the aged tables have no arc from {pin}")
         other = aged_arcs[pin]
-        if (arc["index_1"], arc["index_2"]) != (other["index_1"], other["index_2"]):
-            raise DerateError(f"{cell} arc {pin}: the fresh and aged grids differ")
+
+        # Aged grid points that the fresh grid lacks
+        slews = lacking(arc["index_1"], other["index_1"])
+        loads = lacking(arc["index_2"], other["index_2"])
+        if slews or loads:
+            held = " and ".join(f"{name} {', '.join(values)} {unit}" for name, values, unit
+                                in (("slews", slews, "ns"), ("loads", loads, "pF")) if values)
+            under = f" under profile {profile}" if profile else ""
+            raise DerateError(f"{cell} arc {pin}: the fresh and aged grids differ, as the aged grid{under}"
+                              f" holds {held} that the fresh grid lacks;"
+                              f" run {joining_command(cell, profile, corner)} to put them on one grid")
         if arc["timing_sense"] != other["timing_sense"]:
             raise DerateError(f"{cell} arc {pin}: the fresh and aged timing senses differ")
         for edge in EDGES:
             name = f"cell_{edge}"
-            for i, slew in enumerate(arc["index_1"]):
-                for j, load in enumerate(arc["index_2"]):
+            for i, slew in enumerate(other["index_1"]):
+                for j, load in enumerate(other["index_2"]):
+                    fi, fj = arc["index_1"].index(slew), arc["index_2"].index(load)
                     where = f"{cell} arc {pin} {name}[{i}][{j}]"
-                    fresh_side = _side(arc, name, i, j, where, "fresh")
+                    fresh_where = f"{cell} arc {pin} {name}[{fi}][{fj}]"
+                    fresh_side = _side(arc, name, fi, fj, fresh_where, "fresh")
                     aged_side = _side(other, name, i, j, where, "aged")
                     place = f"{where} at slew {slew:.6g} ns, load {load:.6g} pF"
                     found.append(Entry(
                         cell=cell, pin=pin, output=fresh["output"],
                         input_edge=input_edge(arc["timing_sense"], edge), output_edge=edge,
                         slew=slew, load=load,
-                        fresh=_finite(arc[name][i][j], where + " fresh"),
+                        fresh=_finite(arc[name][fi][fj], fresh_where + " fresh"),
                         aged=_finite(other[name][i][j], where + " aged"),
                         fresh_run=_run(fresh, f"{pin} {fresh_side} {slew} {load}", place, "fresh"),
                         aged_run=_run(aged, f"{pin} {aged_side} {slew} {load}", place, "aged")))
     return found
 
 
-def derates(fresh: dict, aged: dict) -> list[Derate]:
+def derates(fresh: dict, aged: dict, profile: str | None = None, corner: str | None = None) -> list[Derate]:
     """One derate per input edge: the largest ratio over the entries that are used.
 
     On equal ratios the first entry in table order keeps the derate.
     """
     found = []
-    every = entries(fresh, aged)
+    every = entries(fresh, aged, profile, corner)
     for edge in EDGES:
         group = [entry for entry in every if entry.input_edge == edge]
         if not group:

@@ -181,6 +181,58 @@ def test_grids_that_differ_fail():
         derate.derates(*pair([arc("A", FRESH, FRESH)], [aged], "arbti_inv_01v8"))
 
 
+# A fresh grid that a run under another profile refined past the aged one
+
+FINE_SLEWS = [0.01, 0.055, 0.1]
+FINE_LOADS = [0.001, 0.0055, 0.01]
+# FRESH at the corners, and values between them that no aged entry pairs with
+FINE = [[0.020, 0.030, 0.050], [0.070, 0.080, 0.100], [0.120, 0.135, 0.150]]
+JOIN = "run characterise --cells arbti_inv_01v8 --corner tt_025C_1v80 --profile ten-year-105C to put them on one grid"
+
+
+@pytest.mark.parametrize("worst", [(0, 1), (1, 0)])
+def test_an_aged_grid_inside_a_finer_fresh_grid_pairs_entries_at_the_same_points(worst):
+    rise = [[0.024, 0.060], [0.144, 0.180]]     # 1.2 everywhere
+    rise[worst[0]][worst[1]] *= 1.3 / 1.2
+    fresh = cell("arbti_inv_01v8", [arc("A", FINE, FINE, slews=FINE_SLEWS, loads=FINE_LOADS)])
+    aged = cell("arbti_inv_01v8", [arc("A", rise, FRESH)], "a")
+    every = derate.entries(fresh, aged, "ten-year-105C", "tt_025C_1v80")
+
+    # One entry per aged entry, each fresh value and run from the fresh entry at the same point
+    assert len(every) == 8
+    for entry in every:
+        i, j = FINE_SLEWS.index(entry.slew), FINE_LOADS.index(entry.load)
+        assert entry.fresh == FINE[i][j]
+        assert entry.fresh_run == f"fA{i}{j}".ljust(64, "0")
+    chosen = by_edge(derate.derates(fresh, aged, "ten-year-105C", "tt_025C_1v80"))["fall"].chosen
+    assert (chosen.slew, chosen.load) == (SLEWS[worst[0]], LOADS[worst[1]])
+    assert chosen.ratio == pytest.approx(1.3)
+    assert chosen.aged_run == f"aA{worst[0]}{worst[1]}".ljust(64, "0")
+    assert chosen.fresh_run == f"fA{2 * worst[0]}{2 * worst[1]}".ljust(64, "0")
+
+
+def test_an_aged_grid_finer_than_the_fresh_grid_fails_naming_cell_profile_and_command():
+    fresh = cell("arbti_inv_01v8", [arc("A", FRESH, FRESH)])
+    aged = cell("arbti_inv_01v8", [arc("A", FINE, FINE, slews=FINE_SLEWS, loads=FINE_LOADS)], "a")
+    with pytest.raises(derate.DerateError) as error:
+        derate.derates(fresh, aged, "ten-year-105C", "tt_025C_1v80")
+    assert str(error.value) == ("arbti_inv_01v8 arc A: the fresh and aged grids differ, as the aged grid under profile"
+                                " ten-year-105C holds slews 0.055 ns and loads 0.0055 pF that the fresh grid lacks; "
+                                + JOIN)
+
+
+@pytest.mark.parametrize("slews, loads, held", [
+    ([0.01, 0.2], LOADS, "slews 0.2 ns"),
+    (SLEWS, [0.001, 0.02], "loads 0.02 pF"),
+    ([0.01, 0.1000001], LOADS, "slews 0.1000001 ns"),       # just past an equal index value
+])
+def test_an_aged_grid_beside_a_finer_fresh_grid_fails(slews, loads, held):
+    fresh = cell("arbti_inv_01v8", [arc("A", FINE, FINE, slews=FINE_SLEWS, loads=FINE_LOADS)])
+    aged = cell("arbti_inv_01v8", [arc("A", FRESH, FRESH, slews=slews, loads=loads)], "a")
+    with pytest.raises(derate.DerateError, match=f"holds {held} that the fresh grid lacks; {JOIN}"):
+        derate.derates(fresh, aged, "ten-year-105C", "tt_025C_1v80")
+
+
 # What each table must be: its cell, corner and shifts
 
 SHIFTS = {"mp_a": {"value": 0.165, "pin": "A", "comment": "made up"}}
