@@ -932,6 +932,44 @@ def read_tables(path: Path, cell: str, corner: str, aged: bool, shifts: dict[str
     return content
 
 
+# The grid a cell starts from
+
+def present_tables(path: Path, cell: str, corner: str) -> tuple[dict | None, str | None]:
+    """The fresh tables that a run is about to replace, read before it removes them, or the reason
+    they cannot be read. No file gives neither."""
+    if not Path(path).exists():
+        return None, None
+    try:
+        return read_tables(path, cell, corner, aged=False), None
+    except CharacteriseError as error:
+        return None, str(error)
+
+
+def starting_axes(path: Path, cell: str, present: tuple[dict | None, str | None],
+                  expected: dict) -> tuple[list[float], list[float], str | None]:
+    """The grid a cell's job starts from, and a line that says where it comes from.
+
+    The fresh tables of a cell are shared by every profile, and the aged ones carry the profile's
+    suffix. While the present fresh tables come from the files there now, the job starts from
+    their grid joined with the base axes. A grid then only grows, and the aged tables of every
+    profile made since lie on a part of the fresh grid, which is where the derate pairs them.
+    """
+    slews, loads = base_axes()
+    content, reason = present
+    if content is None:
+        if reason is None:
+            return slews, loads, None
+        return slews, loads, f"{cell} starts from the base grid, as its fresh tables do not read ({reason})"
+    try:
+        check_made(path, content, expected)
+    except CharacteriseError as error:
+        return slews, loads, f"{cell} starts from the base grid, as its fresh tables are not current ({error})"
+    slews = sorted(set(slews).union(*(arc["index_1"] for arc in content["arcs"])))
+    loads = sorted(set(loads).union(*(arc["index_2"] for arc in content["arcs"])))
+    return slews, loads, (f"{cell} starts from the {len(slews)} x {len(loads)} grid of its fresh tables of run"
+                          f" {content['made']['run']}")
+
+
 # Predicted against simulated between points, for setting the safety factor
 
 CALIBRATION_FIELDS = ("cell", "variant", "pin", "side", "table", "pass", "slew", "load", "place", "verification",

@@ -315,6 +315,12 @@ def run_characterise(arguments) -> int:
     report_path = REPORTS / f"characterise-{base}.json"
     earlier = read_report(report_path, characterise.CharacteriseError) if report_path.exists() else None
 
+    # Fresh tables that the run replaces, read first for the grid each own cell starts from
+    fresh_tables = {cell: characterise.TABLES / corner_of[cell]["name"] / f"{cell}.json"
+                    for cell in names if families[cell][2]}
+    present = {cell: characterise.present_tables(path, cell, corner_of[cell]["name"])
+               for cell, path in fresh_tables.items()}
+
     # Shifts last, as each one runs ngspice once for the PMOS threshold
     shifts = {cell: aged_shifts(cell, corner_of[cell]["process"], profile, parameters)
               for cell in names if families[cell][2]}
@@ -348,7 +354,10 @@ def run_characterise(arguments) -> int:
         found = [characterise.Variant(label, each["name"], netlists[label]) for label, each in variants[cell]]
         for variant in found:
             variant.header = characterise.header_text(cell, kind, corner, variant.netlist)
-        slews, loads = characterise.base_axes()
+        expected = characterise.made_record(None, corner, fresh, ngspice=ngspice)
+        slews, loads, note = characterise.starting_axes(fresh_tables[cell], cell, present[cell], expected)
+        if note:
+            print(f"characterise {base}: {note}")
         jobs.append(characterise.CellJob(cell, kind, flavour_name, slews, loads, found))
 
     # Sweeps, checks and refinement
