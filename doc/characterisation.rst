@@ -129,6 +129,14 @@ miss more. The bound is three quarters of the specification's arc bound (5 % or 
 leaves room for the difference between our run and the one that judges the table. The fresh and
 aged variants share one grid, so a derate can compare them entry by entry.
 
+The fresh tables of a cell are shared by every profile, while the aged tables carry the profile's
+suffix. A run under a second profile may refine the fresh grid past the aged tables of the first,
+so a cell starts from the grid of its present fresh tables, joined with the base axes, while
+their record matches the fresh netlist just written. A grid then only grows, and the aged tables
+of every profile lie on a part of the fresh grid. Fresh tables that are missing, do not read or
+come from another netlist or ngspice release leave the cell on the base axes, and the run prints
+why.
+
 Most between points are far inside the bound, so we simulate only those that the grid itself
 calls for. A pass runs in rounds within the cell's processes.
 

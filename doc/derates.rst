@@ -31,6 +31,16 @@ The run keys are the point-cache keys of the fresh and aged runs of that entry, 
 that set it. A derate scales the delay that OpenSTA reads from the fresh Liberty. It does not age
 the output slew.
 
+The ratios are taken on the aged grid. A run under another profile may leave the fresh grid
+finer than this profile's aged grid, since the fresh tables are shared, and each aged entry is
+then paired with the fresh entry at the same slew and load. Both are runs at that point, so no
+entry is interpolated, and the grid point and run keys of the SDC name entries of both tables.
+An aged grid that holds a slew or load that the fresh grid lacks fails the derate, and the
+message names the cell, the profile and the command that puts the two on one grid, such as
+``characterise --cells arbti_inv_01v8 --corner tt_025C_1v80 --profile ten-year-105C``.
+``signoff`` judges each Liberty on its own, so a fresh library on a finer grid than its aged one
+is no fault there.
+
 Checks
 ------
 
