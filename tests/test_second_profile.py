@@ -8,12 +8,12 @@ from pathlib import Path
 
 import pytest
 
-from arbti import cells, characterise, cli, config, derate, nbti
+from arbti import cells, characterise, cli, config, derate, nbti, spice
 from test_cli import FRESH, STATS, build, fake  # noqa: F401  the fake characterisation, which runs no ngspice
 
 CASES = Path(__file__).parent / "cases" / "profiles"
-SECOND = "static-125C"
-SECOND_AGED = "tt_025C_1v80_nbtistatic125"
+SECOND = "twenty-year-125C"
+SECOND_AGED = "tt_025C_1v80_nbti20y125c"
 DEFAULT_AGED = "tt_025C_1v80_nbti10y"
 CELL = "arbti_inv_01v8"
 CORNER = config.corner(FRESH)
@@ -34,7 +34,7 @@ def profiles(tmp_path, monkeypatch):
 
 # Made-up tables on the job's own grid
 
-SCALE = {"fresh": 1.0, "nbti10y": 1.25, "nbtistatic125": 1.4}
+SCALE = {"fresh": 1.0, "nbti10y": 1.25, "nbti20y125c": 1.4}
 
 
 def delay(slew, load):
@@ -213,3 +213,55 @@ def test_garbled_fresh_tables_give_the_base_grid_and_say_why(present, damage):
     slews, loads, note = starting(path, netlist)
     assert (slews, loads) == characterise.base_axes()
     assert note.startswith(f"{CELL} starts from the base grid, as its fresh tables do not read ({path}")
+
+
+# A real run of the inverter under the default profile, then under the second one
+
+@pytest.fixture
+def real(tmp_path, profiles, monkeypatch):
+    """Every output, run folder and cached point under the test's own folder."""
+    monkeypatch.setattr(cli, "ROOT", tmp_path)
+    monkeypatch.setattr(cli, "LIBRARIES", tmp_path / "lib")
+    monkeypatch.setattr(cli, "REPORTS", tmp_path / "reports")
+    monkeypatch.setattr(characterise, "TABLES", tmp_path / "tables")
+    monkeypatch.setattr(cells, "NETLISTS", tmp_path / "netlists")
+    monkeypatch.setattr(derate, "SDC", tmp_path / "sdc")
+    monkeypatch.setattr(spice, "BUILD", tmp_path / "build")
+    monkeypatch.delenv("ARBTI_CACHE", raising=False)
+    monkeypatch.setattr(cli.pending, "read", lambda: {})
+    return tmp_path
+
+
+def named_entries(text):
+    """The grid point and the two run keys that each derate of an SDC names."""
+    return [(float(slew), float(load), fresh, aged) for slew, load, fresh, aged
+            in re.findall(r"at slew (\S+) ns, load (\S+) pF \(runs (\w+), (\w+)\)", text)]
+
+
+def test_a_real_second_profile_run_keeps_the_default_derate_and_its_sdc(real):
+    assert cli.main(["characterise", "--cells", CELL]) == 0
+    assert cli.main(["derate", "--flavours", "01v8"]) == 0
+    before = sdc(DEFAULT_AGED)
+    default_grid = grid(DEFAULT_AGED)
+
+    # The second profile calls for index points that the default one did not
+    assert cli.main(["characterise", "--cells", CELL, "--profile", SECOND]) == 0
+    assert cli.main(["derate", "--flavours", "01v8"]) == 0
+    assert cli.main(["sdc", "--flavours", "01v8"]) == 0
+    assert sdc(DEFAULT_AGED) == before
+    assert grid(FRESH) != default_grid and grid(DEFAULT_AGED) == default_grid
+    assert set(default_grid[0]) <= set(grid(FRESH)[0]) and set(default_grid[1]) <= set(grid(FRESH)[1])
+    assert grid(SECOND_AGED) == grid(FRESH)
+
+    # Each derate names a grid point and runs that are entries of the fresh and the aged tables
+    found = named_entries(before)
+    assert len(found) == 2
+    for slew, load, fresh_run, aged_run in found:
+        for corner, run in ((FRESH, fresh_run), (DEFAULT_AGED, aged_run)):
+            content = json.loads((characterise.TABLES / corner / f"{CELL}.json").read_text())
+            assert slew in content["arcs"][0]["index_1"] and load in content["arcs"][0]["index_2"]
+            assert content["runs"][f"A - {slew} {load}"].startswith(run)
+
+    # The second profile's derate reads as well
+    assert cli.main(["derate", "--flavours", "01v8", "--profile", SECOND]) == 0
+    assert cli.main(["sdc", "--flavours", "01v8", "--profile", SECOND]) == 0
