@@ -325,6 +325,12 @@ def run_characterise(arguments) -> int:
     removing = outputs(names, corner_of, profile.suffix)
     files.check_writable([REPORTS, *{path.parent for path in removing}, *spice.run_folders()])
 
+    # Fresh tables that the run replaces, read first for the grid each own cell starts from
+    fresh_tables = {cell: characterise.TABLES / corner_of[cell]["name"] / f"{cell}.json"
+                    for cell in names if families[cell][2]}
+    present = {cell: characterise.present_tables(path, cell, corner_of[cell]["name"])
+               for cell, path in fresh_tables.items()}
+
     # Shifts last, as each one runs ngspice once for the PMOS threshold
     shifts = {cell: aged_shifts(cell, corner_of[cell]["process"], profile, parameters)
               for cell in names if families[cell][2]}
@@ -360,7 +366,10 @@ def run_characterise(arguments) -> int:
         found = [characterise.Variant(label, each["name"], netlists[label]) for label, each in variants[cell]]
         for variant in found:
             variant.header = characterise.header_text(cell, kind, corner, variant.netlist)
-        slews, loads = axes[cell]
+        expected = characterise.made_record(None, corner, fresh, ngspice=ngspice)
+        slews, loads, note = characterise.starting_axes(fresh_tables[cell], cell, present[cell], expected)
+        if note:
+            print(f"characterise {base}: {note}")
         jobs.append(characterise.CellJob(cell, kind, flavour_name, slews, loads, found))
 
     # Sweeps, checks and refinement
@@ -808,7 +817,7 @@ def derates_of(flavour: str, base: str, profile: nbti.Profile, figures: dict, fi
                                          f" {f'run {named}' if named else 'no run'} for it;"
                                          f" characterise {cell} again")
             both[label] = content
-        found += derate.derates(both["fresh"], both["aged"])
+        found += derate.derates(both["fresh"], both["aged"], profile.name, base)
     return corner, aged_corner, found
 
 
