@@ -7,7 +7,8 @@ three cases (S1 to S3) that were not simulated. A review of the Release 2 work i
 more (D1 to D5), a review of the built first cells found eleven (C1 to C11), and the runs of
 the fit, the twelve cells and the cost repair found five (B1 to B5). A review of Release 2 found eleven faults in
 how the commands treat a user's files (F1 to F11), and a review of the Release 3 and later work
-items found five (E1 to E5). This table keeps
+items found five (E1 to E5). A review of the cost repair and the chain found nine more (J1 to J9).
+This table keeps
 every finding with the part of the project that answers it. Where that part is not built yet, the
 row names the part that will cover it, and ``signoff/pending`` holds it.
 
@@ -488,3 +489,110 @@ These were found by runs, not by a review. Each has a test or a named run.
        was found only in the fourth pass, too late to refine, and the cell was left out.
      - A fifth pass.
      - The cost runs of ``reports/cost.md``, where every cell converges.
+
+
+Review of the cost repair and the chain
+---------------------------------------
+
+The commands were run as a new user would run them, and ``characterise`` was given kit cells it had
+never run. The method held: a testbench written without the project's code found its off-grid
+points, derates and chain within their bounds. Nine cases lay in how the commands treat reports,
+folders and cells. Each is a test that failed before its fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 30 28
+
+   * - case
+     - failing case
+     - fix
+     - covered by
+   * - J1
+     - ``paths --parts chain`` with an aged Liberty moved away, or a ``chain.v`` with an undriven
+       net, a ``nokit`` cell or a cut end, removed the paths report before it refused, and
+       ``audit`` with one aged netlist missing removed its report and wrote four netlists first.
+     - ``paths`` reads the chain, its Liberty, SDC and netlists and the inverters' tables before the
+       report goes, and ``audit`` checks every netlist and table before it writes.
+     - ``tests/test_part_runs.py``:
+       ``test_a_missing_aged_liberty_stops_the_chain_before_its_report_goes``,
+       ``test_a_bad_chain_stops_before_the_report_goes``,
+       ``test_a_missing_sdc_stops_the_inverters_before_the_report_goes``,
+       ``test_a_missing_aged_netlist_stops_the_audit_before_it_writes_anything``.
+   * - J2
+     - ``paths --parts chain`` wrote its report with the chain alone, so the derates report failed,
+       and ``derate --flavours 01v8_hvt`` rewrote the derate report with one library.
+     - ``paths``, ``derate`` and ``map`` keep the entries of the parts and libraries they do not
+       make, unless the report was made under another profile. A failed derate leaves the other
+       libraries' entries.
+     - ``test_a_run_of_the_inverters_keeps_the_chain_entry``,
+       ``test_a_part_made_under_another_profile_is_not_kept``,
+       ``test_a_derate_of_one_flavour_keeps_the_other_libraries``,
+       ``test_a_failed_derate_of_one_flavour_keeps_the_others``,
+       ``test_a_map_of_one_flavour_maps_only_its_libraries_and_keeps_the_others``.
+   * - J3
+     - ``offgrid`` judged tables older than their netlist and exited 0 with every point past the
+       bound.
+     - ``offgrid`` checks each table's netlist, profile and parameter set as ``derate`` does, in a
+       kept folder too, and exits 1 naming each lookup past the bound.
+     - ``tests/test_offgrid.py``:
+       ``test_a_table_older_than_its_aged_netlist_is_refused_before_any_run``,
+       ``test_a_table_scaled_by_one_and_a_half_exits_1_naming_every_point``,
+       ``test_a_point_just_inside_the_bound_passes_and_one_just_past_fails``.
+   * - J4
+     - Two ``characterise`` runs side by side on one cache both exited 0, and the report kept the
+       old run for the first one's cell, so ``derate`` failed.
+     - Each run changes the characterise report under a lock, from the report as it then stands,
+       and writes its tables and Liberty under the same lock.
+     - ``test_a_run_that_ends_while_another_goes_on_loses_no_record``,
+       ``test_the_report_lock_is_held_by_one_holder_at_a_time``.
+   * - J5
+     - With ``build/`` read-only, nine commands ended in an ``OSError`` traceback, and with one SDC
+       folder read-only ``derate`` removed the other SDCs and its report first.
+     - Each command checks that it can write its output folders, run folders and cache before it
+       removes or simulates anything, and fails in one line naming the folder.
+     - ``test_a_folder_that_refuses_files_fails_each_command_in_one_line`` (nine commands),
+       ``test_one_sdc_folder_that_cannot_be_written_keeps_the_other_sdcs``,
+       ``test_a_report_folder_that_cannot_be_written_fails_before_any_run``.
+   * - J6
+     - ``characterise --profile hot150`` refined the shared fresh table past the default profile's
+       aged grid, and the default ``derate`` then failed for every flavour.
+     - A cell starts from the grid of its current fresh tables, so grids only grow, and the derate
+       pairs each aged entry with the fresh entry at the same point. An aged point that the fresh
+       grid lacks names the cell, the profile and the command that joins them.
+     - ``tests/test_second_profile.py``:
+       ``test_a_run_under_a_second_profile_keeps_the_derate_of_the_first``,
+       ``test_a_real_second_profile_run_keeps_the_default_derate_and_its_sdc``;
+       ``tests/test_derate.py``:
+       ``test_an_aged_grid_finer_than_the_fresh_grid_fails_naming_cell_profile_and_command``.
+   * - J7
+     - The six ``_0`` kit cells divided by a zero drive after the report was rewritten, the 13
+       three-state cells were simulated as plain logic, and ``dfxtp_1`` was refused with a message
+       about ``IQ``.
+     - A ``_0`` cell takes its drive from the widths on its output net against its ``_1`` cell or
+       ``inv_1``. Three-state, sequential, two-output and extra-supply cells are refused by kind
+       before anything is touched.
+     - ``tests/test_kit.py``:
+       ``test_one_bad_kit_cell_in_a_list_stops_characterise_before_it_touches_anything``,
+       ``test_a_scan_of_the_tt_liberty_accepts_the_one_output_logic_cells``,
+       ``test_a_zero_cell_takes_its_drive_from_its_output_devices_against_its_one_cell``.
+   * - J8
+     - ``ARBTI_JOBS=²`` ended in a traceback, ``offgrid --name ../../x`` wrote outside the reports,
+       ``derate --corner nokit`` asked to characterise it, ``map --flavours 01v8`` mapped the kit
+       library too, a ``RPERSQ`` of ``1e400`` or ``nan`` passed, a period of 1e-300 s gave a
+       3.6e-51 V shift with no remark, and ``netlists`` and ``shift`` named no corner outside the
+       models' range.
+     - Each is refused or named where it is read.
+     - ``test_a_bad_job_count_removes_nothing``,
+       ``test_a_name_that_is_not_one_plain_word_fails_before_anything_runs``,
+       ``test_an_unknown_corner_fails_the_derate_as_unknown``,
+       ``test_a_map_of_one_flavour_maps_only_its_libraries_and_keeps_the_others``,
+       ``test_a_sheet_resistance_that_is_not_finite_fails_naming_the_lef``,
+       ``test_a_period_that_leaves_no_shift_is_named``,
+       ``test_shift_and_netlists_at_a_hot_corner_name_it``.
+   * - J9
+     - No test compared pin capacitance, leakage or energy with a second simulation, although
+       ``signoff`` compares them only roughly.
+     - A testbench written apart from the characteriser checks each flavour's inverter within 1 %.
+     - ``tests/test_figures.py``: ``test_figures_match_a_second_simulation`` (built),
+       ``test_a_doubled_capacitance_fails``, ``test_swapped_leakage_states_fail``,
+       ``test_rise_power_with_the_load_energy_added_back_fails``.
