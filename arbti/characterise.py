@@ -36,10 +36,21 @@ PASSES = 5
 CAPACITANCE_SLEW = 0.05
 CAPACITANCE_LOAD = 0.005
 
-# Settling allowance after an input ramp, and the settled band
+# The present window: settling allowance after an input ramp, and the settled band
 SETTLE_NS = 0.5
 SETTLE_NS_PER_PF = 200.0
 SETTLED_FRACTION = 0.01
+
+# A window sized from the response: the full ramp plus SETTLE_MARGIN times the slower
+# neighbour's max(delay, 0) + transition, at least SETTLE_FLOOR_NS, never past the present
+# window. With a single-pole tail the output settles to 1 % about 2.8 transitions after it
+# crosses 50 %, so three responses leave room for a neighbour a little faster than the point.
+SETTLE_MARGIN = 3.0
+SETTLE_FLOOR_NS = 0.5
+
+# A window has settled when the supply current over its last tenth, less the final state's
+# leakage, would move the switching energy by less than this share over one more tenth
+SETTLE_ENERGY_PERCENT = 1.0
 
 # Time steps: ngspice steps at each ramp segment's corner, and tmax follows the load
 RAMP_SEGMENTS = 20
@@ -133,6 +144,8 @@ class Variant:
     keys: dict = field(default_factory=dict)
     leakage: dict = field(default_factory=dict)
     errors: dict = field(default_factory=dict)
+    windows: dict = field(default_factory=dict)
+    recorded: dict = field(default_factory=dict)
 
 
 def pwl_values(level_0: float, level_1: float, times: dict) -> list[float]:
@@ -171,13 +184,34 @@ def _number(value: float) -> str:
     return f"{value:.7g}"
 
 
-def window(slew_ns: float, load_pf: float, swing: float) -> dict[str, float]:
-    """Times of one two-edge transient, in seconds."""
+def present_window(slew_ns: float, load_pf: float, swing: float) -> float:
+    """The window of one edge in ns before it was sized from the response: two ramps, the
+    settling allowance and a time per pF of load."""
+    return 2.0 * slew_ns / swing + SETTLE_NS + SETTLE_NS_PER_PF * load_pf
+
+
+def response(delay_s: float, transition_s: float) -> float:
+    """The response of one edge in ns. A delay may be negative, with a slow input into a light load,
+    and then counts as zero."""
+    return (max(delay_s, 0.0) + transition_s) * 1e9
+
+
+def sized_window(slew_ns: float, load_pf: float, swing: float, response_ns: float) -> float:
+    """The window of one edge in ns from the response of a neighbouring point."""
+    if not response_ns > 0:
+        raise ValueError(f"a response of {response_ns!r} ns cannot size a window")
+    sized = slew_ns / swing + max(SETTLE_MARGIN * response_ns, SETTLE_FLOOR_NS)
+    return min(sized, present_window(slew_ns, load_pf, swing))
+
+
+def window(slew_ns: float, load_pf: float, swing: float, windows: tuple[float, float] | None = None) -> dict[str, float]:
+    """Times of one two-edge transient, in seconds; `windows` gives each edge's window in ns, and
+    without it both take the present window."""
     ramp = slew_ns / swing * 1e-9
-    settle = (SETTLE_NS + SETTLE_NS_PER_PF * load_pf) * 1e-9 + ramp
+    rise, fall = windows or (present_window(slew_ns, load_pf, swing),) * 2
     t1 = 0.1e-9
-    t2 = t1 + ramp + settle
-    stop = t2 + ramp + settle
+    t2 = t1 + rise * 1e-9
+    stop = t2 + fall * 1e-9
     return {"ramp": ramp, "t1": t1, "t2": t2, "stop": stop}
 
 
@@ -198,20 +232,22 @@ def edge_lines(tag: str, pin: str, in_edge: str, out_edge: str, start: float, en
         f"meas tran q_{tag} integ i(vpwr) from={s} to={e}",
         f"meas tran c_{tag} integ i(v{node}) from={s} to={e}",
         f"meas tran y_{tag} find v(y) at={e}",
+        f"meas tran i_{tag} avg i(vpwr) from={_number(end - (end - start) / 10)} to={e}",
     ]
 
 
-MEASURES = ("d", "t", "q", "c", "y")
+MEASURES = ("d", "t", "q", "c", "y", "i")
 MEANINGS = {"d": "delay", "t": "output transition", "q": "supply charge", "c": "input pin charge",
-            "y": "settled output"}
+            "y": "settled output", "i": "supply current over the window's last tenth"}
 EDGES = {"r": "input rise", "f": "input fall"}
 
 
 def transient_point(kind, pin: str, side: dict, slew: float, load: float, vdd: float,
-                    limits: dict) -> spice.Point:
-    """Input rises then falls; each edge is measured over its own settled window."""
+                    limits: dict, windows: tuple[float, float] | None = None) -> spice.Point:
+    """Input rises then falls; each edge is measured over its own window (ns, present without
+    `windows`)."""
     swing = limits["upper_rise"] - limits["lower_rise"]
-    times = window(slew, load, swing)
+    times = window(slew, load, swing, windows)
     spec = cells.spec_of(kind)
     out_low = cells.evaluate(spec.function, {**side, pin: 0})
     out_high = cells.evaluate(spec.function, {**side, pin: 1})
@@ -243,8 +279,10 @@ def leakage_point(kind, state: dict, vdd: float) -> spice.Point:
 # Reading a point
 
 def edges(kind, pin: str, side: dict, values: dict, load: float, vdd: float,
-          slew: float, limits: dict, leakage: dict[str, float]) -> dict[str, dict]:
-    """Delay, transition, energy and pin capacitance per output edge, from one point.
+          slew: float, limits: dict, leakage: dict[str, float],
+          windows: tuple[float, float] | None = None) -> dict[str, dict]:
+    """Delay, transition, energy and pin capacitance per output edge, from one point and the
+    windows it was simulated with.
 
     The leakage subtracted over each window is the DC supply current of the state the edge
     ends in; a current read off the transient's last step rings with the integration.
@@ -252,7 +290,7 @@ def edges(kind, pin: str, side: dict, values: dict, load: float, vdd: float,
     spec = cells.spec_of(kind)
     rises = cells.evaluate(spec.function, {**side, pin: 1}) > cells.evaluate(spec.function, {**side, pin: 0})
     swing = limits["upper_rise"] - limits["lower_rise"]
-    times = window(slew, load, swing)
+    times = window(slew, load, swing, windows)
     found = {}
     for tag, start, end, level in (("r", times["t1"], times["t2"], 1), ("f", times["t2"], times["stop"], 0)):
         out = "rise" if rises == bool(level) else "fall"
@@ -262,7 +300,8 @@ def edges(kind, pin: str, side: dict, values: dict, load: float, vdd: float,
             raise ValueError(f"output not settled after the input {'rise' if level else 'fall'}"
                              f" ({final:.4g} V at {end * 1e9:.4g} ns)")
 
-        # Energy beyond leakage and, on a rising output, the load's C V^2
+        # Energy beyond leakage and, on a rising output, the load's C V^2. The load charge still
+        # owed at the window's end comes from the supply too, so it is added.
         state = {**side, pin: level}
         final_state = cells.when({name: state[name] for name in spec.inputs})
         if final_state not in leakage:
@@ -270,7 +309,7 @@ def edges(kind, pin: str, side: dict, values: dict, load: float, vdd: float,
         supply = -values[f"q_{tag}"]
         energy = vdd * supply - vdd * leakage[final_state] * (end - start)
         if out == "rise":
-            energy -= load * 1e-12 * vdd * vdd
+            energy += load * 1e-12 * (vdd - final) * vdd - load * 1e-12 * vdd * vdd
 
         charge = -values[f"c_{tag}"] if tag == "r" else values[f"c_{tag}"]
         found[out] = {
@@ -280,6 +319,47 @@ def edges(kind, pin: str, side: dict, values: dict, load: float, vdd: float,
             "capacitance": charge / vdd * 1e12,
             "input": "rise" if tag == "r" else "fall",
         }
+    return found
+
+
+def unsettled(kind, pin: str, side: dict, values: dict, load: float, vdd: float, slew: float,
+              limits: dict, leakage: dict[str, float], windows: tuple[float, float] | None = None) -> list[str]:
+    """Why each edge of a point did not settle inside its window, or nothing when both did.
+
+    An edge settles when its output ends within SETTLED_FRACTION of the rail and the supply current
+    averaged over the window's last tenth, less the leakage of the state it ends in, would move the
+    switching energy by less than SETTLE_ENERGY_PERCENT over one more tenth. The energy counts at
+    least one hundredth of the load's C V^2, so an edge whose internal energy passes through zero
+    is still held to a limit above zero.
+    """
+    spec = cells.spec_of(kind)
+    swing = limits["upper_rise"] - limits["lower_rise"]
+    times = window(slew, load, swing, windows)
+    rises = cells.evaluate(spec.function, {**side, pin: 1}) > cells.evaluate(spec.function, {**side, pin: 0})
+    found = []
+    for tag, start, end, level in (("r", times["t1"], times["t2"], 1), ("f", times["t2"], times["stop"], 0)):
+        edge = f"after the input {'rise' if level else 'fall'}"
+        out = "rise" if rises == bool(level) else "fall"
+        final = values[f"y_{tag}"]
+        rail = vdd if out == "rise" else 0.0
+        if abs(final - rail) > SETTLED_FRACTION * vdd:
+            found.append(f"output at {final:.4g} V {edge}, {end * 1e9:.4g} ns")
+            continue
+        state = {**side, pin: level}
+        final_state = cells.when({name: state[name] for name in spec.inputs})
+        if final_state not in leakage:
+            raise ValueError(f"no leakage for state {final_state}")
+        supply = -values[f"q_{tag}"]
+        energy = vdd * supply - vdd * leakage[final_state] * (end - start)
+        if out == "rise":
+            energy += load * 1e-12 * (vdd - final) * vdd - load * 1e-12 * vdd * vdd
+        tenth = (end - start) / 10
+        scale = max(abs(energy), 0.01 * load * 1e-12 * vdd * vdd)
+        limit = SETTLE_ENERGY_PERCENT / 100 * scale / (vdd * tenth)
+        current = -values[f"i_{tag}"] - leakage[final_state]
+        if abs(current) > limit:
+            found.append(f"supply current {current * 1e9:.4g} nA above leakage over the last tenth {edge},"
+                         f" past {limit * 1e9:.4g} nA")
     return found
 
 
@@ -316,6 +396,7 @@ class CellJob:
     asked: dict = field(default_factory=dict)
     recheck: set = field(default_factory=set)
     counts: dict = field(default_factory=lambda: dict.fromkeys(("grid", "verification", "predicted", "recheck"), 0))
+    reruns: int = 0
 
     def arcs(self):
         for pin in cells.spec_of(self.kind).inputs:
@@ -354,12 +435,39 @@ QUANTITY_OF = {"cell_rise": ("rise", "delay"), "rise_transition": ("rise", "tran
 
 def grid_points(job: CellJob) -> list[tuple]:
     """Every grid point in every side state, with the verification set or, in full mode, every between point."""
-    places = [(s, l) for s in job.slews for l in job.loads]
+    return [(pin, side, s, l) for pin, side in job.arcs() for s, l in grid_places(job) + first_between(job)]
+
+
+def grid_places(job: CellJob) -> list[tuple[float, float]]:
+    return [(s, l) for s in job.slews for l in job.loads]
+
+
+def first_between(job: CellJob) -> list[tuple[float, float]]:
+    """The between points of a pass's first round: every one in full mode, else the verification set."""
     if job.mode == "full":
-        places += between_points(job.slews, job.loads)
-    else:
-        places += sorted(between.verification(job.slews, job.loads))
-    return [(pin, side, s, l) for pin, side in job.arcs() for s, l in places]
+        return between_points(job.slews, job.loads)
+    return sorted(between.verification(job.slews, job.loads))
+
+
+def grid_waves(job: CellJob) -> list[list[tuple]]:
+    """The grid points not yet measured, in rounds whose points each have a measured neighbour.
+
+    A point takes its window from the slower of its measured neighbours. The first pass has none,
+    so its grid runs from the smallest slew up, one slew a round, each point taking its window from
+    the point below it; the smallest slew takes the present window. Later passes add index values
+    between measured ones, so their points all go in one round.
+    """
+    def waiting(place) -> bool:
+        return any(_point_key(pin, side, *place) not in variant.measured
+                   and _point_key(pin, side, *place) not in variant.errors
+                   for variant in job.variants for pin, side in job.arcs())
+
+    places = [place for place in grid_places(job) if waiting(place)]
+    measured = any(key[0] != "leakage" for variant in job.variants for key in variant.measured)
+    if measured:
+        return [[(pin, side, *place) for pin, side in job.arcs() for place in places]] if places else []
+    return [[(pin, side, slew, load) for pin, side in job.arcs() for load in job.loads]
+            for slew in job.slews if any(place[0] == slew for place in places)]
 
 
 def in_ranges(low: float, high: float, ranges: set) -> bool:
@@ -419,7 +527,10 @@ def sweeps_of(job: CellJob, corner: dict, limits: dict, wanted: dict[str, list[t
             key = _point_key(pin, side, slew, load)
             if key in variant.measured or key in variant.errors or key in chosen:
                 continue
-            chosen[key] = transient_point(job.kind, pin, side, slew, load, corner["vdd"], limits)
+            if key not in variant.windows:
+                variant.windows[key] = point_windows(job, variant, key, limits)
+            chosen[key] = transient_point(job.kind, pin, side, slew, load, corner["vdd"], limits,
+                                          variant.windows[key])
         if leakage:
             for state in cells.states(cells.spec_of(job.kind).inputs):
                 chosen[("leakage", cells.when(state))] = leakage_point(job.kind, state, corner["vdd"])
@@ -435,6 +546,51 @@ def sweeps_of(job: CellJob, corner: dict, limits: dict, wanted: dict[str, list[t
                                         session=session_name(job, variant, part),
                                         meaning={point.label: key for key, point in share}, variant=variant))
     return sweeps
+
+
+def point_windows(job: CellJob, variant: Variant, key: tuple, limits: dict) -> tuple[float, float]:
+    """Each edge's window in ns for a point: the one recorded with its table entry where there is
+    one, else sized from the slower of its measured neighbours, else the present window.
+
+    The neighbours are the measured points of the same arc and side state at the point's own index
+    values or the nearest measured ones on either side in each axis. Those that share the point's
+    slew or load are taken where there are any, since they bracket it; the diagonal ones otherwise.
+    """
+    pin, side, slew, load = key
+    swing = limits["upper_rise"] - limits["lower_rise"]
+    if key in variant.recorded:
+        return variant.recorded[key]
+    measured = {(k[2], k[3]): values for k, values in variant.measured.items() if k[0] == pin and k[1] == side}
+
+    def beside(axis: list[float], value: float) -> set[float]:
+        lower = [each for each in axis if each < value]
+        upper = [each for each in axis if each > value]
+        return set(lower[-1:] + upper[:1] + ([value] if value in axis else []))
+
+    slews, loads = sorted({s for s, _ in measured}), sorted({l for _, l in measured})
+    around = [(s, l) for s in beside(slews, slew) for l in beside(loads, load)
+              if (s, l) in measured and (s, l) != (slew, load)]
+    corners = [place for place in around if place[0] == slew or place[1] == load] or around
+    if not corners:
+        present = present_window(slew, load, swing)
+        return present, present
+    found = []
+    for tag, edge in (("r", "input rise"), ("f", "input fall")):
+        responses = []
+        for place in sorted(corners):
+            values = measured[place]
+            try:
+                responses.append(response(values[f"d_{tag}"], values[f"t_{tag}"]))
+            except (KeyError, TypeError) as problem:
+                raise ValueError(f"{job.cell} {variant.label} at {variant.corner}, arc {pin} with {side}: the"
+                                 f" neighbour at {place[0]} ns, {place[1]} pF has no delay and transition after"
+                                 f" the {edge} ({problem})") from None
+        slowest = max(responses)
+        if not slowest > 0 or slowest != slowest or slowest == float("inf"):
+            raise ValueError(f"{job.cell} {variant.label} at {variant.corner}, arc {pin} with {side}: a neighbour"
+                             f" of {slew} ns, {load} pF gives a response of {slowest!r} ns after the {edge}")
+        found.append(sized_window(slew, load, swing, slowest))
+    return found[0], found[1]
 
 
 def plan(job: CellJob, corner: dict, limits: dict, first: bool) -> list[spice.Sweep]:
@@ -462,13 +618,50 @@ def absorb(sweep: CellSweep, result: spice.SweepResult) -> None:
             variant.keys[key] = result.keys[label]
 
 
+def settle_reruns(job: CellJob, sweeps: list[CellSweep], corner: dict, limits: dict) -> dict[str, list[tuple]]:
+    """Per variant, the points of these sweeps to run again with the present window.
+
+    A point whose short window did not settle, or whose measurement failed in it, runs again with
+    the present window. A point that does not settle in the present window is an error, and none
+    is written from a window that did not settle.
+    """
+    swing = limits["upper_rise"] - limits["lower_rise"]
+    sides = {(pin, side_label(side)): side for pin, side in job.arcs()}
+    wanted: dict[str, list[tuple]] = {}
+    for sweep in sweeps:
+        variant = sweep.variant
+        for key in sweep.meaning.values():
+            if key[0] == "leakage":
+                continue
+            pin, label, slew, load = key
+            side = sides[(pin, label)]
+            if key in variant.errors:
+                problems = [variant.errors[key]]
+            else:
+                problems = unsettled(job.kind, pin, side, variant.measured[key], load, corner["vdd"], slew, limits,
+                                     variant.leakage, variant.windows[key])
+            if not problems:
+                continue
+            present = present_window(slew, load, swing)
+            variant.measured.pop(key, None)
+            variant.keys.pop(key, None)
+            if any(abs(each - present) > 1e-9 * present for each in variant.windows[key]):
+                variant.errors.pop(key, None)
+                variant.windows[key] = (present, present)
+                wanted.setdefault(variant.label, []).append((pin, side, slew, load))
+            else:
+                variant.errors[key] = (f"{point_title(job, variant, key)}: not settled in the present window:"
+                                       f" {'; '.join(problems)}")
+    return wanted
+
+
 def grid_edges(job: CellJob, variant: Variant, pin: str, side: dict, slew: float, load: float,
                corner: dict, limits: dict) -> dict:
     key = _point_key(pin, side, slew, load)
     if key in variant.errors:
         raise ValueError(variant.errors[key])
     return edges(job.kind, pin, side, variant.measured[key], load, corner["vdd"], slew, limits,
-                 variant.leakage)
+                 variant.leakage, variant.windows.get(key))
 
 
 def send_back(job: CellJob, point: tuple) -> None:
@@ -604,6 +797,8 @@ def tables_of(job: CellJob, variant: Variant, corner: dict, limits: dict) -> dic
         leakage.append({"when": label, "value": variant.leakage[label] * corner["vdd"] * 1e9})
     keys = {f"{k[0]} {k[1]} {k[2]} {k[3]}": v for k, v in variant.keys.items()
             if k[2] in job.slews and k[3] in job.loads}
+    windows = {f"{k[0]} {k[1]} {k[2]} {k[3]}": list(variant.windows[k]) for k in variant.keys
+               if k[2] in job.slews and k[3] in job.loads}
     return {
         "cell": job.cell,
         "flavour": job.flavour,
@@ -621,6 +816,7 @@ def tables_of(job: CellJob, variant: Variant, corner: dict, limits: dict) -> dic
         "netlist": str(variant.netlist.resolve().relative_to(ROOT))
         if variant.netlist.resolve().is_relative_to(ROOT) else str(variant.netlist),
         "runs": keys,
+        "windows": windows,
     }
 
 
@@ -710,7 +906,8 @@ class Progress:
             self.cells_done += 1
             own = self.stats["cells"].setdefault(job.cell, {"loads": 0, "transients": 0, "analysis_s": 0.0,
                                                             "points": 0, "cached": 0})
-            own.update(wall_s=wall_s, processes=len(job.variants) * job.parts, between=dict(job.counts))
+            own.update(wall_s=wall_s, processes=len(job.variants) * job.parts, between=dict(job.counts),
+                       reruns=job.reruns)
             state = f"failed: {job.failure}" if job.failure else (
                 "converged" if job.converged else "between points still miss")
             self.report(f"  {job.cell} done after {job.passes + 1} pass(es), {len(job.slews)} x"
@@ -787,23 +984,40 @@ def run_job(job: CellJob, corner: dict, limits: dict, runner: spice.Runner, prog
 
     def simulate(sweeps: list[CellSweep], stage: str) -> None:
         results = runner.simulate(sweeps, on_done=lambda sweep, result: progress.sweep(job, sweep, result))
+        verification = between.verification(job.slews, job.loads) if job.mode != "full" else set()
         for sweep in sweeps:
             absorb(sweep, results[sweep.name])
             for key in sweep.meaning.values():
                 if key[0] == "leakage":
                     continue
                 on_grid = key[2] in job.slews and key[3] in job.loads
-                job.counts["grid" if on_grid else stage] += 1
+                job.counts["grid" if on_grid else "verification" if key[2:] in verification else stage] += 1
+
+        # Points whose short window did not settle run once more with the present window
+        again = settle_reruns(job, sweeps, corner, limits)
+        if again:
+            job.reruns += sum(len(points) for points in again.values())
+            reruns = sweeps_of(job, corner, limits, again, "rerun")
+            results = runner.simulate(reruns, on_done=lambda sweep, result: progress.sweep(job, sweep, result))
+            for sweep in reruns:
+                absorb(sweep, results[sweep.name])
+            settle_reruns(job, reruns, corner, limits)
 
     with runner:
         for number in range(PASSES):
             job.passes = number
             try:
-                simulate(plan(job, corner, limits, first=(number == 0)),
-                         "predicted" if job.mode == "full" else "verification")
-                if job.mode != "full":
-                    simulate(sweeps_of(job, corner, limits, predicted_points(job, corner, limits), "between"),
-                             "predicted")
+                for wave, points in enumerate(grid_waves(job)):
+                    simulate(sweeps_of(job, corner, limits, {variant.label: points for variant in job.variants},
+                                       "grid", leakage=(number == 0 and wave == 0)), "grid")
+                firsts = [(pin, side, *place) for pin, side in job.arcs() for place in first_between(job)]
+                if job.mode == "full":
+                    simulate(sweeps_of(job, corner, limits, {variant.label: firsts for variant in job.variants},
+                                       "between"), "predicted")
+                else:
+                    wanted = predicted_points(job, corner, limits)
+                    simulate(sweeps_of(job, corner, limits, {label: firsts + points for label, points in wanted.items()},
+                                       "between"), "predicted")
                 for _ in range(RECHECKS + 1):
                     slow, load = check(job, corner, limits)
                     if not job.recheck:
@@ -950,6 +1164,40 @@ def present_tables(path: Path, cell: str, corner: str) -> tuple[dict | None, str
         return read_tables(path, cell, corner, aged=False), None
     except CharacteriseError as error:
         return None, str(error)
+
+
+def current_windows(path: Path, present: tuple[dict | None, str | None], expected: dict) -> dict:
+    """The recorded windows of the present fresh tables while they are current, else none."""
+    content, _ = present
+    if content is None:
+        return {}
+    try:
+        check_made(path, content, expected)
+    except CharacteriseError:
+        return {}
+    return recorded_windows(content, path)
+
+
+def recorded_windows(content: dict, path: Path) -> dict[tuple, tuple[float, float]]:
+    """The windows that a table's entries were simulated with, by point, so that a later run of one
+    of its points gives the same digits."""
+    found = {}
+    windows = content.get("windows", {})
+    if not isinstance(windows, dict):
+        raise CharacteriseError(f"{path}: 'windows' is {type(windows).__name__}, not an object")
+    for name, value in windows.items():
+        words = name.split(" ")
+        try:
+            if len(words) != 4 or len(value) != 2:
+                raise ValueError
+            slew, load, rise, fall = float(words[2]), float(words[3]), float(value[0]), float(value[1])
+        except (ValueError, TypeError):
+            raise CharacteriseError(f"{path}: windows.{name} is {value!r}, not a pin, side state, slew and load"
+                                    " with two windows in ns") from None
+        if not (rise > 0 and fall > 0 and rise < float("inf") and fall < float("inf")):
+            raise CharacteriseError(f"{path}: windows.{name} is {value!r}, not two positive windows in ns")
+        found[(words[0], words[1], slew, load)] = (rise, fall)
+    return found
 
 
 def starting_axes(path: Path, cell: str, present: tuple[dict | None, str | None],

@@ -370,6 +370,8 @@ def run_characterise(arguments) -> int:
         slews, loads, note = characterise.starting_axes(fresh_tables[cell], cell, present[cell], expected)
         if note:
             print(f"characterise {base}: {note}")
+        # A point of the present fresh tables runs again with the windows it was made with
+        found[0].recorded = characterise.current_windows(fresh_tables[cell], present[cell], expected)
         jobs.append(characterise.CellJob(cell, kind, flavour_name, slews, loads, found))
 
     # Sweeps, checks and refinement
@@ -401,7 +403,7 @@ def run_characterise(arguments) -> int:
                 content = characterise.tables_of(job, variant, corner_of[job.cell], limits)
                 content["shifts"] = shifts.get(job.cell) if aged else None
                 content["between"] = {"passes": job.passes + 1, "converged": job.converged, "check": job.mode,
-                                      "points": dict(job.counts),
+                                      "points": dict(job.counts), "reruns": job.reruns,
                                       "worst": worst[0] if worst else None,
                                       "worst_ratio": worst[1][0] if worst else None,
                                       "worst_error_ps": worst[1][1] if worst else None}

@@ -153,7 +153,7 @@ def test_a_transient_point_prints_what_it_expects(kind, pin):
         printed = [line.split()[1] for line in lines if line.startswith("print ")]
         assert printed == point.expects
         assert sorted(measured) == sorted(point.expects)
-        assert len(point.expects) == 10
+        assert len(point.expects) == 12
 
 
 @pytest.mark.parametrize("kind, pin", [("inv", "A"), ("nand2", "B"), ("nor2", "A")])
@@ -511,8 +511,8 @@ class FakeRunner:
                 else:
                     seconds = self.delay_ns(key[2], key[3]) * 1e-9
                     result.values[label] = {
-                        "d_r": seconds, "t_r": seconds, "q_r": -3e-15, "c_r": -4e-15, "y_r": 0.0,
-                        "d_f": seconds, "t_f": seconds, "q_f": -2e-14, "c_f": 4e-15, "y_f": VDD}
+                        "d_r": seconds, "t_r": seconds, "q_r": -3e-15, "c_r": -4e-15, "y_r": 0.0, "i_r": -1e-11,
+                        "d_f": seconds, "t_f": seconds, "q_f": -2e-14, "c_f": 4e-15, "y_f": VDD, "i_f": -1e-11}
                 result.keys[label] = f"key-{label}"
             results[sweep.name] = result
             if on_done:
@@ -532,17 +532,20 @@ def test_each_pass_and_round_prints_a_line_as_it_finishes():
     progress = characterise.Progress(1, report=lambda text, flush=True: lines.append(text))
     characterise.run_job(job, CORNER, LIMITS, runner, progress)
 
-    # The kink at 0.75 ns adds that midpoint once, and the second pass converges
+    # The kink at 0.75 ns adds that midpoint once, and the second pass converges. Its grid points
+    # were measured as between points in the first, so the second pass has no grid round
     assert job.converged and job.passes == 1 and runner.closed
     assert job.slews == [0.05, 0.25, 0.75, 1.25]
     rounds = [re.match(r"  tt_025C_1v80/arbti_inv_01v8 pass (\d) (\w+): (\d+) of (\d+) points", line)
               for line in lines[:-1]]
     assert all(rounds) and runner.calls == len(rounds)
-    assert [(match[1], match[2]) for match in rounds] == [("1", "grid"), ("1", "between"), ("1", "recheck"),
-                                                            ("2", "grid"), ("2", "between")]
+    assert [(match[1], match[2]) for match in rounds] == [("1", "grid"), ("1", "grid"), ("1", "grid"),
+                                                            ("1", "between"), ("1", "recheck"), ("2", "between")]
 
-    # The first round holds the grid, the verification centres and the two leakage states
-    assert int(rounds[0][3]) == 9 + len(between.verification(SLEWS, LOADS)) + 2
+    # The first pass's grid runs a slew at a time from the smallest, whose round holds the two
+    # leakage states too; the verification centres go with the predicted points
+    assert [int(match[3]) for match in rounds[:3]] == [3 + 2, 3, 3]
+    assert int(rounds[3][3]) >= len(between.verification(SLEWS, LOADS))
     assert lines[-1] == "  arbti_inv_01v8 done after 2 pass(es), 4 x 3 grid, converged; 1 of 1 cells done"
     assert progress.stats["points"] == sum(int(match[3]) for match in rounds)
     assert sum(job.counts.values()) == progress.stats["points"] - 2
@@ -551,7 +554,7 @@ def test_each_pass_and_round_prints_a_line_as_it_finishes():
 
 def test_a_failed_point_leaves_the_cell_as_a_failure():
     job = fresh_inverter()
-    runner = FakeRunner(lambda s, l: 0.1, fail_label="p4")
+    runner = FakeRunner(lambda s, l: 0.1, fail_label="p1")
     characterise.run_job(job, CORNER, LIMITS, runner, characterise.Progress(1, report=lambda *a, **k: None))
     assert not job.converged
     assert "no value for d_r" in job.failure
