@@ -874,7 +874,7 @@ class Progress:
 
     def __init__(self, cells_total: int, report=print):
         self.stats = {"loads": 0, "transients": 0, "analysis_s": 0.0, "sweep_wall_s": 0.0, "cached": 0,
-                      "points": 0, "failed": 0, "rejected": [], "cells": {}}
+                      "points": 0, "failed": 0, "reruns": 0, "rejected": [], "cells": {}}
         self.cells_total = cells_total
         self.cells_done = 0
         self.report = report
@@ -910,9 +910,10 @@ class Progress:
                        reruns=job.reruns)
             state = f"failed: {job.failure}" if job.failure else (
                 "converged" if job.converged else "between points still miss")
+            self.stats["reruns"] += job.reruns
             self.report(f"  {job.cell} done after {job.passes + 1} pass(es), {len(job.slews)} x"
-                        f" {len(job.loads)} grid, {state}; {self.cells_done} of {self.cells_total}"
-                        f" cells done", flush=True)
+                        f" {len(job.loads)} grid, {state}; {job.reruns} rerun(s); {self.cells_done} of"
+                        f" {self.cells_total} cells done", flush=True)
 
 
 def characterise(jobs: list[CellJob], corner_of: dict[str, dict], limits: dict,

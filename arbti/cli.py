@@ -448,6 +448,7 @@ def run_characterise(arguments) -> int:
         kept = sorted(cell for cell in members if cell not in names)
         also = f", keeping {len(kept)} cell(s) of earlier runs ({', '.join(kept)})" if kept else ""
         print(f"  wrote {shown(path)}{also}")
+    print(f"characterise {base}: {stats.get('reruns', 0)} point(s) ran again with the present window")
     for rejected in stats["rejected"]:
         print(f"  simulated again: {rejected}")
 

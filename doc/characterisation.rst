@@ -41,8 +41,7 @@ the input falls and the output settles again. The ramp runs from rail to rail in
 over 0.6, since the index is the 20 % to 80 % time and ``slew_derate_from_library`` is 1. It is
 cut into 20 straight segments, because ngspice steps at every corner of a PWL source and a ramp
 of 17 ps would otherwise get two time steps. The largest time step is 2 ps or 100 ps per pF of
-load, whichever is larger. Each edge is allowed 0.5 ns plus 200 ns per pF after its ramp, and an
-output that has not come within 1 % of its rail by then fails the point.
+load, whichever is larger. Each edge has a window of its own, sized as "Settle windows" below says.
 
 .. list-table::
    :header-rows: 1
@@ -61,8 +60,8 @@ output that has not come within 1 % of its rail by then fails the point.
        nearest 50 ps and 5 fF; ``capacitance`` is the mean of rise and fall
    * - internal energy
      - Vdd times the charge from VPWR (which also feeds VPB) over the edge window, less the DC
-       leakage of the state the edge ends in over that window, less C_load Vdd² on a rising
-       output
+       leakage of the state the edge ends in over that window, less C_load Vdd² and plus the load
+       charge still owed on a rising output
    * - leakage
      - DC current from VPWR in each input state, times Vdd, with its ``when``; the cell figure
        is the mean over the states
@@ -80,6 +79,45 @@ and 0.0413519 pF, a point of the starting grid. Each must lie within 1 % of the 
 our run found every figure within 0.04 %. A capacitance doubled, the two leakage states or energy
 tables swapped, or the load's C·Vdd² left in ``rise_power`` miss by far more, and the plain test run
 shows that on planted copies of the 01v8 inverter's Liberty.
+
+Settle windows
+--------------
+
+Most of a transient's analysis used to go to the flat output after it settled, since the largest
+step grows only with the load. So each edge now gets a window sized from the cell's own response.
+The window is the full input ramp plus three times the response of the slower measured neighbour,
+where a response is ``max(delay, 0) + transition``. A delay can be negative with a slow input
+into a light load, and then counts as zero. The window is never shorter than the ramp plus 0.5 ns,
+and never longer than the present window of two ramps, 0.5 ns and 200 ns per pF.
+
+We chose three responses because a single-pole output settles to 1 % about 2.8 transitions after
+it crosses 50 %, and a neighbour may be a little faster than the point it sizes. The neighbours are
+the measured points of the same arc and side state at the point's own index values or the nearest
+measured ones on either side, preferring those that share its slew or load. The first pass has no
+neighbours yet, so its grid runs a slew at a time from the smallest up, each point taking its
+window from the point below it, and the smallest slew takes the present window. Between points and
+later passes always have measured neighbours.
+
+A point counts only when both edges settled inside their windows. The output must end within 1 %
+of its rail, and the supply current averaged over the window's last tenth, less the leakage of the
+state the edge ends in, must be small enough that one more tenth of it would move the edge's
+switching energy by less than 1 %. The energy counts at least a hundredth of the load's C·Vdd², so
+an edge whose internal energy passes through zero still has a limit. At 0.1 pF that limit is tens
+of nA, while a settled point averages the leakage to within a few pA. A point that fails, or whose
+measurement fails in a short window, runs once more with the present window, and the characteriser
+counts these reruns per cell. Only a failure with the present window is an error. No table entry
+comes from a window that did not settle.
+
+The rising output's energy adds the load charge still owed at the window's end, C_load (Vdd −
+V_end) Vdd, because the supply delivers it after the window closes. Without it a window that passes
+the 1 % test read the energy 19 to 23 % low at 0.1 pF in the review's probe.
+
+The second edge of a transient starts where the first edge's window ends, so its figures move a
+little with that window: the rising-output delay by up to 2e-3. Each table therefore records every
+entry's two windows beside its run key (``windows``), and a later run of a point uses them. A run
+that starts from the grid of the present fresh tables takes their recorded windows, so that their
+points give the same digits again. ``offgrid`` runs its own points with the present window, so it
+judges the tables against runs that do not share their windows.
 
 Corners and supplies
 --------------------

@@ -7,7 +7,8 @@ three cases (S1 to S3) that were not simulated. A review of the Release 2 work i
 more (D1 to D5), a review of the built first cells found eleven (C1 to C11), and the runs of
 the fit, the twelve cells and the cost repair found five (B1 to B5). A review of Release 2 found eleven faults in
 how the commands treat a user's files (F1 to F11), and a review of the Release 3 and later work
-items found five (E1 to E5). A review of the cost repair and the chain found nine more (J1 to J9).
+items found five (E1 to E5). A review of the settle windows and the fourth repairs found five
+(G1 to G5), and a review of the cost repair and the chain nine more (J1 to J9).
 This table keeps
 every finding with the part of the project that answers it. Where that part is not built yet, the
 row names the part that will cover it, and ``signoff/pending`` holds it.
@@ -490,6 +491,55 @@ These were found by runs, not by a review. Each has a test or a named run.
      - A fifth pass.
      - The cost runs of ``reports/cost.md``, where every cell converges.
 
+
+Review of the settle windows and the fourth repairs
+---------------------------------------------------
+
+One reviewer ran small decks of the characteriser's own form on ``arbti_inv_01v8`` and the aged
+``arbti_nor2_01v8_lvt`` against the plan to size each window from the point's own response. Each
+finding was answered in the plan before the windows were built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 30 28
+
+   * - finding
+     - failing case
+     - fix
+     - covered by
+   * - G1
+     - A short window that passed a 1 % settling test read a rising-output energy 19 to 23 % low at
+       0.1 pF, because the load charge still owed was lost, and the current at the last step is no
+       test of settling.
+     - The rising energy adds C_load (Vdd − V_end) Vdd, and the supply current averaged over the
+       window's last tenth is judged against a limit from a 1 % energy error.
+     - ``tests/test_windows.py``: ``test_the_owed_load_charge_by_hand``,
+       ``test_a_supply_current_just_past_its_limit_is_unsettled``; the energy agreement of the
+       settle-window section of ``reports/cost.md``.
+   * - G2
+     - The rising-output delay moved with the window by up to 2e-3, so a point run again alone
+       with another window would not give its digits back.
+     - Each table entry records its two windows, and a later run of the point uses them.
+     - ``test_a_stored_point_run_alone_with_its_options_reordered_gives_identical_digits``,
+       ``test_a_recorded_window_is_used_as_it_stands``.
+   * - G3
+     - A window too short at 0.01 ns and 0.1 pF read the delay 6.5 % low and lost the transition,
+       and the cell failed on the missing measurement.
+     - A point that did not settle, or whose measurement failed, in a short window runs again with
+       the present window; only a failure there is an error.
+     - ``test_a_window_just_too_short_reruns_and_one_just_long_enough_does_not``,
+       ``test_a_measurement_that_fails_in_a_short_window_reruns``,
+       ``test_a_measurement_that_fails_in_the_present_window_is_an_error``.
+   * - G4
+     - The budget assumed that all of characterisation shrinks with the window, while model loads,
+       pipe traffic and the end of the run do not.
+     - The budget counts the analysis alone, and the two-core CI time is measured.
+     - The settle-window section of ``reports/cost.md``.
+   * - G5
+     - Negative delays, down to −134.9 ps on the aged ``arbti_nor2_01v8_lvt`` pin B, make delay
+       plus transition negative, and a check that refused them would fail a correct cell.
+     - The window uses ``max(delay, 0) + transition``.
+     - ``test_a_negative_delay_is_clipped_not_refused``.
 
 Review of the cost repair and the chain
 ---------------------------------------

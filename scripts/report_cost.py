@@ -1,4 +1,8 @@
-"""Write reports/cost.md: characterisation cost and accuracy before and after the between-point prediction."""
+"""Write reports/cost.md: characterisation cost and accuracy before and after the between-point prediction.
+
+`report_cost.py windows ...` writes the settle-window section alone, in place of the one there, and
+leaves the sections above it as they were generated.
+"""
 
 from __future__ import annotations
 
@@ -23,6 +27,10 @@ TOTAL = re.compile(r"^characterise (?P<corner>\S+): (?P<loads>\d+) model loads, 
                    r" \d+ points from the cache, analysis (?P<analysis>[\d.]+) s, wall (?P<wall>[\d.]+) s on"
                    r" (?P<workers>\d+) workers")
 CI_TIME = re.compile(r"^== CI took (\d+) s$")
+RERUNS = re.compile(r"^characterise (?P<corner>\S+): (?P<reruns>\d+) point\(s\) ran again with the present window$")
+CELL_DONE = re.compile(r"^  (?P<cell>\S+) done after \d+ pass\(es\), (?P<grid>\d+ x \d+) grid, (?P<state>[^;]+)"
+                       r"(?:; (?P<reruns>\d+) rerun\(s\))?; \d+ of \d+ cells done$")
+WINDOWS_HEADING = "## Settle windows"
 CONFIGURATIONS = ("arbti", "arbti_hv", "kitcells")
 
 
@@ -36,8 +44,17 @@ def read_log(path: Path) -> dict:
     A cell's wall time is that of its busiest process, the sum of the sweeps it ran, since a
     cell's processes run side by side.
     """
-    cells, sessions, total, ci = {}, {}, None, None
+    cells, sessions, total, ci, reruns = {}, {}, None, None, 0
     for line in Path(path).read_text(errors="replace").splitlines():
+        match = CELL_DONE.match(line)
+        if match:
+            own = cells.setdefault(match["cell"], {"loads": 0, "transients": 0, "analysis_s": 0.0})
+            own.update(grid=match["grid"], state=match["state"], reruns=int(match["reruns"] or 0))
+            continue
+        match = RERUNS.match(line)
+        if match:
+            reruns += int(match["reruns"])
+            continue
         match = SWEEP.match(line)
         if match:
             parts = match["session"].split("/")
@@ -64,6 +81,7 @@ def read_log(path: Path) -> dict:
     for session, wall in sessions.items():
         cell = session.split("/")[1]
         cells[cell]["wall_s"] = max(cells[cell].get("wall_s", 0.0), wall)
+    total["reruns"] = reruns
     return {"cells": cells, "total": total, "ci_s": ci}
 
 
@@ -157,7 +175,170 @@ def share_rows(before: dict, after: dict) -> list[str]:
     return rows
 
 
+def table_pairs(before: Path, after: Path) -> dict[str, list[tuple[dict, dict]]]:
+    """The tables of each cell and corner that both folders hold, before and after."""
+    found: dict[str, list[tuple[dict, dict]]] = {}
+    paths = sorted(Path(after).glob("*/*.json"))
+    if not paths:
+        raise ReportError(f"{after}: no tables")
+    for path in paths:
+        other = Path(before) / path.parent.name / path.name
+        if not other.is_file():
+            raise ReportError(f"{other}: no table to compare with {path}")
+        pair = (json.loads(other.read_text()), json.loads(path.read_text()))
+        found.setdefault(pair[1]["cell"], []).append(pair)
+    return found
+
+
+def agreement(pairs: list[tuple[dict, dict]], vdd_of) -> dict:
+    """The largest difference of the after tables from the before ones at the grid entries both hold:
+    pin capacitance, and energy as a share of its before value or of a hundredth of the load's C V^2,
+    whichever is larger, as the settling test counts it."""
+    worst = {"capacitance": (0.0, ""), "energy": (0.0, ""), "entries": 0}
+    for old, new in pairs:
+        for pin, figures in new["pins"].items():
+            for name in ("rise_capacitance", "fall_capacitance"):
+                share = abs(figures[name] - old["pins"][pin][name]) / abs(old["pins"][pin][name])
+                if share > worst["capacitance"][0]:
+                    worst["capacitance"] = (share, f"{new['corner']} {pin} {name}")
+        vdd = vdd_of(new["corner"])
+        old_arcs = {(arc["related_pin"], arc["timing_sense"]): arc for arc in old["arcs"]}
+        for arc in new["arcs"]:
+            before = old_arcs[(arc["related_pin"], arc["timing_sense"])]
+            for i, slew in enumerate(arc["index_1"]):
+                if slew not in before["index_1"]:
+                    continue
+                for j, load in enumerate(arc["index_2"]):
+                    if load not in before["index_2"]:
+                        continue
+                    worst["entries"] += 1
+                    k, m = before["index_1"].index(slew), before["index_2"].index(load)
+                    for name in ("rise_power", "fall_power"):
+                        reference = max(abs(before[name][k][m]), 0.01 * load * vdd * vdd)
+                        share = abs(arc[name][i][j] - before[name][k][m]) / reference
+                        if share > worst["energy"][0]:
+                            worst["energy"] = (share, f"{new['corner']} {arc['related_pin']} {name} at {slew} ns,"
+                                                      f" {load} pF")
+    return worst
+
+
+def windows_main(argv: list[str]) -> int:
+    parser = argparse.ArgumentParser(prog="report_cost.py windows", description="the settle-window section")
+    for name in ("before-log", "after-log", "before-tables", "after-tables", "before-offgrid", "after-offgrid",
+                 "before-signoff", "after-signoff"):
+        parser.add_argument(f"--{name}", required=True)
+    parser.add_argument("--run", action="append", default=[], required=True,
+                        help="label=description of each run the section names, in the order of its table")
+    parser.add_argument("--ci", action="append", default=[], help="label=cores=log of a whole CI run")
+    parser.add_argument("--out", default=str(ROOT / "reports" / "cost.md"))
+    arguments = parser.parse_args(argv)
+
+    from arbti import config  # noqa: E402
+
+    before, after = read_log(arguments.before_log), read_log(arguments.after_log)
+    offgrid = {"before": offgrid_worst(arguments.before_offgrid), "after": offgrid_worst(arguments.after_offgrid)}
+    signoff = {"before": signoff_worst(arguments.before_signoff), "after": signoff_worst(arguments.after_signoff)}
+    pairs = table_pairs(Path(arguments.before_tables), Path(arguments.after_tables))
+    agreed = {cell: agreement(found, lambda corner: config.corner(corner.split("_nbti")[0])["vdd"])
+              for cell, found in sorted(pairs.items())}
+    ci = []
+    for text in arguments.ci:
+        label, cores, source = text.split("=", 2)
+        found = read_log(source)
+        if found["ci_s"] is None:
+            raise ReportError(f"{source}: no CI time")
+        ci.append((label, cores, found))
+
+    lines = [
+        WINDOWS_HEADING,
+        "",
+        f"Generated by `scripts/report_cost.py windows` at commit {reporting.commit()} from the runs below,"
+        " whose logs, tables and signoff reports stay outside the repository. Each edge's window is its"
+        " ramp plus three responses of the slower measured neighbour, as `doc/characterisation.rst` says.",
+        "",
+        "| run | what was run |",
+        "|---|---|",
+        *(f"| {text.split('=', 1)[0]} | {text.split('=', 1)[1]} |" for text in arguments.run),
+        "",
+        "| figure | before | after | after / before |",
+        "|---|---|---|---|",
+    ]
+    figures = (("transients", before["total"]["transients"], after["total"]["transients"]),
+               ("reruns with the present window", before["total"]["reruns"], after["total"]["reruns"]),
+               ("model loads", before["total"]["loads"], after["total"]["loads"]),
+               ("analysis (s)", before["total"]["analysis_s"], after["total"]["analysis_s"]),
+               ("analysis per transient (ms)", 1e3 * before["total"]["analysis_s"] / before["total"]["transients"],
+                1e3 * after["total"]["analysis_s"] / after["total"]["transients"]),
+               ("characterisation wall (s)", before["total"]["wall_s"], after["total"]["wall_s"]))
+    for name, old, new in figures:
+        text = (lambda v: f"{v:,.2f}") if isinstance(old, float) else (lambda v: f"{v:,}")
+        ratio = f"{new / old:.2f}" if old else "no reruns before"
+        lines.append(f"| {name} | {text(old)} | {text(new)} | {ratio} |")
+    lines += [
+        "",
+        "Model loads, pipe traffic and the end of the run do not shrink with the window, so the wall time"
+        " falls less than the analysis.",
+        "",
+        "| cell | transients before | after | analysis before (s) | after (s) | per transient before (ms) |"
+        " after (ms) | reruns after | wall before (s) | after (s) |",
+        "|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    for cell in sorted(before["cells"]):
+        old, new = before["cells"][cell], after["cells"].get(cell)
+        if new is None or "transients" not in new or not new["transients"]:
+            raise ReportError(f"{arguments.after_log}: no figures of {cell}")
+        lines.append(f"| {cell} | {old['transients']:,} | {new['transients']:,} | {old['analysis_s']:.1f} |"
+                     f" {new['analysis_s']:.1f} | {1e3 * old['analysis_s'] / old['transients']:.1f} |"
+                     f" {1e3 * new['analysis_s'] / new['transients']:.1f} | {new.get('reruns', 0)} |"
+                     f" {old['wall_s']:.1f} | {new['wall_s']:.1f} |")
+    lines += ["", "| CI run | cores | CI (s) | characterisation wall (s) |", "|---|---|---|---|"]
+    for label, cores, found in ci:
+        lines.append(f"| {label} | {cores} | {found['ci_s']:,} | {found['total']['wall_s']:,.1f} |")
+    lines += [
+        "",
+        "### Accuracy",
+        "",
+        "signoff's arcs check, worst share of the specification's arc bound (5 % or 2 ps) over the delay"
+        " and slew items:",
+        "",
+        "| configuration | verdict before | after | worst share before | after | change |",
+        "|---|---|---|---|---|---|",
+        *(f"| {name} | {signoff['before'][name]['verdict']} | {signoff['after'][name]['verdict']} |"
+          f" {signoff['before'][name]['worst']:.3f} | {signoff['after'][name]['worst']:.3f} |"
+          f" {signoff['after'][name]['worst'] - signoff['before'][name]['worst']:+.3f} |" for name in CONFIGURATIONS),
+        "",
+        "Fixed off-grid points of `python -m arbti offgrid`, run with the present window against lookup in each"
+        " table set:",
+        "",
+        "| flavour or kit cell | worst share before | after | change | where, after |",
+        "|---|---|---|---|---|",
+        *share_rows(offgrid["before"], offgrid["after"]),
+        "",
+        "Pin capacitance and energy of the tables made with windows from the response, against the tables"
+        " made with the present window, at every grid entry that both hold. Energy differences are shares"
+        " of the present-window energy or of a hundredth of the load's C·Vdd², whichever is larger:",
+        "",
+        "| cell | entries compared | worst capacitance difference (%) | where | worst energy difference (%) | where |",
+        "|---|---|---|---|---|---|",
+        *(f"| {cell} | {found['entries']:,} | {100 * found['capacitance'][0]:.3f} | {found['capacitance'][1]} |"
+          f" {100 * found['energy'][0]:.3f} | {found['energy'][1]} |" for cell, found in agreed.items()),
+        "",
+    ]
+    worst_capacitance = max(found["capacitance"][0] for found in agreed.values())
+    worst_energy = max(found["energy"][0] for found in agreed.values())
+    lines.append(f"The worst capacitance difference is {100 * worst_capacitance:.3f} % and the worst energy"
+                 f" difference {100 * worst_energy:.3f} %, against the 1 % that the settle windows allow.")
+
+    # The section replaces the one there, below the sections that other runs generated
+    out = Path(arguments.out)
+    text = out.read_text() if out.is_file() else ""
+    kept = text.split(f"\n{WINDOWS_HEADING}\n")[0].rstrip("\n")
+    return reporting.write(out, [kept, ""] + lines + [""])
+
+
 def main() -> int:
+    if sys.argv[1:2] == ["windows"]:
+        return windows_main(sys.argv[2:])
     parser = argparse.ArgumentParser(description=__doc__)
     for name in ("before-log", "after-log", "before-tables", "after-tables", "calibration", "before-offgrid",
                  "after-offgrid", "before-signoff", "after-signoff"):

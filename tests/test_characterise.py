@@ -546,7 +546,7 @@ def test_each_pass_and_round_prints_a_line_as_it_finishes():
     # leakage states too; the verification centres go with the predicted points
     assert [int(match[3]) for match in rounds[:3]] == [3 + 2, 3, 3]
     assert int(rounds[3][3]) >= len(between.verification(SLEWS, LOADS))
-    assert lines[-1] == "  arbti_inv_01v8 done after 2 pass(es), 4 x 3 grid, converged; 1 of 1 cells done"
+    assert lines[-1] == "  arbti_inv_01v8 done after 2 pass(es), 4 x 3 grid, converged; 0 rerun(s); 1 of 1 cells done"
     assert progress.stats["points"] == sum(int(match[3]) for match in rounds)
     assert sum(job.counts.values()) == progress.stats["points"] - 2
     assert progress.stats["cells"]["arbti_inv_01v8"]["between"] == job.counts

@@ -58,3 +58,58 @@ def test_a_report_without_arcs_fails(report_cost):
         report_cost.arcs_worst({"checks": {}}, Path("r.json"))
     with pytest.raises(report_cost.ReportError):
         report_cost.arcs_worst({"checks": {"arcs": {"items": [{"name": "leakage"}]}}}, Path("r.json"))
+
+
+# The settle-window section
+
+def test_a_log_gives_each_cell_its_reruns_and_the_run_its_total(report_cost):
+    found = report_cost.read_log(CASES / "windows.txt")
+    assert found["cells"]["arbti_inv_01v8"]["reruns"] == 2 and found["cells"]["arbti_nand2_01v8"]["reruns"] == 0
+    assert found["cells"]["arbti_inv_01v8"]["transients"] == 18
+    assert found["total"]["reruns"] == 2
+    assert report_cost.read_log(CASES / "after.txt")["total"]["reruns"] == 0
+
+
+def tables(corner, rise_power, capacitance, slews=(0.01, 0.1), loads=(0.001, 0.01)):
+    return {"cell": "arbti_inv_01v8", "corner": corner,
+            "pins": {"A": {"rise_capacitance": capacitance, "fall_capacitance": 0.002}},
+            "arcs": [{"related_pin": "A", "timing_sense": "negative_unate", "index_1": list(slews),
+                      "index_2": list(loads), "rise_power": rise_power,
+                      "fall_power": [[0.001, 0.001], [0.001, 0.001]][:len(slews)]}]}
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_the_agreement_takes_the_worst_entry_in_either_order(report_cost, order):
+    rows = [[0.005, 0.006], [0.007, 0.008]]
+    changed = [[0.005 * 1.002, 0.006], [0.007, 0.008 * 1.009]]
+    if order:
+        rows, changed = rows[::-1], changed[::-1]
+    pair = (tables("tt_025C_1v80", rows, 0.002), tables("tt_025C_1v80", changed, 0.002 * 1.003))
+    found = report_cost.agreement([pair], lambda corner: 1.8)
+    assert found["energy"][0] == pytest.approx(0.009, rel=1e-6)
+    assert found["capacitance"][0] == pytest.approx(0.003, rel=1e-6)
+    assert found["entries"] == 4
+
+
+def test_an_energy_near_zero_is_held_to_a_hundredth_of_the_load_energy(report_cost):
+    # At 0.01 pF and 1.8 V a hundredth of C V^2 is 0.000324 pJ, larger than the 0.00001 pJ entry
+    rows = [[0.005, 0.00001], [0.007, 0.008]]
+    changed = [[0.005, 0.00001 + 0.0000324], [0.007, 0.008]]
+    found = report_cost.agreement([(tables("tt_025C_1v80", rows, 0.002), tables("tt_025C_1v80", changed, 0.002))],
+                                  lambda corner: 1.8)
+    assert found["energy"][0] == pytest.approx(0.1, rel=1e-6)
+
+
+def test_only_the_grid_entries_that_both_tables_hold_are_compared(report_cost):
+    before = tables("tt_025C_1v80", [[0.005, 0.006]], 0.002, slews=(0.01,))
+    after = tables("tt_025C_1v80", [[0.005, 0.006], [0.5, 0.5]], 0.002)
+    assert report_cost.agreement([(before, after)], lambda corner: 1.8)["entries"] == 2
+
+
+def test_a_table_with_nothing_to_compare_with_fails(report_cost, tmp_path):
+    (tmp_path / "after" / "tt_025C_1v80").mkdir(parents=True)
+    (tmp_path / "after" / "tt_025C_1v80" / "arbti_inv_01v8.json").write_text(json.dumps(tables("tt", [[1, 1]], 1)))
+    with pytest.raises(report_cost.ReportError, match="no table to compare"):
+        report_cost.table_pairs(tmp_path / "before", tmp_path / "after")
+    with pytest.raises(report_cost.ReportError, match="no tables"):
+        report_cost.table_pairs(tmp_path / "before", tmp_path / "none")

@@ -228,3 +228,40 @@ def test_recorded_windows_read_back_and_a_garbled_entry_fails(tmp_path):
                     {"A - 0.01 0.1": ["x", 1]}, {"A - 0.01 0.1": [1, float("inf")]}, []):
         with pytest.raises(characterise.CharacteriseError, match="windows"):
             characterise.recorded_windows({"windows": garbled}, tmp_path)
+
+
+# A stored point run again alone
+
+def test_a_stored_point_run_alone_with_its_options_reordered_gives_identical_digits(tmp_path, monkeypatch):
+    from arbti import cells, config, spice
+
+    monkeypatch.setattr(cells, "NETLISTS", tmp_path / "netlists")
+    monkeypatch.setenv("ARBTI_CACHE", str(tmp_path / "cache"))
+    monkeypatch.setattr(spice, "BUILD", tmp_path / "build")
+    corner = config.corner("tt_025C_1v80")
+    netlist = cells.write_netlist("arbti_inv_01v8", corner["name"], None, "arbti_inv_01v8, fresh, for a window test")
+    header = characterise.header_text("arbti_inv_01v8", "inv", corner, netlist)
+    assert ".options method=trap reltol=1e-4" in header
+    below, stored = (0.01, 0.0005), (0.0230506, 0.0005)
+
+    # In the characterisation the stored point takes its windows from the point below it
+    first = characterise.transient_point("inv", "A", {}, *below, corner["vdd"], LIMITS)
+    with spice.Runner(1) as runner:
+        found = runner.simulate([spice.Sweep("below", header, [spice.Point("p0", first.block, first.expects)],
+                                             session="inv")])
+        values = found["below"].values["p0"]
+        windows = tuple(characterise.sized_window(*stored, SWING, characterise.response(values[f"d_{tag}"],
+                                                                                         values[f"t_{tag}"]))
+                        for tag in ("r", "f"))
+        assert all(each < characterise.present_window(*stored, SWING) for each in windows)
+        point = characterise.transient_point("inv", "A", {}, *stored, corner["vdd"], LIMITS, windows)
+        found = runner.simulate([spice.Sweep("stored", header, [spice.Point("p0", point.block, point.expects)],
+                                             session="inv")])
+    stored_values = found["stored"].values["p0"]
+
+    # Alone, in a new session whose options stand in the other order, with the recorded windows
+    reordered = header.replace(".options method=trap reltol=1e-4", ".options reltol=1e-4 method=trap")
+    with spice.Runner(1) as runner:
+        again = runner.simulate([spice.Sweep("alone", reordered, [spice.Point("p0", point.block, point.expects)])])
+    assert again["alone"].cached == 0 and again["alone"].transients == 1
+    assert again["alone"].values["p0"] == stored_values

@@ -2,7 +2,7 @@
 .lib "$models" $process
 .include "$netlist"
 .temp $temperature
-.options reltol=1e-4
+.options method=trap reltol=1e-4
 .param vdd=$vdd
 Vpwr vpwr 0 {vdd}
 Vgnd vgnd 0 0
