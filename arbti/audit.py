@@ -406,13 +406,14 @@ def audit(jobs: list[Job], fit: dict, profiles: dict[str, dict], limits: dict, w
                 sides = [characterise.side_label(side) for side in cells.sensitising(job.kind, pin)]
                 slowest = {label: {edge: max(measured[(job.cell, label, pin, side)][edge] for side in sides)
                                    for edge in ("rise", "fall")} for label in ("fresh", "nominal")}
-                problems += table_verdicts(tables, job, pin, slowest["fresh"], slowest["nominal"])
+                problems += table_verdicts(tables, job, pin, slowest["fresh"], slowest["nominal"],
+                                           limits["upper_rise"] - limits["lower_rise"])
     report["tightest_rise"] = worst(report["arcs"], "rise_margin")
     report["tightest_fall"] = worst(report["arcs"], "fall_margin")
     return report
 
 
-def table_verdicts(tables: dict, job: Job, pin: str, fresh: dict, aged: dict) -> list[str]:
+def table_verdicts(tables: dict, job: Job, pin: str, fresh: dict, aged: dict, swing: float) -> list[str]:
     """The written tables hold the audited delays at the audit's slew and load."""
     found = []
     for label, delays_now in (("fresh", fresh), ("aged", aged)):
@@ -425,6 +426,15 @@ def table_verdicts(tables: dict, job: Job, pin: str, fresh: dict, aged: dict) ->
                 i, j = arc["index_1"].index(AUDIT_SLEW), arc["index_2"].index(AUDIT_LOAD)
             except ValueError:
                 found.append(f"{job.cell} {pin} to Y: the {label} table has no entry at {AUDIT_SLEW} ns, {AUDIT_LOAD} pF")
+                continue
+            # The audit runs its point with the present window, which the smallest slew of a table
+            # always has, so a table entry made with another window is no longer comparable
+            side = arc["sides"]["cell_rise"][i][j]
+            recorded = content.get("windows", {}).get(f"{pin} {side} {AUDIT_SLEW} {AUDIT_LOAD}")
+            present = characterise.present_window(AUDIT_SLEW, AUDIT_LOAD, swing)
+            if recorded is not None and any(abs(each - present) > 1e-9 * present for each in recorded):
+                found.append(f"{job.cell} {pin} to Y: the {label} table's entry at {AUDIT_SLEW} ns, {AUDIT_LOAD} pF"
+                             f" was made with windows of {recorded} ns, not the present {present:.6g} ns")
                 continue
             for edge in ("rise", "fall"):
                 value = arc[f"cell_{edge}"][i][j]

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from arbti import audit, cells
+from arbti import audit, characterise, cells
 
 PROFILES = audit.PROFILES
 CONSTANTS = audit.read_toml(audit.SETS / "rd-predictive.toml")["constants"]
@@ -157,17 +157,33 @@ def test_the_first_order_prediction_by_hand():
 
 # Tables
 
-def table(value):
+SWING = 0.6
+PRESENT = characterise.present_window(audit.AUDIT_SLEW, audit.AUDIT_LOAD, SWING)
+
+
+def table(value, windows=(PRESENT, PRESENT)):
+    sides = [["-", "-"], ["-", "-"]]
     return {"arcs": [{"related_pin": "A", "index_1": [audit.AUDIT_SLEW, 0.1], "index_2": [0.01, audit.AUDIT_LOAD],
-                      "cell_rise": [[0.1, value], [0.2, 0.3]], "cell_fall": [[0.1, 0.05], [0.2, 0.3]]}]}
+                      "cell_rise": [[0.1, value], [0.2, 0.3]], "cell_fall": [[0.1, 0.05], [0.2, 0.3]],
+                      "sides": {"cell_rise": sides, "cell_fall": sides}}],
+            "windows": {f"A - {audit.AUDIT_SLEW} {audit.AUDIT_LOAD}": list(windows)}}
 
 
 def test_a_table_that_differs_from_the_audit_fails():
     job = audit.Job("arbti_inv_01v8", "inv", "01v8", {}, {}, Path("fresh.sp"))
     tables = {("arbti_inv_01v8", "fresh"): table(0.0600), ("arbti_inv_01v8", "aged"): table(0.0745)}
     measured = ({"rise": 0.0600, "fall": 0.05}, {"rise": 0.0745, "fall": 0.05})
-    assert audit.table_verdicts(tables, job, "A", *measured) == []
+    assert audit.table_verdicts(tables, job, "A", *measured, SWING) == []
     tables[("arbti_inv_01v8", "aged")] = table(0.0746)
-    assert audit.table_verdicts(tables, job, "A", *measured)[0].startswith("arbti_inv_01v8 A to Y rise: the aged table")
+    assert audit.table_verdicts(tables, job, "A", *measured, SWING)[0].startswith(
+        "arbti_inv_01v8 A to Y rise: the aged table")
     del tables[("arbti_inv_01v8", "fresh")]
-    assert "no fresh table" in audit.table_verdicts(tables, job, "A", *measured)[0]
+    assert "no fresh table" in audit.table_verdicts(tables, job, "A", *measured, SWING)[0]
+
+
+def test_a_table_entry_made_with_another_window_cannot_be_audited():
+    job = audit.Job("arbti_inv_01v8", "inv", "01v8", {}, {}, Path("fresh.sp"))
+    tables = {("arbti_inv_01v8", "fresh"): table(0.0600, (PRESENT, 0.8)), ("arbti_inv_01v8", "aged"): table(0.0745)}
+    measured = ({"rise": 0.0600, "fall": 0.05}, {"rise": 0.0745, "fall": 0.05})
+    found = audit.table_verdicts(tables, job, "A", *measured, SWING)
+    assert len(found) == 1 and "fresh table's entry" in found[0] and "not the present" in found[0]
