@@ -48,8 +48,9 @@ SETTLED_FRACTION = 0.01
 SETTLE_MARGIN = 3.0
 SETTLE_FLOOR_NS = 0.5
 
-# A window has settled when the supply current over its last tenth, less the final state's
-# leakage, would move the switching energy by less than this share over one more tenth
+# A short window has settled when the supply current over its last tenth, less the final state's
+# leakage, flowing on to the end of the present window would move the switching energy by less than
+# this share
 SETTLE_ENERGY_PERCENT = 1.0
 
 # Time steps: ngspice steps at each ramp segment's corner, and tmax follows the load
@@ -326,11 +327,13 @@ def unsettled(kind, pin: str, side: dict, values: dict, load: float, vdd: float,
               limits: dict, leakage: dict[str, float], windows: tuple[float, float] | None = None) -> list[str]:
     """Why each edge of a point did not settle inside its window, or nothing when both did.
 
-    An edge settles when its output ends within SETTLED_FRACTION of the rail and the supply current
-    averaged over the window's last tenth, less the leakage of the state it ends in, would move the
-    switching energy by less than SETTLE_ENERGY_PERCENT over one more tenth. The energy counts at
-    least one hundredth of the load's C V^2, so an edge whose internal energy passes through zero
-    is still held to a limit above zero.
+    An edge settles when its output ends within SETTLED_FRACTION of the rail. A window shorter than
+    the present one must also give the energy that the present one would: the supply current
+    averaged over its last tenth, less the leakage of the state it ends in, flowing on to the end of
+    the present window must move the switching energy, the internal energy and the load's C V^2,
+    by less than SETTLE_ENERGY_PERCENT. The present window is the reference, and some cells carry a
+    slow tail through it (an internal stack node of a NOR2 that only leakage moves), so it is held
+    to its output alone.
     """
     spec = cells.spec_of(kind)
     swing = limits["upper_rise"] - limits["lower_rise"]
@@ -353,9 +356,11 @@ def unsettled(kind, pin: str, side: dict, values: dict, load: float, vdd: float,
         energy = vdd * supply - vdd * leakage[final_state] * (end - start)
         if out == "rise":
             energy += load * 1e-12 * (vdd - final) * vdd - load * 1e-12 * vdd * vdd
-        tenth = (end - start) / 10
-        scale = max(abs(energy), 0.01 * load * 1e-12 * vdd * vdd)
-        limit = SETTLE_ENERGY_PERCENT / 100 * scale / (vdd * tenth)
+        rest = present_window(slew, load, swing) * 1e-9 - (end - start)
+        if rest <= 1e-9 * (end - start):
+            continue
+        switching = abs(energy) + load * 1e-12 * vdd * vdd
+        limit = SETTLE_ENERGY_PERCENT / 100 * switching / (vdd * rest)
         current = -values[f"i_{tag}"] - leakage[final_state]
         if abs(current) > limit:
             found.append(f"supply current {current * 1e9:.4g} nA above leakage over the last tenth {edge},"

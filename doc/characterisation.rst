@@ -99,14 +99,17 @@ window from the point below it, and the smallest slew takes the present window. 
 later passes always have measured neighbours.
 
 A point counts only when both edges settled inside their windows. The output must end within 1 %
-of its rail, and the supply current averaged over the window's last tenth, less the leakage of the
-state the edge ends in, must be small enough that one more tenth of it would move the edge's
-switching energy by less than 1 %. The energy counts at least a hundredth of the load's C·Vdd², so
-an edge whose internal energy passes through zero still has a limit. At 0.1 pF that limit is tens
-of nA, while a settled point averages the leakage to within a few pA. A point that fails, or whose
-measurement fails in a short window, runs once more with the present window, and the characteriser
-counts these reruns per cell. Only a failure with the present window is an error. No table entry
-comes from a window that did not settle.
+of its rail. A window shorter than the present one must also give the energy that the present one
+would. So the supply current averaged over its last tenth, less the leakage of the state the edge
+ends in, flowing on to the end of the present window, must move the edge's switching energy (its
+internal energy and the load's C·Vdd²) by less than 1 %. At 0.1 pF that allows about 100 nA, while
+a settled inverter averages its leakage to within a few pA. A point that fails, or whose measurement
+fails in a short window, runs once more with the present window, and the characteriser counts these
+reruns per cell. Only a failure with the present window is an error, and there only the output is
+judged, because the present window is the reference and some cells carry a slow tail through it.
+The NOR2 with its A input rising at 0.01 ns into 0.5 fF still draws about 39 nA at the end of the
+present window, from its PMOS stack node, which only leakage moves once the lower device is off.
+No table entry comes from a window that did not settle.
 
 The rising output's energy adds the load charge still owed at the window's end, C_load (Vdd −
 V_end) Vdd, because the supply delivers it after the window closes. Without it a window that passes

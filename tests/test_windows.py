@@ -105,9 +105,11 @@ def test_a_garbled_or_missing_neighbour_value_fails_naming_its_table(values, mes
 WINDOWS = (1.0, 1.0)
 
 
-def current_limit(energy: float, window_ns: float) -> float:
-    """The limit by hand: 1 % of the switching energy over one more tenth of the window, per volt."""
-    return 0.01 * energy / (VDD * window_ns * 1e-9 / 10)
+def current_limit(energy: float, window_ns: float, load_pf: float = 0.01) -> float:
+    """The limit by hand: 1 % of the switching energy, the internal energy and the load's C V^2,
+    over the time the present window would still run, per volt."""
+    rest = (characterise.present_window(0.1, load_pf, SWING) - window_ns) * 1e-9
+    return 0.01 * (abs(energy) + load_pf * 1e-12 * VDD ** 2) / (VDD * rest)
 
 
 def settled_values(**changed) -> dict:
@@ -122,10 +124,12 @@ def test_a_settled_point_passes():
 
 @pytest.mark.parametrize("share, passes", [(0.99, True), (1.01, False)])
 def test_a_supply_current_just_past_its_limit_is_unsettled(share, passes):
-    # Input rise, output falling: energy 1.8 V x 3.0 fC less 1.8 V x 100 nA x 1 ns = 5.22 fJ
+    # Input rise, output falling: energy 1.8 V x 3.0 fC less 1.8 V x 100 nA x 1 ns = 5.22 fJ; with
+    # the load's 32.4 fJ, 1 % of 37.62 fJ over 1.8 V and the 1.833333 ns left of the present window
     energy = 1.8 * 3.0e-15 - 1.8 * 1.0e-7 * 1e-9
     limit = current_limit(energy, 1.0)
-    assert limit == pytest.approx(290e-9, rel=1e-6)
+    assert limit == pytest.approx(0.01 * 37.62e-15 / (1.8 * 1.833333e-9), rel=1e-6)
+    assert limit == pytest.approx(114.0e-9, rel=1e-3)
     values = settled_values(i_r=-(LEAKAGE["A"] + share * limit))
     found = characterise.unsettled("inv", "A", {}, values, 0.01, VDD, 0.1, LIMITS, LEAKAGE, WINDOWS)
     assert (found == []) == passes
@@ -137,6 +141,23 @@ def test_a_current_below_leakage_counts_as_well():
     limit = current_limit(1.8 * 3.0e-15 - 1.8 * 1.0e-7 * 1e-9, 1.0)
     values = settled_values(i_r=-(LEAKAGE["A"] - 1.01 * limit))
     assert characterise.unsettled("inv", "A", {}, values, 0.01, VDD, 0.1, LIMITS, LEAKAGE, WINDOWS)
+
+
+def test_the_present_window_is_held_to_its_output_alone():
+    # Some cells carry a slow tail through the present window, which is the reference
+    values = settled_values(i_r=-(LEAKAGE["A"] + 1e-3))
+    present = (characterise.present_window(0.1, 0.01, SWING),) * 2
+    assert characterise.unsettled("inv", "A", {}, values, 0.01, VDD, 0.1, LIMITS, LEAKAGE, present) == []
+    assert characterise.unsettled("inv", "A", {}, values, 0.01, VDD, 0.1, LIMITS, LEAKAGE, WINDOWS)
+
+
+@pytest.mark.parametrize("name, value, passes", [("y_r", 0.0179, True), ("y_r", 0.0181, False),
+                                                 ("y_f", 1.7821, True), ("y_f", 1.7819, False)])
+def test_an_output_just_outside_its_band_is_unsettled_in_the_present_window_too(name, value, passes):
+    values = settled_values(**{name: value})
+    present = (characterise.present_window(0.1, 0.01, SWING),) * 2
+    found = characterise.unsettled("inv", "A", {}, values, 0.01, VDD, 0.1, LIMITS, LEAKAGE, present)
+    assert (found == []) == passes
 
 
 @pytest.mark.parametrize("name, value, passes", [("y_r", 0.0179, True), ("y_r", 0.0181, False),
