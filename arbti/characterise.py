@@ -458,9 +458,10 @@ def grid_waves(job: CellJob) -> list[list[tuple]]:
     """The grid points not yet measured, in rounds whose points each have a measured neighbour.
 
     A point takes its window from the slower of its measured neighbours. The first pass has none,
-    so its grid runs from the smallest slew up, one slew a round, each point taking its window from
-    the point below it; the smallest slew takes the present window. Later passes add index values
-    between measured ones, so their points all go in one round.
+    so its grid runs in rounds along the anti-diagonals from the smallest slew and load, each point
+    taking its window from the points measured one round before beside it. Only the corner of the
+    smallest slew and load takes the present window. Later passes add index values between measured
+    ones, so their points all go in one round.
     """
     def waiting(place) -> bool:
         return any(_point_key(pin, side, *place) not in variant.measured
@@ -471,8 +472,13 @@ def grid_waves(job: CellJob) -> list[list[tuple]]:
     measured = any(key[0] != "leakage" for variant in job.variants for key in variant.measured)
     if measured:
         return [[(pin, side, *place) for pin, side in job.arcs() for place in places]] if places else []
-    return [[(pin, side, slew, load) for pin, side in job.arcs() for load in job.loads]
-            for slew in job.slews if any(place[0] == slew for place in places)]
+    waves = []
+    for number in range(len(job.slews) + len(job.loads) - 1):
+        diagonal = [(slew, load) for i, slew in enumerate(job.slews) for j, load in enumerate(job.loads)
+                    if i + j == number and (slew, load) in places]
+        if diagonal:
+            waves.append([(pin, side, *place) for pin, side in job.arcs() for place in diagonal])
+    return waves
 
 
 def in_ranges(low: float, high: float, ranges: set) -> bool:
@@ -560,6 +566,9 @@ def point_windows(job: CellJob, variant: Variant, key: tuple, limits: dict) -> t
     The neighbours are the measured points of the same arc and side state at the point's own index
     values or the nearest measured ones on either side in each axis. Those that share the point's
     slew or load are taken where there are any, since they bracket it; the diagonal ones otherwise.
+    Where every neighbour has a lighter load than the point, as along the smallest slew in the
+    first pass, each response is scaled up by the ratio of the loads, since a loaded output's
+    response grows about in proportion to its load.
     """
     pin, side, slew, load = key
     swing = limits["upper_rise"] - limits["lower_rise"]
@@ -579,13 +588,14 @@ def point_windows(job: CellJob, variant: Variant, key: tuple, limits: dict) -> t
     if not corners:
         present = present_window(slew, load, swing)
         return present, present
+    lighter = all(place[1] < load for place in corners)
     found = []
     for tag, edge in (("r", "input rise"), ("f", "input fall")):
         responses = []
         for place in sorted(corners):
             values = measured[place]
             try:
-                responses.append(response(values[f"d_{tag}"], values[f"t_{tag}"]))
+                responses.append(response(values[f"d_{tag}"], values[f"t_{tag}"]) * (load / place[1] if lighter else 1.0))
             except (KeyError, TypeError) as problem:
                 raise ValueError(f"{job.cell} {variant.label} at {variant.corner}, arc {pin} with {side}: the"
                                  f" neighbour at {place[0]} ns, {place[1]} pF has no delay and transition after"

@@ -539,13 +539,13 @@ def test_each_pass_and_round_prints_a_line_as_it_finishes():
     rounds = [re.match(r"  tt_025C_1v80/arbti_inv_01v8 pass (\d) (\w+): (\d+) of (\d+) points", line)
               for line in lines[:-1]]
     assert all(rounds) and runner.calls == len(rounds)
-    assert [(match[1], match[2]) for match in rounds] == [("1", "grid"), ("1", "grid"), ("1", "grid"),
-                                                            ("1", "between"), ("1", "recheck"), ("2", "between")]
+    assert [(match[1], match[2]) for match in rounds] == [("1", "grid")] * 5 + [("1", "between"), ("1", "recheck"),
+                                                                              ("2", "between")]
 
-    # The first pass's grid runs a slew at a time from the smallest, whose round holds the two
-    # leakage states too; the verification centres go with the predicted points
-    assert [int(match[3]) for match in rounds[:3]] == [3 + 2, 3, 3]
-    assert int(rounds[3][3]) >= len(between.verification(SLEWS, LOADS))
+    # The first pass's grid runs along the anti-diagonals from the smallest slew and load, whose
+    # round holds the two leakage states too; the verification centres go with the predicted points
+    assert [int(match[3]) for match in rounds[:5]] == [1 + 2, 2, 3, 2, 1]
+    assert int(rounds[5][3]) >= len(between.verification(SLEWS, LOADS))
     assert lines[-1] == "  arbti_inv_01v8 done after 2 pass(es), 4 x 3 grid, converged; 0 rerun(s); 1 of 1 cells done"
     assert progress.stats["points"] == sum(int(match[3]) for match in rounds)
     assert sum(job.counts.values()) == progress.stats["points"] - 2
@@ -554,7 +554,7 @@ def test_each_pass_and_round_prints_a_line_as_it_finishes():
 
 def test_a_failed_point_leaves_the_cell_as_a_failure():
     job = fresh_inverter()
-    runner = FakeRunner(lambda s, l: 0.1, fail_label="p1")
+    runner = FakeRunner(lambda s, l: 0.1, fail_label="p0")
     characterise.run_job(job, CORNER, LIMITS, runner, characterise.Progress(1, report=lambda *a, **k: None))
     assert not job.converged
     assert "no value for d_r" in job.failure

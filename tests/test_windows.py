@@ -76,6 +76,21 @@ def test_the_first_grid_rounds_take_the_point_below():
     assert rise == pytest.approx(0.1 / SWING + 3 * 0.23, rel=1e-9)
 
 
+def test_a_point_above_lighter_loads_only_scales_their_response_by_the_load():
+    # Along the smallest slew: 0.01 pF has only 0.001 pF below it, 10 times lighter
+    job, variant = job_with({(0.01, 0.001): (10e-12, 20e-12, 10e-12, 30e-12)})
+    rise, fall = characterise.point_windows(job, variant, ("A", "-", 0.01, 0.01), LIMITS)
+    assert rise == pytest.approx(0.01 / SWING + 3 * 0.3, rel=1e-9)
+    assert fall == pytest.approx(0.01 / SWING + 3 * 0.4, rel=1e-9)
+
+
+def test_a_point_with_a_neighbour_at_its_load_takes_no_scaling():
+    job, variant = job_with({(0.01, 0.01): (100e-12, 100e-12, 100e-12, 100e-12),
+                             (0.1, 0.001): (50e-12, 50e-12, 50e-12, 50e-12)})
+    rise, _ = characterise.point_windows(job, variant, ("A", "-", 0.1, 0.01), LIMITS)
+    assert rise == pytest.approx(0.1 / SWING + 3 * 0.2, rel=1e-9)
+
+
 def test_a_point_with_no_neighbour_takes_the_present_window():
     job, variant = job_with({})
     present = characterise.present_window(0.01, 0.1, SWING)
