@@ -82,7 +82,9 @@ all of its refinement passes, one per variant or, for a large kit cell, a few, s
 once per process, and the characteriser prints a line as each cell, corner, pass and round
 finishes. Between grid points it simulates only the points that each side state's own second
 differences call for, with a fixed verification set, as `doc/characterisation.rst` describes, and
-`reports/cost.md` gives what that saved and what it cost in accuracy. `doc/fit.rst` describes the
+`reports/cost.md` gives what that saved and what it cost in accuracy. Each edge's settle window is
+sized from the response of its slower measured neighbour, a point that does not settle in it runs
+again with the longer present window, and each table records the windows of its entries. `doc/fit.rst` describes the
 fit, its domain and its proof.
 
 A run of some cells (`characterise --cells ...`), some flavours (`fit`, `derate` and `map` with
