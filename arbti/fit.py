@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 import pandas as pd
 
-from . import cells, config, files, spice
+from . import cells, characterise, config, files, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 FIT = ROOT / "build" / "fit"
@@ -20,11 +20,16 @@ FIT = ROOT / "build" / "fit"
 SLEW_NS = 0.05
 SWING = 0.6
 RAMP_SEGMENTS = 20
-SETTLE_NS = 0.5
-SETTLE_NS_PER_PF = 200.0
 STEP_PS = 2.0
 STEP_PS_PER_PF = 100.0
 SETTLED_FRACTION = 0.01
+
+# Output transition of the pilot, from 20 % to 80 % of the supply as in the characteriser's decks
+TRANSITION_LOW = 0.2
+TRANSITION_HIGH = 0.8
+
+# Six-digit rounding of samples and windows: a value this close to a pilot axis value lies on it
+ROUNDING = 1e-6
 
 # Pilot grid and hypercube draws
 PILOT_SHARES = (0.4, 0.8, 1.2)
@@ -43,8 +48,11 @@ FIRST_ORDER_BOUND = 0.01
 EDGES = ("rise", "fall")
 SETS = ("pilot", "train", "heldout")
 METHODS = ("fresh", "aged", "delvto")
+WINDOWS = tuple(f"window_{edge}" for edge in EDGES)
+TRANSITIONS = tuple(f"{edge}_{method}_transition" for method in ("fresh", "aged") for edge in EDGES)
 COLUMNS = ("set", "index", "vdd", "shift", "load") + tuple(
-    f"{edge}_{method}" for method in METHODS for edge in EDGES) + ("key",)
+    f"{edge}_{method}" for method in METHODS for edge in EDGES) + WINDOWS + ("key",)
+PILOT_COLUMNS = COLUMNS[:-1] + TRANSITIONS + ("key",)
 
 
 class FitError(ValueError):
@@ -67,6 +75,8 @@ class Setup:
     shift_max: float
     netlist: Path = field(default=Path())
     header: str = ""
+    pilot: list[dict] = field(default_factory=list)
+    reruns: int = 0
 
 
 def _pair(flavour: dict, key: str) -> tuple[float, float]:
@@ -128,13 +138,21 @@ def rounded(value: float) -> float:
     return float(f"{value:.6g}")
 
 
-def window(load: float) -> dict[str, float]:
-    """Times of one transient in seconds: the input rises at t1 and falls at t2."""
-    ramp = SLEW_NS / SWING * 1e-9
-    settle = (SETTLE_NS + SETTLE_NS_PER_PF * load) * 1e-9 + ramp
+def present_window(load: float) -> float:
+    """The window of one edge in ns before it was sized from the response, rounded to six digits."""
+    return rounded(characterise.present_window(SLEW_NS, load, SWING))
+
+
+def window(load: float, windows: dict[str, float] | None = None) -> dict[str, float]:
+    """Times of one transient in seconds: the input rises at t1 and falls at t2.
+
+    `windows` gives each output edge's window in ns, and without it both take the present window.
+    The falling output's window runs from t1 to t2, the rising output's from t2 to the stop.
+    """
+    windows = windows or {edge: present_window(load) for edge in EDGES}
     t1 = 0.1e-9
-    t2 = t1 + ramp + settle
-    return {"ramp": ramp, "t1": t1, "t2": t2, "stop": t2 + ramp + settle}
+    t2 = t1 + windows["fall"] * 1e-9
+    return {"ramp": SLEW_NS / SWING * 1e-9, "t1": t1, "t2": t2, "stop": t2 + windows["rise"] * 1e-9}
 
 
 def ramp_values(vdd: float, times: dict) -> list[float]:
@@ -150,8 +168,12 @@ def pmos_instance(item: Setup) -> str:
     return f"@m.xdut.xmp_a.m{item.pmos}[delvto]"
 
 
-def run_lines(item: Setup, tag: str, shift: float, method: str, vdd: float, times: dict, load: float) -> list[str]:
-    """One transient at one shift, by the gate source or by delvto, and its measurements."""
+def run_lines(item: Setup, tag: str, shift: float, method: str, vdd: float, times: dict, load: float,
+              transitions: bool = False) -> list[str]:
+    """One transient at one shift, by the gate source or by delvto, and its measurements.
+
+    With `transitions` it also measures each output edge's transition.
+    """
     lines = []
     if method == "delvto":
         lines.append(f"alter {pmos_instance(item)} = kit_delvto - {_number(shift)}")
@@ -168,6 +190,12 @@ def run_lines(item: Setup, tag: str, shift: float, method: str, vdd: float, time
         f"meas tran low_{tag} find v(y) at={t2}",
         f"meas tran high_{tag} find v(y) at={stop}",
     ]
+    if transitions:
+        low, high = _number(TRANSITION_LOW * vdd), _number(TRANSITION_HIGH * vdd)
+        lines += [
+            f"meas tran fall_transition_{tag} trig v(y) val={high} td={t1} fall=1 targ v(y) val={low} td={t1} fall=1",
+            f"meas tran rise_transition_{tag} trig v(y) val={low} td={t2} rise=1 targ v(y) val={high} td={t2} rise=1",
+        ]
     if method == "delvto":
         lines.append(f"alter {pmos_instance(item)} = kit_delvto")
     lines += ["alter @v.xdut.vnbti_mp_a[dc] = 0", "destroy all"]
@@ -177,12 +205,17 @@ def run_lines(item: Setup, tag: str, shift: float, method: str, vdd: float, time
 NOTES = {"fall": "delay of the falling output after the input rise",
          "rise": "delay of the rising output after the input fall",
          "low": "settled low output before the input fall",
-         "high": "settled high output at the end"}
+         "high": "settled high output at the end",
+         "fall_transition": "transition of the falling output, 80 % to 20 %",
+         "rise_transition": "transition of the rising output, 20 % to 80 %"}
 
 
-def sample_point(item: Setup, label: str, vdd: float, load: float, runs: list[tuple[str, float, str]]) -> spice.Point:
-    """A point at one supply and load: one transient per (tag, shift, method)."""
-    times = window(load)
+def sample_point(item: Setup, label: str, vdd: float, load: float, runs: list[tuple[str, float, str]],
+                 windows: dict[str, float] | None = None, transitions: bool = False) -> spice.Point:
+    """A point at one supply and load: one transient per (tag, shift, method), each edge in its window
+    (ns, present without `windows`); `transitions` adds the output transitions."""
+    windows = windows or {edge: present_window(load) for edge in EDGES}
+    times = window(load, windows)
     lines = [f"alter @vpwr[dc] = {_number(vdd)}",
              "alter @va[pwl] = [ " + " ".join(_number(v) for v in ramp_values(vdd, times)) + " ]",
              f"alter cload = {_number(load * 1e-12)}"]
@@ -191,13 +224,15 @@ def sample_point(item: Setup, label: str, vdd: float, load: float, runs: list[tu
         lines += [f"let kit_delvto = {pmos_instance(item)}", "print kit_delvto"]
         expects.append("kit_delvto")
     notes = {"kit_delvto": "the PMOS delvto that the kit sets"}
+    names = ("fall", "rise", "low", "high") + (("fall_transition", "rise_transition") if transitions else ())
     for tag, shift, method in runs:
-        lines += run_lines(item, tag, shift, method, vdd, times, load)
-        for name in ("fall", "rise", "low", "high"):
+        lines += run_lines(item, tag, shift, method, vdd, times, load, transitions)
+        for name in names:
             expects.append(f"{name}_{tag}")
             notes[f"{name}_{tag}"] = f"{NOTES[name]}, {method} run at shift {_number(shift)} V"
     lines += [f"print {name}" for name in expects if name != "kit_delvto"]
-    title = f"{item.cell} fit point {label}: Vdd {_number(vdd)} V, load {_number(load)} pF"
+    title = (f"{item.cell} fit point {label}: Vdd {_number(vdd)} V, load {_number(load)} pF, windows"
+             f" {_number(windows['fall'])} ns falling and {_number(windows['rise'])} ns rising")
     return spice.Point(label, "\n".join(lines), expects, title=title, notes=notes)
 
 
@@ -209,9 +244,10 @@ def pilot_plan(item: Setup) -> list[dict]:
     rows = []
     for vdd in item.pilot_vdd:
         for load in item.pilot_loads:
+            windows = {f"window_{edge}": present_window(load) for edge in EDGES}
             for number, shift in enumerate(shifts):
                 rows.append({"set": "pilot", "index": len(rows), "vdd": vdd, "shift": shift, "load": load,
-                             "tag": f"s{number}"})
+                             "tag": f"s{number}", **windows})
     return rows
 
 
@@ -227,12 +263,71 @@ def draw(count: int, seed: int, vdd_range: tuple[float, float], shift_max: float
              rounded(math.exp(low + u[2] * (high - low)))) for u in unit]
 
 
+def responses(item: Setup, pilot: list[dict]) -> dict[tuple[float, float, float], dict[str, float]]:
+    """Each output edge's response in ns at every pilot supply, shift and load; a fresh run has shift 0."""
+    found = {}
+    for row in pilot:
+        for method, shift in (("fresh", 0.0), ("aged", row["shift"])):
+            place = (float(row["vdd"]), float(shift), float(row["load"]))
+            values = {}
+            for edge in EDGES:
+                delay, transition = row.get(f"{edge}_{method}"), row.get(f"{edge}_{method}_transition")
+                if not all(isinstance(v, (int, float)) and math.isfinite(v) for v in (delay, transition)) \
+                        or not transition > 0:
+                    raise FitError(f"flavour {item.flavour}: the pilot point at {place[0]} V, shift {place[1]} V,"
+                                   f" {place[2]} pF has no {edge} delay and transition ({delay!r}, {transition!r})")
+                values[edge] = characterise.response(delay * 1e-9, transition * 1e-9)
+            found[place] = values
+    return found
+
+
+def beside(axis: list[float], value: float) -> list[float] | None:
+    """The axis values that bracket a value: the one it lies on, else the nearest on either side.
+
+    None when the value lies outside the axis.
+    """
+    for each in axis:
+        if abs(each - value) <= ROUNDING * max(abs(each), abs(value)):
+            return [each]
+    lower = [each for each in axis if each < value]
+    upper = [each for each in axis if each > value]
+    if not lower or not upper:
+        return None
+    return [lower[-1], upper[0]]
+
+
+def sample_windows(item: Setup, table: dict[tuple, dict[str, float]], vdd: float, shift: float,
+                   load: float) -> dict[str, float]:
+    """Each output edge's window in ns for a sample, from the slowest response among the pilot points
+    that bracket it in supply and load, at shift 0 for its fresh run and around its own shift."""
+    axes = [sorted({place[number] for place in table}) for number in range(3)]
+    supplies, loads = beside(axes[0], vdd), beside(axes[2], load)
+    fresh, aged = beside(axes[1], 0.0), beside(axes[1], shift)
+    if not (supplies and loads and fresh and aged):
+        raise FitError(f"flavour {item.flavour}: the sample at {vdd} V, shift {shift} V, {load} pF lies outside the"
+                       f" pilot grid (supplies {axes[0]}, shifts {axes[1]}, loads {axes[2]})")
+    corners = [(v, s, l) for v in supplies for s in fresh + aged for l in loads]
+    missing = [place for place in corners if place not in table]
+    if missing:
+        raise FitError(f"flavour {item.flavour}: the pilot grid lacks the point at {missing[0][0]} V, shift"
+                       f" {missing[0][1]} V, {missing[0][2]} pF beside the sample at {vdd} V, shift {shift} V,"
+                       f" {load} pF")
+    slowest = {edge: max(table[place][edge] for place in corners) for edge in EDGES}
+    return {edge: rounded(characterise.sized_window(SLEW_NS, load, SWING, slowest[edge])) for edge in EDGES}
+
+
 def sample_plan(item: Setup, domain: dict) -> list[dict]:
+    """Training and held-out samples, each with its windows sized from the pilot grid's responses."""
+    if not item.pilot:
+        raise FitError(f"flavour {item.flavour}: no pilot grid to size the sample windows from")
+    table = responses(item, item.pilot)
     rows = []
     for name, count, seed in (("train", TRAIN_COUNT, TRAIN_SEED), ("heldout", HELDOUT_COUNT, HELDOUT_SEED)):
         for index, (vdd, shift, load) in enumerate(draw(count, seed, item.vdd_range, item.shift_max,
                                                         (domain["load_low"], domain["load_high"]))):
-            rows.append({"set": name, "index": index, "vdd": vdd, "shift": shift, "load": load})
+            windows = sample_windows(item, table, vdd, shift, load)
+            rows.append({"set": name, "index": index, "vdd": vdd, "shift": shift, "load": load,
+                         **{f"window_{edge}": windows[edge] for edge in EDGES}})
     return rows
 
 
@@ -249,15 +344,32 @@ def points_of(item: Setup, rows: list[dict]) -> dict[str, tuple[spice.Point, lis
             pilot.setdefault((row["vdd"], row["load"]), []).append(row)
             continue
         label = f"{row['set']}/{row['index']:03d}"
-        runs = [("fresh", 0.0, "fresh"), ("aged", row["shift"], "aged")]
-        if row["set"] == "heldout":
-            runs.append(("delvto", row["shift"], "delvto"))
-        found[label] = (sample_point(item, label, row["vdd"], row["load"], runs), [row])
+        found[label] = (point_of(item, label, [row]), [row])
     for (vdd, load), group in pilot.items():
         label = f"pilot/{_number(vdd)}V/{_number(load)}pF"
-        runs = [("fresh", 0.0, "fresh")] + [(row["tag"], row["shift"], "aged") for row in group]
-        found[label] = (sample_point(item, label, vdd, load, runs), group)
+        found[label] = (point_of(item, label, group), group)
     return found
+
+
+def point_of(item: Setup, label: str, group: list[dict]) -> spice.Point:
+    """The point of a sample row, or of the pilot rows at one supply and load, in the first row's windows."""
+    first = group[0]
+    windows = {edge: first[f"window_{edge}"] for edge in EDGES}
+    if first["set"] == "pilot":
+        runs = [("fresh", 0.0, "fresh")] + [(row["tag"], row["shift"], "aged") for row in group]
+        return sample_point(item, label, first["vdd"], first["load"], runs, windows, transitions=True)
+    runs = [("fresh", 0.0, "fresh"), ("aged", first["shift"], "aged")]
+    if first["set"] == "heldout":
+        runs.append(("delvto", first["shift"], "delvto"))
+    return sample_point(item, label, first["vdd"], first["load"], runs, windows)
+
+
+def tags_of(row: dict) -> dict[str, str]:
+    """The run tag of each method that a row reads."""
+    tags = {"fresh": "fresh", "aged": row.get("tag", "aged")}
+    if row["set"] == "heldout":
+        tags["delvto"] = "delvto"
+    return tags
 
 
 def settled(values: dict, tag: str, vdd: float) -> str | None:
@@ -269,30 +381,60 @@ def settled(values: dict, tag: str, vdd: float) -> str | None:
     return None
 
 
+def unsettled(values: dict, group: list[dict]) -> str | None:
+    """Why a point's output did not settle in one of its runs, or None when every run settled."""
+    for row in group:
+        for tag in tags_of(row).values():
+            problem = settled(values, tag, row["vdd"])
+            if problem:
+                return problem
+    return None
+
+
+def short(row: dict) -> bool:
+    """Whether a row's windows are shorter than the present window in either edge."""
+    return any(row[f"window_{edge}"] < present_window(row["load"]) for edge in EDGES)
+
+
+def settle_reruns(item: Setup, planned: dict, results: spice.SweepResult) -> dict[str, tuple[spice.Point, list[dict]]]:
+    """The points to run again with the present window, with their rows in that window.
+
+    A point whose output did not settle in a short window, or whose measurement failed there, runs
+    again. A point that fails in the present window is left to measured_rows as an error.
+    """
+    again = {}
+    for label, (point, group) in planned.items():
+        if not short(group[0]):
+            continue
+        if label not in results.errors and not unsettled(results.values[label], group):
+            continue
+        rows = [dict(row, **{f"window_{edge}": present_window(row["load"]) for edge in EDGES}) for row in group]
+        again[label] = (point_of(item, label, rows), rows)
+    return again
+
+
 def measured_rows(item: Setup, planned: dict, results: spice.SweepResult) -> tuple[list[dict], list[str]]:
-    """Sample rows with delays in ns, and the errors of points that failed or did not settle."""
+    """Sample rows with delays in ns and their windows, and the errors of points that failed or did not
+    settle. Pilot rows carry the output transitions too."""
     rows, errors = [], []
     for label, (point, group) in planned.items():
         if label in results.errors:
             errors.append(results.errors[label])
             continue
         values = results.values[label]
+        problem = unsettled(values, group)
+        if problem:
+            errors.append(f"{point.title}: {problem}")
+            continue
         for row in group:
-            out = {name: row[name] for name in ("set", "index", "vdd", "shift", "load")}
-            aged_tag = row.get("tag", "aged")
-            tags = {"fresh": "fresh", "aged": aged_tag}
-            if row["set"] == "heldout":
-                tags["delvto"] = "delvto"
-            problem = None
+            out = {name: row[name] for name in ("set", "index", "vdd", "shift", "load") + WINDOWS}
+            tags = tags_of(row)
             for method in METHODS:
                 tag = tags.get(method)
                 for edge in EDGES:
                     out[f"{edge}_{method}"] = values[f"{edge}_{tag}"] * 1e9 if tag else float("nan")
-                if tag and problem is None:
-                    problem = settled(values, tag, row["vdd"])
-            if problem:
-                errors.append(f"{point.title}: {problem}")
-                continue
+                    if row["set"] == "pilot" and method != "delvto":
+                        out[f"{edge}_{method}_transition"] = values[f"{edge}_transition_{tag}"] * 1e9
             out["key"] = results.keys[label]
             rows.append(out)
     return rows, errors
@@ -301,8 +443,11 @@ def measured_rows(item: Setup, planned: dict, results: spice.SweepResult) -> tup
 # Sample files
 
 def write_samples(path: Path, rows: list[dict]) -> Path:
-    frame = pd.DataFrame(rows, columns=list(COLUMNS))
-    text = "# Fit samples written by arbti.fit: delays in ns, vdd and shift in V, load in pF\n"
+    """A sample file; one that holds pilot rows carries their output transitions too."""
+    columns = PILOT_COLUMNS if any(row["set"] == "pilot" for row in rows) else COLUMNS
+    frame = pd.DataFrame(rows, columns=list(columns))
+    text = ("# Fit samples written by arbti.fit: delays, transitions and windows in ns, vdd and shift in V,"
+            " load in pF\n")
     return files.replace_text(path, text + frame.to_csv(index=False, float_format="%.7g"))
 
 
@@ -333,7 +478,10 @@ def _row_lines(path: Path) -> list[int]:
 
 
 def read_samples(path: Path) -> pd.DataFrame:
-    """A sample file, checked: every column, known sets, finite positive numbers where needed."""
+    """A sample file, checked: every column, known sets, finite positive numbers where needed.
+
+    Pilot rows need their output transitions, which size the windows of the samples.
+    """
     path = Path(path)
     if not path.is_file():
         raise FitError(f"{path}: the sample file is missing")
@@ -369,7 +517,13 @@ def read_samples(path: Path) -> pd.DataFrame:
     frame["index"] = index.astype(int)
 
     # Numbers
-    numbers = ["vdd", "shift", "load"] + [f"{edge}_{method}" for method in METHODS for edge in EDGES]
+    pilot = frame["set"] == "pilot"
+    numbers = ["vdd", "shift", "load"] + [f"{edge}_{method}" for method in METHODS for edge in EDGES] + list(WINDOWS)
+    if pilot.any():
+        missing = [name for name in TRANSITIONS if name not in frame.columns]
+        if missing:
+            raise FitError(f"{path}: the sample file holds pilot rows but lacks the column(s) {', '.join(missing)}")
+        numbers += list(TRANSITIONS)
     for name in numbers:
         converted = pd.to_numeric(frame[name], errors="coerce")
         bad = converted.isna() & frame[name].notna()
@@ -377,10 +531,13 @@ def read_samples(path: Path) -> pd.DataFrame:
             row = int(bad.idxmax())
             raise FitError(f"{path}:{lines[row]}: column {name} holds '{frame[name][row]}', not a number")
         frame[name] = converted
-    needed = ["vdd", "shift", "load"] + [f"{edge}_{method}" for method in ("fresh", "aged") for edge in EDGES]
+    needed = ["vdd", "shift", "load"] + [f"{edge}_{method}" for method in ("fresh", "aged") for edge in EDGES] \
+        + list(WINDOWS) + (list(TRANSITIONS) if pilot.any() else [])
     for name in needed:
         values = frame[name].to_numpy(dtype=float)
         bad = ~np.isfinite(values) | (values < 0) | ((values == 0) & (name != "shift"))
+        if name in TRANSITIONS:
+            bad &= pilot.to_numpy()
         if bad.any():
             line = lines[int(np.argmax(bad))]
             raise FitError(f"{path}:{line}: column {name} must be finite and positive, not {values[bad][0]}")
@@ -652,20 +809,13 @@ def measure(items: dict[str, Setup], plans: dict[str, list[dict]], runner: spice
             stage: str, report=print) -> tuple[dict[str, tuple[list[dict], list[str]]], dict]:
     """Simulate every flavour's plan in `parts` sessions per flavour; rows and errors per flavour.
 
-    Session names carry no stage, so the sample stage reuses the pilot's processes and models.
+    Points whose short window did not settle run again with the present window in a second round.
+    Session names carry no stage, so the sample stage and the reruns reuse the pilot's processes and
+    models. A flavour's pilot rows stay on its setup, to size the windows of its samples.
     """
-    sweeps, planned, owner = [], {}, {}
-    for flavour, item in items.items():
-        planned[flavour] = points_of(item, plans[flavour])
-        chunks = split([point for point, _ in planned[flavour].values()], parts)
-        for number, chunk in enumerate(chunks, 1):
-            sweep = spice.Sweep(f"fit/{flavour}/{stage}/{number}", item.header, chunk,
-                                session=f"fit/{flavour}/{number}")
-            sweeps.append(sweep)
-            owner[sweep.name] = flavour
-    # Sweeps whose process is still open go first, so that fewer models load again
-    sweeps.sort(key=lambda sweep: sweep.session not in runner.sessions)
-    stats = {"loads": 0, "transients": 0, "analysis_s": 0.0, "cached": 0, "points": 0, "rejected": []}
+    planned = {flavour: points_of(item, plans[flavour]) for flavour, item in items.items()}
+    stats = {"loads": 0, "transients": 0, "analysis_s": 0.0, "cached": 0, "points": 0, "rejected": [],
+             "reruns": {}}
 
     def done(sweep, result):
         for name in ("loads", "transients", "analysis_s", "cached"):
@@ -676,18 +826,58 @@ def measure(items: dict[str, Setup], plans: dict[str, list[dict]], runner: spice
                f" measured ({result.cached} from the cache, {len(result.errors)} failed), {result.loads}"
                f" model load(s), {result.transients} transients, analysis {result.analysis_s:.1f} s", flush=True)
 
-    results = runner.simulate(sweeps, on_done=done)
+    merged = simulate_points(items, {flavour: [point for point, _ in found.values()]
+                                     for flavour, found in planned.items()}, runner, parts, stage, done)
+
+    # Points whose short window did not settle, once more in the present window
+    again = {flavour: settle_reruns(item, planned[flavour], merged[flavour]) for flavour, item in items.items()}
+    if any(again.values()):
+        rerun = simulate_points(items, {flavour: [point for point, _ in found.values()]
+                                        for flavour, found in again.items() if found},
+                                runner, parts, f"{stage}-rerun", done)
+        for flavour, result in rerun.items():
+            for label, entry in again[flavour].items():
+                planned[flavour][label] = entry
+                for name in ("values", "errors", "keys"):
+                    getattr(merged[flavour], name).pop(label, None)
+            merged[flavour].values.update(result.values)
+            merged[flavour].errors.update(result.errors)
+            merged[flavour].keys.update(result.keys)
+
     found = {}
     for flavour, item in items.items():
-        merged = spice.SweepResult(f"fit/{flavour}/{stage}")
-        for sweep in sweeps:
-            if owner[sweep.name] == flavour:
-                result = results[sweep.name]
-                merged.values.update(result.values)
-                merged.errors.update(result.errors)
-                merged.keys.update(result.keys)
-        found[flavour] = measured_rows(item, planned[flavour], merged)
+        count = len(again[flavour])
+        item.reruns += count
+        stats["reruns"][flavour] = count
+        report(f"  fit/{flavour}/{stage}: {count} point(s) run again with the present window", flush=True)
+        found[flavour] = measured_rows(item, planned[flavour], merged[flavour])
+        pilot = [row for row in found[flavour][0] if row["set"] == "pilot"]
+        if pilot:
+            item.pilot = pilot
     return found, stats
+
+
+def simulate_points(items: dict[str, Setup], points: dict[str, list[spice.Point]], runner: spice.Runner,
+                    parts: int, stage: str, done) -> dict[str, spice.SweepResult]:
+    """Each flavour's points in at most `parts` sessions of its own, merged into one result per flavour."""
+    sweeps, owner = [], {}
+    for flavour, chosen in points.items():
+        for number, chunk in enumerate(split(chosen, parts), 1):
+            sweep = spice.Sweep(f"fit/{flavour}/{stage}/{number}", items[flavour].header, chunk,
+                                session=f"fit/{flavour}/{number}")
+            sweeps.append(sweep)
+            owner[sweep.name] = flavour
+
+    # Sweeps whose process is still open go first, so that fewer models load again
+    sweeps.sort(key=lambda sweep: sweep.session not in runner.sessions)
+    results = runner.simulate(sweeps, on_done=done)
+    merged = {flavour: spice.SweepResult(f"fit/{flavour}/{stage}") for flavour in points}
+    for sweep in sweeps:
+        result, into = results[sweep.name], merged[owner[sweep.name]]
+        into.values.update(result.values)
+        into.errors.update(result.errors)
+        into.keys.update(result.keys)
+    return merged
 
 
 # Analysis of one flavour
@@ -704,7 +894,8 @@ def analyse(item: Setup, frame: pd.DataFrame, region: dict) -> dict:
         raise FitError(f"{item.flavour}: the samples hold {len(frame[frame['set'] == 'train'])} training and"
                        f" {len(heldout)} held-out points, not {TRAIN_COUNT} and {HELDOUT_COUNT}")
     found = {"flavour": item.flavour, "cell": item.cell, "corner": item.corner["name"], "domain": region,
-             "shift_default": item.shift_default, "shift_max": item.shift_max, "edges": {}}
+             "shift_default": item.shift_default, "shift_max": item.shift_max, "reruns": item.reruns,
+             "edges": {}}
     nominal = config.flavour(item.flavour)["vdd"]
     for edge in EDGES:
         model = fit_edge(frame, edge, nominal)

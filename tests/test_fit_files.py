@@ -23,7 +23,7 @@ def garbled(tmp_path, old, new):
     ("train,1,1.9", "train,-1,1.9", r":5: column index holds '-1', not a whole number"),
     ("train,1,1.9", ",1,1.9", r":5: column set is empty"),
     (",,,t1", ",,,", r":5: column key is empty"),
-    ("0.9101,,,t1", "0.9101,,", r":5: the row has 11 fields, the header 12"),
+    ("0.9101,,,9.87654", "0.9101,,9.87654", r":5: the row has 17 fields, the header 18"),
 ])
 def test_a_garbled_sample_row_names_its_line_and_column(tmp_path, old, new, message):
     path = garbled(tmp_path, old, new)
@@ -33,7 +33,7 @@ def test_a_garbled_sample_row_names_its_line_and_column(tmp_path, old, new, mess
 
 def test_a_sample_row_one_entry_long_fails(tmp_path):
     path = garbled(tmp_path, ",,,t1", ",,,t1,9")
-    with pytest.raises(fit.FitError, match=f"{path}:5: the row has 13 fields, the header 12"):
+    with pytest.raises(fit.FitError, match=f"{path}:5: the row has 19 fields, the header 18"):
         fit.read_samples(path)
 
 
