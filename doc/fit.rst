@@ -35,8 +35,8 @@ ramp of 50 ps from 20 % to 80 % and loads Y with a capacitor. A point is one sup
 Each run is one transient in which the input rises and then falls. Delays run from 50 % of the
 input to 50 % of the output and are named by the output edge, so ``rise`` is the edge that the
 PMOS drives. The output must settle within 1 % of a rail before each input edge and at the end,
-otherwise the point fails with its supply and load. Settling time and the largest time step follow
-the load as in the characteriser.
+otherwise the point fails with its supply and load. The largest time step follows the load as in
+the characteriser.
 
 Domain
 ------
@@ -67,6 +67,33 @@ voltages in V. We fit k, C_p, V_th0, α and γ per flavour and output edge with 
 (``least_squares``) on the logarithm of the 320 training delays, so that every delay weighs by its
 relative error. α lies in 0.5 to 3 and γ in −2 to 3 during the fit, and the report says whether α
 lies in (1, 2).
+
+Windows
+-------
+
+Each output edge of a transient has its own window, which runs from its input edge to the next
+input edge or to the end. The pilot grid has nothing measured before it, so it runs in the
+characteriser's present window, two full ramps plus 0.5 ns and 200 ns per pF of load (20.7 ns at
+0.1 pF). It also measures each output transition, from 20 % to 80 % of the supply, so that every
+pilot run gives a response, the delay clipped at zero plus the transition.
+
+The samples take windows sized from these responses, by the characteriser's own rule. For each
+output edge we take the slowest response among the pilot points that bracket the sample, that is
+the pilot supplies and loads on either side of it (or the one it lies on) and, in shift, the fresh
+pilot run for the sample's fresh run and the pilot shifts on either side of its own shift for the
+aged run. The window is the full ramp plus three times that response, at least 0.5 ns and never
+longer than the present window, rounded to six digits. All runs of a sample share its two windows,
+so its aged-to-fresh ratio compares delays from one deck. A sample that lies outside the pilot grid
+fails with its flavour named, since no measured point would bound its response. The pilot loads lie
+a factor of three apart, so a sample just above a pilot load takes its window from the next load up
+and may reach the present window.
+
+A sample point whose output has not settled within 1 % of its rail at the end of a short window,
+or whose measurement failed there, runs once more in the present window, in the same ngspice
+sessions. Only a failure in the present window fails the point. The command prints the reruns of
+each flavour and ``fit.json`` keeps them in the flavour's entry. At 1.8 V and 0.1 pF the delays of
+the 01v8 inverter in its sized windows lie within 1e-4 of those in the present window, which a test
+checks in ngspice.
 
 Checks
 ------
@@ -104,9 +131,10 @@ Outputs
    * - file
      - contents
    * - ``build/fit/<flavour>/pilot.csv``, ``samples.csv``
-     - the measured delays of every point, with its run key
+     - the measured delays of every point, the windows it ran in (``window_rise`` and
+       ``window_fall``, in ns) and its run key, and in ``pilot.csv`` the output transitions
    * - ``build/reports/fit.json``
-     - domain, parameters, proof, first-order limit, delvto difference and run figures
+     - domain, parameters, proof, first-order limit, delvto difference, reruns and run figures
    * - ``build/reports/fit-<flavour>-<edge>.png``
      - histogram of the held-out ratio errors
    * - ``reports/fit.md``
