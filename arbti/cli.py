@@ -648,12 +648,14 @@ def run_fit(arguments) -> int:
                                                                    "cached", "points")}
     run.update(id=run_id, flavours=names, corner=arguments.corner, profile=profile.name,
                parameter_set=parameters.name, wall_s=time.monotonic() - start, workers=limit,
-               ngspice=spice.ngspice_version())
+               ngspice=spice.ngspice_version(),
+               reruns={name: sum(stats["reruns"].get(name, 0) for stats in totals) for name in names})
     summary = {"corner": arguments.corner, "profile": profile.name, "parameter_set": parameters.name,
                "flavours": summaries, "failures": failures, "run": run}
     fit.write_summary(summary_path, fit.merged(earlier, summary, names))
     print(f"fit: {run['loads']} model loads, {run['transients']} transients, {run['cached']} points from"
-          f" the cache, analysis {run['analysis_s']:.1f} s, wall {run['wall_s']:.1f} s on {limit} process(es)")
+          f" the cache, {sum(run['reruns'].values())} run again with the present window, analysis"
+          f" {run['analysis_s']:.1f} s, wall {run['wall_s']:.1f} s on {limit} process(es)")
 
     # Published edges, misses and the pending list
     rows = pending.read()
