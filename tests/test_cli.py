@@ -401,7 +401,8 @@ def test_a_run_of_one_flavour_keeps_the_fit_of_the_others(build, monkeypatch):
     monkeypatch.setenv("ARBTI_JOBS", "2")
     counts = {"loads": 0, "transients": 0, "analysis_s": 0.0, "cached": 0, "points": 0}
     monkeypatch.setattr(fit, "measure", lambda items, plans, *rest: ({name: ([], []) for name in items},
-                                                                     {name: 0 for name in counts}))
+                                                                     {**{name: 0 for name in counts},
+                                                                      "reruns": {name: 0 for name in items}}))
     monkeypatch.setattr(fit, "read_samples", lambda path: None)
     monkeypatch.setattr(fit, "pilot_plan", lambda item: [])
     monkeypatch.setattr(fit, "sample_plan", lambda item, region: [])
