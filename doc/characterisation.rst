@@ -111,6 +111,11 @@ The NOR2 with its A input rising at 0.01 ns into 0.5 fF still draws about 39 nA 
 present window, from its PMOS stack node, which only leakage moves once the lower device is off.
 No table entry comes from a window that did not settle.
 
+The switching energy, not the internal energy alone, sets the 1 %. Where the internal energy is
+small, as on a NOR2's or ``a21oi_1``'s falling output at light loads, the tail above moves the entry
+by a few hundredths of a fJ with the end of any window, the present one included, which is tens of
+percent of such an entry's own value.
+
 The rising output's energy adds the load charge still owed at the window's end, C_load (Vdd −
 V_end) Vdd, because the supply delivers it after the window closes. Without it a window that passes
 the 1 % test read the energy 19 to 23 % low at 0.1 pF in the review's probe.

@@ -192,9 +192,9 @@ def table_pairs(before: Path, after: Path) -> dict[str, list[tuple[dict, dict]]]
 
 def agreement(pairs: list[tuple[dict, dict]], vdd_of) -> dict:
     """The largest difference of the after tables from the before ones at the grid entries both hold:
-    pin capacitance, and energy as a share of its before value or of a hundredth of the load's C V^2,
-    whichever is larger, as the settling test counts it."""
-    worst = {"capacitance": (0.0, ""), "energy": (0.0, ""), "entries": 0}
+    pin capacitance, and energy as a share of the switching energy, the before entry's internal energy
+    and the load's C V^2, as the settling test counts it, with the largest difference in fJ."""
+    worst = {"capacitance": (0.0, ""), "energy": (0.0, ""), "entries": 0, "energy_fj": (0.0, "")}
     for old, new in pairs:
         for pin, figures in new["pins"].items():
             for name in ("rise_capacitance", "fall_capacitance"):
@@ -214,11 +214,13 @@ def agreement(pairs: list[tuple[dict, dict]], vdd_of) -> dict:
                     worst["entries"] += 1
                     k, m = before["index_1"].index(slew), before["index_2"].index(load)
                     for name in ("rise_power", "fall_power"):
-                        reference = max(abs(before[name][k][m]), 0.01 * load * vdd * vdd)
-                        share = abs(arc[name][i][j] - before[name][k][m]) / reference
+                        difference = arc[name][i][j] - before[name][k][m]
+                        share = abs(difference) / (abs(before[name][k][m]) + load * vdd * vdd)
+                        where = f"{new['corner']} {arc['related_pin']} {name} at {slew} ns, {load} pF"
                         if share > worst["energy"][0]:
-                            worst["energy"] = (share, f"{new['corner']} {arc['related_pin']} {name} at {slew} ns,"
-                                                      f" {load} pF")
+                            worst["energy"] = (share, where)
+                        if abs(difference) * 1e3 > abs(worst["energy_fj"][0]):
+                            worst["energy_fj"] = (difference * 1e3, where)
     return worst
 
 
@@ -315,13 +317,16 @@ def windows_main(argv: list[str]) -> int:
         *share_rows(offgrid["before"], offgrid["after"]),
         "",
         "Pin capacitance and energy of the tables made with windows from the response, against the tables"
-        " made with the present window, at every grid entry that both hold. Energy differences are shares"
-        " of the present-window energy or of a hundredth of the load's C·Vdd², whichever is larger:",
+        " made with the present window, at every grid entry that both hold. An energy difference is a share"
+        " of the switching energy, the present-window entry's internal energy and the load's C·Vdd², as the"
+        " settling test counts it; the largest difference in fJ is given too:",
         "",
-        "| cell | entries compared | worst capacitance difference (%) | where | worst energy difference (%) | where |",
-        "|---|---|---|---|---|---|",
+        "| cell | entries compared | worst capacitance difference (%) | where | worst energy difference (%) |"
+        " where | largest energy difference (fJ) | where |",
+        "|---|---|---|---|---|---|---|---|",
         *(f"| {cell} | {found['entries']:,} | {100 * found['capacitance'][0]:.3f} | {found['capacitance'][1]} |"
-          f" {100 * found['energy'][0]:.3f} | {found['energy'][1]} |" for cell, found in agreed.items()),
+          f" {100 * found['energy'][0]:.3f} | {found['energy'][1]} | {found['energy_fj'][0]:+.4f} |"
+          f" {found['energy_fj'][1]} |" for cell, found in agreed.items()),
         "",
     ]
     worst_capacitance = max(found["capacitance"][0] for found in agreed.values())

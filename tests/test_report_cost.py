@@ -86,18 +86,20 @@ def test_the_agreement_takes_the_worst_entry_in_either_order(report_cost, order)
         rows, changed = rows[::-1], changed[::-1]
     pair = (tables("tt_025C_1v80", rows, 0.002), tables("tt_025C_1v80", changed, 0.002 * 1.003))
     found = report_cost.agreement([pair], lambda corner: 1.8)
-    assert found["energy"][0] == pytest.approx(0.009, rel=1e-6)
+    # 0.009 of 0.008 pJ over 0.008 pJ and the 0.0324 pJ of the 0.01 pF load
+    assert found["energy"][0] == pytest.approx(0.009 * 0.008 / (0.008 + 0.0324), rel=1e-6)
     assert found["capacitance"][0] == pytest.approx(0.003, rel=1e-6)
     assert found["entries"] == 4
 
 
-def test_an_energy_near_zero_is_held_to_a_hundredth_of_the_load_energy(report_cost):
-    # At 0.01 pF and 1.8 V a hundredth of C V^2 is 0.000324 pJ, larger than the 0.00001 pJ entry
+def test_an_energy_difference_is_a_share_of_the_switching_energy(report_cost):
+    # At 0.01 pF and 1.8 V the load's C V^2 is 0.0324 pJ; with the 0.00001 pJ entry that is 0.03241 pJ
     rows = [[0.005, 0.00001], [0.007, 0.008]]
-    changed = [[0.005, 0.00001 + 0.0000324], [0.007, 0.008]]
+    changed = [[0.005, 0.00001 - 0.0003241], [0.007, 0.008]]
     found = report_cost.agreement([(tables("tt_025C_1v80", rows, 0.002), tables("tt_025C_1v80", changed, 0.002))],
                                   lambda corner: 1.8)
-    assert found["energy"][0] == pytest.approx(0.1, rel=1e-6)
+    assert found["energy"][0] == pytest.approx(0.01, rel=1e-6)
+    assert found["energy_fj"][0] == pytest.approx(-0.3241, rel=1e-6)
 
 
 def test_only_the_grid_entries_that_both_tables_hold_are_compared(report_cost):
