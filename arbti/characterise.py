@@ -279,6 +279,24 @@ def leakage_point(kind, state: dict, vdd: float) -> spice.Point:
 
 # Reading a point
 
+def ending_state(spec, side: dict, pin: str, level: int, leakage: dict[str, float]) -> str:
+    """The input state an edge ends in, whose leakage must have been measured."""
+    state = {**side, pin: level}
+    found = cells.when({name: state[name] for name in spec.inputs})
+    if found not in leakage:
+        raise ValueError(f"no leakage for state {found}")
+    return found
+
+
+def edge_energy(values: dict, tag: str, out: str, vdd: float, load: float, seconds: float, leaking: float) -> float:
+    """Energy in J beyond leakage and, on a rising output, the load's C V^2. The load charge still
+    owed at the window's end comes from the supply too, so it is added."""
+    energy = vdd * -values[f"q_{tag}"] - vdd * leaking * seconds
+    if out == "rise":
+        energy += load * 1e-12 * (vdd - values[f"y_{tag}"]) * vdd - load * 1e-12 * vdd * vdd
+    return energy
+
+
 def edges(kind, pin: str, side: dict, values: dict, load: float, vdd: float,
           slew: float, limits: dict, leakage: dict[str, float],
           windows: tuple[float, float] | None = None) -> dict[str, dict]:
@@ -301,17 +319,8 @@ def edges(kind, pin: str, side: dict, values: dict, load: float, vdd: float,
             raise ValueError(f"output not settled after the input {'rise' if level else 'fall'}"
                              f" ({final:.4g} V at {end * 1e9:.4g} ns)")
 
-        # Energy beyond leakage and, on a rising output, the load's C V^2. The load charge still
-        # owed at the window's end comes from the supply too, so it is added.
-        state = {**side, pin: level}
-        final_state = cells.when({name: state[name] for name in spec.inputs})
-        if final_state not in leakage:
-            raise ValueError(f"no leakage for state {final_state}")
-        supply = -values[f"q_{tag}"]
-        energy = vdd * supply - vdd * leakage[final_state] * (end - start)
-        if out == "rise":
-            energy += load * 1e-12 * (vdd - final) * vdd - load * 1e-12 * vdd * vdd
-
+        leaking = leakage[ending_state(spec, side, pin, level, leakage)]
+        energy = edge_energy(values, tag, out, vdd, load, end - start, leaking)
         charge = -values[f"c_{tag}"] if tag == "r" else values[f"c_{tag}"]
         found[out] = {
             "delay": values[f"d_{tag}"] * 1e9,
@@ -348,20 +357,14 @@ def unsettled(kind, pin: str, side: dict, values: dict, load: float, vdd: float,
         if abs(final - rail) > SETTLED_FRACTION * vdd:
             found.append(f"output at {final:.4g} V {edge}, {end * 1e9:.4g} ns")
             continue
-        state = {**side, pin: level}
-        final_state = cells.when({name: state[name] for name in spec.inputs})
-        if final_state not in leakage:
-            raise ValueError(f"no leakage for state {final_state}")
-        supply = -values[f"q_{tag}"]
-        energy = vdd * supply - vdd * leakage[final_state] * (end - start)
-        if out == "rise":
-            energy += load * 1e-12 * (vdd - final) * vdd - load * 1e-12 * vdd * vdd
+        leaking = leakage[ending_state(spec, side, pin, level, leakage)]
+        energy = edge_energy(values, tag, out, vdd, load, end - start, leaking)
         rest = present_window(slew, load, swing) * 1e-9 - (end - start)
         if rest <= 1e-9 * (end - start):
             continue
         switching = abs(energy) + load * 1e-12 * vdd * vdd
         limit = SETTLE_ENERGY_PERCENT / 100 * switching / (vdd * rest)
-        current = -values[f"i_{tag}"] - leakage[final_state]
+        current = -values[f"i_{tag}"] - leaking
         if abs(current) > limit:
             found.append(f"supply current {current * 1e9:.4g} nA above leakage over the last tenth {edge},"
                          f" past {limit * 1e9:.4g} nA")

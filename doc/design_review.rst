@@ -496,8 +496,8 @@ Review of the settle windows and the fourth repairs
 ---------------------------------------------------
 
 One reviewer ran small decks of the characteriser's own form on ``arbti_inv_01v8`` and the aged
-``arbti_nor2_01v8_lvt`` against the plan to size each window from the point's own response. Each
-finding was answered in the plan before the windows were built.
+``arbti_nor2_01v8_lvt`` to test windows sized from each point's own response. Each finding was
+answered in the architecture before the windows were built.
 
 .. list-table::
    :header-rows: 1

@@ -165,6 +165,16 @@ def offgrid_worst(path: Path) -> dict[str, dict]:
     return {group: entry for group, entry in report["groups"].items()}
 
 
+def signoff_rows(signoff: dict) -> list[str]:
+    """The arcs check's verdict and worst share of each configuration, before and after."""
+    rows = ["| configuration | verdict before | after | worst share before | after | change |", "|---|---|---|---|---|---|"]
+    for name in CONFIGURATIONS:
+        old, new = signoff["before"][name], signoff["after"][name]
+        rows.append(f"| {name} | {old['verdict']} | {new['verdict']} | {old['worst']:.3f} | {new['worst']:.3f} |"
+                    f" {new['worst'] - old['worst']:+.3f} |")
+    return rows
+
+
 def share_rows(before: dict, after: dict) -> list[str]:
     rows = []
     for group in before:
@@ -303,11 +313,7 @@ def windows_main(argv: list[str]) -> int:
         "signoff's arcs check, worst share of the specification's arc bound (5 % or 2 ps) over the delay"
         " and slew items:",
         "",
-        "| configuration | verdict before | after | worst share before | after | change |",
-        "|---|---|---|---|---|---|",
-        *(f"| {name} | {signoff['before'][name]['verdict']} | {signoff['after'][name]['verdict']} |"
-          f" {signoff['before'][name]['worst']:.3f} | {signoff['after'][name]['worst']:.3f} |"
-          f" {signoff['after'][name]['worst'] - signoff['before'][name]['worst']:+.3f} |" for name in CONFIGURATIONS),
+        *signoff_rows(signoff),
         "",
         "Fixed off-grid points of `python -m arbti offgrid`, run with the present window against lookup in each"
         " table set:",
@@ -456,11 +462,7 @@ def main() -> int:
         "signoff's arcs check, worst share of the specification's arc bound (5 % or 2 ps) over the delay"
         " and slew items, against the slowest side state that ngspice gives:",
         "",
-        "| configuration | verdict before | after | worst share before | after | change |",
-        "|---|---|---|---|---|---|",
-        *(f"| {name} | {signoff['before'][name]['verdict']} | {signoff['after'][name]['verdict']} |"
-          f" {signoff['before'][name]['worst']:.3f} | {signoff['after'][name]['worst']:.3f} |"
-          f" {signoff['after'][name]['worst'] - signoff['before'][name]['worst']:+.3f} |" for name in CONFIGURATIONS),
+        *signoff_rows(signoff),
         "",
         "Fixed off-grid points, 40 per flavour over its cells, arcs and variants and 40 per kit cell over its"
         " arcs, in the last interval of both axes too, run directly and looked up bilinearly in the written"
