@@ -251,13 +251,15 @@ def rise_margin(ratio: float, prediction: float) -> float:
 
 # Points
 
-def points(kind, corner: dict, limits: dict, scale: float | None = None, shifts: dict | None = None) -> list:
+def points(kind, corner: dict, limits: dict, scale: float | None = None, shifts: dict | None = None,
+           windows: dict | None = None) -> list:
     """One transient per arc and side state at the audit's slew and load, with the shift sources
-    scaled by `scale` when given."""
+    scaled by `scale` when given, and each arc and side state's windows when given."""
     found = []
     for pin in cells.spec_of(kind).inputs:
         for side in cells.sensitising(kind, pin):
-            point = characteristic_point(kind, pin, side, corner, limits)
+            point = characteristic_point(kind, pin, side, corner, limits,
+                                         (windows or {}).get((pin, characterise.side_label(side))))
             if scale is not None:
                 scaled = [f"alter @v.xdut.vnbti_{device}[dc] = {shifts[device] * scale:.7g}"
                           for device in cells.spec_of(kind).pmos]
@@ -268,8 +270,24 @@ def points(kind, corner: dict, limits: dict, scale: float | None = None, shifts:
     return found
 
 
-def characteristic_point(kind, pin: str, side: dict, corner: dict, limits: dict) -> spice.Point:
-    return characterise.transient_point(kind, pin, side, AUDIT_SLEW, AUDIT_LOAD, corner["vdd"], limits)
+def characteristic_point(kind, pin: str, side: dict, corner: dict, limits: dict,
+                         windows: tuple[float, float] | None = None) -> spice.Point:
+    return characterise.transient_point(kind, pin, side, AUDIT_SLEW, AUDIT_LOAD, corner["vdd"], limits, windows)
+
+
+def table_windows(content: dict, kind, limits: dict) -> dict:
+    """The windows that a table's entries at the audit's slew and load were made with, per arc and
+    side state, so that the audit runs those points as the characteriser did. A table from before
+    windows were recorded was made with the present window."""
+    swing = limits["upper_rise"] - limits["lower_rise"]
+    present = characterise.present_window(AUDIT_SLEW, AUDIT_LOAD, swing)
+    recorded = content.get("windows", {})
+    found = {}
+    for pin in cells.spec_of(kind).inputs:
+        for side in cells.sensitising(kind, pin):
+            label = characterise.side_label(side)
+            found[(pin, label)] = tuple(recorded.get(f"{pin} {label} {AUDIT_SLEW} {AUDIT_LOAD}", (present, present)))
+    return found
 
 
 def delays(values: dict, kind, pin: str, side: dict) -> dict[str, float]:
@@ -290,6 +308,7 @@ class Job:
     netlists: dict[str, Path]          # label -> aged netlist; "nominal" is the profile's
     fresh: Path
     shifts: dict[str, float] = field(default_factory=dict)
+    windows: dict[str, dict] = field(default_factory=dict)   # "fresh" and "nominal" -> recorded windows
 
 
 def sweeps_of(job: Job, limits: dict) -> list[tuple[spice.Sweep, dict]]:
@@ -300,7 +319,7 @@ def sweeps_of(job: Job, limits: dict) -> list[tuple[spice.Sweep, dict]]:
     simulated = [(label, netlist) for label, netlist in job.netlists.items() if label != STATIC]
     for label, netlist in [("fresh", job.fresh)] + simulated:
         header = characterise.header_text(job.cell, job.kind, job.corner, netlist)
-        wanted = points(job.kind, job.corner, limits)
+        wanted = points(job.kind, job.corner, limits, windows=job.windows.get(label))
         if label == NOMINAL:
             for scale, name in ((0.5, "half"), (2.0, "double")):
                 wanted += [((name,) + key, point) for key, point in points(job.kind, job.corner, limits, scale,
@@ -406,14 +425,13 @@ def audit(jobs: list[Job], fit: dict, profiles: dict[str, dict], limits: dict, w
                 sides = [characterise.side_label(side) for side in cells.sensitising(job.kind, pin)]
                 slowest = {label: {edge: max(measured[(job.cell, label, pin, side)][edge] for side in sides)
                                    for edge in ("rise", "fall")} for label in ("fresh", "nominal")}
-                problems += table_verdicts(tables, job, pin, slowest["fresh"], slowest["nominal"],
-                                           limits["upper_rise"] - limits["lower_rise"])
+                problems += table_verdicts(tables, job, pin, slowest["fresh"], slowest["nominal"], limits)
     report["tightest_rise"] = worst(report["arcs"], "rise_margin")
     report["tightest_fall"] = worst(report["arcs"], "fall_margin")
     return report
 
 
-def table_verdicts(tables: dict, job: Job, pin: str, fresh: dict, aged: dict, swing: float) -> list[str]:
+def table_verdicts(tables: dict, job: Job, pin: str, fresh: dict, aged: dict, limits: dict) -> list[str]:
     """The written tables hold the audited delays at the audit's slew and load."""
     found = []
     for label, delays_now in (("fresh", fresh), ("aged", aged)):
@@ -427,14 +445,12 @@ def table_verdicts(tables: dict, job: Job, pin: str, fresh: dict, aged: dict, sw
             except ValueError:
                 found.append(f"{job.cell} {pin} to Y: the {label} table has no entry at {AUDIT_SLEW} ns, {AUDIT_LOAD} pF")
                 continue
-            # The audit runs its point with the present window, which the smallest slew of a table
-            # always has, so a table entry made with another window is no longer comparable
+            # The audit's fresh and nominal points run with the windows the table recorded there
+            used = job.windows.get("fresh" if label == "fresh" else NOMINAL, {})
             side = arc["sides"]["cell_rise"][i][j]
-            recorded = content.get("windows", {}).get(f"{pin} {side} {AUDIT_SLEW} {AUDIT_LOAD}")
-            present = characterise.present_window(AUDIT_SLEW, AUDIT_LOAD, swing)
-            if recorded is not None and any(abs(each - present) > 1e-9 * present for each in recorded):
+            if used.get((pin, side)) != table_windows(content, job.kind, limits).get((pin, side)):
                 found.append(f"{job.cell} {pin} to Y: the {label} table's entry at {AUDIT_SLEW} ns, {AUDIT_LOAD} pF"
-                             f" was made with windows of {recorded} ns, not the present {present:.6g} ns")
+                             f" was made with other windows than the audit ran")
                 continue
             for edge in ("rise", "fall"):
                 value = arc[f"cell_{edge}"][i][j]

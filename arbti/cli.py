@@ -772,7 +772,11 @@ def run_audit(arguments) -> int:
         netlists = {audit.NOMINAL: cells.netlist_path(f"{corner['name']}_{profile.suffix}", cell)}
         for label, each in duty_profiles.items():
             netlists[label] = write_netlists(cell, corner, each, parameters)[1]
-        jobs.append(audit.Job(cell, kind, flavour, corner, netlists, cells.netlist_path(corner["name"], cell)))
+        job = audit.Job(cell, kind, flavour, corner, netlists, cells.netlist_path(corner["name"], cell))
+        if tables is not None:
+            job.windows = {"fresh": audit.table_windows(tables[(cell, "fresh")], kind, limits),
+                           audit.NOMINAL: audit.table_windows(tables[(cell, "aged")], kind, limits)}
+        jobs.append(job)
 
     report = audit.audit(jobs, fitted, profiles, limits, arguments.jobs, tables)
     files.replace_text(report_path, json.dumps(report, indent=1))

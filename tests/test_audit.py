@@ -1,9 +1,11 @@
+import dataclasses
 from fractions import Fraction
 from pathlib import Path
 
 import pytest
 
 from arbti import audit, characterise, cells
+from test_characterise import LIMITS
 
 PROFILES = audit.PROFILES
 CONSTANTS = audit.read_toml(audit.SETS / "rd-predictive.toml")["constants"]
@@ -157,11 +159,11 @@ def test_the_first_order_prediction_by_hand():
 
 # Tables
 
-SWING = 0.6
-PRESENT = characterise.present_window(audit.AUDIT_SLEW, audit.AUDIT_LOAD, SWING)
+PRESENT = characterise.present_window(audit.AUDIT_SLEW, audit.AUDIT_LOAD, LIMITS["upper_rise"] - LIMITS["lower_rise"])
+SHORT = (1.026474, 1.839237)
 
 
-def table(value, windows=(PRESENT, PRESENT)):
+def table(value, windows=SHORT):
     sides = [["-", "-"], ["-", "-"]]
     return {"arcs": [{"related_pin": "A", "index_1": [audit.AUDIT_SLEW, 0.1], "index_2": [0.01, audit.AUDIT_LOAD],
                       "cell_rise": [[0.1, value], [0.2, 0.3]], "cell_fall": [[0.1, 0.05], [0.2, 0.3]],
@@ -169,21 +171,47 @@ def table(value, windows=(PRESENT, PRESENT)):
             "windows": {f"A - {audit.AUDIT_SLEW} {audit.AUDIT_LOAD}": list(windows)}}
 
 
-def test_a_table_that_differs_from_the_audit_fails():
+def audited(tables):
     job = audit.Job("arbti_inv_01v8", "inv", "01v8", {}, {}, Path("fresh.sp"))
+    job.windows = {"fresh": audit.table_windows(tables[("arbti_inv_01v8", "fresh")], "inv", LIMITS),
+                   audit.NOMINAL: audit.table_windows(tables[("arbti_inv_01v8", "aged")], "inv", LIMITS)}
+    return job
+
+
+def test_a_table_that_differs_from_the_audit_fails():
     tables = {("arbti_inv_01v8", "fresh"): table(0.0600), ("arbti_inv_01v8", "aged"): table(0.0745)}
+    job = audited(tables)
     measured = ({"rise": 0.0600, "fall": 0.05}, {"rise": 0.0745, "fall": 0.05})
-    assert audit.table_verdicts(tables, job, "A", *measured, SWING) == []
+    assert audit.table_verdicts(tables, job, "A", *measured, LIMITS) == []
     tables[("arbti_inv_01v8", "aged")] = table(0.0746)
-    assert audit.table_verdicts(tables, job, "A", *measured, SWING)[0].startswith(
+    assert audit.table_verdicts(tables, job, "A", *measured, LIMITS)[0].startswith(
         "arbti_inv_01v8 A to Y rise: the aged table")
     del tables[("arbti_inv_01v8", "fresh")]
-    assert "no fresh table" in audit.table_verdicts(tables, job, "A", *measured, SWING)[0]
+    assert "no fresh table" in audit.table_verdicts(tables, job, "A", *measured, LIMITS)[0]
 
 
-def test_a_table_entry_made_with_another_window_cannot_be_audited():
-    job = audit.Job("arbti_inv_01v8", "inv", "01v8", {}, {}, Path("fresh.sp"))
-    tables = {("arbti_inv_01v8", "fresh"): table(0.0600, (PRESENT, 0.8)), ("arbti_inv_01v8", "aged"): table(0.0745)}
+def test_the_audit_runs_each_table_entry_with_its_recorded_windows():
+    tables = {("arbti_inv_01v8", "fresh"): table(0.0600), ("arbti_inv_01v8", "aged"): table(0.0745, (1.1, 2.2))}
+    job = audited(tables)
+    assert job.windows["fresh"] == {("A", "-"): SHORT} and job.windows[audit.NOMINAL] == {("A", "-"): (1.1, 2.2)}
+    sweeps = dict((sweep.name.rsplit("/", 1)[1], sweep) for sweep, _ in audit.sweeps_of(
+        dataclasses.replace(job, corner={"name": "tt_025C_1v80", "vdd": 1.8, "process": "tt", "temperature": 25.0},
+                            netlists={audit.NOMINAL: Path("aged.sp")}, shifts={"mp_a": 0.165}), LIMITS))
+    fresh = sweeps["fresh"].points[0].block
+    times = characterise.window(audit.AUDIT_SLEW, audit.AUDIT_LOAD, LIMITS["upper_rise"] - LIMITS["lower_rise"], SHORT)
+    assert f"td={times['t2']:.7g}" in fresh
+
+
+def test_a_table_from_before_windows_were_recorded_gives_the_present_window():
+    content = table(0.06)
+    del content["windows"]
+    assert audit.table_windows(content, "inv", LIMITS) == {("A", "-"): (PRESENT, PRESENT)}
+
+
+def test_a_table_entry_made_with_other_windows_than_the_audit_ran_cannot_be_audited():
+    tables = {("arbti_inv_01v8", "fresh"): table(0.0600), ("arbti_inv_01v8", "aged"): table(0.0745)}
+    job = audited(tables)
+    job.windows["fresh"] = {("A", "-"): (PRESENT, PRESENT)}
     measured = ({"rise": 0.0600, "fall": 0.05}, {"rise": 0.0745, "fall": 0.05})
-    found = audit.table_verdicts(tables, job, "A", *measured, SWING)
-    assert len(found) == 1 and "fresh table's entry" in found[0] and "not the present" in found[0]
+    found = audit.table_verdicts(tables, job, "A", *measured, LIMITS)
+    assert len(found) == 1 and "fresh table's entry" in found[0] and "other windows" in found[0]
