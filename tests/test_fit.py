@@ -215,6 +215,12 @@ def test_missing_sample_file_fails(tmp_path):
     ("0.7151,", ",", "lacks its rise_delvto"),
     ("heldout,0", "held,0", "unknown sample set"),
     (",fall_delvto", "", "lacks the column"),
+    ("3.12345", "3.1234x", "column window_rise holds '3.1234x', not a number"),
+    ("7.65432", "-7.65432", "column window_fall must be finite and positive"),
+    ("9.87654", "", "column window_rise must be finite and positive"),
+    (",window_fall", "", "lacks the column"),
+    ("0.4604", "", "column rise_aged_transition must be finite and positive"),
+    (",fall_aged_transition", "", "18 fields, the header 17"),
 ])
 def test_garbled_sample_file_fails(tmp_path, old, new, message):
     text = (CASES / "samples.csv").read_text()

@@ -300,23 +300,6 @@ def test_windows_and_transitions_read_back(tmp_path):
     assert list(fit.read_samples(path)["window_fall"]) == [2.45678, 7.65432, 4.32198]
 
 
-@pytest.mark.parametrize("old, new, message", [
-    ("3.12345", "3.1234x", "column window_rise holds '3.1234x', not a number"),
-    ("7.65432", "-7.65432", "column window_fall must be finite and positive"),
-    ("9.87654", "", "column window_rise must be finite and positive"),
-    (",window_fall", "", "lacks the column"),
-    ("0.4604", "", "column rise_aged_transition must be finite and positive"),
-    (",fall_aged_transition", "", "18 fields, the header 17"),
-])
-def test_a_garbled_window_or_transition_fails(tmp_path, old, new, message):
-    text = (CASES / "samples.csv").read_text()
-    assert old in text
-    path = tmp_path / "samples.csv"
-    path.write_text(text.replace(old, new, 1))
-    with pytest.raises(fit.FitError, match=message):
-        fit.read_samples(path)
-
-
 # One sample in ngspice
 
 def test_a_sized_window_gives_the_delays_of_the_present_one(tmp_path, monkeypatch):
