@@ -7,6 +7,7 @@ from liberty.parser import parse_liberty
 
 from arbti import cells, characterise, cli, config, kit, liberty, table
 from arbti.characterise import CellJob, Variant
+from test_cli import build  # noqa: F401  the output folders of a test's own
 
 KIT_TT = "sky130_fd_sc_hd__tt_025C_1v80.lib"
 VDD = 1.8
@@ -254,13 +255,8 @@ def test_a_geometric_axis_needs_positive_ends_and_two_points(first, last, count)
 # characterise checks every named kit cell before it touches an output
 
 @pytest.fixture
-def planted(tmp_path, monkeypatch):
+def planted(build, monkeypatch):
     """A report, a table and a library of an earlier run in the test's folders; no simulation."""
-    monkeypatch.setattr(cli, "LIBRARIES", tmp_path / "lib")
-    monkeypatch.setattr(cli, "REPORTS", tmp_path / "reports")
-    monkeypatch.setattr(characterise, "TABLES", tmp_path / "tables")
-    monkeypatch.setattr(cells, "NETLISTS", tmp_path / "netlists")
-
     def no_simulation(*arguments, **named):
         raise AssertionError("simulated before every cell was checked")
 
@@ -277,7 +273,7 @@ def planted(tmp_path, monkeypatch):
     found[0].write_text(json.dumps({"corner": "tt_025C_1v80", "profile": "ten-year-105C", "parameter_set": "planted",
                                     "cells": [], "misses": {}, "between": {}, "tables": {}, "libraries": [],
                                     "runs": {}}))
-    return tmp_path
+    return build
 
 
 @pytest.mark.parametrize("bad, message", [
