@@ -10,7 +10,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import audit, cells, characterise, config, derate, files, fit, kit, liberty, mapping, nbti, offgrid, paths, pending, spice, sta
+from . import audit, cells, characterise, config, configs, derate, files, fit, kit, liberty, mapping, nbti, offgrid, paths, pending, spice, sta
 
 ROOT = Path(__file__).resolve().parent.parent
 REPORTS = ROOT / "build" / "reports"
@@ -1044,6 +1044,30 @@ def run_shift(arguments) -> int:
     return 0
 
 
+def run_configs(arguments) -> int:
+    profile = nbti.load_profile(arguments.profile)
+    corners = arguments.corners.split()
+    names = names_of(arguments.cells, "--cells", "cell", DEFAULT_CELLS)
+    for name in corners:
+        config.corner(name)
+    for cell in names:
+        family(cell)
+    missing = [path for path in arguments.configurations if not Path(path).is_file()]
+    if missing:
+        raise configs.ConfigurationError(f"{', '.join(missing)} missing")
+    problems = [line for path in arguments.configurations
+                for line in configs.check(Path(path), corners, names, profile.suffix)]
+    for line in problems:
+        print(line, file=sys.stderr)
+    if problems:
+        print(f"configs: {len(problems)} name(s) that this run does not build; signoff would fail on them",
+              file=sys.stderr)
+        return 1
+    print(f"configs: {len(arguments.configurations)} configuration(s) name only what a run of"
+          f" {', '.join(corners)} builds")
+    return 0
+
+
 def run_pending(arguments) -> int:
     rows = pending.read()
     print(f"signoff/pending: {len(rows)} open row(s)")
@@ -1101,6 +1125,14 @@ def main(argv: list[str] | None = None) -> int:
     offgrid_step.add_argument("--tables", default=None, help="the table folder to look up (default build/tables)")
     offgrid_step.add_argument("--name", default="now", help="a word naming the tables in the report's file name")
 
+    configs_step = commands.add_parser("configs", help="hold signoff configurations to what a run builds")
+    configs_step.add_argument("--profile", default="ten-year-105C")
+    configs_step.add_argument("--corners", required=True, help="the corners the run was given, separated by spaces")
+    configs_step.add_argument("--cells", default=None, help="comma-separated cells of the run (default the own"
+                              " and kit cells)")
+    configs_step.add_argument("configurations", nargs="+", help="signoff configurations")
+    configs_step.set_defaults(run=run_configs)
+
     step = commands.add_parser("pending", help="print signoff/pending; fail on an accuracy gate")
     step.set_defaults(run=run_pending)
 
@@ -1127,7 +1159,8 @@ def main(argv: list[str] | None = None) -> int:
     except (spice.SpiceError, config.ConfigError, nbti.NbtiError, liberty.LibertyError,
             characterise.CharacteriseError, cells.CellError, pending.PendingError, fit.FitError,
             mapping.MappingError, derate.DerateError, paths.PathError, sta.StaError, kit.KitError,
-            audit.AuditError, offgrid.OffgridError, files.FolderError, UsageError) as error:
+            audit.AuditError, offgrid.OffgridError, files.FolderError, configs.ConfigurationError,
+            UsageError) as error:
         print(f"arbti {arguments.command}: {error}", file=sys.stderr)
         return 2
     except BrokenPipeError:

@@ -13,6 +13,7 @@ SUFFIX = re.compile(r"[a-z0-9]+")
 
 # Temperature range of the device models in °C. Anything made outside it is model extrapolation.
 MODEL_TEMPERATURE = (-40.0, 125.0)
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 ABSOLUTE_ZERO = -273.15
 
 
@@ -98,17 +99,38 @@ def supply_word(vdd: float) -> str:
     return f"{hundredths // 100}v{hundredths % 100:02d}"
 
 
+def temperature_word(celsius: float) -> str:
+    """A temperature as a corner name writes it: 25 °C is 025C, −40 °C is n40C."""
+    degrees = round(celsius)
+    if degrees < 0:
+        return f"n{-degrees:02d}C"
+    return f"{degrees:03d}C"
+
+
 def corners(path: Path = DATA / "corners.toml") -> dict[str, dict]:
     table = load_toml(path)
     for name, corner in table.items():
         where = f"{path}: [{name}]"
-        require(corner, "process", where, str)
+        process = require(corner, "process", where, str)
         corner["temperature"] = temperature(require(corner, "temperature", where), where)
         require(corner, "supply", where, str)
         require(corner, "vdd", where)
         require(corner, "kit_liberty", where, str)
+        if process not in PROCESSES:
+            raise ConfigError(f"{where}: process '{process}' is none of {', '.join(PROCESSES)}")
+
+        # The name is process, temperature and Vdd, so a library's name cannot hide another corner
+        words = name.split("_")
+        if words[0] != process:
+            raise ConfigError(f"{where}: the name must start with {process}_, its process")
+        if len(words) < 2 or words[1] != temperature_word(corner["temperature"]):
+            raise ConfigError(f"{where}: the name must hold _{temperature_word(corner['temperature'])}_,"
+                              " its temperature")
         if not name.endswith("_" + supply_word(corner["vdd"])):
             raise ConfigError(f"{where}: the name must end in _{supply_word(corner['vdd'])}, its Vdd")
+        if not corner["kit_liberty"].split("__")[-1].startswith(f"{process}_"):
+            raise ConfigError(f"{where}: kit_liberty {corner['kit_liberty']} is not a library of process"
+                              f" {process}")
         corner["vdd"] = float(corner["vdd"])
         corner["name"] = name
     return table

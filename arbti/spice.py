@@ -27,6 +27,11 @@ BUILD = ROOT / "build"
 MARKER = "arbti_point"
 DONE = "arbti_done"
 
+# The kit's own ngspice settings (libs.tech/combined/spinit), which signoff simulates under too.
+# They must be set before a deck is read: ng_nomodcheck keeps BSIM4 from clamping the ff pshort
+# bins' A2 to 1, which moved a rising delay of the 01v8 NAND2 at ff_n40C_1v95 by 6 %.
+KIT_SETTINGS = "set ngbehavior=hsa\nset ng_nomodcheck"
+
 
 class SpiceError(RuntimeError):
     """A deck, a point or ngspice itself failed; the message carries ngspice's words."""
@@ -243,7 +248,7 @@ def _location_free(text: str) -> str:
 def point_key(header: str, block: str, files: str) -> str:
     """Key of one point: deck text, the digest of every file it reaches, the simulator."""
     digest = hashlib.sha256()
-    for part in (_location_free(header), _location_free(block), files, ngspice_banner()):
+    for part in (KIT_SETTINGS, _location_free(header), _location_free(block), files, ngspice_banner()):
         digest.update(part.encode())
         digest.update(b"\0")
     return digest.hexdigest()
@@ -434,7 +439,7 @@ class Session:
         # -n keeps a user's or the run folder's .spiceinit from changing a result behind the key.
         # ngspice has a session of its own, because a Ctrl-C that reached it would cut the current
         # point and go on with the next; we kill it ourselves when the run stops.
-        self.process = subprocess.Popen([command, "-n", "-p", self.deck.name], cwd=folder, env=environment,
+        self.process = subprocess.Popen([command, "-n", "-p"], cwd=folder, env=environment,
                                         stdin=subprocess.PIPE, stdout=subprocess.PIPE,
                                         stderr=subprocess.STDOUT, text=True, bufsize=1,
                                         start_new_session=True)
@@ -443,8 +448,9 @@ class Session:
                 check_stop()
                 _live.add(self)
             # BSIM4 evaluates devices on two OpenMP threads unless num_threads says otherwise, and
-            # ngspice reads it at the first analysis, so it is set before any point runs.
-            self._exchange("set noaskquit\nset num_threads=1")
+            # ngspice reads it at the first analysis, so it is set before any point runs. The kit's
+            # settings take effect only on a deck read after them, so the deck is sourced here.
+            self._exchange(f"{KIT_SETTINGS}\nset noaskquit\nset num_threads=1\nsource {self.deck.name}")
         except BaseException:
             self.kill()
             self.release()

@@ -36,6 +36,15 @@ limit of one, the fresh and aged variants share one process and load the models 
 Each session sets ngspice's ``num_threads`` to 1 before its first analysis, because BSIM4 otherwise
 evaluates devices on two OpenMP threads, and ``OMP_NUM_THREADS`` does not change that.
 
+Every session also runs under the kit's own ngspice settings from ``libs.tech/combined/spinit``,
+``ngbehavior=hsa`` and ``ng_nomodcheck``, which ``signoff`` simulates under too. ngspice reads them
+only before a deck, so a session starts empty, sets them and then sources its deck, and the point
+key holds them. Without ``ng_nomodcheck`` BSIM4 clamps the ``A2`` of the ff PMOS bins to 1, and the
+rising delay of the ``01v8`` NAND2 at ``ff_n40C_1v95`` (slew 23 ps, 29 fF) came out 179.5 ps
+against the 169.2 ps of the kit's settings, a 6 % miss in ``signoff``'s arcs check. At tt the two
+agreed to the last digit printed. ``test_a_point_runs_under_the_kit_settings`` runs that point
+through a session and through batch ngspice with the kit's spinit as ``.spiceinit``.
+
 Each point is one transient with two edges. The switching input rises, the output settles, then
 the input falls and the output settles again. The ramp runs from rail to rail in the index slew
 over 0.6, since the index is the 20 % to 80 % time and ``slew_derate_from_library`` is 1. It is
@@ -132,10 +141,26 @@ Corners and supplies
 
 ``--corner`` names a process and temperature. Each cell runs at the corner of that process and
 temperature for its flavour's supply class, so ``tt_025C_1v80`` puts the ``g5v0d10v5`` cells at
-``tt_025C_3v30``. ``data/corners.toml`` holds one corner per supply class, and a corner whose
-name does not end in its own Vdd is refused. Units and thresholds come from the kit's
-sky130_fd_sc_hd Liberty of the same process and temperature for both supplies, and the 3.3 V
+``tt_025C_3v30``. ``data/corners.toml`` holds one corner per supply class. A corner's name is its
+process, its temperature and its Vdd (``ff_n40C_1v95``), and a name that disagrees with any of
+them is refused, as is a ``kit_liberty`` of another process. Units and thresholds come from the
+kit's sky130_fd_sc_hd Liberty of the same process and temperature for both supplies, and the 3.3 V
 Liberty says so in a comment at its top.
+
+The main job builds tt alone, or every cell at tt, ss and ff with ``make derates CORNERS=all``.
+An aged netlist at ss or ff carries the shift of that corner's PMOS, whose \|V_th\| at the stress
+temperature stands beside each shift in the netlist, and ``doc/nbti.rst`` works the ``01v8`` shift
+at ss out by hand. Each corner's SDC stands in ``build/sdc/<corner>/`` and names that corner's
+library, so a derate at ss never touches the tt one.
+
+CI builds a fixed sample of the ss and ff corners, the three ``01v8`` cells fresh and aged and the
+kit's ``inv_2`` fresh (``make sample``), and signs it off with ``signoff/arbti_corners_ci.toml``
+and ``kitcells_corners_ci.toml``. Before any ``signoff run``, ``python -m arbti configs`` holds
+each configuration to what its run built: every corner and library it names, the process, Vdd and
+temperature of each corner as ``data/corners.toml`` has them, every cell in a library of every
+corner, and the netlists it simulates. The CI configurations judge a build of the sample. After a
+main job with all corners the kit library at ss holds six cells, and ``kitcells_corners_ci.toml``
+names one of them.
 
 Kit cells
 ---------

@@ -8,7 +8,8 @@ more (D1 to D5), a review of the built first cells found eleven (C1 to C11), and
 the fit, the twelve cells and the cost repair found five (B1 to B5). A review of Release 2 found eleven faults in
 how the commands treat a user's files (F1 to F11), and a review of the Release 3 and later work
 items found five (E1 to E5). A review of the settle windows and the fourth repairs found five
-(G1 to G5), and a review of the cost repair and the chain nine more (J1 to J9).
+(G1 to G5), and a review of the cost repair and the chain nine more (J1 to J9). The first sign-off
+of the ss and ff corners found one (K1).
 This table keeps
 every finding with the part of the project that answers it. Where that part is not built yet, the
 row names the part that will cover it, and ``signoff/pending`` holds it.
@@ -646,3 +647,27 @@ folders and cells. Each is a test that failed before its fix.
      - ``tests/test_figures.py``: ``test_figures_match_a_second_simulation`` (built),
        ``test_a_doubled_capacitance_fails``, ``test_swapped_leakage_states_fail``,
        ``test_rise_power_with_the_load_energy_added_back_fails``.
+
+The ss and ff corners
+---------------------
+
+The first ``signoff run`` of the CI sample at ss and ff found one case. It is a test that failed
+before its fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 30 28
+
+   * - case
+     - failing case
+     - fix
+     - covered by
+   * - K1
+     - At ``ff_n40C_1v95`` the arcs check failed six items of the ``01v8`` cells, all of them rising
+       outputs. The NAND2's B to Y rise at 23 ps and 29 fF read 179.5 ps in our table and 169.2 ps
+       in ``signoff``'s run, while ss and tt agreed. Our sessions ran without the kit's spinit, so
+       BSIM4 clamped the ``A2`` of the ff PMOS bins to 1.
+     - Every session sets the kit's ``ngbehavior=hsa`` and ``ng_nomodcheck`` and then sources its
+       deck, and the point key holds them. The crosscheck's batch testbench reads the same settings.
+       All 233 arcs items of ``arbti_corners_ci.toml`` then passed.
+     - ``tests/test_spice.py``: ``test_a_point_runs_under_the_kit_settings``.

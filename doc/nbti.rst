@@ -211,6 +211,29 @@ static ΔV_th at ω = 1 (V)              1.057690        1.661027        0.90085
 The design review found about 165 mV for ``01v8`` and about 254 mV for ``g5v0d10v5`` at 3.3 V.
 Our 165.0 mV and 254.4 mV agree with both.
 
+At the ss corner
+~~~~~~~~~~~~~~~~
+
+An ss library ages by the ss device, so the shift of its aged netlists takes the \|V_th\| of the ss
+PMOS at the stress temperature. The profile, the stress supply and t_ox stay as at tt, and so do
+C, √(C t) and 1 − β_t. For ``01v8`` under ``rd-predictive``:
+
+=====================================  ==============  ==============
+quantity                               tt              ss
+=====================================  ==============  ==============
+\|V_th\| from ngspice at 105 °C (V)    0.5516848       0.6053859
+overdrive V_gs − \|V_th\| (V)          1.248315        1.194614
+E_ox (V/nm)                            0.2951100       0.2824147
+exp(2 E_ox / E0)                       5.823204        5.398158
+K_v (V³ s^(−1/2))                      1.558922e-05    1.382965e-05
+bracket (V³)                           4.495295e-03    3.987908e-03
+**ΔV_th (V)**                          **0.1650388**   **0.1585800**
+share of the overdrive                 13.2 %          13.3 %
+=====================================  ==============  ==============
+
+The two shifts lie 4 % apart, so a netlist at ss that carried the tt \|V_th\| would miss the test
+by four orders of magnitude more than its tolerance of 1e-6.
+
 Under ``rd-predictive`` each shift is a small share of its overdrive: 13.2 % for ``01v8``,
 13.3 % for ``01v8_lvt``, 13.4 % for ``01v8_hvt`` and 10.0 % for ``g5v0d10v5``. The cells report
 names any flavour at 40 % or more, where the first-order delay relation no longer holds.

@@ -100,21 +100,62 @@ def test_a_sibling_that_is_missing_or_twice_fails(monkeypatch):
         config.corner_for("tt_025C_1v80", "5v0")
 
 
+def corner_file(path, name, process, temperature, vdd, kit="sky130_fd_sc_hd__tt_025C_1v80.lib"):
+    path.write_text(f'[{name}]\nprocess = "{process}"\ntemperature = {temperature}\nsupply = "5v0"\n'
+                    f'vdd = {vdd}\nkit_liberty = "{kit}"\n')
+    return path
+
+
 @pytest.mark.parametrize("name, vdd, good", [
     ("tt_025C_3v30", 3.3, True),
     ("tt_025C_1v80", 3.3, False),
     ("tt_025C_3v30", 3.29, False),
-    ("ss_100C_1v60", 1.6, True),
+    ("tt_025C_1v60", 1.6, True),
 ])
 def test_a_corner_name_carries_its_vdd(tmp_path, name, vdd, good):
-    path = tmp_path / "corners.toml"
-    path.write_text(f'[{name}]\nprocess = "tt"\ntemperature = 25.0\nsupply = "5v0"\nvdd = {vdd}\n'
-                    f'kit_liberty = "sky130_fd_sc_hd__tt_025C_1v80.lib"\n')
+    path = corner_file(tmp_path / "corners.toml", name, "tt", 25.0, vdd)
     if good:
         assert config.corners(path)[name]["vdd"] == vdd
     else:
         with pytest.raises(config.ConfigError, match="must end in"):
             config.corners(path)
+
+
+@pytest.mark.parametrize("name, process, temperature, message", [
+    ("ss_100C_1v60", "ff", 100.0, "must start with ff_, its process"),
+    ("ff_n40C_1v60", "ss", -40.0, "must start with ss_, its process"),
+    ("ss_100C_1v60", "ss", 25.0, "must hold _025C_, its temperature"),
+    ("ff_n40C_1v60", "ff", 40.0, "must hold _040C_, its temperature"),
+    ("ss_100C_1v60", "nokit", 100.0, "process 'nokit' is none of tt, ss, ff"),
+])
+def test_a_corner_whose_name_and_process_disagree_fails(tmp_path, name, process, temperature, message):
+    kit = f"sky130_fd_sc_hd__{name.split('_')[0]}_100C_1v60.lib"
+    path = corner_file(tmp_path / "corners.toml", name, process, temperature, 1.6, kit)
+    with pytest.raises(config.ConfigError, match=message):
+        config.corners(path)
+
+
+@pytest.mark.parametrize("process, kit, good", [
+    ("ss", "sky130_fd_sc_hd__ss_100C_1v60.lib", True),
+    ("ss", "sky130_fd_sc_hd__ff_n40C_1v95.lib", False),
+    ("ff", "sky130_fd_sc_hd__ff_n40C_1v95.lib", True),
+    ("ff", "sky130_fd_sc_hd__ss_100C_1v60.lib", False),
+])
+def test_a_corner_takes_units_from_a_kit_library_of_its_process(tmp_path, process, kit, good):
+    temperature = {"ss": 100.0, "ff": -40.0}[process]
+    name = f"{process}_{config.temperature_word(temperature)}_1v60"
+    path = corner_file(tmp_path / "corners.toml", name, process, temperature, 1.6, kit)
+    if good:
+        assert config.corners(path)[name]["kit_liberty"] == kit
+    else:
+        with pytest.raises(config.ConfigError, match=f"is not a library of process {process}"):
+            config.corners(path)
+
+
+@pytest.mark.parametrize("celsius, word", [(25.0, "025C"), (100.0, "100C"), (-40.0, "n40C"), (-5.0, "n05C"),
+                                           (0.0, "000C"), (150.0, "150C")])
+def test_temperature_word(celsius, word):
+    assert config.temperature_word(celsius) == word
 
 
 def test_suffix_that_names_a_fresh_corner_fails(monkeypatch):

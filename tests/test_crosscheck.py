@@ -66,10 +66,12 @@ def run_batch(folder: Path) -> tuple[int, str, int]:
     process had at any poll while it ran."""
     log = folder / "tb.log"
     most = 0
+    # Batch mode reads a deck before any command, so the kit's settings come in the folder's .spiceinit
+    (folder / ".spiceinit").write_text(spice.KIT_SETTINGS + "\n")
     with open(log, "w") as output:
-        run = subprocess.Popen([spice.ngspice_command(), "-n", "-b", "tb.sp"], cwd=folder, stdout=output,
+        run = subprocess.Popen([spice.ngspice_command(), "-b", "tb.sp"], cwd=folder, stdout=output,
                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
-                               env={**os.environ, "OMP_NUM_THREADS": "1"})
+                               env={**os.environ, "OMP_NUM_THREADS": "1", "HOME": str(folder)})
         try:
             for _ in range(BATCH_POLLS):
                 try:

@@ -58,6 +58,32 @@ def test_hand_calculation(flavour, index):
     assert result.volts == pytest.approx(hand["shift"][index], rel=1e-6)
 
 
+# doc/nbti.rst, hand calculation at ss: the ss PMOS |Vth| at 105 °C, the rest as at tt
+HAND_SS_01V8 = dict(vth=0.6053859, E_ox=0.2824147, Kv=1.382965e-05, bracket=3.987908e-03, shift=0.1585800)
+
+
+def test_hand_calculation_at_ss():
+    result = nbti.device_shift("01v8", "ss", PROFILE, "rd-predictive", pin="A")
+    assert result.vth == pytest.approx(HAND_SS_01V8["vth"], rel=1e-6)
+    for key in ("E_ox", "Kv", "bracket"):
+        assert result.terms[key] == pytest.approx(HAND_SS_01V8[key], rel=1e-6)
+    assert result.volts == pytest.approx(HAND_SS_01V8["shift"], rel=1e-6)
+    assert result.volts != pytest.approx(HAND["01v8"]["shift"][0], rel=1e-3)
+
+
+def test_the_aged_netlist_at_ss_carries_the_ss_shift(tmp_path, monkeypatch):
+    from arbti import cells, cli
+    monkeypatch.setattr(cells, "NETLISTS", tmp_path / "netlists")
+    corner = config.corner("ss_100C_1v60")
+    profile = nbti.load_profile(PROFILE)
+    parameters = nbti.load_parameter_set("rd-predictive", n="1/6")
+    _, aged, shifts = cli.write_netlists("arbti_inv_01v8", corner, profile, parameters)
+    text = aged.read_text()
+    written = float(re.search(r"^\.param dvth_mp_a = (\S+)", text, re.MULTILINE).group(1))
+    assert written == pytest.approx(HAND_SS_01V8["shift"], rel=1e-6)
+    assert "|Vth| 0.6053859 V" in text
+
+
 def test_matched_set_meets_predictive_at_its_point():
     first = nbti.device_shift("01v8", "tt", PROFILE, "rd-predictive")
     second = nbti.device_shift("01v8", "tt", PROFILE, "rd-h-matched")

@@ -1,6 +1,9 @@
 import json
 import math
+import os
+import re
 import shutil
+import subprocess
 import threading
 import time
 from pathlib import Path
@@ -320,6 +323,44 @@ def test_a_user_spiceinit_does_not_move_a_number(tmp_path, monkeypatch):
         values[label] = nbti.pmos_threshold("01v8", "tt", 105.0, 1.8)
     assert values["gmin"].vth == values["clean"].vth
     assert values["gmin"].key == values["clean"].key
+
+
+def kit_delay_by_batch(folder: Path, deck: str, spiceinit: str | None) -> float:
+    """The NAND2 case's delay from ngspice in batch mode, reading `spiceinit` as .spiceinit when given."""
+    folder.mkdir()
+    lines = "".join(f".{line}\n" for line in MEASURE.splitlines())
+    (folder / "tb.sp").write_text(deck + lines + ".end\n")
+    command = [spice.ngspice_command(), "-b", "tb.sp"]
+    if spiceinit is None:
+        command.insert(1, "-n")
+    else:
+        (folder / ".spiceinit").write_text(spiceinit)
+    done = subprocess.run(command, cwd=folder, capture_output=True, text=True, stdin=subprocess.DEVNULL,
+                          env={**os.environ, "OMP_NUM_THREADS": "1", "HOME": str(folder)})
+    found = re.search(r"^tdelay\s*=\s*(\S+)", done.stdout, re.MULTILINE)
+    assert done.returncode == 0 and found, done.stdout + done.stderr
+    return float(found.group(1))
+
+
+MEASURE = ("tran 1p 3n\n"
+           "meas tran tdelay trig v(b) val=0.975 fall=1 targ v(y) val=0.975 rise=1\n")
+
+
+def test_a_point_runs_under_the_kit_settings(tmp_path, monkeypatch):
+    # The kit's spinit as a run folder's .spiceinit is the second simulation. Without its settings
+    # ngspice clamps the ff pshort bin's A2 and this delay came out 6 % slower.
+    folder = CASES / "nand2_ff"
+    monkeypatch.setenv("ARBTI_CACHE", str(tmp_path / "cache"))
+    header = spice.render(str(folder / "deck.sp"), models=spice.models_path(), netlist=folder / "netlist.sp")
+    block = MEASURE + "print tdelay\nrusage trantime\ndestroy all\n"
+    sweep = spice.Sweep("tests/spice/kit-settings", header, [spice.Point("p0", block, ["tdelay"])])
+    ours = spice.simulate([sweep], workers=1)[sweep.name].values["p0"]["tdelay"]
+
+    spinit = (spice.pdk_root() / "sky130A" / "libs.tech" / "combined" / "spinit").read_text()
+    kit = kit_delay_by_batch(tmp_path / "kit", header, spinit)
+    bare = kit_delay_by_batch(tmp_path / "bare", header, None)
+    assert ours == pytest.approx(kit, rel=1e-4)
+    assert abs(bare / kit - 1) > 0.02
 
 
 def fake_ngspice(folder: Path, banner: str) -> Path:

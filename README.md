@@ -11,7 +11,8 @@ comments which inputs produced its shifts.
 | command | what it does |
 |---|---|
 | `make derates` | the main job on the default profile `ten-year-105C`: fresh and aged tables and Liberty of the twelve own cells at tt (`tt_025C_1v80`, and `tt_025C_3v30` for `g5v0d10v5`) and fresh ones of six kit cells, the SDC of late derates per library, the alpha-power fit that the planted faults' audit reads, then `signoff run` of `signoff/arbti.toml`, `arbti_hv.toml` and `kitcells.toml` and the pending list |
-| `make check` | the tests, the alpha-power fit with its held-out proof, the same characterisation and derates, OpenSTA reading each SDC, the single-inverter paths and the six-cell chain (aged Liberty, and fresh Liberty plus SDC, against the transistor chain, with and without met1 wires from a SPEF, its SDF written and read back), the derate cross-check, the Yosys mapping of `tests/cases/small_design.v` with every written Liberty, the ageing audit, the `signoff run` of each configuration with its planted faults, and the pending list; `.ci/run` calls it |
+| `make derates CORNERS=all` | the same at tt, `ss_100C_1v60` and `ff_n40C_1v95` (`ss_100C_3v00` and `ff_n40C_3v60` for `g5v0d10v5`), each aged library aged by its own corner's device, signed off also by `arbti_corners.toml`, `arbti_hv_corners.toml` and `kitcells_corners.toml` |
+| `make check` | the tests, the alpha-power fit with its held-out proof, the tt characterisation and derates, CI's fixed sample at ss and ff (the three `01v8` cells fresh and aged and the kit's `inv_2`), OpenSTA reading each SDC, the single-inverter paths and the six-cell chain (aged Liberty, and fresh Liberty plus SDC, against the transistor chain, with and without met1 wires from a SPEF, its SDF written and read back), the derate cross-check, the Yosys mapping of `tests/cases/small_design.v` with every written tt Liberty, the ageing audit, the `signoff run` of each tt configuration with its planted faults and of `arbti_corners_ci.toml` and `kitcells_corners_ci.toml`, and the pending list; `.ci/run` calls it |
 
 Both make the venv `build/venv` on first use, with the pinned Python packages and arbti itself
 installed in editable mode, so that `build/venv/bin/python -m arbti` finds the project's `data/`,
@@ -44,7 +45,7 @@ each of them at that version.
 | `spice/cells/`, `spice/decks/` | cell templates and deck templates |
 | `sta/`, `synth/` | OpenSTA Tcl (reading the SDC, the slow-input guard, the chain's timing) and the Yosys mapping script |
 | `data/` | flavours, corners, NBTI parameter sets and mission profiles |
-| `signoff/` | `signoff` configurations (`arbti.toml` for the nine 1.8 V cells, `arbti_hv.toml` for the three g5v0d10v5 cells, `kitcells.toml` for the six kit cells against the kit's tables) and the pending list |
+| `signoff/` | `signoff` configurations (`arbti.toml` for the nine 1.8 V cells, `arbti_hv.toml` for the three g5v0d10v5 cells, `kitcells.toml` for the six kit cells against the kit's tables, each at tt; the same three with `_corners` at ss and ff; `arbti_corners_ci.toml` and `kitcells_corners_ci.toml` for CI's sample) and the pending list |
 | `scripts/` | generators of committed files (`rd-h-matched`, the cells, fit, derates, kit-cells, audit, cost and paths reports) |
 | `tests/` | pytest; `tests/cases/` holds inputs we write (the chain's Verilog in `tests/cases/chain/`) and `tests/faults/` the planted faults. Tests marked `built` read the outputs of `make derates` and run after it (`make crosscheck`); a plain `pytest` leaves them out |
 | `doc/` | the hand calculation of the shift, the characterisation, the fit, the derates, the timed paths, the mapping, the audit and the design review table |
@@ -68,6 +69,8 @@ python -m arbti paths --parts chain            # the chain alone
 python -m arbti map                           # Yosys maps tests/cases/small_design.v with every written Liberty
 python -m arbti map --flavours 01v8,sky130_fd_sc_hd   # one flavour's two libraries and the kit cells' one
 python -m arbti audit --tables                # the ageing audit of every aged netlist and table
+python -m arbti characterise --corner ss_100C_1v60   # every cell at ss, the g5v0d10v5 ones at ss_100C_3v00
+python -m arbti configs --corners "ss_100C_1v60 ff_n40C_1v95" signoff/arbti_corners.toml   # names only what the run builds
 python -m arbti pending                       # print the open rows; fails if an accuracy gate stands there
 python -m arbti characterise --check full     # every between point in every side state, with each point's predicted share
 python -m arbti offgrid --tables DIR          # fixed off-grid points run directly against lookup in the tables of DIR
@@ -103,6 +106,9 @@ A profile or corner temperature outside the models' −40 °C to 125 °C, or a s
 flavour's highest fit supply, is named as model extrapolation in the command's output, the aged
 netlist, the Liberty header and the reports. Ctrl-C stops a run at once, leaves no ngspice process
 behind and exits 130.
+
+Each ngspice session runs under the kit's own settings (`ngbehavior=hsa` and `ng_nomodcheck`, from
+`libs.tech/combined/spinit`), as `signoff` does, and the point key holds them.
 
 A point comes from the cache only when its entry passes its own digest. An entry that fails it, or
 does not parse, is named by path and simulated again. ngspice is started with `-n`, so no
