@@ -43,7 +43,7 @@ define signoff_each
 endef
 
 .PHONY: derates venv characterise derate sample sdc paths crosscheck audit fit map signoff signoff-sample \
-	tests pending check clean print-%
+	tests pending check clean
 
 venv: $(VENV)
 

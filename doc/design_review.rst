@@ -9,7 +9,7 @@ the fit, the twelve cells and the cost repair found five (B1 to B5). A review of
 how the commands treat a user's files (F1 to F11), and a review of the Release 3 and later work
 items found five (E1 to E5). A review of the settle windows and the fourth repairs found five
 (G1 to G5), and a review of the cost repair and the chain nine more (J1 to J9). The first sign-off
-of the ss and ff corners found one (K1).
+of the ss and ff corners and the first main job with all corners found two (K1 and K2).
 This table keeps
 every finding with the part of the project that answers it. Where that part is not built yet, the
 row names the part that will cover it, and ``signoff/pending`` holds it.
@@ -651,8 +651,8 @@ folders and cells. Each is a test that failed before its fix.
 The ss and ff corners
 ---------------------
 
-The first ``signoff run`` of the CI sample at ss and ff found one case. It is a test that failed
-before its fix.
+The first ``signoff run`` of the CI sample at ss and ff found one case, and the first main job with
+all corners a second. Each is a test that failed before its fix.
 
 .. list-table::
    :header-rows: 1
@@ -671,3 +671,10 @@ before its fix.
        deck, and the point key holds them. The crosscheck's batch testbench reads the same settings.
        All 233 arcs items of ``arbti_corners_ci.toml`` then passed.
      - ``tests/test_spice.py``: ``test_a_point_runs_under_the_kit_settings``.
+   * - K2
+     - The main job with all corners never ended. One ngspice session of ``arbti_nor2_g5v0d10v5`` at
+       ``ss_100C_3v00`` spent 30 minutes on its second transient (B rising in 17 ps into 0.5 fF),
+       printing the same time of 0.115 ns over and over.
+     - The deck damps the trapezoidal rule with ``xmu=0.495``. The point then ends in 0.08 s of
+       analysis, and a tt NAND2 delay moves by 1.1e-4 of itself.
+     - ``tests/test_windows.py``: ``test_the_point_that_stalled_plain_trap_finishes``.

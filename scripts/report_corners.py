@@ -12,7 +12,6 @@ import pandas as pd
 
 import reporting
 from report_cost import arcs_worst
-from report_kit_cells import errors_of
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -139,8 +138,9 @@ def main() -> int:
         "## Kit median",
         "",
         f"`signoff run signoff/{kit_config}.toml` compares every delay and slew entry of the kit cells with"
-        " the kit's own table of the same corner. The median is of the absolute error in % of the kit's"
-        " value, over the entries where the kit's value is positive. The bound for a plain netlist is 25 %.",
+        " the kit's own table of the same corner. The median is of the absolute difference in % of the"
+        " kit's absolute value over every entry, as signoff takes it, and the bound for a plain netlist is"
+        " 25 %.",
         "",
         "| corner | cell | entries | median (%) |",
         "|---|---|---|---|",
@@ -149,8 +149,9 @@ def main() -> int:
     for corner in CORNERS:
         frame = pd.read_csv(folder / f"reference.{corner}.csv")
         for cell, rows in frame.groupby("cell", sort=True):
-            errors = errors_of(rows)
-            lines.append(f"| {corner} | {cell} | {len(errors)} | {np.median(np.abs(errors)):.2f} |")
+            kit = rows["kit_ps"].to_numpy(dtype=float)
+            errors = np.abs(rows["own_ps"].to_numpy(dtype=float) - kit) / np.abs(kit) * 100.0
+            lines.append(f"| {corner} | {cell} | {len(errors)} | {np.median(errors):.2f} |")
     lines += ["", "signoff's reference check: "
               + "; ".join(item["text"] for item in reports[kit_config]["checks"]["reference"]["items"]) + "."]
 

@@ -90,6 +90,8 @@ def test_every_configuration_is_run_by_one_job():
     ("kit-netlist.toml", "kit cells are simulated from the kit's netlists"),
     ("own-without-netlist.toml", "own cells need netlist"),
     ("no-corner.toml", "no [[corner]]"),
+    ("mixed.toml", "cell arbti_inv_01v8 stands in no library that corner ss_100C_1v60 names"),
+    ("mixed.toml", "own and kit cells are simulated from different netlists"),
 ])
 def test_a_configuration_naming_what_the_sample_does_not_build_fails(case, message):
     corners = ["ss_100C_1v60", "ff_n40C_1v95"]

@@ -1,0 +1,20 @@
+# The kit cells' CI configuration with an own cell added, which no kit library holds.
+kind = "models"
+kit = "sky130hd"
+
+[[corner]]
+name = "ss_100C_1v60"
+process = "ss"
+vdd = 1.6
+temp = 100
+lib = ["build/lib/ss_100C_1v60/arbti_sky130_fd_sc_hd__ss_100C_1v60.lib"]
+
+[[corner]]
+name = "ff_n40C_1v95"
+process = "ff"
+vdd = 1.95
+temp = -40
+lib = ["build/lib/ff_n40C_1v95/arbti_sky130_fd_sc_hd__ff_n40C_1v95.lib"]
+
+[library]
+cells = ["sky130_fd_sc_hd__inv_2", "arbti_inv_01v8"]
