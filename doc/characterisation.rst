@@ -45,11 +45,13 @@ against the 169.2 ps of the kit's settings, a 6 % miss in ``signoff``'s arcs che
 agreed to the last digit printed. ``test_a_point_runs_under_the_kit_settings`` runs that point
 through a session and through batch ngspice with the kit's spinit as ``.spiceinit``.
 
-The deck integrates by the trapezoidal rule damped with ``xmu=0.495``. Plain trap, and 0.499 as
-well, stalled for good at one timepoint of the ``g5v0d10v5`` NOR2 at ``ss_100C_3v00`` (B rising in
-17 ps into 0.5 fF, A low), printing the same time over and over without a "timestep too small".
-With the damping that point ends in 0.08 s of analysis, and a NAND2 delay at tt moves by 1.1e-4 of
-itself. ``test_the_point_that_stalled_plain_trap_finishes`` runs that point through the deck.
+The deck integrates by the trapezoidal rule damped with ``xmu=0.45``. Plain trap stalled for good
+at one timepoint of the ``g5v0d10v5`` NOR2 at ``ss_100C_3v00`` (B rising in 17 ps into 0.5 fF, A
+low), printing the same time over and over, and with ``xmu=0.495`` the point at 1.2 fF stopped there
+on "timestep too small". With 0.45 every cell of that flavour completes at ss and ff, and a NAND2
+delay at tt moves by 1.1e-3 of itself. Gear would have moved it by 2.3e-4, but the regression
+bench keeps gear as a case against this baseline. ``test_the_points_that_stopped_plain_trap_finish``
+runs both points through the deck.
 
 Each point is one transient with two edges. The switching input rises, the output settles, then
 the input falls and the output settles again. The ramp runs from rail to rail in the index slew

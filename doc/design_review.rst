@@ -674,7 +674,9 @@ all corners a second. Each is a test that failed before its fix.
    * - K2
      - The main job with all corners never ended. One ngspice session of ``arbti_nor2_g5v0d10v5`` at
        ``ss_100C_3v00`` spent 30 minutes on its second transient (B rising in 17 ps into 0.5 fF),
-       printing the same time of 0.115 ns over and over.
-     - The deck damps the trapezoidal rule with ``xmu=0.495``. The point then ends in 0.08 s of
-       analysis, and a tt NAND2 delay moves by 1.1e-4 of itself.
-     - ``tests/test_windows.py``: ``test_the_point_that_stalled_plain_trap_finishes``.
+       printing the same time of 0.115 ns over and over. Damped with ``xmu=0.495`` that point ended,
+       and the one at 1.2 fF stopped on "timestep too small" at the same time, so the cell was left
+       out at ss.
+     - The deck damps the trapezoidal rule with ``xmu=0.45``. Every ``g5v0d10v5`` cell then completes
+       at ss and ff, and a tt NAND2 delay moves by 1.1e-3 of itself.
+     - ``tests/test_windows.py``: ``test_the_points_that_stopped_plain_trap_finish``.

@@ -277,7 +277,7 @@ def test_a_stored_point_run_alone_with_its_options_reordered_gives_identical_dig
     corner = config.corner("tt_025C_1v80")
     netlist = cells.write_netlist("arbti_inv_01v8", corner["name"], None, "arbti_inv_01v8, fresh, for a window test")
     header = characterise.header_text("arbti_inv_01v8", "inv", corner, netlist)
-    assert ".options method=trap xmu=0.495 reltol=1e-4" in header
+    assert ".options method=trap xmu=0.45 reltol=1e-4" in header
     below, stored = (0.01, 0.0005), (0.0230506, 0.0005)
 
     # In the characterisation the stored point takes its windows from the point below it
@@ -296,16 +296,17 @@ def test_a_stored_point_run_alone_with_its_options_reordered_gives_identical_dig
     stored_values = found["stored"].values["p0"]
 
     # Alone, in a new session whose options stand in the other order, with the recorded windows
-    reordered = header.replace(".options method=trap xmu=0.495 reltol=1e-4", ".options reltol=1e-4 xmu=0.495 method=trap")
+    reordered = header.replace(".options method=trap xmu=0.45 reltol=1e-4", ".options reltol=1e-4 xmu=0.45 method=trap")
     with spice.Runner(1) as runner:
         again = runner.simulate([spice.Sweep("alone", reordered, [spice.Point("p0", point.block, point.expects)])])
     assert again["alone"].cached == 0 and again["alone"].transients == 1
     assert again["alone"].values["p0"] == stored_values
 
 
-def test_the_point_that_stalled_plain_trap_finishes(tmp_path, monkeypatch):
-    # Plain trapezoidal steps never got past 0.115 ns on this point, and the deck's xmu damping ends
-    # it in under 0.1 s of analysis. A deck without it hangs here, and CI's limit fails it.
+@pytest.mark.parametrize("load", [0.0005, 0.00120914])
+def test_the_points_that_stopped_plain_trap_finish(tmp_path, monkeypatch, load):
+    # Plain trapezoidal steps never got past 0.115 ns at 0.5 fF, and with xmu 0.495 the 1.2 fF
+    # point stopped there on "timestep too small". A deck without enough damping hangs or fails here.
     from arbti import cells, config, spice
 
     monkeypatch.setattr(cells, "NETLISTS", tmp_path / "netlists")
@@ -314,8 +315,8 @@ def test_the_point_that_stalled_plain_trap_finishes(tmp_path, monkeypatch):
     corner = config.corner("ss_100C_3v00")
     netlist = cells.write_netlist("arbti_nor2_g5v0d10v5", corner["name"], None, "arbti_nor2_g5v0d10v5, fresh, for a trap test")
     header = characterise.header_text("arbti_nor2_g5v0d10v5", "nor2", corner, netlist)
-    point = characterise.transient_point("nor2", "B", {"A": 0}, 0.01, 0.0005, corner["vdd"], LIMITS)
+    point = characterise.transient_point("nor2", "B", {"A": 0}, 0.01, load, corner["vdd"], LIMITS)
     with spice.Runner(1) as runner:
-        found = runner.simulate([spice.Sweep("stalled", header, [spice.Point("p0", point.block, point.expects)])])
-    values = found["stalled"].values["p0"]
-    assert 0.03 < values["d_r"] * 1e9 < 0.06
+        found = runner.simulate([spice.Sweep("stopped", header, [spice.Point("p0", point.block, point.expects)])])
+    assert not found["stopped"].errors
+    assert 0.03 < found["stopped"].values["p0"]["d_r"] * 1e9 < 0.06
