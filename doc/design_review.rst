@@ -9,7 +9,7 @@ the fit, the twelve cells and the cost repair found five (B1 to B5). A review of
 how the commands treat a user's files (F1 to F11), and a review of the Release 3 and later work
 items found five (E1 to E5). A review of the settle windows and the fourth repairs found five
 (G1 to G5), and a review of the cost repair and the chain nine more (J1 to J9). The first sign-off
-of the ss and ff corners and the first main job with all corners found two (K1 and K2).
+of the ss and ff corners and the first main job with all corners found three (K1 to K3).
 This table keeps
 every finding with the part of the project that answers it. Where that part is not built yet, the
 row names the part that will cover it, and ``signoff/pending`` holds it.
@@ -652,7 +652,8 @@ The ss and ff corners
 ---------------------
 
 The first ``signoff run`` of the CI sample at ss and ff found one case, and the first main job with
-all corners a second. Each is a test that failed before its fix.
+all corners two more. K1 and K2 are tests that failed before their fix. K3 lies in ``signoff``'s own
+simulation and stays open in ``signoff/pending`` as a tool row.
 
 .. list-table::
    :header-rows: 1
@@ -680,3 +681,12 @@ all corners a second. Each is a test that failed before its fix.
      - The deck damps the trapezoidal rule with ``xmu=0.45``. Every ``g5v0d10v5`` cell then completes
        at ss and ff, and a tt NAND2 delay moves by 1.1e-3 of itself.
      - ``tests/test_windows.py``: ``test_the_points_that_stopped_plain_trap_finish``.
+   * - K3
+     - ``signoff run signoff/arbti_hv_corners.toml`` did not end. Its own ngspice runs of the
+       ``g5v0d10v5`` NAND2 (fresh) and NOR2 (aged) at ``ss_100C_3v00`` sat for 18 minutes on the
+       10 ps input edge until we stopped them. In a deck of our own, its options ``chgtol=1e-16`` and
+       ``trtol=0.15`` together stop that edge on "timestep too small", and either alone runs.
+     - None in the project, since the options are ``signoff``'s and easing them would weaken its
+       check. The configuration ends in ``SIGNOFF FAIL`` with 213 of 215 arcs items passed, and
+       ``python -m arbti offgrid`` on both cells at ss stands in (40 points within the bound).
+     - ``tool:arbti_hv_corners:ss_100C_3v00`` in ``signoff/pending``, ``reports/corners.md``.

@@ -50,6 +50,7 @@ def main() -> int:
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run", required=True, help="how the run was made, e.g. the command and workers")
     parser.add_argument("--suffix", default="", help="ends the configuration names, _ci for CI's sample")
+    parser.add_argument("--offgrid", default=None, help="an offgrid report that stands in where signoff could not judge")
     parser.add_argument("--out", default=str(ROOT / "reports" / "corners.md"))
     arguments = parser.parse_args()
 
@@ -171,6 +172,22 @@ def main() -> int:
             lines.append(f"| `signoff/{name}.toml` | {corner} | {share:.3f} | SIGNOFF {report['verdict']} |"
                          f" {report['checks']['arcs']['seconds']:.0f} |")
 
+    failed = [(name, item) for name, report in reports.items() for check in report["checks"].values()
+              for item in check.get("items", []) if item["status"] != "pass"]
+    lines += ["", "Items that did not pass: " + ("none." if not failed else "")]
+    lines += [f"- `{name}` {item['name']}: {item['text']}" for name, item in failed]
+    if arguments.offgrid:
+        offgrid = read(Path(arguments.offgrid))
+        lines += ["", f"`python -m arbti offgrid` ran fixed off-grid points directly at `{offgrid['corner']}` against"
+                  " lookup in the tables, where signoff's own runs did not end:", "",
+                  "| flavour | points | past the bound | worst share | where |", "|---|---|---|---|---|"]
+        for flavour, group in offgrid["groups"].items():
+            worst = group["worst"]
+            lines.append(f"| {flavour} | {group['points']} | {len(group['past'])} | {worst['share']:.3f} |"
+                         f" {worst['cell']} {worst['variant']} {worst['pin']} {worst['table']} at {worst['slew']:g} ns,"
+                         f" {worst['load']:g} pF ({worst['error_ps']:+.2f} ps on {worst['run_ns'] * 1e3:.2f} ps) |")
+        if offgrid["failed"]:
+            lines.append(f"Points that failed: {offgrid['failed']}.")
     lines += [
         "",
         "## Run time",
