@@ -268,15 +268,22 @@ def test_recorded_windows_read_back_and_a_garbled_entry_fails(tmp_path):
 
 # A stored point run again alone
 
-def test_a_stored_point_run_alone_with_its_options_reordered_gives_identical_digits(tmp_path, monkeypatch):
+def fresh_header(tmp_path, monkeypatch, cell: str, kind: str, corner_name: str) -> tuple[dict, str]:
+    """The characteriser's deck header of a fresh own cell, with its netlist, cache and runs in tmp_path."""
     from arbti import cells, config, spice
 
     monkeypatch.setattr(cells, "NETLISTS", tmp_path / "netlists")
     monkeypatch.setenv("ARBTI_CACHE", str(tmp_path / "cache"))
     monkeypatch.setattr(spice, "BUILD", tmp_path / "build")
-    corner = config.corner("tt_025C_1v80")
-    netlist = cells.write_netlist("arbti_inv_01v8", corner["name"], None, "arbti_inv_01v8, fresh, for a window test")
-    header = characterise.header_text("arbti_inv_01v8", "inv", corner, netlist)
+    corner = config.corner(corner_name)
+    netlist = cells.write_netlist(cell, corner["name"], None, f"{cell}, fresh, for a deck test")
+    return corner, characterise.header_text(cell, kind, corner, netlist)
+
+
+def test_a_stored_point_run_alone_with_its_options_reordered_gives_identical_digits(tmp_path, monkeypatch):
+    from arbti import spice
+
+    corner, header = fresh_header(tmp_path, monkeypatch, "arbti_inv_01v8", "inv", "tt_025C_1v80")
     assert ".options method=trap xmu=0.45 reltol=1e-4" in header
     below, stored = (0.01, 0.0005), (0.0230506, 0.0005)
 
@@ -307,14 +314,9 @@ def test_a_stored_point_run_alone_with_its_options_reordered_gives_identical_dig
 def test_the_points_that_stopped_plain_trap_finish(tmp_path, monkeypatch, load):
     # Plain trapezoidal steps never got past 0.115 ns at 0.5 fF, and with xmu 0.495 the 1.2 fF
     # point stopped there on "timestep too small". A deck without enough damping hangs or fails here.
-    from arbti import cells, config, spice
+    from arbti import spice
 
-    monkeypatch.setattr(cells, "NETLISTS", tmp_path / "netlists")
-    monkeypatch.setenv("ARBTI_CACHE", str(tmp_path / "cache"))
-    monkeypatch.setattr(spice, "BUILD", tmp_path / "build")
-    corner = config.corner("ss_100C_3v00")
-    netlist = cells.write_netlist("arbti_nor2_g5v0d10v5", corner["name"], None, "arbti_nor2_g5v0d10v5, fresh, for a trap test")
-    header = characterise.header_text("arbti_nor2_g5v0d10v5", "nor2", corner, netlist)
+    corner, header = fresh_header(tmp_path, monkeypatch, "arbti_nor2_g5v0d10v5", "nor2", "ss_100C_3v00")
     point = characterise.transient_point("nor2", "B", {"A": 0}, 0.01, load, corner["vdd"], LIMITS)
     with spice.Runner(1) as runner:
         found = runner.simulate([spice.Sweep("stopped", header, [spice.Point("p0", point.block, point.expects)])])
