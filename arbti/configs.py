@@ -5,9 +5,8 @@ from __future__ import annotations
 import math
 from pathlib import Path
 
-from . import config
+from . import config, kit
 
-ROOT = Path(__file__).resolve().parent.parent
 NETLIST = "build/netlists/{corner}/{cell}.sp"
 
 
@@ -21,7 +20,7 @@ def built(corners: list[str], cells: list[str], suffix: str) -> dict[str, dict[s
     A run characterises each cell at the sibling of each named corner for the cell's supply, and an
     own cell also at that corner's aged form under the profile's suffix.
     """
-    from . import cli  # cli imports this module
+    from . import cli  # cli imports this module, so it is imported here
 
     found: dict[str, dict[str, set[str]]] = {}
     for base in corners:
@@ -84,8 +83,7 @@ def check(path: Path, corners: list[str], cells: list[str], suffix: str) -> list
                 problems.append(f"{path}: cell {cell} stands in no library that corner {name} names")
 
     # Own cells are simulated from the netlists the characteriser wrote, kit cells from the kit's
-    from . import cli
-    own = {cell: cli.family(cell)[2] for cell in listed_cells if cell in cells}
+    own = {cell: not kit.is_kit_cell(cell) for cell in listed_cells if cell in cells}
     netlist = library.get("netlist")
     if any(own.values()) and not all(own.values()):
         problems.append(f"{path}: own and kit cells are simulated from different netlists, so they take"
