@@ -93,6 +93,26 @@ def flavour(name: str) -> dict:
     return table[name]
 
 
+def cell_lists(path: Path = DATA / "cells.toml") -> dict:
+    """The main job's cells: own flavours and kinds, and the kit cells with their supply class."""
+    table = load_toml(path)
+    found = {}
+    for group, keys in (("own", ("flavours", "kinds")), ("kit", ("cells",))):
+        part = require(table, group, str(path), dict)
+        for key in keys:
+            names = require(part, key, f"{path}: [{group}]", list)
+            if not names or not all(isinstance(name, str) and name for name in names):
+                raise ConfigError(f"{path}: [{group}] {key} must be a list of names, not {names!r}")
+            twice = sorted({name for name in names if names.count(name) > 1})
+            if twice:
+                raise ConfigError(f"{path}: [{group}] {key} names {', '.join(twice)} twice")
+            found[key] = list(names)
+    for name in found["flavours"]:
+        flavour(name)
+    found["kit_supply"] = require(table["kit"], "supply", f"{path}: [kit]", str)
+    return found
+
+
 def supply_word(vdd: float) -> str:
     """Vdd as a corner name writes it: 1.8 V is 1v80, 3.3 V is 3v30."""
     hundredths = round(vdd * 100)

@@ -5,7 +5,7 @@ from __future__ import annotations
 import math
 from pathlib import Path
 
-from . import config, kit
+from . import config, flow, kit
 
 NETLIST = "build/netlists/{corner}/{cell}.sp"
 
@@ -20,15 +20,13 @@ def built(corners: list[str], cells: list[str], suffix: str) -> dict[str, dict[s
     A run characterises each cell at the sibling of each named corner for the cell's supply, and an
     own cell also at that corner's aged form under the profile's suffix.
     """
-    from . import cli  # cli imports this module, so it is imported here
-
     found: dict[str, dict[str, set[str]]] = {}
     for base in corners:
         for cell in cells:
-            name, supply, own = cli.family(cell)
+            name, supply, own = flow.family(cell)
             fresh = config.corner_for(base, supply)["name"]
             for corner in (fresh, f"{fresh}_{suffix}") if own else (fresh,):
-                path = cli.shown(cli.library_path(name, corner))
+                path = flow.shown(flow.library_path(name, corner))
                 found.setdefault(corner, {}).setdefault(path, set()).add(cell)
     return found
 

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from arbti import cells, characterise, cli, liberty, paths
+from arbti import cells, characterise, cli, flow, liberty, paths
 
 pytestmark = pytest.mark.built
 
@@ -22,9 +22,9 @@ def test_the_fresh_liberty_in_place_of_the_aged_one_misses_the_aged_chain_on_the
     chain = paths.read_chain()
     corner = paths.corner_of(chain, CORNER)
     flavours = list(dict.fromkeys(cells.split_name(stage.cell)[1] for stage in chain.stages))
-    aged = paths.chain_ways(chain, CORNER, AGED, cli.library_path, cli.derate.sdc_path)[0]
-    assert aged.name == "aged" and aged.liberties == tuple(cli.library_path(flavour, AGED) for flavour in flavours)
-    swapped = paths.Way("aged", tuple(built(cli.library_path(flavour, CORNER)) for flavour in flavours), (), AGED,
+    aged = paths.chain_ways(chain, CORNER, AGED, flow.library_path, cli.derate.sdc_path)[0]
+    assert aged.name == "aged" and aged.liberties == tuple(flow.library_path(flavour, AGED) for flavour in flavours)
+    swapped = paths.Way("aged", tuple(built(flow.library_path(flavour, CORNER)) for flavour in flavours), (), AGED,
                         gated=True, sdf=False)
     limits = characterise.thresholds(liberty.kit_header(liberty.kit_path(corner["kit_liberty"])))
     spef = paths.write_spef(chain, paths.read_metal(paths.techlef_path()), paths.WIRE_LENGTHS, tmp_path / "wires.spef")

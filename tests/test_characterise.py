@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from arbti import between, cells, characterise, spice
+from arbti import between, cells, characterise, flow, spice
 from arbti.characterise import CellJob, Variant
 
 # Thresholds as the kit's sky130_fd_sc_hd header gives them
@@ -777,9 +777,8 @@ def test_calibration_rows_give_both_shares_at_every_between_point():
 
 
 def test_the_calibration_file_holds_one_line_per_row(tmp_path):
-    from arbti import cli
     rows = characterise.calibration_rows(bump_job(0.1, 10.0), CORNER, LIMITS)
     path = tmp_path / "between.csv"
-    cli.write_calibration(path, rows)
+    flow.write_calibration(path, rows)
     lines = path.read_text().splitlines()
     assert lines[0] == ",".join(characterise.CALIBRATION_FIELDS) and len(lines) == len(rows) + 1

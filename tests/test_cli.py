@@ -6,28 +6,28 @@ import shutil
 
 import pytest
 
-from arbti import cells, characterise, cli, config, derate, files, fit, spice
+from arbti import cells, characterise, cli, config, derate, files, fit, flow, spice
 
 
 # Cells left out of a library
 
 def test_unlisted_miss_is_reported():
     misses = {"arbti_nor2_01v8/tt_025C_1v80_nbti10y": "between points miss by 3 ps"}
-    assert cli.unlisted_misses(misses, {}) == ["arbti:liberty:arbti_nor2_01v8/tt_025C_1v80_nbti10y/present"]
+    assert flow.unlisted_misses(misses, {}) == ["arbti:liberty:arbti_nor2_01v8/tt_025C_1v80_nbti10y/present"]
 
 
 def test_listed_miss_passes_by_name_and_a_pattern_covers_nothing():
     misses = {"arbti_nor2_01v8/tt_025C_1v80_nbti10y": "between points miss by 3 ps"}
     by_name = {"arbti:liberty:arbti_nor2_01v8/tt_025C_1v80_nbti10y/present": "misses by 3 ps"}
     by_pattern = {"arbti:liberty:arbti_nor2_01v8/*/present": "misses by 3 ps"}
-    assert cli.unlisted_misses(misses, by_name) == []
-    assert len(cli.unlisted_misses(misses, by_pattern)) == 1
+    assert flow.unlisted_misses(misses, by_name) == []
+    assert len(flow.unlisted_misses(misses, by_pattern)) == 1
 
 
 def test_row_for_another_corner_does_not_cover():
     misses = {"arbti_nor2_01v8/tt_025C_1v80_nbti10y": "between points miss by 3 ps"}
     rows = {"arbti:liberty:arbti_nor2_01v8/tt_025C_1v80/present": "misses"}
-    assert len(cli.unlisted_misses(misses, rows)) == 1
+    assert len(flow.unlisted_misses(misses, rows)) == 1
 
 
 # Corners
@@ -42,18 +42,18 @@ def test_a_made_up_aged_corner_fails(capsys):
 @pytest.fixture
 def build(tmp_path, monkeypatch):
     """Output folders of a test's own, and shifts that need no ngspice run."""
-    monkeypatch.setattr(cli, "LIBRARIES", tmp_path / "lib")
-    monkeypatch.setattr(cli, "REPORTS", tmp_path / "reports")
+    monkeypatch.setattr(flow, "LIBRARIES", tmp_path / "lib")
+    monkeypatch.setattr(flow, "REPORTS", tmp_path / "reports")
     monkeypatch.setattr(characterise, "TABLES", tmp_path / "tables")
     monkeypatch.setattr(cells, "NETLISTS", tmp_path / "netlists")
     shift = {"value": 0.165, "comment": "dvth 0.165 V (made up for the test)", "pin": "A"}
-    monkeypatch.setattr(cli, "aged_shifts", lambda cell, *rest: {
+    monkeypatch.setattr(flow, "aged_shifts", lambda cell, *rest: {
         device: dict(shift, pin=pin) for device, pin in cells.KINDS[cells.split_name(cell)[0]].pmos.items()})
     return tmp_path
 
 
 def stale_outputs(names, base="tt_025C_1v80"):
-    found = cli.outputs(names, {cell: {"name": base} for cell in names}, "nbti10y")
+    found = flow.outputs(names, {cell: {"name": base} for cell in names}, "nbti10y")
     for path in found:
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text("left by an earlier run\n")
@@ -65,7 +65,7 @@ def test_the_outputs_of_a_run_are_every_file_it_writes_but_its_report(build):
     names = ["arbti_inv_01v8", "arbti_nand2_01v8", "arbti_inv_g5v0d10v5"]
     corner_of = {cell: config.corner_for("tt_025C_1v80", config.flavour(cells.split_name(cell)[1])["supply"])
                  for cell in names}
-    found = cli.outputs(names, corner_of, "nbti10y")
+    found = flow.outputs(names, corner_of, "nbti10y")
     names = sorted(path.relative_to(build).as_posix() for path in found)
     assert names == [
         "lib/tt_025C_1v80/arbti_01v8__tt_025C_1v80.lib",
@@ -119,9 +119,9 @@ def test_a_cell_left_out_does_not_keep_its_earlier_tables(build, monkeypatch, ca
     assert cli.main(["characterise", "--cells", "arbti_inv_01v8"]) == 1
     assert "left out arbti_inv_01v8/tt_025C_1v80 (NOT LISTED)" in capsys.readouterr().out
     assert not (characterise.TABLES / "tt_025C_1v80" / "arbti_inv_01v8.json").exists()
-    assert not cli.library_path("01v8", "tt_025C_1v80").exists()
-    assert not cli.library_path("01v8", "tt_025C_1v80_nbti10y").exists()
-    assert (cli.REPORTS / "characterise-tt_025C_1v80.json").exists()
+    assert not flow.library_path("01v8", "tt_025C_1v80").exists()
+    assert not flow.library_path("01v8", "tt_025C_1v80_nbti10y").exists()
+    assert (flow.REPORTS / "characterise-tt_025C_1v80.json").exists()
 
 
 def test_an_unknown_corner_removes_nothing(build):
@@ -150,15 +150,15 @@ def test_a_write_that_fails_leaves_the_old_file_and_no_part(tmp_path, monkeypatc
 
 def test_a_fit_miss_must_stand_on_the_list():
     misses = {"fit:model:01v8_lvt/rise": "worst held-out error +0.0123"}
-    assert cli.fit_rows(misses, {"01v8_lvt"}, {}) == (["fit:model:01v8_lvt/rise"], [])
+    assert flow.fit_rows(misses, {"01v8_lvt"}, {}) == (["fit:model:01v8_lvt/rise"], [])
     listed = {"fit:model:01v8_lvt/rise": "worst held-out error +0.0123"}
-    assert cli.fit_rows(misses, {"01v8_lvt"}, listed) == ([], [])
+    assert flow.fit_rows(misses, {"01v8_lvt"}, listed) == ([], [])
 
 
 def test_a_fit_row_that_now_passes_is_stale():
     rows = {"fit:model:01v8/fall": "worst held-out error +0.0110", "fit:model:g5v0d10v5/rise": "not run here"}
-    assert cli.fit_rows({}, {"01v8"}, rows) == ([], ["fit:model:01v8/fall"])
-    assert cli.fit_rows({}, {"01v8", "g5v0d10v5"}, rows) == ([], ["fit:model:01v8/fall", "fit:model:g5v0d10v5/rise"])
+    assert flow.fit_rows({}, {"01v8"}, rows) == ([], ["fit:model:01v8/fall"])
+    assert flow.fit_rows({}, {"01v8", "g5v0d10v5"}, rows) == ([], ["fit:model:01v8/fall", "fit:model:g5v0d10v5/rise"])
 
 
 # A fake characterisation: tables made up from the grid, no ngspice run
@@ -233,7 +233,7 @@ def table(corner, cell):
 
 
 def report(name=f"characterise-{FRESH}.json"):
-    return json.loads((cli.REPORTS / name).read_text())
+    return json.loads((flow.REPORTS / name).read_text())
 
 
 def files_of(folder):
@@ -289,7 +289,7 @@ def test_a_bad_flavour_list_or_job_count_keeps_the_fit(build, monkeypatch, capsy
         raise AssertionError("simulated before the flavour list and job count were checked")
 
     monkeypatch.setattr(fit, "measure", no_simulation)
-    kept = cli.REPORTS / "fit.json"
+    kept = flow.REPORTS / "fit.json"
     kept.parent.mkdir(parents=True)
     kept.write_text('{"flavours": {}, "failures": {}}\n')
     for argv, environment, message in (
@@ -330,7 +330,7 @@ def test_a_run_of_one_cell_keeps_the_others_and_derate_still_works(fake, capsys)
 
     # Every library still holds its three cells, each table naming the run that made it
     for corner in (FRESH, AGED):
-        assert library_cells(cli.library_path("01v8", corner)) == sorted(FLAVOUR_01V8)
+        assert library_cells(flow.library_path("01v8", corner)) == sorted(FLAVOUR_01V8)
         assert table(corner, "arbti_inv_01v8")["made"]["run"] == second
         assert table(corner, "arbti_nand2_01v8")["made"]["run"] == first
         assert table(corner, "arbti_nor2_01v8")["made"]["run"] == first
@@ -354,7 +354,7 @@ def test_a_kit_cell_run_keeps_the_other_kit_cells(fake):
     kits = ["sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__nand3_1"]
     assert cli.main(["characterise", "--cells", ",".join(kits)]) == 0
     assert cli.main(["characterise", "--cells", "sky130_fd_sc_hd__inv_2"]) == 0
-    assert library_cells(cli.library_path("sky130_fd_sc_hd", FRESH)) == kits
+    assert library_cells(flow.library_path("sky130_fd_sc_hd", FRESH)) == kits
 
 
 def test_a_table_older_than_its_netlist_is_named_and_nothing_is_removed(fake, capsys):
@@ -414,9 +414,9 @@ def test_a_run_of_one_flavour_keeps_the_fit_of_the_others(build, monkeypatch):
     monkeypatch.setattr(fit, "analyse", lambda item, frame, region: {"flavour": item.flavour,
                                                                      "edges": {"rise": edge, "fall": edge}})
     assert cli.main(["fit", "--flavours", "01v8,01v8_lvt"]) == 0
-    first = json.loads((cli.REPORTS / "fit.json").read_text())
+    first = json.loads((flow.REPORTS / "fit.json").read_text())
     assert cli.main(["fit", "--flavours", "01v8"]) == 0
-    second = json.loads((cli.REPORTS / "fit.json").read_text())
+    second = json.loads((flow.REPORTS / "fit.json").read_text())
     assert sorted(second["flavours"]) == ["01v8", "01v8_lvt"]
     assert second["flavours"]["01v8_lvt"]["run"] == first["run"]["id"]
     assert second["flavours"]["01v8"]["run"] == second["run"]["id"] != first["run"]["id"]
@@ -442,7 +442,7 @@ def test_a_failed_derate_removes_every_sdc_it_was_asked_for(fake, capsys):
     assert "arbti_inv_01v8_lvt.json" in capsys.readouterr().err
     assert not derate.sdc_path(FRESH, "01v8_hvt", AGED).exists()
     assert not derate.sdc_path(FRESH, "01v8_lvt", AGED).exists()
-    assert not (cli.REPORTS / f"derate-{FRESH}.json").exists()
+    assert not (flow.REPORTS / f"derate-{FRESH}.json").exists()
 
 
 # Tables of the wrong corner, cell or shifts
@@ -480,7 +480,7 @@ def test_a_fresh_table_in_the_aged_folder_fails_the_library_too(fake, capsys):
 
 def test_a_cut_characterise_report_fails_the_derate_with_its_name(fake, capsys):
     assert cli.main(["characterise", "--cells", ",".join(FLAVOUR_01V8)]) == 0
-    path = cli.REPORTS / f"characterise-{FRESH}.json"
+    path = flow.REPORTS / f"characterise-{FRESH}.json"
     path.write_text(path.read_text()[:200])
     assert cli.main(["derate", "--flavours", "01v8"]) == 2
     error = capsys.readouterr().err
@@ -489,7 +489,7 @@ def test_a_cut_characterise_report_fails_the_derate_with_its_name(fake, capsys):
 
 def test_a_cut_characterise_report_stops_the_next_run_before_it_removes_anything(fake, capsys):
     assert cli.main(["characterise", "--cells", ",".join(FLAVOUR_01V8)]) == 0
-    path = cli.REPORTS / f"characterise-{FRESH}.json"
+    path = flow.REPORTS / f"characterise-{FRESH}.json"
     path.write_text(path.read_text()[:200])
     before = files_of(fake)
     assert cli.main(["characterise", "--cells", "arbti_inv_01v8"]) == 2
@@ -504,7 +504,7 @@ def test_a_cut_characterise_report_stops_the_next_run_before_it_removes_anything
 ])
 def test_a_characterise_report_with_a_wrong_field_fails_the_derate(fake, capsys, key, value, message):
     assert cli.main(["characterise", "--cells", ",".join(FLAVOUR_01V8)]) == 0
-    path = cli.REPORTS / f"characterise-{FRESH}.json"
+    path = flow.REPORTS / f"characterise-{FRESH}.json"
     content = json.loads(path.read_text())
     content[key] = value
     path.write_text(json.dumps(content))
@@ -536,7 +536,7 @@ def test_a_table_row_one_entry_short_fails_the_library_naming_the_place(fake, ca
 
 
 def test_a_cut_fit_summary_fails_the_audit_with_its_name(build, capsys):
-    path = cli.REPORTS / "fit.json"
+    path = flow.REPORTS / "fit.json"
     path.parent.mkdir(parents=True)
     path.write_text('{"flavours": {"01v8": {"edges": ')
     assert cli.main(["audit", "--cells", "arbti_inv_01v8"]) == 2
@@ -551,7 +551,7 @@ def test_a_cut_fit_summary_fails_the_audit_with_its_name(build, capsys):
      ' "alpha": "x", "gamma": 1}}}, "run": "r1"}}, "failures": {}}', "flavours.01v8.edges.rise.model.alpha"),
 ])
 def test_a_garbled_fit_summary_fails_the_audit_with_its_place(build, capsys, content, message):
-    path = cli.REPORTS / "fit.json"
+    path = flow.REPORTS / "fit.json"
     path.parent.mkdir(parents=True)
     path.write_text(content)
     assert cli.main(["audit", "--cells", "arbti_inv_01v8"]) == 2
@@ -571,7 +571,7 @@ def test_a_cut_fit_summary_stops_the_fit_before_it_removes_anything(build, monke
     samples = fit.FIT / "01v8" / "samples.csv"
     samples.parent.mkdir(parents=True)
     samples.write_text("kept\n")
-    path = cli.REPORTS / "fit.json"
+    path = flow.REPORTS / "fit.json"
     path.parent.mkdir(parents=True)
     path.write_text('{"flavours": {')
     assert cli.main(["fit", "--flavours", "01v8"]) == 2
@@ -601,7 +601,7 @@ def test_tables_of_another_ngspice_release_stay_out_of_a_library(fake, monkeypat
 
 def test_a_table_whose_run_the_report_does_not_name_fails_the_derate(fake, capsys):
     assert cli.main(["characterise", "--cells", ",".join(FLAVOUR_01V8)]) == 0
-    path = cli.REPORTS / f"characterise-{FRESH}.json"
+    path = flow.REPORTS / f"characterise-{FRESH}.json"
     content = json.loads(path.read_text())
     content["tables"][f"arbti_nor2_01v8/{AGED}"] = "another-run"
     path.write_text(json.dumps(content))
@@ -612,7 +612,7 @@ def test_a_table_whose_run_the_report_does_not_name_fails_the_derate(fake, capsy
 
 def test_a_table_of_a_cell_the_report_does_not_name_fails_the_derate(fake, capsys):
     assert cli.main(["characterise", "--cells", ",".join(FLAVOUR_01V8)]) == 0
-    path = cli.REPORTS / f"characterise-{FRESH}.json"
+    path = flow.REPORTS / f"characterise-{FRESH}.json"
     content = json.loads(path.read_text())
     content["cells"].remove("arbti_nor2_01v8")
     path.write_text(json.dumps(content))
@@ -632,7 +632,7 @@ def test_a_cell_left_out_of_a_later_run_leaves_the_others_in_its_library(fake, m
     monkeypatch.setattr(characterise, "characterise", the_inverter_fails)
     assert cli.main(["characterise", "--cells", "arbti_inv_01v8"]) == 1
     for corner in (FRESH, AGED):
-        assert library_cells(cli.library_path("01v8", corner)) == ["arbti_nand2_01v8", "arbti_nor2_01v8"]
+        assert library_cells(flow.library_path("01v8", corner)) == ["arbti_nand2_01v8", "arbti_nor2_01v8"]
         assert "failed run" in report()["misses"][f"arbti_inv_01v8/{corner}"]
         assert f"arbti_inv_01v8/{corner}" not in report()["tables"]
 
@@ -641,7 +641,7 @@ def test_a_cell_left_out_of_a_later_run_leaves_the_others_in_its_library(fake, m
 @pytest.mark.parametrize("flavours, said", [("01v8,01v8", "given twice"), ("", "names no flavour"),
                                             ("01v8,", "empty name")])
 def test_a_bad_flavour_list_fails_before_anything_runs(monkeypatch, tmp_path, capsys, command, flavours, said):
-    monkeypatch.setattr(cli, "REPORTS", tmp_path)
+    monkeypatch.setattr(flow, "REPORTS", tmp_path)
     kept = tmp_path / "map-tt_025C_1v80.json"
     kept.write_text("{}")
     assert cli.main([command, "--flavours", flavours]) == 2
@@ -658,7 +658,7 @@ def test_output_into_a_closed_pipe_ends_without_a_traceback():
     reading, writing = os.pipe()
     os.close(reading)
     try:
-        done = subprocess.run([sys.executable, "-m", "arbti", "pending"], cwd=cli.ROOT, stdout=writing,
+        done = subprocess.run([sys.executable, "-m", "arbti", "pending"], cwd=flow.ROOT, stdout=writing,
                               stderr=subprocess.PIPE, text=True)
     finally:
         os.close(writing)

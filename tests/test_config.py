@@ -218,3 +218,23 @@ def test_a_corner_outside_the_models_range_is_remarked():
 def test_a_corner_temperature_below_absolute_zero_or_garbled_fails(name, message):
     with pytest.raises(config.ConfigError, match=re.escape(f"{CORNERS / name}.toml: {message}")):
         config.corners(CORNERS / f"{name}.toml")
+
+
+# The main job's cell lists
+
+CELL_CASES = Path(__file__).parent / "cases" / "cells"
+
+
+def test_the_cell_lists_name_twelve_own_cells_and_six_kit_cells():
+    from arbti import flow
+    assert len(flow.OWN_CELLS) == 12 and flow.OWN_CELLS[0] == "arbti_inv_01v8"
+    assert len(flow.KIT_CELLS) == 6 and flow.KIT_SUPPLY == "1v8"
+
+
+@pytest.mark.parametrize("name, said", [("twice.toml", "names 01v8 twice"),
+                                        ("unknown_flavour.toml", "unknown flavour '01v9'"),
+                                        ("no_kit.toml", "'kit' is missing"),
+                                        ("empty_name.toml", "must be a list of names")])
+def test_a_garbled_cell_list_fails(name, said):
+    with pytest.raises(config.ConfigError, match=re.escape(said)):
+        config.cell_lists(CELL_CASES / name)

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from arbti import cli, configs, derate
+from arbti import cli, configs, derate, flow
 from test_cli import FLAVOUR_01V8, build, fake  # noqa: F401
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -26,7 +26,7 @@ def test_the_derate_of_a_corner_stands_beside_its_liberty_and_never_over_another
     # A second ss run rewrites its own SDC only
     assert cli.main(["derate", "--corner", "ss_100C_1v60", "--flavours", "01v8"]) == 0
     slow = derate.sdc_path("ss_100C_1v60", "01v8", "ss_100C_1v60_nbti10y")
-    assert slow.parent.name == "ss_100C_1v60" and cli.library_path("01v8", "ss_100C_1v60").parent.name == "ss_100C_1v60"
+    assert slow.parent.name == "ss_100C_1v60" and flow.library_path("01v8", "ss_100C_1v60").parent.name == "ss_100C_1v60"
     assert "[get_lib_cells arbti_01v8__ss_100C_1v60/arbti_inv_01v8]" in slow.read_text()
     assert "tt_025C" not in slow.read_text()
     assert typical.read_bytes() == before
@@ -69,7 +69,7 @@ def test_the_main_job_configurations_name_only_what_it_builds(corners, names):
     listed, built = done.stdout.strip().splitlines()
     assert listed.split() == [f"signoff/{name}.toml" for name in names]
     for name in listed.split():
-        assert configs.check(ROOT / name, built.split(), cli.DEFAULT_CELLS, "nbti10y") == [], name
+        assert configs.check(ROOT / name, built.split(), flow.DEFAULT_CELLS, "nbti10y") == [], name
 
 
 def test_every_configuration_is_run_by_one_job():

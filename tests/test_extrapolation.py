@@ -10,7 +10,7 @@ from pathlib import Path
 import pytest
 from liberty.parser import parse_liberty
 
-from arbti import audit, cells, cli, config, liberty, nbti
+from arbti import audit, cells, cli, config, flow, liberty, nbti
 from test_cli import build, fake  # noqa: F401  the fake characterisation, which runs no ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -77,7 +77,7 @@ def test_the_aged_netlist_names_the_extrapolation(threshold, monkeypatch, tmp_pa
     monkeypatch.setattr(cells, "NETLISTS", tmp_path)
     profile = nbti.load_profile("stress-150C")
     parameters = nbti.load_parameter_set("rd-predictive")
-    fresh, aged, _ = cli.write_netlists("arbti_nand2_01v8", config.corner("tt_025C_1v80"), profile, parameters)
+    fresh, aged, _ = flow.write_netlists("arbti_nand2_01v8", config.corner("tt_025C_1v80"), profile, parameters)
     assert aged == tmp_path / "tt_025C_1v80_nbti150c" / "arbti_nand2_01v8.sp"
     comments = [line for line in aged.read_text().splitlines() if "(gate " in line]
     assert [line.split(":")[0] for line in comments] == ["* mp_a (gate A)", "* mp_b (gate B)"]
@@ -104,7 +104,7 @@ def test_the_default_aged_netlist_has_no_remark(threshold, monkeypatch, tmp_path
     monkeypatch.setattr(cells, "NETLISTS", tmp_path)
     profile = nbti.load_profile("ten-year-105C")
     parameters = nbti.load_parameter_set("rd-predictive")
-    _, aged, _ = cli.write_netlists("arbti_inv_01v8", config.corner("tt_025C_1v80"), profile, parameters)
+    _, aged, _ = flow.write_netlists("arbti_inv_01v8", config.corner("tt_025C_1v80"), profile, parameters)
     comment = next(line for line in aged.read_text().splitlines() if line.startswith("* mp_a (gate A)"))
     assert comment.endswith(", t_ox 4.23 nm, run ffffffff")
 
@@ -155,8 +155,8 @@ def test_a_library_at_a_corner_outside_the_range_names_it(header, tables, tmp_pa
 
 def test_characterise_passes_the_remark_to_the_aged_library(fake, threshold):
     assert cli.main(["characterise", "--cells", "arbti_inv_01v8", "--profile", "stress-150C"]) == 0
-    assert comments(cli.library_path("01v8", "tt_025C_1v80_nbti150c"))[1] == f"/* {HOT} */"
-    assert "extrapolation" not in cli.library_path("01v8", "tt_025C_1v80").read_text()
+    assert comments(flow.library_path("01v8", "tt_025C_1v80_nbti150c"))[1] == f"/* {HOT} */"
+    assert "extrapolation" not in flow.library_path("01v8", "tt_025C_1v80").read_text()
 
 
 def run(command: list[str], folder: Path) -> str:
@@ -274,7 +274,7 @@ def test_characterise_within_the_range_prints_no_remark(fake, threshold, capsys)
 def test_each_command_names_the_remarks_once():
     profile = nbti.load_profile("stress-5V", folder=PROFILES)
     corner = dict(config.corner_for("tt_025C_1v80", "1v8"), temperature=150.0)
-    lines = cli.remark_lines("derate", profile, ["01v8", "01v8_lvt"], [corner, corner])
+    lines = flow.remark_lines("derate", profile, ["01v8", "01v8_lvt"], [corner, corner])
     assert lines == [f"derate: {HIGH.format('01v8', 1.95)}", f"derate: {HIGH.format('01v8_lvt', 1.95)}",
                      f"derate: {CORNER.format('tt_025C_1v80')}"]
 

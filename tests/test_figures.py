@@ -14,7 +14,7 @@ import pytest
 from liberty.parser import LibertyParserError, parse_liberty
 from liberty.types import EscapedString
 
-from arbti import cells, cli, config, spice
+from arbti import cells, config, flow, spice
 from test_crosscheck import run_batch
 
 CASES = Path(__file__).parent / "cases" / "figures"
@@ -239,7 +239,7 @@ def run_testbench(flavour: str, folder: Path) -> tuple[dict, dict]:
     """The written and the simulated figures of one flavour's inverter at its fresh tt corner."""
     corner = config.corner_for(CORNER, config.flavour(flavour)["supply"])
     cell = cells.cell_name("inv", flavour)
-    library = cli.library_path(flavour, corner["name"])
+    library = flow.library_path(flavour, corner["name"])
     netlist = cells.netlist_path(corner["name"], cell)
     for path in (library, netlist):
         if not path.is_file():

@@ -13,7 +13,7 @@ from pathlib import Path
 
 import pytest
 
-from arbti import characterise, cli, spice
+from arbti import characterise, cli, flow, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases" / "spice"
@@ -28,9 +28,9 @@ EXIT_POLLS = 600
 DRIVER = """
 import runpy, sys
 from pathlib import Path
-from arbti import cells, characterise, cli, spice
+from arbti import cells, characterise, flow, spice
 out = Path(sys.argv.pop(1))
-cli.LIBRARIES, cli.REPORTS = out / "lib", out / "reports"
+flow.LIBRARIES, flow.REPORTS = out / "lib", out / "reports"
 characterise.TABLES, cells.NETLISTS, spice.BUILD = out / "tables", out / "netlists", out / "build"
 runpy.run_module("arbti", run_name="__main__")
 """

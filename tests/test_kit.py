@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 from liberty.parser import parse_liberty
 
-from arbti import cells, characterise, cli, config, kit, liberty, table
+from arbti import cells, characterise, cli, config, flow, kit, liberty, table
 from arbti.characterise import CellJob, Variant
 from test_cli import build  # noqa: F401  the output folders of a test's own
 
@@ -262,9 +262,9 @@ def planted(build, monkeypatch):
 
     monkeypatch.setattr(characterise, "characterise", no_simulation)
     monkeypatch.setenv("ARBTI_JOBS", "2")
-    found = [cli.REPORTS / "characterise-tt_025C_1v80.json",
+    found = [flow.REPORTS / "characterise-tt_025C_1v80.json",
              characterise.TABLES / "tt_025C_1v80" / "sky130_fd_sc_hd__inv_2.json",
-             cli.library_path("sky130_fd_sc_hd", "tt_025C_1v80")]
+             flow.library_path("sky130_fd_sc_hd", "tt_025C_1v80")]
     for path in found:
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(f"planted {path.name}\n")

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from arbti import config, nbti, spice
+from arbti import config, flow, nbti, spice
 
 CASES = Path(__file__).parent / "cases" / "nbti"
 PROFILES = Path(__file__).parent / "cases" / "profiles"
@@ -72,12 +72,12 @@ def test_hand_calculation_at_ss():
 
 
 def test_the_aged_netlist_at_ss_carries_the_ss_shift(tmp_path, monkeypatch):
-    from arbti import cells, cli
+    from arbti import cells
     monkeypatch.setattr(cells, "NETLISTS", tmp_path / "netlists")
     corner = config.corner("ss_100C_1v60")
     profile = nbti.load_profile(PROFILE)
     parameters = nbti.load_parameter_set("rd-predictive", n="1/6")
-    _, aged, shifts = cli.write_netlists("arbti_inv_01v8", corner, profile, parameters)
+    _, aged, shifts = flow.write_netlists("arbti_inv_01v8", corner, profile, parameters)
     text = aged.read_text()
     written = float(re.search(r"^\.param dvth_mp_a = (\S+)", text, re.MULTILINE).group(1))
     assert written == pytest.approx(HAND_SS_01V8["shift"], rel=1e-6)

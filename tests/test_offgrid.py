@@ -3,7 +3,7 @@ import shutil
 
 import pytest
 
-from arbti import cells, characterise, cli, files, offgrid, spice
+from arbti import cells, characterise, cli, files, flow, offgrid, spice
 from test_cli import AGED, FRESH, build, fake, files_of  # noqa: F401  the fake characterisation, which runs no ngspice
 
 SLEWS, LOADS = characterise.base_axes()
@@ -211,7 +211,7 @@ def scale_tables(corner, factor):
 
 
 def offgrid_report(name="now"):
-    return json.loads((cli.REPORTS / f"offgrid-{FRESH}-{name}.json").read_text())
+    return json.loads((flow.REPORTS / f"offgrid-{FRESH}-{name}.json").read_text())
 
 
 def test_tables_that_match_their_runs_pass(runs, capsys):
@@ -272,7 +272,7 @@ def edit_shift(old=".param dvth_mp_a = 0.165", new=".param dvth_mp_a = 0.2"):
 
 @pytest.mark.parametrize("folder", ["default", "kept"])
 def test_a_table_older_than_its_aged_netlist_is_refused_before_any_run(runs, capsys, folder):
-    kept = cli.REPORTS.parent / "kept"
+    kept = flow.REPORTS.parent / "kept"
     shutil.copytree(characterise.TABLES, kept)
     given = ["--tables", str(kept)] if folder == "kept" else []
     edit_shift()
@@ -281,7 +281,7 @@ def test_a_table_older_than_its_aged_netlist_is_refused_before_any_run(runs, cap
     assert f"{AGED}/{CELL}.json" in error and "mp_a" in error
     assert (str(kept) in error) == (folder == "kept")
     assert runs == []
-    assert not (cli.REPORTS / f"offgrid-{FRESH}-now.json").exists()
+    assert not (flow.REPORTS / f"offgrid-{FRESH}-now.json").exists()
 
 
 def test_a_table_whose_netlist_changed_elsewhere_is_refused(runs, capsys):
@@ -302,10 +302,10 @@ def test_a_table_of_another_parameter_set_is_refused(runs, capsys):
 
 @pytest.mark.parametrize("name", ["../../x", "", "a b", "x/y", "now\n", ".."])
 def test_a_name_that_is_not_one_plain_word_fails_before_anything_runs(runs, capsys, name):
-    before = files_of(cli.REPORTS.parent)
+    before = files_of(flow.REPORTS.parent)
     assert cli.main(["offgrid", "--cells", CELL, "--name", name]) == 2
     assert "--name" in capsys.readouterr().err
-    assert runs == [] and files_of(cli.REPORTS.parent) == before
+    assert runs == [] and files_of(flow.REPORTS.parent) == before
 
 
 def test_a_plain_word_with_digits_dashes_and_underscores_names_the_report(runs):
@@ -314,9 +314,9 @@ def test_a_plain_word_with_digits_dashes_and_underscores_names_the_report(runs):
 
 
 def test_a_report_folder_that_cannot_be_written_fails_before_any_run(runs, monkeypatch, capsys):
-    blocked = cli.REPORTS.parent / "blocked"
+    blocked = flow.REPORTS.parent / "blocked"
     blocked.write_text("a file where the report folder's parent should be\n")
-    monkeypatch.setattr(cli, "REPORTS", blocked / "reports")
+    monkeypatch.setattr(flow, "REPORTS", blocked / "reports")
     assert cli.main(["offgrid", "--cells", CELL]) == 2
     assert f"{blocked / 'reports'}: cannot write there" in capsys.readouterr().err
     assert runs == []

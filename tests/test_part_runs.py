@@ -6,7 +6,7 @@ import json
 
 import pytest
 
-from arbti import cells, characterise, cli, derate, files, mapping, paths, spice
+from arbti import cells, characterise, cli, derate, files, flow, mapping, paths, spice
 from test_cli import FLAVOUR_01V8, FRESH, AGED, build, fake, files_of, report  # noqa: F401
 
 CHAIN_CELLS = ["arbti_inv_01v8", "arbti_nand2_01v8_lvt", "arbti_nor2_01v8_hvt", "arbti_inv_01v8_hvt",
@@ -33,7 +33,7 @@ def derated(fake, monkeypatch):
 
 
 def planted(name):
-    path = cli.REPORTS / name
+    path = flow.REPORTS / name
     path.write_text(PLANTED)
     return path
 
@@ -42,7 +42,7 @@ def planted(name):
 
 def test_a_missing_aged_liberty_stops_the_chain_before_its_report_goes(derated, capsys):
     path = planted(f"paths-{FRESH}.json")
-    cli.library_path("01v8_lvt", AGED).unlink()
+    flow.library_path("01v8_lvt", AGED).unlink()
     assert cli.main(["paths", "--parts", "chain"]) == 2
     assert f"arbti_01v8_lvt__{AGED}.lib is missing" in capsys.readouterr().err
     assert path.read_text() == PLANTED
@@ -73,7 +73,7 @@ def test_a_missing_sdc_stops_the_inverters_before_the_report_goes(derated, capsy
 
 
 def test_a_missing_aged_netlist_stops_the_audit_before_it_writes_anything(derated, capsys):
-    (cli.REPORTS / "fit.json").write_text('{"flavours": {}, "failures": {}}\n')
+    (flow.REPORTS / "fit.json").write_text('{"flavours": {}, "failures": {}}\n')
     path = planted(f"audit-{FRESH}.json")
     cells.netlist_path(AGED, "arbti_nand2_01v8").unlink()
     before = files_of(cells.NETLISTS)
@@ -86,7 +86,7 @@ def test_a_missing_aged_netlist_stops_the_audit_before_it_writes_anything(derate
 # A part run keeps the other parts' entries
 
 def test_a_run_of_the_inverters_keeps_the_chain_entry(derated, monkeypatch):
-    path = cli.REPORTS / f"paths-{FRESH}.json"
+    path = flow.REPORTS / f"paths-{FRESH}.json"
     chain = {"top": "chain", "comparisons": []}
     path.write_text(json.dumps({"corner": FRESH, "profile": "ten-year-105C", "bound_percent": 10.0, "chain": chain}))
     found = [paths.Comparison("arbti_inv_01v8", edge, 0.02, 0.004, 0.0101, 0.01) for edge in ("rise", "fall")]
@@ -99,7 +99,7 @@ def test_a_run_of_the_inverters_keeps_the_chain_entry(derated, monkeypatch):
 
 
 def test_a_part_made_under_another_profile_is_not_kept(derated, monkeypatch, capsys):
-    path = cli.REPORTS / f"paths-{FRESH}.json"
+    path = flow.REPORTS / f"paths-{FRESH}.json"
     path.write_text(json.dumps({"corner": FRESH, "profile": "ten-year-105C-p20", "chain": {"top": "chain"}}))
     monkeypatch.setattr(paths, "check_inverters", lambda requests, workers=None: [])
     assert cli.main(["paths", "--parts", "inverters", "--flavours", "01v8"]) == 0
@@ -108,7 +108,7 @@ def test_a_part_made_under_another_profile_is_not_kept(derated, monkeypatch, cap
 
 
 def test_a_garbled_paths_report_stops_the_run(derated, capsys):
-    path = cli.REPORTS / f"paths-{FRESH}.json"
+    path = flow.REPORTS / f"paths-{FRESH}.json"
     path.write_text('{"corner": ')
     assert cli.main(["paths", "--parts", "inverters", "--flavours", "01v8"]) == 2
     assert f"{path}: line 1" in capsys.readouterr().err
@@ -116,14 +116,14 @@ def test_a_garbled_paths_report_stops_the_run(derated, capsys):
 
 
 def test_a_derate_of_one_flavour_keeps_the_other_libraries(derated):
-    path = cli.REPORTS / f"derate-{FRESH}.json"
+    path = flow.REPORTS / f"derate-{FRESH}.json"
     assert cli.main(["derate", "--flavours", "01v8_hvt"]) == 0
     libraries = json.loads(path.read_text())["libraries"]
     assert sorted(libraries) == sorted(f"arbti_{flavour}__{FRESH}" for flavour in ("01v8", "01v8_lvt", "01v8_hvt"))
 
 
 def test_a_failed_derate_of_one_flavour_keeps_the_others(derated, capsys):
-    path = cli.REPORTS / f"derate-{FRESH}.json"
+    path = flow.REPORTS / f"derate-{FRESH}.json"
     (characterise.TABLES / AGED / "arbti_inv_01v8_lvt.json").unlink()
     assert cli.main(["derate", "--flavours", "01v8_lvt"]) == 2
     assert "arbti_inv_01v8_lvt.json" in capsys.readouterr().err
@@ -149,7 +149,7 @@ def test_a_map_of_one_flavour_maps_only_its_libraries_and_keeps_the_others(derat
     assert cli.main(["map", "--flavours", "01v8"]) == 0
     assert mapped == [f"arbti_01v8_lvt__{FRESH}.lib", f"arbti_01v8_lvt__{AGED}.lib",
                       f"arbti_01v8__{FRESH}.lib", f"arbti_01v8__{AGED}.lib"]
-    counts = json.loads((cli.REPORTS / f"map-{FRESH}.json").read_text())["counts"]
+    counts = json.loads((flow.REPORTS / f"map-{FRESH}.json").read_text())["counts"]
     assert sorted(counts) == sorted(path.removesuffix(".lib") for path in mapped)
 
 
@@ -218,7 +218,7 @@ COMMANDS = [
 
 @pytest.mark.parametrize("argv", COMMANDS, ids=[argv[0] for argv in COMMANDS])
 def test_a_folder_that_refuses_files_fails_each_command_in_one_line(derated, monkeypatch, capsys, argv):
-    (cli.REPORTS / "fit.json").write_text('{"flavours": {}, "failures": {}}\n')
+    (flow.REPORTS / "fit.json").write_text('{"flavours": {}, "failures": {}}\n')
     before = files_of(derated)
 
     # The tests run as root, for whom a folder's mode refuses nothing, so the refusal is made here
@@ -227,7 +227,7 @@ def test_a_folder_that_refuses_files_fails_each_command_in_one_line(derated, mon
 
     monkeypatch.setattr(files.tempfile, "mkstemp", refuse)
     for name in ("aged_shifts", "write_netlists"):
-        monkeypatch.setattr(cli, name, lambda *rest, **named: pytest.fail("went on past a folder it cannot write"))
+        monkeypatch.setattr(flow, name, lambda *rest, **named: pytest.fail("went on past a folder it cannot write"))
     monkeypatch.setattr(cli.nbti, "device_shift", lambda *rest: pytest.fail("simulated a shift"))
     monkeypatch.setattr(mapping, "map_all", lambda *rest: pytest.fail("mapped"))
     monkeypatch.setattr(cli.sta, "read_sdc", lambda *rest: pytest.fail("ran OpenSTA"))
@@ -245,7 +245,7 @@ def test_one_sdc_folder_that_cannot_be_written_keeps_the_other_sdcs(derated, cap
     assert cli.main(["derate"]) == 2
     assert f"{blocked}: cannot write there" in capsys.readouterr().err
     assert files_of(derated) == before
-    assert (cli.REPORTS / f"derate-{FRESH}.json").exists() and derate.sdc_path(FRESH, "01v8", AGED).exists()
+    assert (flow.REPORTS / f"derate-{FRESH}.json").exists() and derate.sdc_path(FRESH, "01v8", AGED).exists()
 
 
 def test_a_write_that_fails_after_the_checks_ends_in_one_line(derated, monkeypatch, capsys):

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from arbti import cells, characterise, cli, config, derate, nbti, spice
+from arbti import cells, characterise, cli, config, derate, flow, nbti, spice
 from test_cli import FRESH, STATS, build, fake  # noqa: F401  the fake characterisation, which runs no ngspice
 
 CASES = Path(__file__).parent / "cases" / "profiles"
@@ -220,9 +220,9 @@ def test_garbled_fresh_tables_give_the_base_grid_and_say_why(present, damage):
 @pytest.fixture
 def real(tmp_path, profiles, monkeypatch):
     """Every output, run folder and cached point under the test's own folder."""
-    monkeypatch.setattr(cli, "ROOT", tmp_path)
-    monkeypatch.setattr(cli, "LIBRARIES", tmp_path / "lib")
-    monkeypatch.setattr(cli, "REPORTS", tmp_path / "reports")
+    monkeypatch.setattr(flow, "ROOT", tmp_path)
+    monkeypatch.setattr(flow, "LIBRARIES", tmp_path / "lib")
+    monkeypatch.setattr(flow, "REPORTS", tmp_path / "reports")
     monkeypatch.setattr(characterise, "TABLES", tmp_path / "tables")
     monkeypatch.setattr(cells, "NETLISTS", tmp_path / "netlists")
     monkeypatch.setattr(derate, "SDC", tmp_path / "sdc")
