@@ -55,6 +55,9 @@ SETTLE_ENERGY_PERCENT = 1.0
 
 # Time steps: ngspice steps at each ramp segment's corner, and tmax follows the load
 RAMP_SEGMENTS = 20
+
+# Simulator options of every cell deck, in this order; the deck template explains the values
+DECK_OPTIONS = (("method", "trap"), ("xmu", "0.45"), ("reltol", "1e-4"))
 STEP_PS = 2.0
 STEP_PS_PER_PF = 100.0
 
@@ -158,6 +161,10 @@ def pwl_values(level_0: float, level_1: float, times: dict) -> list[float]:
     return [value for point in points for value in point]
 
 
+def options_text(options=DECK_OPTIONS) -> str:
+    return " ".join(f"{name}={value}" for name, value in options)
+
+
 def header_text(cell: str, kind, corner: dict, netlist: Path) -> str:
     # Points alter these sources and the load in place, so each point costs no re-parse.
     idle = window(0.1, 0.001, 1.0)
@@ -169,16 +176,19 @@ def header_text(cell: str, kind, corner: dict, netlist: Path) -> str:
     return spice.render("cell_arcs.sp", cell=cell, corner=corner["name"], models=spice.models_path(),
                         process=corner["process"], netlist=netlist,
                         temperature=corner["temperature"], vdd=corner["vdd"], sources=sources,
-                        connections=connections)
+                        connections=connections, options=options_text())
 
 
-def alter_lines(kind, levels: dict[str, tuple[float, float]], times: dict, load: float) -> list[str]:
+def source_lines(kind, levels: dict[str, tuple[float, float]], times: dict, suffix: str = "") -> list[str]:
     lines = []
     for name in cells.spec_of(kind).inputs:
         values = " ".join(_number(v) for v in pwl_values(*levels[name], times))
-        lines.append(f"alter @v{name.lower()}[pwl] = [ {values} ]")
-    lines.append(f"alter cload = {_number(load * 1e-12)}")
+        lines.append(f"alter @v{name.lower()}{suffix}[pwl] = [ {values} ]")
     return lines
+
+
+def alter_lines(kind, levels: dict[str, tuple[float, float]], times: dict, load: float, suffix: str = "") -> list[str]:
+    return source_lines(kind, levels, times, suffix) + [f"alter cload{suffix} = {_number(load * 1e-12)}"]
 
 
 def _number(value: float) -> str:
@@ -217,8 +227,8 @@ def window(slew_ns: float, load_pf: float, swing: float, windows: tuple[float, f
 
 
 def edge_lines(tag: str, pin: str, in_edge: str, out_edge: str, start: float, end: float,
-               vdd: float, limits: dict) -> list[str]:
-    node = pin.lower()
+               vdd: float, limits: dict, suffix: str = "") -> list[str]:
+    node, out, supply = f"{pin.lower()}{suffix}", f"y{suffix}", f"vpwr{suffix}"
     vin = vdd * limits[f"input_{in_edge}"]
     vout = vdd * limits[f"output_{out_edge}"]
     lower = vdd * limits[f"lower_{out_edge}"]
@@ -227,13 +237,13 @@ def edge_lines(tag: str, pin: str, in_edge: str, out_edge: str, start: float, en
     s, e = _number(start), _number(end)
     return [
         f"meas tran d_{tag} trig v({node}) val={_number(vin)} td={s} {in_edge}=1"
-        f" targ v(y) val={_number(vout)} td={s} {out_edge}=1",
-        f"meas tran t_{tag} trig v(y) val={_number(first)} td={s} {out_edge}=1"
-        f" targ v(y) val={_number(second)} td={s} {out_edge}=1",
-        f"meas tran q_{tag} integ i(vpwr) from={s} to={e}",
+        f" targ v({out}) val={_number(vout)} td={s} {out_edge}=1",
+        f"meas tran t_{tag} trig v({out}) val={_number(first)} td={s} {out_edge}=1"
+        f" targ v({out}) val={_number(second)} td={s} {out_edge}=1",
+        f"meas tran q_{tag} integ i({supply}) from={s} to={e}",
         f"meas tran c_{tag} integ i(v{node}) from={s} to={e}",
-        f"meas tran y_{tag} find v(y) at={e}",
-        f"meas tran i_{tag} avg i(vpwr) from={_number(end - (end - start) / 10)} to={e}",
+        f"meas tran y_{tag} find v({out}) at={e}",
+        f"meas tran i_{tag} avg i({supply}) from={_number(end - (end - start) / 10)} to={e}",
     ]
 
 
@@ -244,9 +254,11 @@ EDGES = {"r": "input rise", "f": "input fall"}
 
 
 def transient_point(kind, pin: str, side: dict, slew: float, load: float, vdd: float,
-                    limits: dict, windows: tuple[float, float] | None = None) -> spice.Point:
+                    limits: dict, windows: tuple[float, float] | None = None, suffix: str = "",
+                    before: list[str] | None = None) -> spice.Point:
     """Input rises then falls; each edge is measured over its own window (ns, present without
-    `windows`)."""
+    `windows`). suffix follows every node and source name of the cell, and before holds lines that
+    run ahead of the point's own, as where a deck holds several cells."""
     swing = limits["upper_rise"] - limits["lower_rise"]
     times = window(slew, load, swing, windows)
     spec = cells.spec_of(kind)
@@ -256,13 +268,13 @@ def transient_point(kind, pin: str, side: dict, slew: float, load: float, vdd: f
     out_after_fall = "fall" if out_after_rise == "rise" else "rise"
 
     levels = {name: (0.0, vdd) if name == pin else (vdd * side[name],) * 2 for name in spec.inputs}
-    lines = alter_lines(kind, levels, times, load)
+    lines = list(before or []) + alter_lines(kind, levels, times, load, suffix)
     step = times["ramp"] / RAMP_SEGMENTS
     largest = max(STEP_PS, STEP_PS_PER_PF * load) * 1e-12
     stop = times["stop"] + largest
     lines.append(f"tran {_number(step)} {_number(stop)} 0 {_number(largest)}")
-    lines += edge_lines("r", pin, "rise", out_after_rise, times["t1"], times["t2"], vdd, limits)
-    lines += edge_lines("f", pin, "fall", out_after_fall, times["t2"], times["stop"], vdd, limits)
+    lines += edge_lines("r", pin, "rise", out_after_rise, times["t1"], times["t2"], vdd, limits, suffix)
+    lines += edge_lines("f", pin, "fall", out_after_fall, times["t2"], times["stop"], vdd, limits, suffix)
     expects = [f"{m}_{e}" for e in ("r", "f") for m in MEASURES]
     lines += [f"print {name}" for name in expects]
     lines += ["rusage trantime", "destroy all"]

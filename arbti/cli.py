@@ -8,8 +8,8 @@ import signal
 import sys
 from pathlib import Path
 
-from . import (audit, cells, characterise, config, configs, derate, files, fit, flow, kit, liberty, mapping, nbti,
-               offgrid, paths, pending, spice, sta)
+from . import (audit, bench, cells, characterise, config, configs, derate, files, fit, flow, kit, liberty, mapping,
+               nbti, offgrid, paths, pending, spice, sta)
 
 
 class UsageError(ValueError):
@@ -488,6 +488,71 @@ def run_configs(arguments) -> int:
     return 0
 
 
+def run_bench(arguments) -> int:
+    if arguments.write_baseline:
+        if arguments.cases or arguments.all:
+            raise UsageError("--write-baseline writes the baseline and runs no case; run the cases on their own")
+        return write_baseline(arguments)
+    if arguments.all == bool(arguments.cases):
+        raise UsageError("name the cases to run, or --all for every case of bench/cases, not both")
+    names = bench.case_names() if arguments.all else names_of(",".join(arguments.cases), "the case list", "case", [])
+    cases = [bench.load_case(name) for name in names]
+    rows, _ = bench.read_baseline()
+    for case in cases:
+        bench.case_rows(case, rows)
+    files.check_writable([bench.RESULTS, *spice.run_folders()])
+    files.remove([bench.RESULTS / f"{case.name}.json" for case in cases])
+
+    outcomes = bench.run(cases, rows, arguments.jobs)
+    failed = 0
+    for outcome in outcomes:
+        path = bench.write_report(outcome)
+        case = outcome.case
+        tail = "".join(f"; {remark}" for remark in outcome.remarks)
+        corners = ", ".join(dict.fromkeys(row.corner for row in outcome.rows))
+        cells_count = len({row.cell for row in outcome.rows})
+        if outcome.errors:
+            state = f"{len(outcome.errors)} point(s) FAILED"
+        elif outcome.moves:
+            state = f"{len(outcome.moves)} move(s) past {bench.MOVE_LIMIT:g}, largest first"
+        else:
+            state = f"no move past {bench.MOVE_LIMIT:g}"
+        print(f"bench {case.name} ({case.summary}; expects {case.expect}): {len(outcome.rows)} rows of {cells_count}"
+              f" cells at {corners}, run {outcome.run}: {state}{tail}")
+        for move in outcome.moves:
+            print(f"  {bench.move_line(move)}{tail}")
+        for error in outcome.errors:
+            print(f"  {error}", file=sys.stderr)
+        if outcome.finding:
+            print(f"  finding: {outcome.finding}{tail}")
+        if outcome.failed:
+            failed += 1
+            if not outcome.errors:
+                print(f"bench {case.name}: FAILED, it expects no move and flagged {len(outcome.moves)}", file=sys.stderr)
+        print(f"  report in {flow.shown(path)}")
+    return 1 if failed else 0
+
+
+def write_baseline(arguments) -> int:
+    profile = nbti.load_profile(arguments.profile)
+    parameters = nbti.load_parameter_set(arguments.set)
+    config.corner(arguments.corner)
+    kept, sources = bench.read_baseline() if bench.BASELINE.exists() else ([], {})
+    rows, runs = bench.corner_rows(arguments.corner, profile, parameters)
+    corners = set(row.corner for row in rows)
+    kept = [row for row in kept if row.corner not in corners]
+    sources = {name: text for name, text in sources.items() if name not in corners}
+    for name in corners:
+        sources[name] = (f"python -m arbti bench --write-baseline --corner {arguments.corner} --profile {profile.name}"
+                         f" --set {parameters.name}, from characterise run(s) {', '.join(runs)}"
+                         f" ({spice.ngspice_version()})")
+    files.check_writable([bench.BASELINE.parent])
+    bench.write_baseline(bench.BASELINE, rows, sources, kept)
+    print(f"bench: {len(rows)} rows at {', '.join(sorted(corners))} in {flow.shown(bench.BASELINE)}"
+          f" from characterise run(s) {', '.join(runs)}; {len(kept)} rows of other corners kept")
+    return 0
+
+
 def run_pending(arguments) -> int:
     rows = pending.read()
     print(f"signoff/pending: {len(rows)} open row(s)")
@@ -545,6 +610,18 @@ def main(argv: list[str] | None = None) -> int:
     offgrid_step.add_argument("--tables", default=None, help="the table folder to look up (default build/tables)")
     offgrid_step.add_argument("--name", default="now", help="a word naming the tables in the report's file name")
 
+    bench_step = commands.add_parser("bench", help="the regression bench: cases against the stored baseline")
+    bench_step.add_argument("cases", nargs="*", help="cases of bench/cases to run")
+    bench_step.add_argument("--all", action="store_true", help="run every case of bench/cases")
+    bench_step.add_argument("--write-baseline", action="store_true", help="write the baseline's rows of --corner"
+                            " from the tables that stand, keeping other corners' rows")
+    bench_step.add_argument("--corner", default="tt_025C_1v80")
+    bench_step.add_argument("--profile", default="ten-year-105C")
+    bench_step.add_argument("--set", default="rd-predictive", help="NBTI parameter set")
+    bench_step.add_argument("--jobs", type=int, default=None, help="ngspice processes at once (default ARBTI_JOBS or"
+                            " the cores, never more than the cores)")
+    bench_step.set_defaults(run=run_bench)
+
     configs_step = commands.add_parser("configs", help="hold signoff configurations to what a run builds")
     configs_step.add_argument("--profile", default="ten-year-105C")
     configs_step.add_argument("--corners", required=True, help="the corners the run was given, separated by spaces")
@@ -580,7 +657,7 @@ def main(argv: list[str] | None = None) -> int:
             characterise.CharacteriseError, cells.CellError, pending.PendingError, fit.FitError,
             mapping.MappingError, derate.DerateError, paths.PathError, sta.StaError, kit.KitError,
             audit.AuditError, offgrid.OffgridError, files.FolderError, configs.ConfigurationError,
-            UsageError) as error:
+            bench.BenchError, UsageError) as error:
         print(f"arbti {arguments.command}: {error}", file=sys.stderr)
         return 2
     except BrokenPipeError:

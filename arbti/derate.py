@@ -302,6 +302,24 @@ def derates(fresh: dict, aged: dict, profile: str | None = None, corner: str | N
     return found
 
 
+def arc_derates(fresh: dict, aged: dict, profile: str | None = None, corner: str | None = None) -> list[Derate]:
+    """One derate per arc and input edge, by the same rule as the cell's: the largest ratio over the
+    arc's entries that are used. The cell's derate of an input edge is the largest of its arcs'."""
+    found = []
+    every = entries(fresh, aged, profile, corner)
+    for pin in dict.fromkeys(entry.pin for entry in every):
+        for edge in EDGES:
+            group = [entry for entry in every if entry.pin == pin and entry.input_edge == edge]
+            used = [entry for entry in group if entry.used]
+            if not used:
+                raise DerateError(f"{fresh['cell']} arc {pin}: no entry with an input {edge} has a fresh delay of"
+                                  " at least its input slew, so no derate can be set")
+            left = [entry for entry in group if not entry.used and entry.fresh > 0]
+            found.append(Derate(fresh["cell"], edge, max(used, key=lambda entry: entry.ratio),
+                                max(left, key=lambda entry: entry.ratio) if left else None, len(group), len(used)))
+    return found
+
+
 # SDC
 
 def value_text(value: float) -> str:
