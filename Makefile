@@ -4,6 +4,7 @@
 # make map        Yosys maps the small design with every written Liberty
 # make fit        the alpha-power fit of every flavour's inverter and its held-out proof
 # make sample     CI's fixed sample at ss and ff, and make signoff-sample its sign-off
+# make bench      every case of bench/cases at the baseline's stored points
 # make check      the tests and every check that CI runs
 
 # The pinned Python packages live in a venv under build/, made on first use; .ci/run makes the same one
@@ -43,7 +44,7 @@ define signoff_each
 endef
 
 .PHONY: derates venv characterise derate sample sdc paths crosscheck audit fit map signoff signoff-sample \
-	tests pending check clean
+	bench tests pending check clean
 
 venv: $(VENV)
 
@@ -51,7 +52,7 @@ $(VENV):
 	python3 -m venv build/venv
 	$(VENV) -m pip install -q --disable-pip-version-check -e .
 
-derates: characterise derate signoff pending
+derates: characterise derate bench signoff pending
 
 characterise: venv
 	@for corner in $(CORNERS); do \
@@ -91,6 +92,11 @@ audit: characterise fit
 fit: venv
 	$(PYTHON) -m arbti fit --profile $(PROFILE) --set $(SET)
 
+# Each case re-simulates the baseline's points, fresh and aged, in two decks of its own; the no-op
+# case fails the target if it flags a move
+bench: characterise
+	$(PYTHON) -m arbti bench --all
+
 map: characterise
 	$(PYTHON) -m arbti map --profile $(PROFILE)
 
@@ -110,7 +116,7 @@ tests: venv
 pending: venv
 	$(PYTHON) -m arbti pending
 
-check: tests fit characterise derate sample sdc paths crosscheck map audit signoff signoff-sample pending
+check: tests fit characterise derate sample sdc paths crosscheck map audit bench signoff signoff-sample pending
 
 # A variable of this file, for the tests that hold each configuration to what its run builds
 print-%:

@@ -73,16 +73,17 @@ First review
      - high
      - CI configurations name only the corners CI builds.
      - ``signoff/arbti.toml`` names ``tt_025C_1v80`` and ``tt_025C_1v80_nbti10y`` only, and CI
-       runs it whole on a clean clone. The ss and ff configurations wait with their corners
-       (``unbuilt:corner/ss_100C_1v60``, ``unbuilt:corner/ff_n40C_1v95``).
+       runs it whole on a clean clone. CI signs off its ss and ff sample with
+       ``arbti_corners_ci.toml`` and ``kitcells_corners_ci.toml``, and the full ss and ff
+       configurations run in the main job with all corners.
    * - R6
      - Counting the full bench under six cases and the kit cells at their measured rate gave
        61.6 minutes on two cores.
      - high
      - The CI bench re-simulates only its stored points, the audit and faults work at the
        fastest slew on one cell, and the budget uses measured rates.
-     - The CI time of each issue's run is kept in its closing note. The bench, audit and faults
-       are not built yet.
+     - The CI time of each issue's run is kept in its closing note. ``make bench`` re-simulates
+       only the baseline's points, and the audit and faults work at the fastest slew.
    * - R7
      - Asking the H2 constants for n = 1/4 halved the shift (82 mV for 165 mV) and every shape
        test still passed.
@@ -105,8 +106,10 @@ First review
        thresholds, so the bench flagged nothing.
      - medium
      - Flag any move above 2e-6 relative, keep seven significant digits, list every move.
-     - Not built. The bench's no-op, reltol, gear and one-item-fails cases will cover it
-       (``unbuilt:bench/*``).
+     - ``arbti/bench.py`` flags any move past 2e-6. The ``reordered-options`` case flags nothing,
+       ``reltol-1e-3`` and ``gear`` flag moves with their sizes (``reports/bench.md``), and
+       ``test_a_move_just_past_the_limit_is_flagged_and_one_just_inside_is_not``. The one-item-fails
+       cases are not built (``unbuilt:bench/one-item-fails``).
 
 Second review
 -------------
@@ -435,7 +438,10 @@ will cover each finding, and the issues that build them add their tests.
        bench deck cannot hold fresh and aged netlists of one cell.
      - Characterisation cost is halved first, the later items run fixed CI samples with their
        own configurations, and a bench case costs two model loads.
-     - The cost repair (``reports/cost.md``) and the CI configurations of each later item.
+     - The cost repair (``reports/cost.md``) and the CI configurations of each later item. Each
+       bench case runs the fresh netlists of every cell in one deck and the aged ones in another,
+       two model loads per case in ``reports/bench.md``, and
+       ``test_one_deck_never_holds_the_fresh_and_aged_netlists_of_one_cell``.
    * - E4
      - The fit's falling edge has γ = −0.0028, so it predicts nothing for PBTI, and every PBTI arc
        of the audit would fail.

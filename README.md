@@ -10,9 +10,9 @@ comments which inputs produced its shifts.
 
 | command | what it does |
 |---|---|
-| `make derates` | the main job on the default profile `ten-year-105C`: fresh and aged tables and Liberty of the twelve own cells at tt (`tt_025C_1v80`, and `tt_025C_3v30` for `g5v0d10v5`) and fresh ones of six kit cells, the SDC of late derates per library, the alpha-power fit that the planted faults' audit reads, then `signoff run` of `signoff/arbti.toml`, `arbti_hv.toml` and `kitcells.toml` and the pending list |
+| `make derates` | the main job on the default profile `ten-year-105C`: fresh and aged tables and Liberty of the twelve own cells at tt (`tt_025C_1v80`, and `tt_025C_3v30` for `g5v0d10v5`) and fresh ones of six kit cells, the SDC of late derates per library, every bench case at the baseline's points, the alpha-power fit that the planted faults' audit reads, then `signoff run` of `signoff/arbti.toml`, `arbti_hv.toml` and `kitcells.toml` and the pending list |
 | `make derates CORNERS=all` | the same at tt, `ss_100C_1v60` and `ff_n40C_1v95` (`ss_100C_3v00` and `ff_n40C_3v60` for `g5v0d10v5`), each aged library aged by its own corner's device, signed off also by `arbti_corners.toml`, `arbti_hv_corners.toml` and `kitcells_corners.toml` |
-| `make check` | the tests, the alpha-power fit with its held-out proof, the tt characterisation and derates, CI's fixed sample at ss and ff (the three `01v8` cells fresh and aged and the kit's `inv_2`), OpenSTA reading each SDC, the single-inverter paths and the six-cell chain (aged Liberty, and fresh Liberty plus SDC, against the transistor chain, with and without met1 wires from a SPEF, its SDF written and read back), the derate cross-check, the Yosys mapping of `tests/cases/small_design.v` with every written tt Liberty, the ageing audit, the `signoff run` of each tt configuration with its planted faults and of `arbti_corners_ci.toml` and `kitcells_corners_ci.toml`, and the pending list; `.ci/run` calls it |
+| `make check` | the tests, the alpha-power fit with its held-out proof, the tt characterisation and derates, CI's fixed sample at ss and ff (the three `01v8` cells fresh and aged and the kit's `inv_2`), OpenSTA reading each SDC, the single-inverter paths and the six-cell chain (aged Liberty, and fresh Liberty plus SDC, against the transistor chain, with and without met1 wires from a SPEF, its SDF written and read back), the derate cross-check, the Yosys mapping of `tests/cases/small_design.v` with every written tt Liberty, the ageing audit, every bench case at the baseline's points, the `signoff run` of each tt configuration with its planted faults and of `arbti_corners_ci.toml` and `kitcells_corners_ci.toml`, and the pending list; `.ci/run` calls it |
 
 Both make the venv `build/venv` on first use, with the pinned Python packages and arbti itself
 installed in editable mode, so that `build/venv/bin/python -m arbti` finds the project's `data/`,
@@ -41,12 +41,13 @@ each of them at that version.
 
 | path | contents |
 |---|---|
-| `arbti/` | `nbti` (threshold shift), `cells` (netlists), `spice` (decks, cache, workers), `characterise`, `between` (the between points worth simulating), `offgrid` (off-grid points against the tables), `liberty`, `table`, `fit` (alpha-power fit and its held-out proof), `derate` (SDC), `sta` (OpenSTA sessions), `paths` (timed paths: single inverters and the six-cell chain), `mapping` (Yosys), `kit` (kit cells read from the kit's files), `audit` (the ageing audit), `pending`, `files` (output writing), `cli` |
+| `arbti/` | `nbti` (threshold shift), `cells` (netlists), `spice` (decks, cache, workers), `characterise`, `between` (the between points worth simulating), `offgrid` (off-grid points against the tables), `liberty`, `table`, `fit` (alpha-power fit and its held-out proof), `derate` (SDC), `sta` (OpenSTA sessions), `paths` (timed paths: single inverters and the six-cell chain), `mapping` (Yosys), `kit` (kit cells read from the kit's files), `audit` (the ageing audit), `bench` (the regression bench), `flow` (the characterisation, fit and audit runs that the command line and the bench call), `pending`, `files` (output writing), `cli` (arguments and printing) |
 | `spice/cells/`, `spice/decks/` | cell templates and deck templates |
 | `sta/`, `synth/` | OpenSTA Tcl (reading the SDC, the slow-input guard, the chain's timing) and the Yosys mapping script |
-| `data/` | flavours, corners, NBTI parameter sets and mission profiles |
+| `data/` | flavours, corners, the main job's own and kit cells (`cells.toml`), NBTI parameter sets and mission profiles |
+| `bench/` | the bench's baseline of derates (`baseline.csv`, written by `python -m arbti bench --write-baseline`) and its cases (`cases/`) |
 | `signoff/` | `signoff` configurations (`arbti.toml` for the nine 1.8 V cells, `arbti_hv.toml` for the three g5v0d10v5 cells, `kitcells.toml` for the six kit cells against the kit's tables, each at tt; the same three with `_corners` at ss and ff; `arbti_corners_ci.toml` and `kitcells_corners_ci.toml` for CI's sample) and the pending list |
-| `scripts/` | generators of committed files (`rd-h-matched`, the cells, fit, derates, kit-cells, audit, cost and paths reports) |
+| `scripts/` | generators of committed files (`rd-h-matched`, the cells, fit, derates, kit-cells, audit, cost, paths, corners and bench reports) |
 | `tests/` | pytest; `tests/cases/` holds inputs we write (the chain's Verilog in `tests/cases/chain/`) and `tests/faults/` the planted faults. Tests marked `built` read the outputs of `make derates` and run after it (`make crosscheck`); a plain `pytest` leaves them out |
 | `doc/` | the hand calculation of the shift, the characterisation, the fit, the derates, the timed paths, the mapping, the audit and the design review table |
 | `reports/` | short reports, each naming the run that made it |
@@ -74,7 +75,23 @@ python -m arbti configs --corners "ss_100C_1v60 ff_n40C_1v95" signoff/arbti_corn
 python -m arbti pending                       # print the open rows; fails if an accuracy gate stands there
 python -m arbti characterise --check full     # every between point in every side state, with each point's predicted share
 python -m arbti offgrid --tables DIR          # fixed off-grid points run directly against lookup in the tables of DIR
+python -m arbti bench reltol-1e-3             # one bench case against the baseline; --all runs every case
+python -m arbti bench --write-baseline        # the baseline's tt rows from the tables that stand
 ```
+
+## The regression bench
+
+`bench/baseline.csv` holds one row per corner, cell, arc and input edge: the arc's derate (its
+largest aged-to-fresh ratio over the entries that set derates), the fresh and aged delay at the
+grid point that sets it, that point's side states and windows, and both run keys, every figure at
+seven significant digits. A case in `bench/cases/` changes one thing (an option of the cell deck,
+their order, or the timing temperature) and re-simulates the baseline's points under it. The fresh
+netlists of every cell share one deck and the aged ones another, since fresh and aged netlists of a
+cell define the same subcircuit, so a case costs two model loads. Every point moves the idle
+cells' sources onto its own time points, so that a point in the shared deck gives the digits it
+gave alone. A delay or derate that moves by more than 2e-6 relative is flagged and listed, largest
+first, in `build/bench/<case>.json`. The no-op case `reordered-options` fails the command if it
+flags anything. `reports/bench.md` gives each case's moves from a named run.
 
 `ARBTI_JOBS` sets how many ngspice processes a run keeps at once, by default the number of cores
 and never more than that. Runs started side by side must split the cores between them, for
