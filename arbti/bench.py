@@ -201,6 +201,8 @@ def read_baseline(path: Path = BASELINE) -> tuple[list[Row], dict[str, str]]:
         record = dict(zip(header, values))
         if record["corner"] not in corners:
             raise BenchError(f"{where}: unknown corner '{record['corner']}'")
+        if not record["aged_corner"].startswith(f"{record['corner']}_"):
+            raise BenchError(f"{where}: aged corner '{record['aged_corner']}' is not an aged form of {record['corner']}")
         if record["cell"] not in flow.OWN_CELLS:
             raise BenchError(f"{where}: cell '{record['cell']}' is not an own cell of data/cells.toml")
         arc = ARC.fullmatch(record["arc"])
@@ -572,7 +574,8 @@ def report(outcome: Outcome) -> dict:
             "failed": outcome.failed, "stats": outcome.stats, "keys": outcome.keys,
             "moves": [{"cell": move.cell, "arc": move.arc, "input_edge": move.input_edge,
                        "output_edge": move.output_edge, "corner": move.corner, "quantity": move.quantity,
-                       "baseline": move.baseline, "now": move.now, "relative": move.relative}
+                       "baseline": move.baseline, "now": move.now, "relative": move.relative,
+                       "remarks": outcome.remarks}
                       for move in outcome.moves]}
 
 

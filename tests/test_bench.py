@@ -37,6 +37,9 @@ def test_the_short_baseline_reads_back_with_its_windows_in_full():
     ("duplicate_row.csv", ":6: a second row for arbti_inv_01v8 A to Y input fall at tt_025C_1v80 (first on line 4)"),
     ("gone_cell.csv", ":5: cell 'arbti_inv_01v9' is not an own cell"),
     ("derate_off.csv", ":4: derate 1.243462 is not the aged delay over the fresh one"),
+    ("aged_corner.csv", ":4: aged corner 'tt_025C_3v30_nbti10y' is not an aged form of tt_025C_1v80"),
+    ("bad_edge.csv", ":5: input_edge 'up' is not rise or fall"),
+    ("bad_run.csv", ":3: fresh_run 'a7fc3442b914' is not a point key"),
 ])
 def test_a_garbled_baseline_fails_naming_the_line(name, said):
     with pytest.raises(bench.BenchError, match=re.escape(said)):
