@@ -6,6 +6,7 @@ import argparse
 import json
 import signal
 import sys
+import time
 from pathlib import Path
 
 from . import (audit, bench, cells, characterise, config, configs, derate, files, fit, flow, kit, liberty, mapping,
@@ -503,7 +504,9 @@ def run_bench(arguments) -> int:
     files.check_writable([bench.RESULTS, *spice.run_folders()])
     files.remove([bench.RESULTS / f"{case.name}.json" for case in cases])
 
+    start = time.monotonic()
     outcomes = bench.run(cases, rows, arguments.jobs)
+    wall = time.monotonic() - start
     failed = 0
     for outcome in outcomes:
         path = bench.write_report(outcome)
@@ -530,6 +533,11 @@ def run_bench(arguments) -> int:
             if not outcome.errors:
                 print(f"bench {case.name}: FAILED, it expects no move and flagged {len(outcome.moves)}", file=sys.stderr)
         print(f"  report in {flow.shown(path)}")
+    stats = [each for outcome in outcomes for each in outcome.stats.values()]
+    print(f"bench: {len(cases)} case(s), {sum(each['loads'] for each in stats)} model loads,"
+          f" {sum(each['transients'] for each in stats)} transients, {sum(each['cached'] for each in stats)} points"
+          f" from the cache, analysis {sum(each['analysis_s'] for each in stats):.1f} s, wall {wall:.1f} s on"
+          f" {spice.process_limit(arguments.jobs)} process(es)")
     return 1 if failed else 0
 
 

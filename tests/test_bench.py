@@ -258,3 +258,16 @@ def test_every_point_puts_the_idle_cells_sources_on_its_own_time_points(netlists
 
 LIMITS = {"input_rise": 0.5, "input_fall": 0.5, "output_rise": 0.5, "output_fall": 0.5, "lower_rise": 0.2,
           "upper_rise": 0.8, "lower_fall": 0.2, "upper_fall": 0.8}
+
+
+# The command
+
+@pytest.mark.parametrize("argv, said", [(["bench"], "name the cases to run, or --all"),
+                                        (["bench", "gear", "--all"], "name the cases to run, or --all"),
+                                        (["bench", "nokit"], "no bench case 'nokit'"),
+                                        (["bench", "gear", "gear"], "gear is given twice"),
+                                        (["bench", "--write-baseline", "gear"], "--write-baseline writes the baseline")])
+def test_a_bad_bench_command_fails_in_one_line_before_anything_runs(capsys, argv, said):
+    from arbti import cli
+    assert cli.main(argv) == 2
+    assert said in capsys.readouterr().err
