@@ -407,10 +407,10 @@ def characterise_cells(base: str, names: list[str], profile_name: str, set_name:
         files.replace_text(report_path, json.dumps(report, indent=1))
     per_core = stats["analysis_s"] / cores if cores else 0.0
     say(f"characterise {base}: {stats['loads']} model loads, {stats['transients']} transients,"
-          f" {stats['cached']} points from the cache, analysis {stats['analysis_s']:.1f} s,"
-          f" wall {stats['wall_s']:.1f} s on {cores} workers"
-          f" ({stats['wall_s'] / per_core:.2f} x the analysis time per core)" if per_core else
-          f"characterise {base}: everything from the cache, wall {stats['wall_s']:.1f} s")
+        f" {stats['cached']} points from the cache, analysis {stats['analysis_s']:.1f} s,"
+        f" wall {stats['wall_s']:.1f} s on {cores} workers"
+        f" ({stats['wall_s'] / per_core:.2f} x the analysis time per core)" if per_core else
+        f"characterise {base}: everything from the cache, wall {stats['wall_s']:.1f} s")
     for path, members in libraries.items():
         kept = sorted(cell for cell in members if cell not in names)
         also = f", keeping {len(kept)} cell(s) of earlier runs ({', '.join(kept)})" if kept else ""
@@ -497,7 +497,7 @@ def fit_flavours(base: str, names: list[str], profile_name: str, set_name: str, 
         # Samples, fit and proof
         ready = {name: items[name] for name in regions}
         say(f"fit: {fit.TRAIN_COUNT} training and {fit.HELDOUT_COUNT} held-out samples of"
-              f" {', '.join(ready) or 'no flavour'}")
+            f" {', '.join(ready) or 'no flavour'}")
         measured, stats = fit.measure(ready, {name: fit.sample_plan(item, regions[name])
                                               for name, item in ready.items()}, runner, parts, "samples")
         totals.append(stats)
@@ -525,8 +525,8 @@ def fit_flavours(base: str, names: list[str], profile_name: str, set_name: str, 
                "flavours": summaries, "failures": failures, "run": run}
     fit.write_summary(summary_path, fit.merged(earlier, summary, names))
     say(f"fit: {run['loads']} model loads, {run['transients']} transients, {run['cached']} points from"
-          f" the cache, {sum(run['reruns'].values())} run again with the present window, analysis"
-          f" {run['analysis_s']:.1f} s, wall {run['wall_s']:.1f} s on {limit} process(es)")
+        f" the cache, {sum(run['reruns'].values())} run again with the present window, analysis"
+        f" {run['analysis_s']:.1f} s, wall {run['wall_s']:.1f} s on {limit} process(es)")
 
     # Published edges, misses and the pending list
     rows = pending.read()
@@ -536,9 +536,9 @@ def fit_flavours(base: str, names: list[str], profile_name: str, set_name: str, 
             model, checked = result["model"], result["proof"]
             state = "published" if result["published"] else "LEFT OUT"
             say(f"  {name} {edge}: alpha {model['alpha']:.4f}, V_th0 {model['vth0']:.4f} V, gamma"
-                  f" {model['gamma']:.4f}, worst held-out error {checked['worst_error']:+.4f} at"
-                  f" {checked['worst_point']} ({checked['misses']} of {checked['points']} past"
-                  f" {checked['bound']}), {state}")
+                f" {model['gamma']:.4f}, worst held-out error {checked['worst_error']:+.4f} at"
+                f" {checked['worst_point']} ({checked['misses']} of {checked['points']} past"
+                f" {checked['bound']}), {state}")
             if not result["published"]:
                 misses[fit.miss_key(name, edge)] = f"worst held-out error {checked['worst_error']:+.4f}"
     for name, reason in failures.items():
@@ -615,13 +615,13 @@ def audit_cells(base: str, names: list[str], profile_name: str, set_name: str, w
     files.replace_text(report_path, json.dumps(report, indent=1))
     for row in report["arcs"]:
         say(f"audit {row['cell']} {row['pin']} to Y: rise {row['rise_minus_1']:+.4f} in {row['lower']:.4f} to"
-              f" {row['upper']:.4f} (halved {row['half_minus_1']:+.4f}, doubled {row['double_minus_1']:+.4f}),"
-              f" fall {row['fall']:.4f}")
+            f" {row['upper']:.4f} (halved {row['half_minus_1']:+.4f}, doubled {row['double_minus_1']:+.4f}),"
+            f" fall {row['fall']:.4f}")
     for problem in report["problems"]:
         warn(f"audit FAILED: {problem}")
     if report["problems"]:
         return 1
     tight = report["tightest_rise"]
     say(f"audit: {len(report['arcs'])} arcs and {len(report['sources'])} shift sources pass; the tightest rising"
-          f" margin is {tight['rise_margin']:.3f} of the prediction on {tight['cell']} {tight['pin']} to Y")
+        f" margin is {tight['rise_margin']:.3f} of the prediction on {tight['cell']} {tight['pin']} to Y")
     return 0
