@@ -503,17 +503,18 @@ def state_grid(job: CellJob, variant: Variant, pin: str, side: dict, corner: dic
                    for s in job.slews] for name in TABLE_NAMES}
 
 
-def predicted_points(job: CellJob, corner: dict, limits: dict) -> dict[str, list[tuple]]:
+def predicted_points(job: CellJob, corner: dict, limits: dict,
+                     variants: list[Variant] | None = None) -> dict[str, list[tuple]]:
     """Per variant, each arc and side state at the between points that its own tables call for,
     and every arc and state at the points of the intervals under full checking.
 
     A side state whose tables are smooth around a point is not run there, whether or not it is
-    the slowest.
+    the slowest. `variants` picks some of the job's variants, by default all.
     """
     slew_full, load_full = full_intervals(job)
     full = between.interval_points(job.slews, job.loads, slew_full, load_full)
     wanted = {}
-    for variant in job.variants:
+    for variant in job.variants if variants is None else variants:
         found = []
         for pin, side in job.arcs():
             tables = state_grid(job, variant, pin, side, corner, limits)
@@ -532,10 +533,11 @@ def recheck_points(job: CellJob) -> dict[str, list[tuple]]:
 
 
 def sweeps_of(job: CellJob, corner: dict, limits: dict, wanted: dict[str, list[tuple]], stage: str,
-              leakage: bool = False) -> list[CellSweep]:
-    """The points not yet measured, each variant's split over the cell's parts."""
+              leakage: bool = False, variants: list[Variant] | None = None) -> list[CellSweep]:
+    """The points not yet measured, each variant's split over the cell's parts; `variants` picks
+    some of the job's variants, by default all."""
     sweeps = []
-    for variant in job.variants:
+    for variant in job.variants if variants is None else variants:
         chosen = {}
         for pin, side, slew, load in wanted.get(variant.label, []):
             key = _point_key(pin, side, slew, load)
@@ -997,46 +999,79 @@ def run_job(job: CellJob, corner: dict, limits: dict, runner: spice.Runner, prog
             observe=None) -> None:
     """All passes of one cell on its own runner, which is closed at the end.
 
+    Each variant runs the grid rounds and the between round of a pass on its own process without
+    waiting for the others, since a point's window and the between points it calls for come from
+    its own variant's results alone. The variants meet for each check, which judges them together.
+
     observe(job, corner, limits), when given, is called after each pass's final check.
     """
     start = time.monotonic()
+    lock = threading.Lock()
+    failed = threading.Event()
 
     def simulate(sweeps: list[CellSweep], stage: str) -> None:
         results = runner.simulate(sweeps, on_done=lambda sweep, result: progress.sweep(job, sweep, result))
         verification = between.verification(job.slews, job.loads) if job.mode != "full" else set()
-        for sweep in sweeps:
-            absorb(sweep, results[sweep.name])
-            for key in sweep.meaning.values():
-                if key[0] == "leakage":
-                    continue
-                on_grid = key[2] in job.slews and key[3] in job.loads
-                job.counts["grid" if on_grid else "verification" if key[2:] in verification else stage] += 1
+        with lock:
+            for sweep in sweeps:
+                absorb(sweep, results[sweep.name])
+                for key in sweep.meaning.values():
+                    if key[0] == "leakage":
+                        continue
+                    on_grid = key[2] in job.slews and key[3] in job.loads
+                    job.counts["grid" if on_grid else "verification" if key[2:] in verification else stage] += 1
 
         # Points whose short window did not settle run once more with the present window
         again = settle_reruns(job, sweeps, corner, limits)
         if again:
-            job.reruns += sum(len(points) for points in again.values())
+            with lock:
+                job.reruns += sum(len(points) for points in again.values())
             reruns = sweeps_of(job, corner, limits, again, "rerun")
             results = runner.simulate(reruns, on_done=lambda sweep, result: progress.sweep(job, sweep, result))
             for sweep in reruns:
                 absorb(sweep, results[sweep.name])
             settle_reruns(job, reruns, corner, limits)
 
+    def first_rounds(variants: list[Variant], waves: list[list[tuple]], first: bool) -> None:
+        """The grid rounds and the between round of one pass for some of the variants."""
+        try:
+            for wave, points in enumerate(waves):
+                if failed.is_set():
+                    return
+                simulate(sweeps_of(job, corner, limits, {variant.label: points for variant in variants},
+                                   "grid", leakage=(first and wave == 0), variants=variants), "grid")
+            if failed.is_set():
+                return
+            firsts = [(pin, side, *place) for pin, side in job.arcs() for place in first_between(job)]
+            if job.mode == "full":
+                wanted = {variant.label: firsts for variant in variants}
+            else:
+                wanted = {label: firsts + points
+                          for label, points in predicted_points(job, corner, limits, variants).items()}
+            simulate(sweeps_of(job, corner, limits, wanted, "between", variants=variants), "predicted")
+        except BaseException:
+            failed.set()
+            raise
+
+    def side_by_side(waves: list[list[tuple]], first: bool) -> None:
+        """first_rounds of each variant on its own thread, when the runner holds a process for each."""
+        if len(job.variants) == 1 or runner.workers < len(job.variants) * job.parts:
+            first_rounds(job.variants, waves, first)
+            return
+        with concurrent.futures.ThreadPoolExecutor(max_workers=len(job.variants)) as pool:
+            futures = [pool.submit(first_rounds, [variant], waves, first) for variant in job.variants]
+
+        # A variant that failed stopped the others at their next round; the first failed in
+        # variant order gives the cell's error
+        for future in futures:
+            future.result()
+
     with runner:
         for number in range(PASSES):
             job.passes = number
+            failed.clear()
             try:
-                for wave, points in enumerate(grid_waves(job)):
-                    simulate(sweeps_of(job, corner, limits, {variant.label: points for variant in job.variants},
-                                       "grid", leakage=(number == 0 and wave == 0)), "grid")
-                firsts = [(pin, side, *place) for pin, side in job.arcs() for place in first_between(job)]
-                if job.mode == "full":
-                    simulate(sweeps_of(job, corner, limits, {variant.label: firsts for variant in job.variants},
-                                       "between"), "predicted")
-                else:
-                    wanted = predicted_points(job, corner, limits)
-                    simulate(sweeps_of(job, corner, limits, {label: firsts + points for label, points in wanted.items()},
-                                       "between"), "predicted")
+                side_by_side(grid_waves(job), number == 0)
                 for _ in range(RECHECKS + 1):
                     slow, load = check(job, corner, limits)
                     if not job.recheck:

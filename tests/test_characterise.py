@@ -1,4 +1,5 @@
 import re
+import threading
 from pathlib import Path
 
 import pytest
@@ -559,6 +560,69 @@ def test_a_failed_point_leaves_the_cell_as_a_failure():
     assert not job.converged
     assert "no value for d_r" in job.failure
     assert characterise.miss(job, "fresh").startswith("failed run")
+
+
+class VariantRunner(FakeRunner):
+    """A FakeRunner of some processes that answers the aged variant more slowly, through a kink, and
+    records the variants each call holds."""
+
+    def __init__(self, workers):
+        super().__init__(self.fresh_delay)
+        self.workers = workers
+        self.held = []
+        self.lock = threading.Lock()
+        self.aged_between = threading.Event()
+
+    @staticmethod
+    def fresh_delay(slew, load):
+        return 0.02 + 0.2 * max(0.0, slew - 0.75) + 4 * load
+
+    def simulate(self, sweeps, on_done=None):
+        labels = {sweep.variant.label for sweep in sweeps}
+        stage = sweeps[0].name.split("/")[-2]
+        with self.lock:
+            self.held.append((stage, labels))
+        # The fresh variant's first round waits until the aged one has reached its between round
+        if labels == {"fresh"} and len(self.held) == 1:
+            assert self.aged_between.wait(10), "the aged variant waited for the fresh one"
+        if labels == {"aged"} and stage == "between":
+            self.aged_between.set()
+        results = {}
+        for sweep in sweeps:
+            scale = 1.2 if sweep.variant.label == "aged" else 1.0
+            self.delay_ns = lambda s, l, scale=scale: scale * self.fresh_delay(s, l) + (0.1 * s * l if scale > 1 else 0)
+            results.update(FakeRunner.simulate(self, [sweep], on_done))
+        return results
+
+
+def two_variant_inverter() -> CellJob:
+    job = fresh_inverter()
+    job.variants.append(Variant("aged", "tt_025C_1v80_nbti10y", Path("aged.sp"), header="* aged inverter"))
+    return job
+
+
+def test_each_variant_runs_its_grid_and_between_rounds_without_waiting_for_the_other():
+    job = two_variant_inverter()
+    runner = VariantRunner(2)
+    characterise.run_job(job, CORNER, LIMITS, runner, characterise.Progress(1, report=lambda *a, **k: None))
+    assert runner.aged_between.is_set() and job.converged
+    assert all(labels in ({"fresh"}, {"aged"}) for stage, labels in runner.held if stage in ("grid", "between"))
+    assert any(labels == {"fresh", "aged"} for stage, labels in runner.held if stage == "recheck")
+
+
+def test_variants_run_side_by_side_measure_what_they_measure_in_step():
+    # One process runs both variants in each round, as every run did before the variants split
+    apart, together = two_variant_inverter(), two_variant_inverter()
+    for job, workers in ((apart, 2), (together, 1)):
+        runner = VariantRunner(workers)
+        runner.aged_between.set()
+        characterise.run_job(job, CORNER, LIMITS, runner, characterise.Progress(1, report=lambda *a, **k: None))
+    assert (apart.slews, apart.loads, apart.passes, apart.converged) == \
+        (together.slews, together.loads, together.passes, together.converged)
+    assert apart.counts == together.counts and apart.worst == together.worst and apart.reruns == together.reruns
+    for mine, theirs in zip(apart.variants, together.variants):
+        assert mine.measured == theirs.measured and mine.windows == theirs.windows
+        assert mine.leakage == theirs.leakage
 
 
 @pytest.mark.parametrize("limit, variants, expected", [
