@@ -310,15 +310,31 @@ def test_a_stored_point_run_alone_with_its_options_reordered_gives_identical_dig
     assert again["alone"].values["p0"] == stored_values
 
 
-@pytest.mark.parametrize("load", [0.0005, 0.00120914])
-def test_the_points_that_stopped_plain_trap_finish(tmp_path, monkeypatch, load):
-    # Plain trapezoidal steps never got past 0.115 ns at 0.5 fF, and with xmu 0.495 the 1.2 fF
-    # point stopped there on "timestep too small". A deck without enough damping hangs or fails here.
+STOPPED_LOADS = (0.0005, 0.00120914)
+
+
+@pytest.fixture(scope="module")
+def stopped(tmp_path_factory):
+    """Both points that stopped plain trap, run in one session of the fresh g5v0d10v5 NOR2 at ss_100C_3v00."""
     from arbti import spice
 
-    corner, header = fresh_header(tmp_path, monkeypatch, "arbti_nor2_g5v0d10v5", "nor2", "ss_100C_3v00")
-    point = characterise.transient_point("nor2", "B", {"A": 0}, 0.01, load, corner["vdd"], LIMITS)
-    with spice.Runner(1) as runner:
-        found = runner.simulate([spice.Sweep("stopped", header, [spice.Point("p0", point.block, point.expects)])])
-    assert not found["stopped"].errors
-    assert 0.03 < found["stopped"].values["p0"]["d_r"] * 1e9 < 0.06
+    found = {}
+    with pytest.MonkeyPatch.context() as monkeypatch:
+        corner, header = fresh_header(tmp_path_factory.mktemp("stopped"), monkeypatch, "arbti_nor2_g5v0d10v5",
+                                      "nor2", "ss_100C_3v00")
+        with spice.Runner(1) as runner:
+            for load in STOPPED_LOADS:
+                point = characterise.transient_point("nor2", "B", {"A": 0}, 0.01, load, corner["vdd"], LIMITS)
+                name = f"stopped/{load}"
+                sweep = spice.Sweep(name, header, [spice.Point("p0", point.block, point.expects)], session="nor2")
+                found[load] = runner.simulate([sweep])[name]
+    return found
+
+
+@pytest.mark.parametrize("load", STOPPED_LOADS)
+def test_the_points_that_stopped_plain_trap_finish(stopped, load):
+    # Plain trapezoidal steps never got past 0.115 ns at 0.5 fF, and with xmu 0.495 the 1.2 fF
+    # point stopped there on "timestep too small". A deck without enough damping hangs or fails here.
+    found = stopped[load]
+    assert not found.errors and found.transients == 1
+    assert 0.03 < found.values["p0"]["d_r"] * 1e9 < 0.06
