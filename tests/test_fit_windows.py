@@ -317,17 +317,22 @@ def test_a_sized_window_gives_the_delays_of_the_present_one(tmp_path, monkeypatc
              "window_rise": present, "window_fall": present}
     planned = fit.points_of(item, [pilot])
     label = "pilot/1.8V/0.1pF"
-    result = spice.simulate([spice.Sweep("tests/fit/pilot", item.header, [planned[label][0]])], workers=1)
-    rows, errors = fit.measured_rows(item, planned, result["tests/fit/pilot"])
-    assert not errors
-    table = fit.responses(item, rows)
-    windows = fit.sample_windows(item, table, 1.8, 0.165, 0.1)
-    assert windows["rise"] < present / 3 and windows["fall"] < present / 3
 
-    sample = {"set": "train", "index": 0, "vdd": 1.8, "shift": 0.165, "load": 0.1,
-              **{f"window_{edge}": windows[edge] for edge in fit.EDGES}}
-    planned = fit.points_of(item, [sample])
-    result = spice.simulate([spice.Sweep("tests/fit/sample", item.header, [planned["train/000"][0]])], workers=1)
+    # Both points run in one session, as the fit's own rounds do, so the models load once
+    with spice.Runner(1) as runner:
+        result = runner.simulate([spice.Sweep("tests/fit/pilot", item.header, [planned[label][0]], session="fit")])
+        rows, errors = fit.measured_rows(item, planned, result["tests/fit/pilot"])
+        assert not errors
+        table = fit.responses(item, rows)
+        windows = fit.sample_windows(item, table, 1.8, 0.165, 0.1)
+        assert windows["rise"] < present / 3 and windows["fall"] < present / 3
+
+        sample = {"set": "train", "index": 0, "vdd": 1.8, "shift": 0.165, "load": 0.1,
+                  **{f"window_{edge}": windows[edge] for edge in fit.EDGES}}
+        planned = fit.points_of(item, [sample])
+        result = runner.simulate([spice.Sweep("tests/fit/sample", item.header, [planned["train/000"][0]],
+                                              session="fit")])
+    assert result["tests/fit/sample"].loads == 0
     assert fit.settle_reruns(item, planned, result["tests/fit/sample"]) == {}
     short, errors = fit.measured_rows(item, planned, result["tests/fit/sample"])
     assert not errors
