@@ -1,3 +1,4 @@
+import concurrent.futures
 import json
 import math
 import os
@@ -354,11 +355,14 @@ def test_a_point_runs_under_the_kit_settings(tmp_path, monkeypatch):
     header = spice.render(str(folder / "deck.sp"), models=spice.models_path(), netlist=folder / "netlist.sp")
     block = MEASURE + "print tdelay\nrusage trantime\ndestroy all\n"
     sweep = spice.Sweep("tests/spice/kit-settings", header, [spice.Point("p0", block, ["tdelay"])])
-    ours = spice.simulate([sweep], workers=1)[sweep.name].values["p0"]["tdelay"]
-
     spinit = (spice.pdk_root() / "sky130A" / "libs.tech" / "combined" / "spinit").read_text()
-    kit = kit_delay_by_batch(tmp_path / "kit", header, spinit)
-    bare = kit_delay_by_batch(tmp_path / "bare", header, None)
+
+    # The three runs are apart, so they go side by side up to the cores we may use
+    with concurrent.futures.ThreadPoolExecutor(max_workers=spice.jobs()) as pool:
+        ours = pool.submit(lambda: spice.simulate([sweep], workers=1)[sweep.name].values["p0"]["tdelay"])
+        kit = pool.submit(kit_delay_by_batch, tmp_path / "kit", header, spinit)
+        bare = pool.submit(kit_delay_by_batch, tmp_path / "bare", header, None)
+    ours, kit, bare = ours.result(), kit.result(), bare.result()
     assert ours == pytest.approx(kit, rel=1e-4)
     assert abs(bare / kit - 1) > 0.02
 
