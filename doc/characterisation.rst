@@ -260,6 +260,10 @@ calls for. A pass runs in rounds within the cell's processes.
    cell centre whose four midpoints were not simulated asks for them before it blames an axis.
    These points run, and the check is repeated, before any interval is refined.
 
+Each variant runs steps 1 and 2 on its own process without waiting for the other, since a point's
+window and the between points its tables call for come from its own variant's results. The
+variants meet at the check, which judges them together.
+
 A side state runs at a between point only where its own tables call for it. Grid points always
 run every side state, so every written entry is the slowest of all its states. We first ran each
 between point only in the side state that was slowest on the grid around it. The faster states
