@@ -865,8 +865,16 @@ def first_cost(job: CellJob) -> float:
     return len(grid_points(job)) * cells.spec_of(job.kind).drive
 
 
-def parts_of(job: CellJob, limit: int) -> int:
-    """Processes per variant: enough that none costs much more than PART_POINTS of the first round."""
+def parts_of(job: CellJob, limit: int, widest: int = 1) -> int:
+    """Processes per variant: enough that none costs much more than PART_POINTS of the first round.
+
+    `widest` is the most variants of any cell in the run. Where that cell takes every process, the
+    run splits nothing, since its one-variant cells then run in pairs beside each other and a split
+    only adds a model load and a wait at each round. The six kit cells and arbti_inv_01v8 at tt on
+    two processes took 555 s with the kit cells split and 497 s whole, with the same tables.
+    """
+    if widest >= limit:
+        return 1
     per_variant = max(1, limit // len(job.variants))
     return max(1, min(per_variant, round(first_cost(job) / PART_POINTS)))
 
@@ -950,8 +958,9 @@ def characterise(jobs: list[CellJob], corner_of: dict[str, dict], limits: dict,
     budget = Budget(limit)
     progress = Progress(len(jobs), report)
     trees: dict = {}
+    widest = max((len(job.variants) for job in jobs), default=1)
     for job in jobs:
-        job.parts = parts_of(job, limit)
+        job.parts = parts_of(job, limit, widest)
     need = {id(job): min(limit, len(job.variants) * job.parts) for job in jobs}
 
     def run(job: CellJob) -> None:

@@ -29,10 +29,13 @@ once as the process limit allows (``ARBTI_JOBS`` or the cores, whichever is smal
 first round costs more than 150 drive-1 transients per process is split over more processes, up to
 the limit over its variants, each loading the models once, so that a kit cell with several side
 states or a large drive does not run on alone at the end. A transient counts as many drive-1
-transients as the cell's drive, since its window grows with the load axis. Of the cells still
-waiting, the costliest one that fits the free processes starts next, so the kit cells start first
-and a one-process kit cell never waits behind a two-process own cell while a process stands idle. With a
-limit of one, the fresh and aged variants share one process and load the models again at each pass.
+transients as the cell's drive, since its window grows with the load axis. A run whose widest cell
+takes every process, such as the main job on two cores, splits no cell. Its one-variant kit cells
+then run in pairs beside each other, and a split would only add a model load and a wait at each
+round. Of the cells still waiting, the costliest one that fits the free processes starts next, so
+the kit cells start first and a one-process kit cell never waits behind a two-process own cell
+while a process stands idle. With a limit of one, the fresh and aged variants share one process
+and load the models again at each pass.
 Each session sets ngspice's ``num_threads`` to 1 before its first analysis, because BSIM4 otherwise
 evaluates devices on two OpenMP threads, and ``OMP_NUM_THREADS`` does not change that.
 

@@ -772,6 +772,30 @@ def test_a_large_cell_is_split_within_the_limit(monkeypatch, points, limit, part
     assert characterise.parts_of(job, limit) * len(job.variants) <= limit
 
 
+@pytest.mark.parametrize("limit, widest, parts", [(2, 2, 1), (2, 1, 2), (3, 2, 3), (8, 2, 4)])
+def test_a_run_whose_widest_cell_takes_every_process_splits_no_cell(monkeypatch, limit, widest, parts):
+    # A one-variant cell of 600 first-round points, in a run whose cells have at most `widest` variants
+    job = fresh_inverter()
+    monkeypatch.setattr(characterise, "grid_points", lambda job: [None] * 600)
+    assert characterise.parts_of(job, limit, widest) == parts
+
+
+@pytest.mark.parametrize("beside, parts", [((), 2), (("fresh", "aged"), 1)])
+def test_a_kit_cell_beside_a_two_variant_cell_on_two_processes_runs_whole(monkeypatch, beside, parts):
+    monkeypatch.setattr(characterise, "run_job", lambda job, corner, limits, runner, progress, observe=None:
+                        progress.cell(job))
+    monkeypatch.setattr(characterise, "grid_points", lambda job: [None] * 600)
+    monkeypatch.setattr(spice, "cores", lambda: 8)
+    kit_cell = fresh_inverter()
+    jobs = [kit_cell]
+    if beside:
+        jobs.append(CellJob("arbti_nand2_01v8", "nand2", "01v8", list(SLEWS), list(LOADS),
+                            [Variant(label, f"c_{label}", Path(f"{label}.sp")) for label in beside]))
+    characterise.characterise(jobs, {each.cell: CORNER for each in jobs}, LIMITS, workers=2,
+                              report=lambda *a, **k: None)
+    assert kit_cell.parts == parts
+
+
 @pytest.mark.parametrize("drive, parts", [(1, 1), (4, 3)])
 def test_a_kit_cell_of_larger_drive_is_split_further(monkeypatch, drive, parts):
     # 124 first-round points cost 124 drive-1 transients at drive 1 and 496 at drive 4
