@@ -856,7 +856,7 @@ def lanes(limit: int, variants: int) -> tuple[int, int]:
     """Cells characterised at once, and ngspice processes per cell, within a process limit.
 
     A cell keeps one process per variant through all its passes, so its models load once per
-    corner. Below two processes a cell's variants share one, and each pass loads them again.
+    corner. Below two processes a cell's variants share one, and each round loads them again.
     """
     per_cell = max(1, min(variants, limit))
     return max(1, limit // per_cell), per_cell

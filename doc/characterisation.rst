@@ -35,7 +35,7 @@ then run in pairs beside each other, and a split would only add a model load and
 round. Of the cells still waiting, the costliest one that fits the free processes starts next, so
 the kit cells start first and a one-process kit cell never waits behind a two-process own cell
 while a process stands idle. With a limit of one, the fresh and aged variants share one process
-and load the models again at each pass.
+and load the models again at each round.
 Each session sets ngspice's ``num_threads`` to 1 before its first analysis, because BSIM4 otherwise
 evaluates devices on two OpenMP threads, and ``OMP_NUM_THREADS`` does not change that.
 
