@@ -883,7 +883,8 @@ def parts_of(job: CellJob, limit: int, widest: int = 1) -> int:
     `widest` is the most variants of any cell in the run. Where that cell takes every process, the
     run splits nothing, since its one-variant cells then run in pairs beside each other and a split
     only adds a model load and a wait at each round. The six kit cells and arbti_inv_01v8 at tt on
-    two processes took 555 s with the kit cells split and 497 s whole, with the same tables.
+    two processes took 555 s with the kit cells split (at c45b464) and 497 s whole (at 9c1cb2a),
+    with the same tables.
     """
     if widest >= limit:
         return 1
