@@ -590,8 +590,11 @@ class VariantRunner(FakeRunner):
         results = {}
         for sweep in sweeps:
             scale = 1.2 if sweep.variant.label == "aged" else 1.0
-            self.delay_ns = lambda s, l, scale=scale: scale * self.fresh_delay(s, l) + (0.1 * s * l if scale > 1 else 0)
-            results.update(FakeRunner.simulate(self, [sweep], on_done))
+            # Both variants' threads call this runner at once, and the delay function it answers
+            # from is shared, so each sweep is answered under the lock
+            with self.lock:
+                self.delay_ns = lambda s, l, scale=scale: scale * self.fresh_delay(s, l) + (0.1 * s * l if scale > 1 else 0)
+                results.update(FakeRunner.simulate(self, [sweep], on_done))
         return results
 
 
