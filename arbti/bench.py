@@ -397,18 +397,13 @@ def header(case: Case, variant: str, members: list[tuple[str, dict, Path]]) -> s
         if (each["process"], each["temperature"]) != (first["process"], first["temperature"]):
             raise BenchError(f"case {case.name}: {corner['name']} and {first['name']} differ in process or"
                              " temperature, so they cannot share a deck")
-    idle = characterise.window(0.1, 0.001, 1.0)
     blocks = []
     for number, (cell, corner, netlist) in enumerate(members):
         kind = cells.split_name(cell)[0]
         suffix = f"_{number}"
-        sources = "\n".join(f"V{pin.lower()}{suffix} {pin.lower()}{suffix} 0 pwl("
-                            + " ".join(characterise._number(v) for v in characterise.pwl_values(0.0, 0.0, idle)) + ")"
-                            for pin in cells.spec_of(kind).inputs)
-        nodes = {"VGND": "vgnd", "VNB": "vgnd", "VPB": "vpwr", "VPWR": "vpwr", cells.spec_of(kind).output: "y"}
-        connections = " ".join(f"{nodes.get(port, port.lower())}{suffix}" for port in cells.ports(kind))
         blocks.append(spice.render("bench_cell.sp", cell=cell, corner=corner["name"], netlist=netlist,
-                                   suffix=suffix, vdd=corner["vdd"], sources=sources, connections=connections))
+                                   suffix=suffix, vdd=corner["vdd"], sources=characterise.idle_sources(kind, suffix),
+                                   connections=characterise.connections_text(kind, suffix)))
     return spice.render("bench.sp", case=case.name, variant=variant,
                         corners=", ".join(dict.fromkeys(corner["name"] for _, corner, _ in members)),
                         models=spice.models_path(), process=first["process"], temperature=first["temperature"],

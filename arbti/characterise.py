@@ -165,18 +165,26 @@ def options_text(options=DECK_OPTIONS) -> str:
     return " ".join(f"{name}={value}" for name, value in options)
 
 
-def header_text(cell: str, kind, corner: dict, netlist: Path) -> str:
-    # Points alter these sources and the load in place, so each point costs no re-parse.
+def idle_sources(kind, suffix: str = "") -> str:
+    """A PWL source per input at 0 V; points alter them and the load in place, so each point costs
+    no re-parse."""
     idle = window(0.1, 0.001, 1.0)
-    sources = "\n".join(f"V{pin.lower()} {pin.lower()} 0 pwl("
-                         + " ".join(_number(v) for v in pwl_values(0.0, 0.0, idle)) + ")"
-                         for pin in cells.spec_of(kind).inputs)
+    return "\n".join(f"V{pin.lower()}{suffix} {pin.lower()}{suffix} 0 pwl("
+                     + " ".join(_number(v) for v in pwl_values(0.0, 0.0, idle)) + ")"
+                     for pin in cells.spec_of(kind).inputs)
+
+
+def connections_text(kind, suffix: str = "") -> str:
+    """The nodes of a cell's ports, in the order of its subcircuit."""
     nodes = {"VGND": "vgnd", "VNB": "vgnd", "VPB": "vpwr", "VPWR": "vpwr", cells.spec_of(kind).output: "y"}
-    connections = " ".join(nodes.get(port, port.lower()) for port in cells.ports(kind))
+    return " ".join(f"{nodes.get(port, port.lower())}{suffix}" for port in cells.ports(kind))
+
+
+def header_text(cell: str, kind, corner: dict, netlist: Path) -> str:
     return spice.render("cell_arcs.sp", cell=cell, corner=corner["name"], models=spice.models_path(),
                         process=corner["process"], netlist=netlist,
-                        temperature=corner["temperature"], vdd=corner["vdd"], sources=sources,
-                        connections=connections, options=options_text())
+                        temperature=corner["temperature"], vdd=corner["vdd"], sources=idle_sources(kind),
+                        connections=connections_text(kind), options=options_text())
 
 
 def source_lines(kind, levels: dict[str, tuple[float, float]], times: dict, suffix: str = "") -> list[str]:
