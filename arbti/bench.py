@@ -513,7 +513,8 @@ class Outcome:
         return None
 
 
-def plan(case: Case, rows: list[Row], limits: dict) -> tuple[list[spice.Sweep], dict]:
+def plan(case: Case, rows: list[Row], limits: dict) -> tuple[list[spice.Sweep], dict, list[Row]]:
+    """A case's two decks, the point label of each of its rows, and those rows."""
     chosen = case_rows(case, rows)
     sweeps, labels = [], {}
     for variant in VARIANTS:
@@ -521,19 +522,18 @@ def plan(case: Case, rows: list[Row], limits: dict) -> tuple[list[spice.Sweep], 
         found, label_of = points(chosen, variant, members, limits)
         sweeps.append(spice.Sweep(f"bench/{case.name}/{variant}", header(case, variant, members), found))
         labels.update(label_of)
-    return sweeps, labels
+    return sweeps, labels, chosen
 
 
 def run(cases: list[Case], rows: list[Row], workers: int | None = None) -> list[Outcome]:
     """Every case's two decks in one pool, then each case's moves against the baseline."""
     limits = characterise.thresholds(liberty.kit_header(liberty.kit_path(config.corner(cases[0].corner)["kit_liberty"])))
     planned = {case.name: plan(case, rows, limits) for case in cases}
-    sweeps = [sweep for each, _ in planned.values() for sweep in each]
+    sweeps = [sweep for each, _, _ in planned.values() for sweep in each]
     results = spice.simulate(sweeps, workers)
     outcomes = []
     for case in cases:
-        sweeps, labels = planned[case.name]
-        chosen = case_rows(case, rows)
+        _, labels, chosen = planned[case.name]
         outcome = Outcome(case, chosen, flow.new_run(), remarks=remarks(case, chosen))
         measured = {}
         for row in chosen:

@@ -233,7 +233,7 @@ def test_one_deck_never_holds_the_fresh_and_aged_netlists_of_one_cell(netlists):
 
 def test_the_no_op_deck_differs_from_the_baseline_only_in_its_options_text(netlists):
     found = rows()
-    sweeps, labels = bench.plan(bench.load_case("reordered-options"), found, LIMITS)
+    sweeps, _, _ = bench.plan(bench.load_case("reordered-options"), found, LIMITS)
     fresh = sweeps[0]
     assert ".options reltol=1e-4 xmu=0.45 method=trap" in fresh.header
     assert fresh.header.count(".include") == 2 and fresh.header.count("Xdut_") == 2
@@ -247,7 +247,7 @@ def test_the_no_op_deck_differs_from_the_baseline_only_in_its_options_text(netli
 
 def test_every_point_puts_the_idle_cells_sources_on_its_own_time_points(netlists):
     found = rows()
-    sweeps, labels = bench.plan(bench.load_case("gear"), found, LIMITS)
+    sweeps, _, _ = bench.plan(bench.load_case("gear"), found, LIMITS)
     point = sweeps[1].points[0]
     idle = [line for line in point.block.splitlines() if line.startswith("alter @v") and "_0[" not in line]
     own = [line for line in point.block.splitlines() if line.startswith("alter @va_0[")]
