@@ -504,12 +504,18 @@ class Outcome:
 
     @property
     def failed(self) -> bool:
-        return bool(self.errors) or (self.case.expect == "nothing" and bool(self.moves))
+        return bool(self.errors) or self.verdict is not None
 
     @property
-    def finding(self) -> str | None:
-        if self.case.expect == "moves" and not self.moves and not self.errors:
-            return f"case {self.case.name} changes the deck but flagged no move past {MOVE_LIMIT:g}"
+    def verdict(self) -> str | None:
+        """Why a case whose points all ran fails: a move where none is expected, or none where the
+        case changes the decks, since a change that reaches no point is what the bench exists to catch."""
+        if self.errors:
+            return None
+        if self.case.expect == "nothing" and self.moves:
+            return f"it expects no move and flagged {len(self.moves)}"
+        if self.case.expect == "moves" and not self.moves:
+            return f"it changes the decks and flagged no move past {MOVE_LIMIT:g}"
         return None
 
 
@@ -565,7 +571,7 @@ def report(outcome: Outcome) -> dict:
             "options": case.options_text, "temperature": case.temperature, "expect": case.expect,
             "run": outcome.run, "ngspice": spice.ngspice_version(), "limit": MOVE_LIMIT,
             "rows": len(outcome.rows), "cells": list(dict.fromkeys(row.cell for row in outcome.rows)),
-            "remarks": outcome.remarks, "errors": outcome.errors, "finding": outcome.finding,
+            "remarks": outcome.remarks, "errors": outcome.errors, "verdict": outcome.verdict,
             "failed": outcome.failed, "stats": outcome.stats, "keys": outcome.keys,
             "moves": [{"cell": move.cell, "arc": move.arc, "input_edge": move.input_edge,
                        "output_edge": move.output_edge, "corner": move.corner, "quantity": move.quantity,

@@ -489,13 +489,25 @@ def run_configs(arguments) -> int:
     return 0
 
 
+BENCH_CORNER, BENCH_PROFILE, BENCH_SET = "tt_025C_1v80", "ten-year-105C", "rd-predictive"
+
+
 def run_bench(arguments) -> int:
     if arguments.write_baseline:
         if arguments.cases or arguments.all:
             raise UsageError("--write-baseline writes the baseline and runs no case; run the cases on their own")
         return write_baseline(arguments)
-    if arguments.all == bool(arguments.cases):
+
+    # A case names its own corner and changes, so the baseline's options would go unused
+    unused = [option for option, value in (("--corner", arguments.corner), ("--profile", arguments.profile),
+                                           ("--set", arguments.set)) if value is not None]
+    if unused:
+        raise UsageError(f"{', '.join(unused)} belong to --write-baseline; a case runs at the corner its file"
+                         " names, against the baseline's rows")
+    if arguments.all and arguments.cases:
         raise UsageError("name the cases to run, or --all for every case of bench/cases, not both")
+    if not arguments.all and not arguments.cases:
+        raise UsageError("name the cases to run, or --all for every case of bench/cases")
     names = bench.case_names() if arguments.all else names_of(",".join(arguments.cases), "the case list", "case", [])
     cases = [bench.load_case(name) for name in names]
     rows, _ = bench.read_baseline()
@@ -526,12 +538,10 @@ def run_bench(arguments) -> int:
             print(f"  {bench.move_line(move)}{tail}")
         for error in outcome.errors:
             print(f"  {error}", file=sys.stderr)
-        if outcome.finding:
-            print(f"  finding: {outcome.finding}{tail}")
         if outcome.failed:
             failed += 1
-            if not outcome.errors:
-                print(f"bench {case.name}: FAILED, it expects no move and flagged {len(outcome.moves)}", file=sys.stderr)
+            if outcome.verdict:
+                print(f"bench {case.name}: FAILED, {outcome.verdict}", file=sys.stderr)
         print(f"  report in {flow.shown(path)}")
     stats = [each for outcome in outcomes for each in outcome.stats.values()]
     print(f"bench: {len(cases)} case(s), {sum(each['loads'] for each in stats)} model loads,"
@@ -542,8 +552,9 @@ def run_bench(arguments) -> int:
 
 
 def write_baseline(arguments) -> int:
-    profile = nbti.load_profile(arguments.profile)
-    parameters = nbti.load_parameter_set(arguments.set)
+    arguments.corner = arguments.corner or BENCH_CORNER
+    profile = nbti.load_profile(arguments.profile or BENCH_PROFILE)
+    parameters = nbti.load_parameter_set(arguments.set or BENCH_SET)
     config.corner(arguments.corner)
     kept, sources = bench.read_baseline() if bench.BASELINE.exists() else ([], {})
     rows, runs = bench.corner_rows(arguments.corner, profile, parameters)
@@ -623,9 +634,11 @@ def main(argv: list[str] | None = None) -> int:
     bench_step.add_argument("--all", action="store_true", help="run every case of bench/cases")
     bench_step.add_argument("--write-baseline", action="store_true", help="write the baseline's rows of --corner"
                             " from the tables that stand, keeping other corners' rows")
-    bench_step.add_argument("--corner", default="tt_025C_1v80")
-    bench_step.add_argument("--profile", default="ten-year-105C")
-    bench_step.add_argument("--set", default="rd-predictive", help="NBTI parameter set")
+    bench_step.add_argument("--corner", default=None, help=f"with --write-baseline, the corner (default {BENCH_CORNER})")
+    bench_step.add_argument("--profile", default=None, help=f"with --write-baseline, the profile (default"
+                            f" {BENCH_PROFILE})")
+    bench_step.add_argument("--set", default=None, help=f"with --write-baseline, the NBTI parameter set (default"
+                            f" {BENCH_SET})")
     bench_step.add_argument("--jobs", type=int, default=None, help="ngspice processes at once (default ARBTI_JOBS or"
                             " the cores, never more than the cores)")
     bench_step.set_defaults(run=run_bench)

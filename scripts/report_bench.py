@@ -52,9 +52,9 @@ def main() -> int:
         lines.append(f"| `{report['case']}` | {report['summary']} | {report['expect']} | {report['rows']} | {state}"
                      f" | {largest} | {transients} | {analysis:.1f} |")
 
-    findings = [report for report in reports if report["finding"]]
-    if findings:
-        lines += ["", "Findings: " + " ".join(f"{report['finding']}." for report in findings)]
+    failed = [report for report in reports if report["verdict"]]
+    if failed:
+        lines += ["", "Failed: " + " ".join(f"{report['case']}, {report['verdict']}." for report in failed)]
 
     for report in reports:
         lines += ["", f"## {report['case']}", ""]

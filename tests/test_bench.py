@@ -262,8 +262,12 @@ LIMITS = {"input_rise": 0.5, "input_fall": 0.5, "output_rise": 0.5, "output_fall
 
 # The command
 
-@pytest.mark.parametrize("argv, said", [(["bench"], "name the cases to run, or --all"),
-                                        (["bench", "gear", "--all"], "name the cases to run, or --all"),
+@pytest.mark.parametrize("argv, said", [(["bench"], "name the cases to run, or --all for every case of bench/cases"),
+                                        (["bench", "gear", "--all"], "or --all for every case of bench/cases, not both"),
+                                        (["bench", "--corner", "nokit", "gear"], "--corner belong to --write-baseline"),
+                                        (["bench", "--profile", "nosuch", "gear"], "--profile belong to"),
+                                        (["bench", "--write-baseline", "--corner", "nokit"], "nokit"),
+                                        (["bench", "--write-baseline", "--profile", "nosuch"], "nosuch"),
                                         (["bench", "nokit"], "no bench case 'nokit'"),
                                         (["bench", "gear", "gear"], "gear is given twice"),
                                         (["bench", "--write-baseline", "gear"], "--write-baseline writes the baseline")])
@@ -271,3 +275,60 @@ def test_a_bad_bench_command_fails_in_one_line_before_anything_runs(capsys, argv
     from arbti import cli
     assert cli.main(argv) == 2
     assert said in capsys.readouterr().err
+
+
+# Cases that expect moves
+
+def fake_simulate(found, planted_labels):
+    """ngspice stood in by the baseline's delays, each scaled by the deck's timing temperature."""
+    def simulate(sweeps, workers=None):
+        results = {}
+        for sweep in sweeps:
+            temperature = float(re.search(r"^\.temp (\S+)$", sweep.header, re.M).group(1))
+            variant = sweep.name.rsplit("/", 1)[1]
+            scale = 1.0 + (temperature - 25.0) * 1e-3
+            values = {}
+            for row in found:
+                label = planted_labels[(row.key, variant)]
+                tag = "r" if row.input_edge == "rise" else "f"
+                values.setdefault(label, {})[f"d_{tag}"] = row.delay(variant) * 1e-9 * scale
+            results[sweep.name] = spice.SweepResult(sweep.name, values=values,
+                                                    keys={label: "0" * 64 for label in values})
+        return results
+    return simulate
+
+
+@pytest.mark.parametrize("lost, failed", [(False, False), (True, True)])
+def test_a_case_that_expects_moves_fails_when_its_change_is_lost(netlists, monkeypatch, lost, failed):
+    found = rows()
+    case = bench.load_case("temp-105C")
+    _, labels, _ = bench.plan(case, found, LIMITS)
+    monkeypatch.setattr(bench.spice, "simulate", fake_simulate(found, labels))
+    monkeypatch.setattr(bench.characterise, "thresholds", lambda header: LIMITS)
+    if lost:
+        # The timing temperature never reaches the deck, as after a reset in a shared session
+        monkeypatch.setattr(bench, "conditions", lambda case, name: dict(config.corner(name)))
+    outcome = bench.run([case], found)[0]
+    assert outcome.failed is failed
+    assert bool(outcome.moves) is not lost
+    if lost:
+        assert outcome.verdict == "it changes the decks and flagged no move past 2e-06"
+
+
+def test_a_case_that_expects_nothing_fails_on_a_move(netlists, monkeypatch):
+    found = rows()
+    case = bench.load_case("reordered-options")
+    _, labels, _ = bench.plan(case, found, LIMITS)
+    monkeypatch.setattr(bench.spice, "simulate", fake_simulate(found, labels))
+    monkeypatch.setattr(bench.characterise, "thresholds", lambda header: LIMITS)
+    assert not bench.run([case], found)[0].failed
+    monkeypatch.setattr(bench, "conditions", lambda case, name: dict(config.corner(name), temperature=26.0))
+    outcome = bench.run([case], found)[0]
+    assert outcome.failed and outcome.verdict.startswith("it expects no move and flagged")
+
+
+def test_a_bench_command_with_no_case_asks_for_one_and_not_for_fewer(capsys):
+    from arbti import cli
+    assert cli.main(["bench"]) == 2
+    said = capsys.readouterr().err
+    assert "name the cases to run" in said and "not both" not in said
