@@ -35,11 +35,20 @@ SIGNOFF_CONFIGS += signoff/arbti_corners.toml signoff/arbti_hv_corners.toml sign
 endif
 endif
 
-# Each configuration is first held to what its run built, then runs whole; a failure of any fails the target
+# Each configuration is first held to what its run built, then runs whole; a failure of any fails the target.
+# A kit configuration's libraries are written whole and measured first (signoff's reference check
+# alone), then written without each cell whose own median passes the bound; after the whole run
+# every written cell's median is checked.
 define signoff_each
 	$(PYTHON) -m arbti configs --profile $(PROFILE) --corners "$(1)" $(if $(2),--cells $(2)) $(3)
 	@failed=0; for config in $(3); do \
+	  case $$config in signoff/kitcells*) \
+	    $(PYTHON) -m arbti kit-library whole $$config && signoff run $$config --only reference || { failed=1; continue; }; \
+	    $(PYTHON) -m arbti kit-library leave-out $$config; status=$$?; \
+	    [ $$status -eq 0 ] || failed=1; [ $$status -le 1 ] || continue;; \
+	  esac; \
 	  echo "signoff run $$config"; signoff run $$config || failed=1; \
+	  case $$config in signoff/kitcells*) $(PYTHON) -m arbti kit-library check $$config || failed=1;; esac; \
 	done; test $$failed -eq 0
 endef
 

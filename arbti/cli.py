@@ -9,7 +9,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import (audit, bench, cells, characterise, config, configs, derate, files, fit, flow, kit, liberty, mapping,
+from . import (audit, bench, cells, characterise, config, configs, derate, files, fit, flow, kit, kitmedians, liberty, mapping,
                nbti, offgrid, paths, pending, spice, sta)
 
 
@@ -468,6 +468,8 @@ def run_shift(arguments) -> int:
 def run_configs(arguments) -> int:
     profile = nbti.load_profile(arguments.profile)
     corners = arguments.corners.split()
+    if not corners:
+        raise UsageError("--corners names no corner; give the corners of the run, separated by spaces")
     names = names_of(arguments.cells, "--cells", "cell", flow.DEFAULT_CELLS)
     for name in corners:
         config.corner(name)
@@ -476,14 +478,18 @@ def run_configs(arguments) -> int:
     missing = [path for path in arguments.configurations if not Path(path).is_file()]
     if missing:
         raise configs.ConfigurationError(f"{', '.join(missing)} missing")
+    rows = pending.read()
     problems = [line for path in arguments.configurations
-                for line in configs.check(Path(path), corners, names, profile.suffix)]
+                for line in configs.check(Path(path), corners, names, profile.suffix, rows)]
     for line in problems:
         print(line, file=sys.stderr)
     if problems:
         print(f"configs: {len(problems)} name(s) that this run does not build; signoff would fail on them",
               file=sys.stderr)
         return 1
+    for path in arguments.configurations:
+        for cell, corner in configs.left_out(Path(path), rows):
+            print(f"configs: {path} leaves {cell} out of {corner}, as signoff/pending lists it")
     print(f"configs: {len(arguments.configurations)} configuration(s) name only what a run of"
           f" {', '.join(corners)} builds")
     return 0
@@ -572,6 +578,11 @@ def write_baseline(arguments) -> int:
     return 0
 
 
+def run_kit_library(arguments) -> int:
+    configuration = kitmedians.read_configuration(Path(arguments.configuration))
+    return flow.kit_library(configuration, arguments.stage)
+
+
 def run_pending(arguments) -> int:
     rows = pending.read()
     print(f"signoff/pending: {len(rows)} open row(s)")
@@ -651,6 +662,15 @@ def main(argv: list[str] | None = None) -> int:
     configs_step.add_argument("configurations", nargs="+", help="signoff configurations")
     configs_step.set_defaults(run=run_configs)
 
+    kit_step = commands.add_parser("kit-library", help="a kit configuration's libraries: whole to measure,"
+                                   " without the cells past the bound, and the written cells' medians")
+    kit_step.add_argument("stage", choices=("whole", "leave-out", "check"),
+                          help="whole: every characterised cell, for signoff to measure; leave-out: without the"
+                          " cells whose own median passes the bound in the measuring run; check: every written"
+                          " cell's median from the run that judged the library as written")
+    kit_step.add_argument("configuration", help="a kit configuration of signoff/")
+    kit_step.set_defaults(run=run_kit_library)
+
     step = commands.add_parser("pending", help="print signoff/pending; fail on an accuracy gate")
     step.set_defaults(run=run_pending)
 
@@ -678,7 +698,7 @@ def main(argv: list[str] | None = None) -> int:
             characterise.CharacteriseError, cells.CellError, pending.PendingError, fit.FitError,
             mapping.MappingError, derate.DerateError, paths.PathError, sta.StaError, kit.KitError,
             audit.AuditError, offgrid.OffgridError, files.FolderError, configs.ConfigurationError,
-            bench.BenchError, UsageError) as error:
+            bench.BenchError, kitmedians.MedianError, UsageError) as error:
         print(f"arbti {arguments.command}: {error}", file=sys.stderr)
         return 2
     except BrokenPipeError:

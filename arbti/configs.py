@@ -5,7 +5,7 @@ from __future__ import annotations
 import math
 from pathlib import Path
 
-from . import config, flow, kit
+from . import config, flow, kit, pending
 
 NETLIST = "build/netlists/{corner}/{cell}.sp"
 
@@ -31,8 +31,12 @@ def built(corners: list[str], cells: list[str], suffix: str) -> dict[str, dict[s
     return found
 
 
-def check(path: Path, corners: list[str], cells: list[str], suffix: str) -> list[str]:
-    """What one configuration names that the run does not build, one line each; none when it fits."""
+def check(path: Path, corners: list[str], cells: list[str], suffix: str, rows: dict[str, str] | None = None) -> list[str]:
+    """What one configuration names that the run does not build, one line each; none when it fits.
+
+    rows are the pending list's, whose leave-out rows under the configuration's name must name a cell
+    and corner of it.
+    """
     path = Path(path)
     content = config.load_toml(path)
     libraries = built(corners, cells, suffix)
@@ -80,6 +84,16 @@ def check(path: Path, corners: list[str], cells: list[str], suffix: str) -> list
             if not any(cell in libraries[name][lib] for lib in libs):
                 problems.append(f"{path}: cell {cell} stands in no library that corner {name} names")
 
+    # A cell left out of a corner stands in signoff/pending under this configuration's name
+    name = content.get("name", path.stem)
+    prefix = f"{name}:liberty:"
+    for key in rows or {}:
+        if key.startswith(prefix) and key.endswith("/present"):
+            cell, _, corner = key[len(prefix):-len("/present")].partition("/")
+            if cell not in listed_cells or corner not in named:
+                problems.append(f"{pending.PENDING.name}: row {key} leaves out a cell or corner that {path} does"
+                                " not name")
+
     # Own cells are simulated from the netlists the characteriser wrote, kit cells from the kit's
     own = {cell: not kit.is_kit_cell(cell) for cell in listed_cells if cell in cells}
     netlist = library.get("netlist")
@@ -91,3 +105,16 @@ def check(path: Path, corners: list[str], cells: list[str], suffix: str) -> list
     elif own and not any(own.values()) and netlist is not None:
         problems.append(f"{path}: kit cells are simulated from the kit's netlists, not {netlist!r}")
     return problems
+
+
+def left_out(path: Path, rows: dict[str, str]) -> list[tuple[str, str]]:
+    """The cells and corners that signoff/pending leaves out under this configuration's name."""
+    path = Path(path)
+    name = config.load_toml(path).get("name", path.stem)
+    prefix = f"{name}:liberty:"
+    found = []
+    for key in rows:
+        if key.startswith(prefix) and key.endswith("/present"):
+            cell, _, corner = key[len(prefix):-len("/present")].partition("/")
+            found.append((cell, corner))
+    return sorted(found)

@@ -8,7 +8,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import audit, cells, characterise, config, derate, files, fit, kit, liberty, nbti, pending, spice
+from . import audit, cells, characterise, config, derate, files, fit, kit, kitmedians, liberty, nbti, pending, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 REPORTS = ROOT / "build" / "reports"
@@ -429,6 +429,80 @@ def characterise_cells(base: str, names: list[str], profile_name: str, set_name:
         return 1
     return 0
 
+
+def kit_library(configuration: kitmedians.Configuration, stage: str, say=print, warn=None) -> int:
+    """A kit configuration's libraries: whole before signoff measures them, without the cells past the
+    bound once it has, and each written cell's median checked after signoff has judged what was written.
+
+    stage is "whole", "leave-out" or "check". Every table, report and pending row is read before a
+    library is written.
+    """
+    warn = warn or _warn
+    owners = {family(cell)[0] for cell in configuration.cells}
+    if len(owners) != 1 or any(family(cell)[2] for cell in configuration.cells):
+        raise kitmedians.MedianError(f"{shown(configuration.path)} lists {', '.join(configuration.cells)}, not"
+                                     " the cells of one kit")
+    kit_name = owners.pop()
+    rows = pending.read()
+    left = kitmedians.left_out(configuration, rows)
+    corners = {name: config.corner(name) for name in configuration.corners}
+
+    # The check after the whole run: the written cells, none past the bound and none left out
+    if stage == "check":
+        failures = []
+        for name in corners:
+            written = [cell for cell in liberty_cells(library_path(kit_name, name)) if cell in configuration.cells]
+            for each in kitmedians.medians(configuration, name, written):
+                state = "MISSES" if each.misses else "within"
+                say(f"kit-library {each.cell} at {name}: median {each.percent:.2f} % of {each.entries} entries"
+                    f" ({state} {kitmedians.BOUND_PERCENT:g} %)")
+                if each.misses:
+                    failures.append(f"{each.cell} stands in {shown(library_path(kit_name, name))} with its own median"
+                                    f" {each.percent:.2f} %, past {kitmedians.BOUND_PERCENT:g} %")
+            failures += [f"{cell} stands in {shown(library_path(kit_name, name))} while signoff/pending leaves it out"
+                         for cell in left[name] if cell in written]
+        for line in failures:
+            warn(f"kit-library: {line}")
+        return 1 if failures else 0
+
+    members = {name: library_members(kit_name, name) for name in corners}
+    judged = {name: [cell for cell in found if cell in configuration.cells] for name, found in members.items()}
+    for name, found in judged.items():
+        if not found:
+            raise kitmedians.MedianError(f"{shown(characterise.TABLES / name)} holds no cell of"
+                                         f" {shown(configuration.path)}; characterise them at {name} first")
+
+    # Every table first, then the medians of the measuring run
+    header = {}
+    tables = {}
+    for name, corner in corners.items():
+        header[name] = liberty.kit_header(liberty.kit_path(corner["kit_liberty"]))
+        tables[name] = {cell: checked_tables(cell, corner, False, "", "") for cell in members[name]}
+    measured = {}
+    if stage == "leave-out":
+        measured = {name: kitmedians.medians(configuration, name, judged[name]) for name in corners}
+    problems = [line for found in measured.values() for line in kitmedians.listing(found, configuration, rows)]
+
+    # Libraries, each without its misses once they are measured
+    files.check_writable([library_path(kit_name, name).parent for name in corners])
+    for name, corner in corners.items():
+        misses = {each.cell: each for each in measured.get(name, []) if each.misses}
+        kept = [tables[name][cell] for cell in members[name] if cell not in misses]
+        path = library_path(kit_name, name)
+        liberty.write_library(kept, header[name], path, library_name(kit_name, name), corner)
+        for each in measured.get(name, []):
+            state = "left out" if each.misses else "written"
+            say(f"kit-library {each.cell} at {name}: median {each.percent:.2f} % of {each.entries} entries, {state}")
+        say(f"kit-library: wrote {shown(path)} with {len(kept)} of {len(members[name])} cell(s)")
+    for line in problems:
+        warn(f"kit-library: {line}")
+    return 1 if problems else 0
+
+
+def liberty_cells(path: Path) -> list[str]:
+    if not path.is_file():
+        raise kitmedians.MedianError(f"{shown(path)} is missing; characterise its cells first")
+    return liberty.cell_names(path)
 
 
 def fit_rows(misses: dict[str, str], flavours: set[str], rows: dict[str, str]) -> tuple[list[str], list[str]]:

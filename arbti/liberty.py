@@ -134,6 +134,20 @@ def kit_header(path) -> dict:
 
 # Number formatting
 
+def cell_names(path) -> list[str]:
+    """The cells of a written library, in its order."""
+    path = Path(path)
+    try:
+        library = parse_liberty(path.read_text(encoding="utf-8"))
+    except FileNotFoundError:
+        raise LibertyError(f"{path}: Liberty not found") from None
+    except (LibertyParserError, UnicodeDecodeError) as error:
+        raise LibertyError(f"{path}: cannot parse the library ({error})") from None
+    if library.group_name != "library":
+        raise LibertyError(f"{path}: the top group is '{library.group_name}', not 'library'")
+    return [str(group.args[0]).strip('"') for group in library.get_groups("cell")]
+
+
 def number(value) -> str:
     """A finite number at 7 significant digits."""
     if isinstance(value, bool) or not isinstance(value, Real) or not math.isfinite(value):

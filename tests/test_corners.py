@@ -112,3 +112,20 @@ def test_the_configs_command_fails_before_signoff_on_an_unbuilt_corner(capsys):
     assert "which the run does not build" in capsys.readouterr().err
     assert cli.main(["configs", "--corners", "nokit", str(SIGNOFF / "arbti.toml")]) == 2
     assert cli.main(["configs", "--corners", "tt_025C_1v80", str(CASES / "missing.toml")]) == 2
+
+
+def test_the_configs_command_refuses_an_empty_corner_list(capsys):
+    assert cli.main(["configs", "--corners", "", str(SIGNOFF / "arbti.toml")]) == 2
+    assert "--corners names no corner" in capsys.readouterr().err
+
+
+def test_configs_knows_a_left_out_kit_cell_and_refuses_a_row_of_no_listed_cell_or_corner(capsys):
+    corners = ["ss_100C_1v60", "ff_n40C_1v95"]
+    path = SIGNOFF / "kitcells_corners.toml"
+    key = "kitcells_corners:liberty:sky130_fd_sc_hd__clkbuf_8/ss_100C_1v60/present"
+    assert configs.check(path, corners, flow.DEFAULT_CELLS, "nbti10y", {key: "26.65 %"}) == []
+    assert configs.left_out(path, {key: "26.65 %"}) == [("sky130_fd_sc_hd__clkbuf_8", "ss_100C_1v60")]
+    for wrong in ("kitcells_corners:liberty:sky130_fd_sc_hd__clkbuf_8/tt_025C_1v80/present",
+                  "kitcells_corners:liberty:arbti_inv_01v8/ss_100C_1v60/present"):
+        problems = configs.check(path, corners, flow.DEFAULT_CELLS, "nbti10y", {wrong: "x"})
+        assert any("leaves out a cell or corner" in line for line in problems), wrong

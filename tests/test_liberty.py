@@ -368,3 +368,14 @@ def test_a_garbled_cell_fails_naming_the_place(cells, edit, message):
     edit(cell)
     with pytest.raises(liberty.LibertyError, match=message):
         liberty.check_cell(cell)
+
+
+def test_the_cells_of_a_library_read_back_and_a_cut_or_missing_one_fails(tmp_path):
+    path = tmp_path / "two.lib"
+    path.write_text('library (two) {\n  cell ("a_1") { area : 1; }\n  cell (b_2) { area : 2; }\n}\n')
+    assert liberty.cell_names(path) == ["a_1", "b_2"]
+    path.write_text(path.read_text()[:40])
+    with pytest.raises(liberty.LibertyError, match="cannot parse the library"):
+        liberty.cell_names(path)
+    with pytest.raises(liberty.LibertyError, match="Liberty not found"):
+        liberty.cell_names(tmp_path / "none.lib")
