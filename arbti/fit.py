@@ -549,14 +549,37 @@ def read_samples(path: Path) -> pd.DataFrame:
     return frame
 
 
-# The fit summary, fit.json
+# The fit summary of a corner, fit-<corner>.json
+
+def summary_path(folder: Path, corner: str) -> Path:
+    return Path(folder) / f"fit-{corner}.json"
+
+
+def histogram_path(folder: Path, corner: str, flavour: str, edge: str) -> Path:
+    return Path(folder) / f"fit-{corner}-{flavour}-{edge}.png"
+
+
+def summary_corners(folder: Path) -> list[str]:
+    """The corners whose fit summary stands in a folder, by the file names."""
+    return sorted(path.name.removeprefix("fit-").removesuffix(".json") for path in Path(folder).glob("fit-*.json"))
+
 
 def read_summary(path: Path) -> dict:
-    """fit.json, checked as far as the audit and the next fit read it."""
+    """A corner's fit summary, checked as far as the audit and the next fit read it.
+
+    The corner it records must be the one its file name gives, so that no fit stands in for another.
+    """
     path = Path(path)
+    named = path.name.removeprefix("fit-").removesuffix(".json")
+    if path.name != f"fit-{named}.json" or not named:
+        raise FitError(f"{path}: a fit summary is named fit-<corner>.json")
     content = files.read_json(path, FitError, "fit summary")
     if not isinstance(content, dict):
         raise FitError(f"{path}: the fit summary holds {type(content).__name__}, not an object")
+    corner = files.field(content, "corner", str, path, FitError)
+    if corner != named:
+        raise FitError(f"{path}: the fit summary records corner {corner}, but its name gives {named};"
+                       " the summary is garbled")
     flavours = files.field(content, "flavours", dict, path, FitError)
     for name, entry in flavours.items():
         place = f"flavours.{name}"
@@ -571,6 +594,7 @@ def read_summary(path: Path) -> dict:
             model = files.field(result, "model", dict, path, FitError, f"{here}.")
             for key in NAMES:
                 files.field(model, key, (int, float), path, FitError, f"{here}.model.")
+        files.field(entry, "corner", str, path, FitError, f"{place}.")
         files.field(entry, "run", str, path, FitError, f"{place}.")
     for name, reason in files.field(content, "failures", dict, path, FitError).items():
         if not isinstance(reason, str):
@@ -578,6 +602,21 @@ def read_summary(path: Path) -> dict:
     if not isinstance(content.get("runs", {}), dict):
         raise files.kind_error(content["runs"], dict, path, FitError, "runs")
     return content
+
+
+def check_corners(summary: dict, path: Path, base: str, names) -> None:
+    """The entries of the flavours named must have been made at their supply's corner of `base`."""
+    for name in names:
+        entry = summary["flavours"].get(name)
+        if entry is None:
+            continue
+        try:
+            wanted = config.corner_for(base, config.flavour(name)["supply"])["name"]
+        except config.ConfigError as error:
+            raise FitError(f"{path}: the entry of flavour {name} cannot be placed at a corner ({error})") from None
+        if entry["corner"] != wanted:
+            raise FitError(f"{path}: the fit of {name} was made at {entry['corner']}, not at {wanted}; a fit at"
+                           " one corner never stands in for another")
 
 
 def without(summary: dict, names) -> dict:
@@ -920,8 +959,8 @@ def analyse(item: Setup, frame: pd.DataFrame, region: dict) -> dict:
     return found
 
 
-def plot_errors(summary: dict, folder: Path) -> list[Path]:
-    """One histogram of held-out ratio errors per flavour and edge."""
+def plot_errors(summary: dict, folder: Path, corner: str) -> list[Path]:
+    """One histogram of held-out ratio errors per edge of a flavour's fit at a base corner."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -936,7 +975,7 @@ def plot_errors(summary: dict, folder: Path) -> list[Path]:
         axes.set_ylabel("held-out points")
         axes.set_title(f"{summary['cell']}, {edge} output")
         figure.tight_layout()
-        path = folder / f"fit-{summary['flavour']}-{edge}.png"
+        path = histogram_path(folder, corner, summary["flavour"], edge)
         path.parent.mkdir(parents=True, exist_ok=True)
         figure.savefig(path, dpi=100)
         plt.close(figure)
@@ -944,6 +983,6 @@ def plot_errors(summary: dict, folder: Path) -> list[Path]:
     return written
 
 
-def miss_key(flavour: str, edge: str) -> str:
-    """The pending key of a flavour and edge left out of the published fit."""
-    return f"fit:model:{flavour}/{edge}"
+def miss_key(flavour: str, corner: str, edge: str) -> str:
+    """The pending key of a flavour and edge left out of the published fit at the flavour's corner."""
+    return f"fit:model:{flavour}/{corner}/{edge}"

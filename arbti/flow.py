@@ -431,12 +431,21 @@ def characterise_cells(base: str, names: list[str], profile_name: str, set_name:
 
 
 
-def fit_rows(misses: dict[str, str], flavours: set[str], rows: dict[str, str]) -> tuple[list[str], list[str]]:
-    """Misses of the fit that the pending list lacks, and its fit rows of these flavours that now pass."""
+def fit_rows(misses: dict[str, str], corners: dict[str, str], rows: dict[str, str]) -> tuple[list[str], list[str]]:
+    """Misses of the fit that the pending list lacks, and its fit rows that now pass.
+
+    `corners` gives the corner of each flavour fitted. A row is stale when it names one of them at
+    that corner, or names no corner at all; rows of other corners stay.
+    """
     unlisted = sorted(key for key in misses if not pending.covers(rows, key))
-    stale = sorted(key for key in rows if key.startswith("fit:model:") and key not in misses
-                   and key.split(":", 2)[2].split("/")[0] in flavours)
-    return unlisted, stale
+    stale = []
+    for key in rows:
+        if not key.startswith("fit:model:") or key in misses:
+            continue
+        item = key.split(":", 2)[2].split("/")
+        if item[0] in corners and (len(item) != 3 or item[1] == corners[item[0]]):
+            stale.append(key)
+    return unlisted, sorted(stale)
 
 
 def fit_flavours(base: str, names: list[str], profile_name: str, set_name: str, workers: int | None = None,
@@ -449,13 +458,18 @@ def fit_flavours(base: str, names: list[str], profile_name: str, set_name: str, 
     parameters = nbti.load_parameter_set(set_name)
     limit = spice.process_limit(workers)
     corners = {name: config.corner_for(base, config.flavour(name)["supply"]) for name in names}
-    summary_path = REPORTS / "fit.json"
+
+    # The base corner's own summary, samples and histograms; a fit at another corner keeps its own
+    summary_path = fit.summary_path(REPORTS, base)
+    folder = fit.FIT / base
     earlier = fit.read_summary(summary_path) if summary_path.exists() else None
+    if earlier is not None:
+        fit.check_corners(earlier, summary_path, base, [name for name in earlier["flavours"] if name not in names])
     start = time.monotonic()
     for line in remark_lines("fit", profile, names, corners.values()):
         say(line)
 
-    files.check_writable([REPORTS, *(fit.FIT / name for name in names), *spice.run_folders()])
+    files.check_writable([REPORTS, *(folder / name for name in names), *spice.run_folders()])
 
     # Setup: the default profile's shift sets each flavour's shift range
     items = {}
@@ -464,16 +478,16 @@ def fit_flavours(base: str, names: list[str], profile_name: str, set_name: str, 
                       for pin in cells.KINDS["inv"].pmos.values())
         items[name] = fit.setup(name, corner["name"], largest)
 
-    # Earlier outputs of these flavours go; fit.json keeps the other flavours' entries
+    # Earlier outputs of these flavours at this corner go; the summary keeps the other flavours' entries
     run_id = new_run()
-    removed = files.remove([fit.FIT / name / f"{stage}.csv" for name in names for stage in ("pilot", "samples")]
-                           + [REPORTS / f"fit-{name}-{edge}.png" for name in names for edge in fit.EDGES])
+    removed = files.remove([folder / name / f"{stage}.csv" for name in names for stage in ("pilot", "samples")]
+                           + [fit.histogram_path(REPORTS, base, name, edge) for name in names for edge in fit.EDGES])
     if earlier is not None:
         fit.write_summary(summary_path, fit.without(earlier, names))
     if removed:
-        say(f"fit: run {run_id} removed {len(removed)} output(s) of earlier runs")
+        say(f"fit: run {run_id} removed {len(removed)} output(s) of earlier runs at {base}")
     for item in items.values():
-        fit.prepare(item, fit.FIT)
+        fit.prepare(item, folder)
     parts = max(1, limit // len(items))
 
     summaries, failures, totals = {}, {}, []
@@ -485,7 +499,7 @@ def fit_flavours(base: str, names: list[str], profile_name: str, set_name: str, 
         totals.append(stats)
         regions = {}
         for name, (rows, errors) in measured.items():
-            path = fit.write_samples(fit.FIT / name / "pilot.csv", rows)
+            path = fit.write_samples(folder / name / "pilot.csv", rows)
             if errors:
                 failures[name] = f"{len(errors)} pilot point(s) failed; the first: {errors[0]}"
                 continue
@@ -502,7 +516,7 @@ def fit_flavours(base: str, names: list[str], profile_name: str, set_name: str, 
                                               for name, item in ready.items()}, runner, parts, "samples")
         totals.append(stats)
     for name, (rows, errors) in measured.items():
-        path = fit.write_samples(fit.FIT / name / "samples.csv", rows)
+        path = fit.write_samples(folder / name / "samples.csv", rows)
         if errors:
             failures[name] = f"{len(errors)} sample point(s) failed; the first: {errors[0]}"
             continue
@@ -512,7 +526,7 @@ def fit_flavours(base: str, names: list[str], profile_name: str, set_name: str, 
             failures[name] = str(error)
             continue
         summaries[name]["run"] = run_id
-        fit.plot_errors(summaries[name], REPORTS)
+        fit.plot_errors(summaries[name], REPORTS, base)
 
     # Run figures and the summary, merged with the other flavours' entries
     run = {name: sum(stats[name] for stats in totals) for name in ("loads", "transients", "analysis_s",
@@ -524,6 +538,7 @@ def fit_flavours(base: str, names: list[str], profile_name: str, set_name: str, 
     summary = {"corner": base, "profile": profile.name, "parameter_set": parameters.name,
                "flavours": summaries, "failures": failures, "run": run}
     fit.write_summary(summary_path, fit.merged(earlier, summary, names))
+    say(f"fit: wrote {shown(summary_path)}")
     say(f"fit: {run['loads']} model loads, {run['transients']} transients, {run['cached']} points from"
         f" the cache, {sum(run['reruns'].values())} run again with the present window, analysis"
         f" {run['analysis_s']:.1f} s, wall {run['wall_s']:.1f} s on {limit} process(es)")
@@ -540,14 +555,17 @@ def fit_flavours(base: str, names: list[str], profile_name: str, set_name: str, 
                 f" {checked['worst_point']} ({checked['misses']} of {checked['points']} past"
                 f" {checked['bound']}), {state}")
             if not result["published"]:
-                misses[fit.miss_key(name, edge)] = f"worst held-out error {checked['worst_error']:+.4f}"
+                key = fit.miss_key(name, corners[name]["name"], edge)
+                misses[key] = f"worst held-out error {checked['worst_error']:+.4f}"
     for name, reason in failures.items():
         warn(f"  {name}: FAILED, {reason}")
-    unlisted, stale = fit_rows(misses, set(summaries), rows)
+    unlisted, stale = fit_rows(misses, {name: corners[name]["name"] for name in summaries}, rows)
     for key in unlisted:
         warn(f"fit: {key} is left out of the published fit and not on signoff/pending ({misses[key]})")
     for key in stale:
-        warn(f"fit: {key} stands on signoff/pending but its fit now passes")
+        flavour = key.split(":", 2)[2].split("/")[0]
+        warn(f"fit: {key} stands on signoff/pending but the fit of {flavour} at {corners[flavour]['name']}"
+             " now passes")
     return 2 if failures else (1 if unlisted or stale else 0)
 
 
@@ -561,14 +579,21 @@ def audit_cells(base: str, names: list[str], profile_name: str, set_name: str, w
     spice.process_limit(workers)
     for cell in names:
         cells.split_name(cell)
-    fit_path = REPORTS / "fit.json"
-    if not fit_path.is_file():
-        raise audit.AuditError(f"{fit_path} is missing; the audit takes alpha, gamma and V_th0 from the fit")
-    fitted = fit.read_summary(fit_path)["flavours"]
     report_path = REPORTS / f"audit-{base}.json"
     flavours = [cells.split_name(cell)[1] for cell in names]
     corners = {cell: config.corner_for(base, config.flavour(flavour)["supply"])
                for cell, flavour in zip(names, flavours)}
+
+    # The fit of this corner only: alpha, gamma and V_th0 move with the corner
+    fit_path = fit.summary_path(REPORTS, base)
+    if not fit_path.is_file():
+        others = [corner for corner in fit.summary_corners(REPORTS) if corner != base]
+        also = f", and a fit of {', '.join(others)} does not stand in for it" if others else ""
+        raise audit.AuditError(f"{fit_path} is missing; the audit at {base} takes alpha, gamma and V_th0 from"
+                               f" the fit at {base}{also}")
+    summary = fit.read_summary(fit_path)
+    fit.check_corners(summary, fit_path, base, dict.fromkeys(flavours))
+    fitted = summary["flavours"]
     for line in remark_lines("audit", profile, flavours, corners.values()):
         say(line)
 

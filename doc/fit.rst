@@ -12,9 +12,10 @@ Circuit
 -------
 
 The inverter is the own cell ``arbti_inv_<flavour>``, written by ``arbti/cells.py`` with its shift
-source at 0 V to ``build/fit/<flavour>/``. ``spice/decks/fit_inverter.sp`` loads the models at the
-fit's corner (``tt_025C_1v80`` unless ``--corner`` says otherwise), drives input A with a straight
-ramp of 50 ps from 20 % to 80 % and loads Y with a capacitor. A point is one supply and one load:
+source at 0 V to ``build/fit/<corner>/<flavour>/``. ``spice/decks/fit_inverter.sp`` loads the
+models at the fit's corner (``tt_025C_1v80`` unless ``--corner`` says otherwise), drives input A
+with a straight ramp of 50 ps from 20 % to 80 % and loads Y with a capacitor. A point is one
+supply and one load:
 
 .. list-table::
    :header-rows: 1
@@ -58,9 +59,9 @@ Samples and model
 
 160 training samples and 40 held-out samples of supply, shift and load (log-uniform) come from
 two Latin-hypercube draws with the fixed seeds 1 and 2, rounded to six digits. Each sample runs
-fresh and aged. The measured delays go to ``build/fit/<flavour>/samples.csv`` and the pilot grid
-to ``pilot.csv``, and the fit reads them back from there, so a missing or garbled file fails
-before any fit.
+fresh and aged. The measured delays go to ``build/fit/<corner>/<flavour>/samples.csv`` and the
+pilot grid to ``pilot.csv``, and the fit reads them back from there, so a missing or garbled file
+fails before any fit.
 
 The model is D = k (C_L + C_p) Vdd / (Vdd − V_th0 − γ ΔV_th)^α, with D in ns, C in pF and
 voltages in V. We fit k, C_p, V_th0, α and γ per flavour and output edge with lmfit
@@ -91,9 +92,9 @@ and may reach the present window.
 A sample point whose output has not settled within 1 % of its rail at the end of a short window,
 or whose measurement failed there, runs once more in the present window, in the same ngspice
 sessions. Only a failure in the present window fails the point. The command prints the reruns of
-each flavour and ``fit.json`` keeps them in the flavour's entry. At 1.8 V and 0.1 pF the delays of
-the 01v8 inverter in its sized windows lie within 1e-4 of those in the present window, which a test
-checks in ngspice.
+each flavour and the corner's summary keeps them in the flavour's entry. At 1.8 V and 0.1 pF the
+delays of the 01v8 inverter in its sized windows lie within 1e-4 of those in the present window,
+which a test checks in ngspice.
 
 Checks
 ------
@@ -107,8 +108,9 @@ Checks
    * - held-out proof
      - the ratio ((Vdd − V_th0)/(Vdd − V_th0 − γ ΔV_th))^α lies within 0.01 of the simulated
        aged-to-fresh ratio at every held-out sample; a flavour and edge that misses is left out of
-       the published fit and must stand on ``signoff/pending`` as ``fit:model:<flavour>/<edge>``
-       with its worst error
+       the published fit and must stand on ``signoff/pending`` as
+       ``fit:model:<flavour>/<corner>/<edge>`` with its worst error, where the corner is the
+       flavour's own (``tt_025C_3v30`` for ``g5v0d10v5`` in a fit at ``tt_025C_1v80``)
    * - first-order relation
      - α γ ΔV_th / (Vdd − V_th0) with the edge's fitted parameters against the simulated ratio
        minus 1 at every training and held-out sample; reported with its worst error and the
@@ -118,8 +120,26 @@ Checks
        and worst
 
 ``python -m arbti fit`` exits 1 when a flavour and edge is left out and not listed, or when a
-listed ``fit:model`` row of a flavour it ran now passes, and 2 when a point fails. The held-out
-proof itself (``fit:heldout``) may never stand on the list.
+listed ``fit:model`` row of a flavour it ran at this corner, or one that names no corner, now
+passes, and 2 when a point fails. The held-out proof itself (``fit:heldout``) may never stand on
+the list.
+
+One fit per corner
+------------------
+
+The delays, and with them α, γ and V_th0, move with the process, temperature and supply, so a fit
+belongs to the base corner it was given. Its summary, sample files and histograms carry that
+corner in their path, and a fit at ``ss_100C_1v60`` leaves the fit at ``tt_025C_1v80`` as it
+was. Within one corner a run of some flavours replaces their entries and keeps the others.
+
+The summary records its corner, and a summary whose recorded corner is not the one in its file
+name is garbled and fails. Each flavour's entry records the corner it ran at, the sibling of the
+base corner at the flavour's supply. The fit refuses, before it removes anything, a summary that
+would keep an entry made at another corner. ``python -m arbti audit --corner <corner>`` reads only
+``build/reports/fit-<corner>.json``. It fails when that file is missing, naming the corners whose
+fits stand, and when an entry of a flavour it audits was made at another corner, naming both.
+``scripts/report_fit.py --corner <corner>`` writes the report of one corner's fit, and
+``reports/fit.md`` holds the fit at ``tt_025C_1v80``.
 
 Outputs
 -------
@@ -130,12 +150,13 @@ Outputs
 
    * - file
      - contents
-   * - ``build/fit/<flavour>/pilot.csv``, ``samples.csv``
+   * - ``build/fit/<corner>/<flavour>/pilot.csv``, ``samples.csv``
      - the measured delays of every point, the windows it ran in (``window_rise`` and
        ``window_fall``, in ns) and its run key, and in ``pilot.csv`` the output transitions
-   * - ``build/reports/fit.json``
-     - domain, parameters, proof, first-order limit, delvto difference, reruns and run figures
-   * - ``build/reports/fit-<flavour>-<edge>.png``
+   * - ``build/reports/fit-<corner>.json``
+     - the corner, and per flavour its own corner, domain, parameters, proof, first-order limit,
+       delvto difference and reruns, with the run figures
+   * - ``build/reports/fit-<corner>-<flavour>-<edge>.png``
      - histogram of the held-out ratio errors
    * - ``reports/fit.md``
      - the committed summary, written by ``scripts/report_fit.py``

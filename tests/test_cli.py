@@ -149,16 +149,18 @@ def test_a_write_that_fails_leaves_the_old_file_and_no_part(tmp_path, monkeypatc
 # The fit's rows on the pending list
 
 def test_a_fit_miss_must_stand_on_the_list():
-    misses = {"fit:model:01v8_lvt/rise": "worst held-out error +0.0123"}
-    assert flow.fit_rows(misses, {"01v8_lvt"}, {}) == (["fit:model:01v8_lvt/rise"], [])
-    listed = {"fit:model:01v8_lvt/rise": "worst held-out error +0.0123"}
-    assert flow.fit_rows(misses, {"01v8_lvt"}, listed) == ([], [])
+    misses = {"fit:model:01v8_lvt/tt_025C_1v80/rise": "worst held-out error +0.0123"}
+    assert flow.fit_rows(misses, {"01v8_lvt": FRESH}, {}) == (["fit:model:01v8_lvt/tt_025C_1v80/rise"], [])
+    listed = {"fit:model:01v8_lvt/tt_025C_1v80/rise": "worst held-out error +0.0123"}
+    assert flow.fit_rows(misses, {"01v8_lvt": FRESH}, listed) == ([], [])
 
 
 def test_a_fit_row_that_now_passes_is_stale():
-    rows = {"fit:model:01v8/fall": "worst held-out error +0.0110", "fit:model:g5v0d10v5/rise": "not run here"}
-    assert flow.fit_rows({}, {"01v8"}, rows) == ([], ["fit:model:01v8/fall"])
-    assert flow.fit_rows({}, {"01v8", "g5v0d10v5"}, rows) == ([], ["fit:model:01v8/fall", "fit:model:g5v0d10v5/rise"])
+    rows = {"fit:model:01v8/tt_025C_1v80/fall": "worst held-out error +0.0110",
+            "fit:model:g5v0d10v5/tt_025C_3v30/rise": "not run here"}
+    assert flow.fit_rows({}, {"01v8": FRESH}, rows) == ([], ["fit:model:01v8/tt_025C_1v80/fall"])
+    assert flow.fit_rows({}, {"01v8": FRESH, "g5v0d10v5": "tt_025C_3v30"}, rows) == (
+        [], ["fit:model:01v8/tt_025C_1v80/fall", "fit:model:g5v0d10v5/tt_025C_3v30/rise"])
 
 
 # A fake characterisation: tables made up from the grid, no ngspice run
@@ -289,7 +291,7 @@ def test_a_bad_flavour_list_or_job_count_keeps_the_fit(build, monkeypatch, capsy
         raise AssertionError("simulated before the flavour list and job count were checked")
 
     monkeypatch.setattr(fit, "measure", no_simulation)
-    kept = flow.REPORTS / "fit.json"
+    kept = fit.summary_path(flow.REPORTS, FRESH)
     kept.parent.mkdir(parents=True)
     kept.write_text('{"flavours": {}, "failures": {}}\n')
     for argv, environment, message in (
@@ -412,11 +414,12 @@ def test_a_run_of_one_flavour_keeps_the_fit_of_the_others(build, monkeypatch):
             "proof": {"worst_error": 0.001, "worst_point": "heldout/000", "misses": 0, "points": 40,
                       "bound": 0.01}, "published": True}
     monkeypatch.setattr(fit, "analyse", lambda item, frame, region: {"flavour": item.flavour,
+                                                                     "corner": item.corner["name"],
                                                                      "edges": {"rise": edge, "fall": edge}})
     assert cli.main(["fit", "--flavours", "01v8,01v8_lvt"]) == 0
-    first = json.loads((flow.REPORTS / "fit.json").read_text())
+    first = json.loads(fit.summary_path(flow.REPORTS, FRESH).read_text())
     assert cli.main(["fit", "--flavours", "01v8"]) == 0
-    second = json.loads((flow.REPORTS / "fit.json").read_text())
+    second = json.loads(fit.summary_path(flow.REPORTS, FRESH).read_text())
     assert sorted(second["flavours"]) == ["01v8", "01v8_lvt"]
     assert second["flavours"]["01v8_lvt"]["run"] == first["run"]["id"]
     assert second["flavours"]["01v8"]["run"] == second["run"]["id"] != first["run"]["id"]
@@ -536,7 +539,7 @@ def test_a_table_row_one_entry_short_fails_the_library_naming_the_place(fake, ca
 
 
 def test_a_cut_fit_summary_fails_the_audit_with_its_name(build, capsys):
-    path = flow.REPORTS / "fit.json"
+    path = fit.summary_path(flow.REPORTS, FRESH)
     path.parent.mkdir(parents=True)
     path.write_text('{"flavours": {"01v8": {"edges": ')
     assert cli.main(["audit", "--cells", "arbti_inv_01v8"]) == 2
@@ -545,13 +548,14 @@ def test_a_cut_fit_summary_fails_the_audit_with_its_name(build, capsys):
 
 
 @pytest.mark.parametrize("content, message", [
-    ('{"failures": {}}', "'flavours' is missing"),
-    ('{"flavours": []}', "'flavours' is list, not an object"),
-    ('{"flavours": {"01v8": {"edges": {"rise": {"published": true, "model": {"k": 1, "cp": 0.001, "vth0": 0.5,'
-     ' "alpha": "x", "gamma": 1}}}, "run": "r1"}}, "failures": {}}', "flavours.01v8.edges.rise.model.alpha"),
+    ('{"corner": "tt_025C_1v80", "failures": {}}', "'flavours' is missing"),
+    ('{"corner": "tt_025C_1v80", "flavours": []}', "'flavours' is list, not an object"),
+    ('{"corner": "tt_025C_1v80", "flavours": {"01v8": {"edges": {"rise": {"published": true, "model": {"k": 1,'
+     ' "cp": 0.001, "vth0": 0.5, "alpha": "x", "gamma": 1}}}, "corner": "tt_025C_1v80", "run": "r1"}},'
+     ' "failures": {}}', "flavours.01v8.edges.rise.model.alpha"),
 ])
 def test_a_garbled_fit_summary_fails_the_audit_with_its_place(build, capsys, content, message):
-    path = flow.REPORTS / "fit.json"
+    path = fit.summary_path(flow.REPORTS, FRESH)
     path.parent.mkdir(parents=True)
     path.write_text(content)
     assert cli.main(["audit", "--cells", "arbti_inv_01v8"]) == 2
@@ -565,13 +569,13 @@ def test_a_cut_fit_summary_stops_the_fit_before_it_removes_anything(build, monke
     monkeypatch.setattr(cli.nbti, "device_shift", lambda *rest: type("Shift", (), {"volts": 0.165})())
 
     def no_simulation(*arguments, **named):
-        raise AssertionError("simulated before fit.json was read")
+        raise AssertionError("simulated before the fit summary was read")
 
     monkeypatch.setattr(fit, "measure", no_simulation)
-    samples = fit.FIT / "01v8" / "samples.csv"
+    samples = fit.FIT / FRESH / "01v8" / "samples.csv"
     samples.parent.mkdir(parents=True)
     samples.write_text("kept\n")
-    path = flow.REPORTS / "fit.json"
+    path = fit.summary_path(flow.REPORTS, FRESH)
     path.parent.mkdir(parents=True)
     path.write_text('{"flavours": {')
     assert cli.main(["fit", "--flavours", "01v8"]) == 2

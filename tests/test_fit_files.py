@@ -1,4 +1,4 @@
-"""The fit's files: sample CSVs and fit.json, read with checks and merged by flavour."""
+"""The fit's files: sample CSVs and a corner's fit summary, read with checks and merged by flavour."""
 
 import json
 from pathlib import Path
@@ -37,9 +37,14 @@ def test_a_sample_row_one_entry_long_fails(tmp_path):
         fit.read_samples(path)
 
 
-# fit.json
+# The fit summary of a corner
 
 EDGE = {"model": {"k": 1.0, "cp": 0.001, "vth0": 0.5, "alpha": 1.3, "gamma": 1.0}, "published": True}
+
+
+def entry(corner="tt_025C_1v80"):
+    return {"corner": corner, "edges": {"rise": json.loads(json.dumps(EDGE)), "fall": json.loads(json.dumps(EDGE))},
+            "run": "r1"}
 
 
 def summary(**flavours):
@@ -48,8 +53,8 @@ def summary(**flavours):
 
 
 def test_a_fit_summary_reads(tmp_path):
-    path = tmp_path / "fit.json"
-    path.write_text(json.dumps(summary(**{"01v8": {"edges": {"rise": EDGE, "fall": EDGE}, "run": "r1"}})))
+    path = tmp_path / "fit-tt_025C_1v80.json"
+    path.write_text(json.dumps(summary(**{"01v8": entry()})))
     assert fit.read_summary(path)["flavours"]["01v8"]["run"] == "r1"
 
 
@@ -65,23 +70,68 @@ def test_a_fit_summary_reads(tmp_path):
     (lambda content: content["flavours"]["01v8"]["edges"]["fall"]["model"].update(gamma="x"),
      "'flavours.01v8.edges.fall.model.gamma' is str, not a number"),
     (lambda content: content["flavours"]["01v8"].pop("run"), "'flavours.01v8.run' is missing"),
+    (lambda content: content.pop("corner"), "'corner' is missing"),
+    (lambda content: content["flavours"]["01v8"].pop("corner"), "'flavours.01v8.corner' is missing"),
+    (lambda content: content["flavours"]["01v8"].update(corner=None), "'flavours.01v8.corner' is NoneType"),
     (lambda content: content.update(failures={"01v8": 3}), "'failures.01v8' is int, not a string"),
 ])
 def test_a_garbled_fit_summary_names_the_place(tmp_path, edit, message):
-    content = summary(**{"01v8": {"edges": {"rise": json.loads(json.dumps(EDGE)),
-                                            "fall": json.loads(json.dumps(EDGE))}, "run": "r1"}})
+    content = summary(**{"01v8": entry()})
     edit(content)
-    path = tmp_path / "fit.json"
+    path = tmp_path / "fit-tt_025C_1v80.json"
     path.write_text(json.dumps(content))
     with pytest.raises(fit.FitError, match=f"{path}: {message}"):
         fit.read_summary(path)
 
 
 def test_a_cut_fit_summary_names_line_and_column(tmp_path):
-    path = tmp_path / "fit.json"
+    path = tmp_path / "fit-tt_025C_1v80.json"
     path.write_text('{"flavours": {"01v8": ')
     with pytest.raises(fit.FitError, match=f"{path}: line 1 column 23"):
         fit.read_summary(path)
+
+
+@pytest.mark.parametrize("named, recorded", [("tt_025C_1v80", "ss_100C_1v60"), ("ss_100C_1v60", "tt_025C_1v80")])
+def test_a_summary_whose_recorded_corner_is_not_its_names_is_garbled(tmp_path, named, recorded):
+    content = summary(**{"01v8": entry(recorded)})
+    content["corner"] = recorded
+    path = tmp_path / f"fit-{named}.json"
+    path.write_text(json.dumps(content))
+    with pytest.raises(fit.FitError, match=f"{path}: the fit summary records corner {recorded}, but its name"
+                                           f" gives {named}; the summary is garbled"):
+        fit.read_summary(path)
+
+
+@pytest.mark.parametrize("name", ["fit.json", "fit-.json", "fit-tt_025C_1v80.txt", "audit-tt_025C_1v80.json"])
+def test_a_summary_not_named_for_its_corner_fails(tmp_path, name):
+    path = tmp_path / name
+    path.write_text(json.dumps(summary(**{"01v8": entry()})))
+    with pytest.raises(fit.FitError, match=f"{path}: a fit summary is named fit-<corner>.json"):
+        fit.read_summary(path)
+
+
+def test_a_missing_summary_fails(tmp_path):
+    path = tmp_path / "fit-tt_025C_1v80.json"
+    with pytest.raises(fit.FitError, match=f"{path}: the fit summary is missing"):
+        fit.read_summary(path)
+
+
+def test_the_summaries_that_stand_are_named_by_corner(tmp_path):
+    for name in ("fit-tt_025C_1v80.json", "fit-ss_100C_1v60.json", "fit-tt_025C_1v80-01v8-rise.png", "fit.json"):
+        (tmp_path / name).write_text("{}")
+    assert fit.summary_corners(tmp_path) == ["ss_100C_1v60", "tt_025C_1v80"]
+
+
+def test_an_entry_of_another_corner_or_an_unknown_flavour_fails_the_corner_check(tmp_path):
+    path = tmp_path / "fit-tt_025C_1v80.json"
+    content = summary(**{"01v8": entry(), "g5v0d10v5": entry("tt_025C_3v30"), "nokit": entry()})
+    fit.check_corners(content, path, "tt_025C_1v80", ["01v8", "g5v0d10v5", "01v8_lvt"])
+    content["flavours"]["g5v0d10v5"]["corner"] = "tt_025C_1v80"
+    with pytest.raises(fit.FitError, match=f"{path}: the fit of g5v0d10v5 was made at tt_025C_1v80, not at"
+                                           " tt_025C_3v30"):
+        fit.check_corners(content, path, "tt_025C_1v80", ["01v8", "g5v0d10v5"])
+    with pytest.raises(fit.FitError, match=f"{path}: the entry of flavour nokit cannot be placed at a corner"):
+        fit.check_corners(content, path, "tt_025C_1v80", ["nokit"])
 
 
 def test_a_run_of_one_flavour_replaces_its_entry_and_keeps_the_others():

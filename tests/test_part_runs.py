@@ -6,7 +6,7 @@ import json
 
 import pytest
 
-from arbti import cells, characterise, cli, derate, files, flow, mapping, paths, spice
+from arbti import cells, characterise, cli, derate, files, fit, flow, mapping, paths, spice
 from test_cli import FLAVOUR_01V8, FRESH, AGED, build, fake, files_of, report  # noqa: F401
 
 CHAIN_CELLS = ["arbti_inv_01v8", "arbti_nand2_01v8_lvt", "arbti_nor2_01v8_hvt", "arbti_inv_01v8_hvt",
@@ -14,6 +14,7 @@ CHAIN_CELLS = ["arbti_inv_01v8", "arbti_nand2_01v8_lvt", "arbti_nor2_01v8_hvt", 
 ONE_POINT_EIGHT = [cells.cell_name(kind, flavour) for flavour in ("01v8", "01v8_lvt", "01v8_hvt")
                    for kind in cells.KINDS]
 PLANTED = '{"corner": "tt_025C_1v80", "profile": "ten-year-105C", "planted": true}\n'
+FIT_SUMMARY = '{"corner": "tt_025C_1v80", "flavours": {}, "failures": {}}\n'
 
 
 @pytest.fixture
@@ -73,7 +74,7 @@ def test_a_missing_sdc_stops_the_inverters_before_the_report_goes(derated, capsy
 
 
 def test_a_missing_aged_netlist_stops_the_audit_before_it_writes_anything(derated, capsys):
-    (flow.REPORTS / "fit.json").write_text('{"flavours": {}, "failures": {}}\n')
+    fit.summary_path(flow.REPORTS, FRESH).write_text(FIT_SUMMARY)
     path = planted(f"audit-{FRESH}.json")
     cells.netlist_path(AGED, "arbti_nand2_01v8").unlink()
     before = files_of(cells.NETLISTS)
@@ -218,7 +219,7 @@ COMMANDS = [
 
 @pytest.mark.parametrize("argv", COMMANDS, ids=[argv[0] for argv in COMMANDS])
 def test_a_folder_that_refuses_files_fails_each_command_in_one_line(derated, monkeypatch, capsys, argv):
-    (flow.REPORTS / "fit.json").write_text('{"flavours": {}, "failures": {}}\n')
+    fit.summary_path(flow.REPORTS, FRESH).write_text(FIT_SUMMARY)
     before = files_of(derated)
 
     # The tests run as root, for whom a folder's mode refuses nothing, so the refusal is made here
