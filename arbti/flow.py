@@ -668,6 +668,11 @@ def audit_cells(base: str, names: list[str], profile_name: str, set_name: str, w
     summary = fit.read_summary(fit_path)
     fit.check_corners(summary, fit_path, base, dict.fromkeys(flavours))
     fitted = summary["flavours"]
+    unfitted = sorted({flavour for flavour in flavours
+                       if not fitted.get(flavour, {}).get("edges", {}).get("rise", {}).get("published")})
+    if unfitted:
+        raise audit.AuditError(f"{fit_path} publishes no rising edge for {', '.join(unfitted)}; the audit needs"
+                               " its alpha, gamma and V_th0 together")
     for line in remark_lines("audit", profile, flavours, corners.values()):
         say(line)
 

@@ -203,3 +203,16 @@ def test_the_fit_report_fails_on_a_summary_recording_another_corner(report_fit, 
     monkeypatch.setattr(sys, "argv", ["report_fit", "--run", "a test", "--out", str(tmp_path / "fit.md")])
     with pytest.raises(SystemExit, match=f"records corner {SLOW}, but its name gives {FRESH}"):
         report_fit.main()
+
+
+def test_the_audit_refuses_a_fit_without_a_published_rising_edge_before_it_removes_its_report(build, capsys):
+    path = fit.summary_path(flow.REPORTS, FRESH)
+    path.parent.mkdir(parents=True)
+    content = json.loads(summary_text(FRESH, FRESH))
+    content["flavours"]["01v8"]["edges"]["rise"]["published"] = False
+    path.write_text(json.dumps(content))
+    report = flow.REPORTS / f"audit-{FRESH}.json"
+    report.write_text('{"kept": true}\n')
+    assert cli.main(["audit", "--cells", "arbti_inv_01v8"]) == 2
+    assert "publishes no rising edge for 01v8" in capsys.readouterr().err
+    assert report.read_text() == '{"kept": true}\n'
