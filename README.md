@@ -33,6 +33,15 @@ It passes with an empty HOME.
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. What the specification asks
 for and is not built or not met yet stands in `signoff/pending`, one row each with its reason.
 
+A kit configuration is signed off in three steps. `python -m arbti kit-library whole` writes each of
+its corners' kit libraries with every characterised cell, and `signoff run --only reference`
+measures them against the kit's tables. `kit-library leave-out` then takes each cell's own median
+from `signoff`'s `models/reference.<corner>.csv` and writes each library without the cells whose
+median passes the 25 % bound of a plain netlist. Such a cell stays listed in the configuration and
+stands in `signoff/pending` under `signoff`'s own key (`NAME:liberty:CELL/CORNER/present`), so the
+whole `signoff run` that follows ends in `SIGNOFF OPEN` until the cell passes. `kit-library check`
+reads the whole run's report and fails if any written cell's own median passes the bound.
+
 Python 3.11 with numpy 2.4.6, scipy 1.17.1, pandas 3.1.2, scikit-learn 1.9.1, lmfit 1.3.4,
 liberty-parser 0.0.29, matplotlib 3.11.2 and pytest 9.2.0, pinned in `pyproject.toml`. PyPI served
 each of them at that version.
@@ -41,7 +50,7 @@ each of them at that version.
 
 | path | contents |
 |---|---|
-| `arbti/` | `nbti` (threshold shift), `cells` (netlists), `spice` (decks, cache, workers), `characterise`, `between` (the between points worth simulating), `offgrid` (off-grid points against the tables), `liberty`, `table`, `fit` (alpha-power fit and its held-out proof), `derate` (SDC), `sta` (OpenSTA sessions), `paths` (timed paths: single inverters and the six-cell chain), `mapping` (Yosys), `kit` (kit cells read from the kit's files), `audit` (the ageing audit), `bench` (the regression bench), `flow` (the characterisation, fit and audit runs that the command line and the bench call), `pending`, `files` (output writing), `cli` (arguments and printing) |
+| `arbti/` | `nbti` (threshold shift), `cells` (netlists), `spice` (decks, cache, workers), `characterise`, `between` (the between points worth simulating), `offgrid` (off-grid points against the tables), `liberty`, `table`, `fit` (alpha-power fit and its held-out proof), `derate` (SDC), `sta` (OpenSTA sessions), `paths` (timed paths: single inverters and the six-cell chain), `mapping` (Yosys), `kit` (kit cells read from the kit's files), `kitmedians` (each kit cell's own median against the kit's tables, from `signoff`'s reference report), `audit` (the ageing audit), `bench` (the regression bench), `flow` (the characterisation, fit and audit runs that the command line and the bench call), `pending`, `files` (output writing), `cli` (arguments and printing) |
 | `spice/cells/`, `spice/decks/` | cell templates and deck templates |
 | `sta/`, `synth/` | OpenSTA Tcl (reading the SDC, the slow-input guard, the chain's timing) and the Yosys mapping script |
 | `data/` | flavours, corners, the main job's own and kit cells (`cells.toml`), NBTI parameter sets and mission profiles |
@@ -77,6 +86,7 @@ python -m arbti characterise --check full     # every between point in every sid
 python -m arbti offgrid --tables DIR          # fixed off-grid points run directly against lookup in the tables of DIR
 python -m arbti bench reltol-1e-3             # one bench case against the baseline; --all runs every case
 python -m arbti bench --write-baseline        # the baseline's tt rows from the tables that stand
+python -m arbti kit-library leave-out signoff/kitcells_corners.toml   # each corner's kit library without the cells past 25 %
 ```
 
 ## The regression bench
