@@ -110,6 +110,32 @@ def verification(slews: list[float], loads: list[float]) -> set[tuple]:
     return {(midpoint(slews[i], slews[i + 1]), midpoint(loads[j], loads[j + 1])) for i, j in cells}
 
 
+def switching(slews: list[float], loads: list[float], labels: list[list[str]]) -> set[tuple]:
+    """Between points whose interval ends take their entry from different side states.
+
+    labels gives, at each grid point, the state that set the table's entry. A state's own second
+    differences say nothing of where another state overtakes it, so these points run in every state.
+    """
+    rows, columns = len(slews), len(loads)
+    if len(labels) != rows or any(len(row) != columns for row in labels):
+        raise ValueError(f"labels are not {rows} x {columns}")
+    found = set()
+    for i in range(rows - 1):
+        s = midpoint(slews[i], slews[i + 1])
+        for j in range(columns):
+            if labels[i][j] != labels[i + 1][j]:
+                found.add((s, loads[j]))
+    for i in range(rows):
+        for j in range(columns - 1):
+            if labels[i][j] != labels[i][j + 1]:
+                found.add((slews[i], midpoint(loads[j], loads[j + 1])))
+    for i in range(rows - 1):
+        for j in range(columns - 1):
+            if len({labels[i][j], labels[i + 1][j], labels[i][j + 1], labels[i + 1][j + 1]}) > 1:
+                found.add((midpoint(slews[i], slews[i + 1]), midpoint(loads[j], loads[j + 1])))
+    return found
+
+
 def interval_points(slews: list[float], loads: list[float], slew_intervals: set[int],
                     load_intervals: set[int]) -> set[tuple]:
     """Every between point that lies in the given slew or load intervals, for full checking."""

@@ -529,17 +529,37 @@ def predicted_points(job: CellJob, corner: dict, limits: dict,
     and every arc and state at the points of the intervals under full checking.
 
     A side state whose tables are smooth around a point is not run there, whether or not it is
-    the slowest. `variants` picks some of the job's variants, by default all.
+    the slowest. Where the slowest state of an arc differs between the ends of an interval, its
+    between point runs in every state of that arc. `variants` picks some of the job's variants, by
+    default all.
     """
     slew_full, load_full = full_intervals(job)
     full = between.interval_points(job.slews, job.loads, slew_full, load_full)
     wanted = {}
     for variant in job.variants if variants is None else variants:
+        grids, senses = {}, {}
+        for pin, side in job.arcs():
+            grids[(pin, side_label(side))] = state_grid(job, variant, pin, side, corner, limits)
+            senses.setdefault((pin, cells.sense(job.kind, pin, side)), []).append(side_label(side))
+
+        # Points where another state takes over, in every state of the arc
+        switched = {}
+        for (pin, _), labels in senses.items():
+            if len(labels) < 2:
+                continue
+            points = set()
+            for name in TABLE_NAMES:
+                _, chosen = table.slowest({label: grids[(pin, label)][name] for label in labels})
+                points |= between.switching(job.slews, job.loads, chosen)
+            for label in labels:
+                switched[(pin, label)] = points
+
         found = []
         for pin, side in job.arcs():
-            tables = state_grid(job, variant, pin, side, corner, limits)
+            tables = grids[(pin, side_label(side))]
             asked = between.wanted(job.slews, job.loads, [tables[name] for name in TABLE_NAMES],
                                    REFINE_PERCENT, REFINE_PS)
+            asked |= switched.get((pin, side_label(side)), set())
             job.asked.setdefault((variant.label, pin, side_label(side)), set()).update(asked)
             found += [(pin, side, *point) for point in sorted(asked | full)]
         wanted[variant.label] = found
