@@ -90,7 +90,7 @@ def run_offgrid(arguments) -> int:
     limits = characterise.thresholds(header)
     report_path = flow.REPORTS / f"offgrid-{arguments.corner}-{name}.json"
 
-    # Points: 40 per flavour over its cells, arcs and variants, 40 per kit cell over its arcs
+    # Points: 40 per flavour over its cells, arcs and variants, 40 per kit cell over its arcs, and the fixed ones
     groups: dict[str, list[str]] = {}
     for cell in names:
         groups.setdefault(families[cell][0] if families[cell][2] else cell, []).append(cell)
@@ -107,6 +107,10 @@ def run_offgrid(arguments) -> int:
         drive = 1 if families[members[0]][2] else cells.spec_of(kinds[members[0]]).drive
         for target, point in offgrid.assign(offgrid.sample(*characterise.base_axes(drive)), targets):
             assigned.setdefault((target.cell, target.variant), []).append((target.pin, point))
+        for cell in members:
+            for label, _ in variants[cell]:
+                for pin, point in offgrid.fixed(cell, list(cells.spec_of(kinds[cell]).inputs)):
+                    assigned.setdefault((cell, label), []).append((pin, point))
 
     # Tables first, each from the netlist that runs now, so that a missing or stale one fails
     # before any run; a folder kept from an earlier run is held to the same check, because its

@@ -16,6 +16,10 @@ SEED = 16
 LAST_SLEW, LAST_LOAD, LAST_BOTH = 3, 3, 2
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 QUANTITY = {"cell": "delay", "transition": "transition"}
+# Points run whenever their cell is named, beside the sample: a pin, slew and load each. The
+# a2111oi_0 point is the between point of the tt tables where signoff's run read 1.1 to 6.2 % above
+# the table (design review table, N8).
+FIXED = {"sky130_fd_sc_hd__a2111oi_0": [("A2", 0.3744, 0.00105478)]}
 # A report's name is one plain word, so that its file stays in the report folder
 NAME = re.compile(r"[A-Za-z0-9_-]+")
 
@@ -63,6 +67,16 @@ def sample(slews: list[float], loads: list[float], count: int = COUNT, seed: int
         if point[0] in slews or point[1] in loads:
             raise OffgridError(f"point {point} lies on a grid line of the starting axes")
         found.append(point)
+    return found
+
+
+def fixed(cell: str, inputs: list[str]) -> list[tuple[str, tuple[float, float]]]:
+    """The fixed points of a cell, each on one of its inputs."""
+    found = []
+    for pin, slew, load in FIXED.get(cell, []):
+        if pin not in inputs:
+            raise OffgridError(f"the fixed point of {cell} at {slew} ns, {load} pF names pin {pin}, which it lacks")
+        found.append((pin, (slew, load)))
     return found
 
 

@@ -108,3 +108,32 @@ def test_a_garbled_table_fails():
         between.predicted(SLEWS, LOADS, [[0.01, 0.02], [0.01, 0.02, 0.03], [0.01, 0.02, 0.03]])
     with pytest.raises(ValueError):
         between.predicted(SLEWS, LOADS, [[0.01, float("nan"), 0.03]] * 3)
+
+
+# Where the slowest side state changes
+
+AXIS_SLEWS, AXIS_LOADS = [0.01, 0.1, 1.0], [0.001, 0.01, 0.1]
+
+
+def test_one_state_throughout_asks_for_no_point():
+    assert between.switching(AXIS_SLEWS, AXIS_LOADS, [["a"] * 3] * 3) == set()
+
+
+def test_a_change_along_slew_asks_for_its_midpoint_and_the_centres_beside_it():
+    labels = [["a", "a", "a"], ["a", "b", "a"], ["a", "a", "a"]]
+    found = between.switching(AXIS_SLEWS, AXIS_LOADS, labels)
+    s1, s2 = between.midpoint(0.01, 0.1), between.midpoint(0.1, 1.0)
+    l1, l2 = between.midpoint(0.001, 0.01), between.midpoint(0.01, 0.1)
+    assert found == {(s1, 0.01), (s2, 0.01), (0.1, l1), (0.1, l2), (s1, l1), (s1, l2), (s2, l1), (s2, l2)}
+
+
+def test_a_change_in_the_last_interval_of_both_axes_asks_for_the_last_centre():
+    labels = [["a", "a", "a"], ["a", "a", "a"], ["a", "a", "b"]]
+    found = between.switching(AXIS_SLEWS, AXIS_LOADS, labels)
+    s2, l2 = between.midpoint(0.1, 1.0), between.midpoint(0.01, 0.1)
+    assert found == {(s2, 0.1), (1.0, l2), (s2, l2)}
+
+
+def test_labels_of_another_shape_fail():
+    with pytest.raises(ValueError, match="not 3 x 3"):
+        between.switching(AXIS_SLEWS, AXIS_LOADS, [["a"] * 3] * 2)

@@ -873,3 +873,26 @@ def test_the_calibration_file_holds_one_line_per_row(tmp_path):
     flow.write_calibration(path, rows)
     lines = path.read_text().splitlines()
     assert lines[0] == ",".join(characterise.CALIBRATION_FIELDS) and len(lines) == len(rows) + 1
+
+
+@pytest.mark.parametrize("first, second", [("B&!C", "!B&C"), ("!B&C", "B&!C")])
+def test_where_the_slowest_state_changes_every_state_runs_there(monkeypatch, first, second):
+    # Every state is a plane, so its own tables call for nothing; two of them cross at a slew of 0.5 ns
+    def delay(state, s, l):
+        if state == first:
+            return 0.1 + 0.1 * s + 2 * l
+        if state == second:
+            return 0.14 + 0.02 * s + 2 * l
+        return 0.05 + 0.02 * s + 2 * l
+
+    job = two_state_job(monkeypatch, delay)
+    wanted = characterise.predicted_points(job, CORNER, LIMITS)["fresh"]
+    crossed = [(a, b) for a, b in zip(SLEWS, SLEWS[1:]) if a < 0.5 < b]
+    assert len(crossed) == 1
+    middle = between.midpoint(*crossed[0])
+    for state in ("B&!C", "!B&C", "B&C"):
+        asked = job.asked[("fresh", "A", state)]
+        assert asked and all(s == middle for s, _ in asked)
+        assert {(middle, load) for load in LOADS} <= asked
+    assert {(cells.when(side), s, l) for pin, side, s, l in wanted if pin == "A"} == {
+        (state, s, l) for state in ("B&!C", "!B&C", "B&C") for s, l in job.asked[("fresh", "A", state)]}

@@ -320,3 +320,10 @@ def test_a_report_folder_that_cannot_be_written_fails_before_any_run(runs, monke
     assert cli.main(["offgrid", "--cells", CELL]) == 2
     assert f"{blocked / 'reports'}: cannot write there" in capsys.readouterr().err
     assert runs == []
+
+
+def test_a_fixed_point_goes_to_its_cell_and_a_pin_it_lacks_fails(monkeypatch):
+    assert offgrid.fixed("sky130_fd_sc_hd__a2111oi_0", ["A1", "A2", "B1", "C1", "D1"]) == [("A2", (0.3744, 0.00105478))]
+    assert offgrid.fixed("sky130_fd_sc_hd__inv_2", ["A"]) == []
+    with pytest.raises(offgrid.OffgridError, match="names pin A2, which it lacks"):
+        offgrid.fixed("sky130_fd_sc_hd__a2111oi_0", ["A", "B"])
