@@ -282,33 +282,36 @@ def run_derate(arguments) -> int:
     report_path = flow.REPORTS / f"derate-{arguments.corner}.json"
     ours = {flow.library_name(flavour, corner["name"]) for flavour, corner in corners.items()}
     kept, note = kept_entries(report_path, "libraries", ours, profile.name, derate.DerateError, "derate report")
+    earlier = files.read_json(report_path, derate.DerateError, "derate report") if report_path.exists() else None
     for line in flow.remark_lines("derate", profile, flavours, corners.values()):
         print(line)
-
-    # Every flavour's derates first, then every SDC; a run that fails leaves none of them
     wanted = [derate.sdc_path(corner["name"], flavour, f"{corner['name']}_{profile.suffix}")
               for flavour, corner in corners.items()]
     files.check_writable([flow.REPORTS, *(path.parent for path in wanted)])
+
+    # Every table, netlist and derate of every flavour, and the text of each SDC and the report,
+    # before any file is written or removed
+    computed = [(flavour, *derates_of(flavour, arguments.corner, profile, figures, figures_path))
+                for flavour in flavours]
     report = {"corner": arguments.corner, "profile": profile.name, "parameter_set": figures["parameter_set"],
               "libraries": dict(kept)}
+    texts = []
+    for (flavour, corner, aged_corner, found), path in zip(computed, wanted):
+        library = flow.library_name(flavour, corner["name"])
+        texts.append(derate.sdc_text(library, aged_corner["name"], found))
+        report["libraries"][library] = {"sdc": flow.shown(path), "aged_corner": aged_corner["name"],
+                                        "liberty": flow.shown(flow.library_path(flavour, corner["name"])),
+                                        "derates": [derate.summary(each) for each in found]}
+    report["libraries"] = dict(sorted(report["libraries"].items()))
+
+    # Every SDC asked for, then the report. A write that fails leaves none of this run's SDCs
     try:
-        computed = [(flavour, *derates_of(flavour, arguments.corner, profile, figures, figures_path))
-                    for flavour in flavours]
-        for (flavour, corner, aged_corner, found), path in zip(computed, wanted):
-            library = flow.library_name(flavour, corner["name"])
-            derate.write_sdc(path, library, aged_corner["name"], found)
-            report["libraries"][library] = {"sdc": flow.shown(path), "aged_corner": aged_corner["name"],
-                                            "liberty": flow.shown(flow.library_path(flavour, corner["name"])),
-                                            "derates": [derate.summary(each) for each in found]}
-        report["libraries"] = dict(sorted(report["libraries"].items()))
+        for path, text in zip(wanted, texts):
+            files.replace_text(path, text)
         files.replace_text(report_path, json.dumps(report, indent=1))
     except BaseException:
-        # The other libraries' entries stay in the report, without this run's
         removed = files.remove(wanted)
-        if kept:
-            files.replace_text(report_path, json.dumps(dict(report, libraries=kept), indent=1))
-        else:
-            removed += files.remove([report_path])
+        removed += undo_derate_report(report_path, earlier, ours, profile.name)
         if removed:
             print(f"derate: removed {', '.join(flow.shown(path) for path in removed)}; either every SDC asked for"
                   " stands or none", file=sys.stderr)
@@ -322,6 +325,22 @@ def run_derate(arguments) -> int:
             marked = " (below 1)" if each.value < 1 else ""
             print(f"  {each.cell} -{each.input_edge} {derate.value_text(each.value)}{marked}")
     return 0
+
+
+def undo_derate_report(path: Path, earlier: dict | None, ours: set[str], profile: str) -> list[Path]:
+    """After this run's SDCs are removed, the earlier derate report without its entries of them.
+
+    A report of another profile names other SDCs, and one that names none of ours names none that
+    went, so both stay as they were. The report is removed when no entry is left, and its path is
+    then returned.
+    """
+    if earlier is None or earlier["profile"] != profile or not ours & set(earlier["libraries"]):
+        return []
+    left = {name: entry for name, entry in earlier["libraries"].items() if name not in ours}
+    if not left:
+        return files.remove([path])
+    files.replace_text(path, json.dumps(dict(earlier, libraries=left), indent=1))
+    return []
 
 
 def run_sdc(arguments) -> int:
@@ -364,8 +383,8 @@ def run_paths(arguments) -> int:
         return kits[corner["kit_liberty"]]
 
     # Inputs of every part asked for, before the report or a run folder is touched
+    requests, ways = [], []
     if "inverters" in parts:
-        requests = []
         for flavour in flavours:
             corner = config.corner_for(arguments.corner, config.flavour(flavour)["supply"])
             aged_name = f"{corner['name']}_{profile.suffix}"
@@ -381,6 +400,12 @@ def run_paths(arguments) -> int:
         paths.check_chain_inputs(chain, ways, chain_corner["name"])
     kept, note = kept_entries(report_path, PATH_PARTS, parts, profile.name, paths.PathError, "paths report")
     files.check_writable([flow.REPORTS, paths.RUNS, *spice.run_folders()])
+
+    # Each Liberty and SDC through OpenSTA before the report goes, since only OpenSTA can refuse their content
+    pairs = paths.sta_inputs(requests, ways)
+    paths.read_inputs(pairs, paths.RUNS / "inputs")
+    print(f"paths: OpenSTA read {len(pairs)} Liberty file(s), {sum(sdc is not None for _, sdc in pairs)} with"
+          " their SDC, and printed nothing else")
 
     # The parts of this run leave the report first, so that a run stopped halfway leaves none of them
     report = {"corner": arguments.corner, "profile": profile.name, "bound_percent": paths.PATH_PERCENT, **kept}

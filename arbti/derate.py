@@ -352,6 +352,8 @@ def lines_of(derate: Derate, library: str) -> list[str]:
 
 
 def sdc_text(library: str, aged_corner: str, found: list[Derate]) -> str:
+    if not found:
+        raise DerateError(f"{library}: no derate to write")
     lines = [f"# arbti late cell derates for library {library} from the aged corner {aged_corner};"
              " written by arbti.derate"]
     for derate in sorted(found, key=lambda each: (each.cell, each.input_edge)):
@@ -361,12 +363,6 @@ def sdc_text(library: str, aged_corner: str, found: list[Derate]) -> str:
 
 def sdc_path(corner: str, flavour: str, aged_corner: str) -> Path:
     return SDC / corner / f"arbti_{flavour}__{aged_corner}.sdc"
-
-
-def write_sdc(path: Path, library: str, aged_corner: str, found: list[Derate]) -> Path:
-    if not found:
-        raise DerateError(f"{path}: no derate to write")
-    return files.replace_text(path, sdc_text(library, aged_corner, found))
 
 
 def summary(derate: Derate) -> dict:

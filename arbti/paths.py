@@ -1010,6 +1010,29 @@ def check_chain_inputs(chain: Chain, ways: list[Way], fresh_corner: str, slews=C
                  *(cells.netlist_path(way.corner, cell) for cell in dict.fromkeys(stage.cell for stage in chain.stages)))
 
 
+def sta_inputs(requests: list[tuple], ways: list[Way]) -> list[tuple[Path, Path | None]]:
+    """Each Liberty that the run gives OpenSTA, with the SDC read over it or None, once each.
+
+    The requests are those of check_inverters and the ways those of the chain, and either may be
+    empty. A Liberty that some session reads with its SDC is not read again alone.
+    """
+    pairs = [(Path(liberty), Path(sdc)) for _, _, _, liberty, sdc, _ in requests]
+    for way in ways:
+        if way.sdcs:
+            pairs += [(Path(liberty), Path(sdc)) for liberty, sdc in zip(way.liberties, way.sdcs, strict=True)]
+        else:
+            pairs += [(Path(liberty), None) for liberty in way.liberties]
+    with_sdc = {liberty for liberty, sdc in pairs if sdc is not None}
+    return list(dict.fromkeys((liberty, sdc) for liberty, sdc in pairs if sdc is not None or liberty not in with_sdc))
+
+
+def read_inputs(pairs: list[tuple[Path, Path | None]], folder: Path) -> None:
+    """One OpenSTA session per Liberty and SDC pair, in a folder named by the Liberty, so that a file
+    that OpenSTA refuses stops the run before any report or run of it is touched."""
+    for liberty, sdc in pairs:
+        sta.read_sdc(liberty, sdc, Path(folder) / liberty.stem)
+
+
 def check_chain(ways: list[Way], fresh_corner: str, limits: dict, spef: Path, folder: Path = RUNS / "chain",
                 verilog: Path = CHAIN, slews=CHAIN_SLEWS, load: float = CHAIN_LOAD,
                 workers: int | None = None) -> ChainRun:

@@ -64,17 +64,37 @@ def run(script: str, folder: Path) -> str:
     return output
 
 
-def read_sdc(liberty: Path, sdc: Path, folder: Path) -> int:
-    """Read a fresh Liberty and its SDC of late cell derates; the number of derates applied."""
-    script = "\n".join([
+COUNT = re.compile(r"^derates applied: (\d+)$")
+
+
+def read_sdc(liberty: Path, sdc: Path | None, folder: Path) -> int:
+    """Read a Liberty, and the SDC of its late cell derates when one is given, in a session of their
+    own, and return the number of derates applied (0 without an SDC).
+
+    Any line that OpenSTA prints besides the count refuses the files, whatever it says.
+    """
+    script = [
         f"source {tcl_word(SCRIPTS / 'read_sdc.tcl')}",
         f"arbti_read_liberty {tcl_word(Path(liberty).resolve())}",
-        f"puts \"derates applied: [arbti_read_derates {tcl_word(Path(sdc).resolve())}]\"",
-    ])
-    output = run(script, folder)
-    counts = re.findall(r"^derates applied: (\d+)$", output, re.MULTILINE)
+    ]
+    if sdc is not None:
+        script.append(f"puts \"derates applied: [arbti_read_derates {tcl_word(Path(sdc).resolve())}]\"")
+    output = run("\n".join(script), folder)
+    read = Path(liberty).name + (f" and {Path(sdc).name}" if sdc is not None else "")
+
+    # A clean read prints the count and nothing else
+    lines = [line.strip() for line in output.splitlines() if line.strip()]
+    counts = [match.group(1) for line in lines if (match := COUNT.match(line))]
+    said = [line for line in lines if not COUNT.match(line)]
+    if said:
+        raise StaError(f"{Path(folder) / SESSION}: OpenSTA printed more than the count while it read {read};"
+                       " it said:\n" + "\n".join(said[:12]))
+    if sdc is None:
+        if counts:
+            raise StaError(f"{Path(folder) / SESSION}: OpenSTA gave a count of derates for {read} alone")
+        return 0
     if len(counts) != 1:
-        raise StaError(f"{Path(sdc).name}: OpenSTA gave no count of the derates applied")
+        raise StaError(f"{Path(sdc).name}: OpenSTA gave {len(counts)} counts of the derates applied, not one")
     return int(counts[0])
 
 

@@ -3,10 +3,11 @@
 import json
 import re
 import shutil
+from pathlib import Path
 
 import pytest
 
-from arbti import cells, characterise, cli, config, derate, files, fit, flow, spice
+from arbti import cells, characterise, cli, config, derate, files, fit, flow, paths, spice
 
 
 # Cells left out of a library
@@ -423,13 +424,24 @@ def test_a_run_of_one_flavour_keeps_the_fit_of_the_others(build, monkeypatch):
     assert sorted(second["runs"]) == sorted([first["run"]["id"], second["run"]["id"]])
 
 
-# A failed derate leaves no SDC of the run
+# A derate reads and checks every input before it writes or removes a file
 
-def test_a_failed_derate_removes_every_sdc_it_was_asked_for(fake, capsys):
-    names = [cells.cell_name(kind, flavour) for flavour in ("01v8_lvt", "01v8_hvt") for kind in cells.KINDS]
-    assert cli.main(["characterise", "--cells", ",".join(names)]) == 0
-    assert cli.main(["derate", "--flavours", "01v8_lvt,01v8_hvt"]) == 0
+def derated(flavours, profile="ten-year-105C"):
+    """Fake tables of every own cell of the flavours under a profile, and their derates."""
+    names = [cells.cell_name(kind, flavour) for flavour in flavours for kind in cells.KINDS]
+    assert cli.main(["characterise", "--cells", ",".join(names), "--profile", profile]) == 0
+    assert cli.main(["derate", "--flavours", ",".join(flavours), "--profile", profile]) == 0
+
+
+def derate_outputs(build):
+    """Every SDC and report that a derate may write or remove, by content."""
+    return {**files_of(build / "sdc"), **files_of(flow.REPORTS)}
+
+
+def test_a_failed_check_leaves_every_sdc_asked_for_and_the_report(fake, capsys):
+    derated(["01v8_lvt", "01v8_hvt"])
     assert "-fall 1.25 " in derate_text("01v8_hvt")
+    before = derate_outputs(fake)
 
     # One aged lvt table goes and an hvt aged table changes
     (characterise.TABLES / AGED / "arbti_inv_01v8_lvt.json").unlink()
@@ -440,9 +452,156 @@ def test_a_failed_derate_removes_every_sdc_it_was_asked_for(fake, capsys):
     edited.write_text(json.dumps(content))
     assert cli.main(["derate", "--flavours", "01v8_lvt,01v8_hvt"]) == 2
     assert "arbti_inv_01v8_lvt.json" in capsys.readouterr().err
-    assert not derate.sdc_path(FRESH, "01v8_hvt", AGED).exists()
-    assert not derate.sdc_path(FRESH, "01v8_lvt", AGED).exists()
-    assert not (flow.REPORTS / f"derate-{FRESH}.json").exists()
+    assert derate_outputs(fake) == before
+
+
+@pytest.mark.parametrize("damage", ["cut table", "missing netlist"])
+def test_inputs_of_the_second_flavour_that_fail_leave_the_first_flavours_sdc(fake, capsys, damage):
+    derated(["01v8_lvt", "01v8_hvt"])
+    before = derate_outputs(fake)
+    table_path = characterise.TABLES / AGED / "arbti_nor2_01v8_hvt.json"
+    netlist = cells.netlist_path(AGED, "arbti_nor2_01v8_hvt")
+    if damage == "cut table":
+        table_path.write_text(table_path.read_text()[:3000])
+        said = f"{table_path}: line "
+    else:
+        netlist.unlink()
+        said = f"{netlist}: the aged netlist is missing"
+    assert cli.main(["derate", "--flavours", "01v8_lvt,01v8_hvt"]) == 2
+    assert said in capsys.readouterr().err
+    assert derate_outputs(fake) == before
+
+
+@pytest.mark.parametrize("flavours", ["01v8", "01v8,01v8_lvt"])
+def test_a_profile_without_tables_leaves_the_sdc_and_report_of_the_default_profile(fake, capsys, flavours):
+    derated(["01v8", "01v8_lvt"])
+    before = derate_outputs(fake)
+    assert cli.main(["derate", "--flavours", flavours, "--profile", "ten-year-105C-p20"]) == 2
+    assert f"{cells.netlist_path(f'{FRESH}_nbti10yp20', 'arbti_inv_01v8')}: the aged netlist is missing" \
+        in capsys.readouterr().err
+    assert derate_outputs(fake) == before
+
+
+def failing_write(monkeypatch, target):
+    """Writing the file given fails as a full disk would; every other write goes through."""
+    write = files.replace_text
+
+    def replace_text(path, text):
+        if Path(path) == target:
+            raise OSError(28, "No space left on device", str(path))
+        return write(path, text)
+
+    monkeypatch.setattr(files, "replace_text", replace_text)
+
+
+LVT_HVT = ["01v8_lvt", "01v8_hvt"]
+
+
+@pytest.mark.parametrize("earlier, left", [
+    (["01v8", "01v8_lvt"], ["arbti_01v8__tt_025C_1v80"]),     # ours and another: the other's entry stays
+    (["01v8"], None),                                          # none of ours: the report stays as it was
+    (LVT_HVT, []),                                             # only ours: the report goes
+])
+def test_a_write_that_fails_removes_the_sdcs_of_the_run_and_no_other_file(fake, monkeypatch, capsys, earlier, left):
+    derated(earlier)
+    names = [cells.cell_name(kind, flavour) for flavour in LVT_HVT for kind in cells.KINDS]
+    assert cli.main(["characterise", "--cells", ",".join(names)]) == 0
+    report_path = flow.REPORTS / f"derate-{FRESH}.json"
+    before = derate_outputs(fake)
+    earlier_report = json.loads(before[report_path])
+
+    # The hvt SDC is written after the lvt one
+    failing_write(monkeypatch, derate.sdc_path(FRESH, "01v8_hvt", AGED))
+    assert cli.main(["derate", "--flavours", ",".join(LVT_HVT)]) == 2
+    assert "No space left on device" in capsys.readouterr().err
+    ours = [derate.sdc_path(FRESH, flavour, AGED) for flavour in LVT_HVT]
+    assert not any(path.exists() for path in ours)
+    after = derate_outputs(fake)
+    assert {path: text for path, text in after.items() if path != report_path} == \
+        {path: text for path, text in before.items() if path not in ours and path != report_path}
+    if left is None:
+        assert after[report_path] == before[report_path]
+    elif not left:
+        assert not report_path.exists()
+    else:
+        kept = {name: earlier_report["libraries"][name] for name in left}
+        assert json.loads(report_path.read_text()) == dict(earlier_report, libraries=kept)
+
+
+def test_a_write_that_fails_under_one_profile_leaves_the_report_of_another(fake, monkeypatch, capsys):
+    derated(LVT_HVT)
+    before = derate_outputs(fake)
+    names = [cells.cell_name(kind, flavour) for flavour in LVT_HVT for kind in cells.KINDS]
+    assert cli.main(["characterise", "--cells", ",".join(names), "--profile", "ten-year-105C-p20"]) == 0
+    before = {path: text for path, text in before.items() if path.name != f"characterise-{FRESH}.json"}
+    aged = f"{FRESH}_nbti10yp20"
+    failing_write(monkeypatch, derate.sdc_path(FRESH, "01v8_hvt", aged))
+    assert cli.main(["derate", "--flavours", ",".join(LVT_HVT), "--profile", "ten-year-105C-p20"]) == 2
+    assert "No space left on device" in capsys.readouterr().err
+    assert not any(derate.sdc_path(FRESH, flavour, aged).exists() for flavour in LVT_HVT)
+    after = {path: text for path, text in derate_outputs(fake).items() if path.name != f"characterise-{FRESH}.json"}
+    assert after == before
+
+
+# paths: OpenSTA reads every Liberty and SDC of the run before its report goes
+
+@pytest.fixture
+def timed(fake, monkeypatch):
+    """The fake tables, Liberty and SDC of the 01v8 inverter, a run folder of the test's own, and no
+    ngspice run."""
+    monkeypatch.setattr(paths, "RUNS", fake / "paths")
+    assert cli.main(["characterise", "--cells", "arbti_inv_01v8"]) == 0
+    assert cli.main(["derate", "--flavours", "01v8"]) == 0
+
+    def no_simulation(*arguments, **named):
+        raise AssertionError("simulated after OpenSTA read the inputs")
+
+    monkeypatch.setattr(spice, "simulate", no_simulation)
+    return fake
+
+
+def earlier_paths_report(parts) -> Path:
+    path = flow.REPORTS / f"paths-{FRESH}.json"
+    rows = [{"cell": "arbti_inv_01v8", "output_edge": "rise", "slew": 0.02, "load": 0.004, "sta_ns": 0.0512,
+             "spice_ns": 0.0498, "error_percent": 2.81, "within": True}]
+    content = {"corner": FRESH, "profile": "ten-year-105C", "bound_percent": paths.PATH_PERCENT,
+               **{part: rows if part == "inverters" else {"top": "chain"} for part in parts}}
+    path.write_text(json.dumps(content, indent=1))
+    return path
+
+
+@pytest.mark.parametrize("parts", [("inverters",), ("inverters", "chain")])
+@pytest.mark.parametrize("damage", ["cut liberty", "open bracket", "no sta"])
+def test_paths_keeps_its_earlier_report_when_opensta_cannot_read_the_inputs(timed, monkeypatch, capsys, parts,
+                                                                            damage):
+    report_path = earlier_paths_report(parts)
+    before = report_path.read_bytes()
+    if damage == "cut liberty":
+        liberty_path = flow.library_path("01v8", FRESH)
+        text = liberty_path.read_bytes()
+        assert len(text) > 3000
+        liberty_path.write_bytes(text[:3000])
+        said = f"{liberty_path.name} line "
+    elif damage == "open bracket":
+        sdc = derate.sdc_path(FRESH, "01v8", AGED)
+        sdc.write_text(sdc.read_text().replace("]\n", "\n", 1))
+        said = f"{sdc.name} line 4 is not a late cell derate"
+    else:
+        monkeypatch.delenv("ARBTI_STA", raising=False)
+        monkeypatch.setenv("PATH", str(timed / "no-tools"))
+        said = "'sta' is not on PATH"
+    assert cli.main(["paths", "--parts", "inverters", "--flavours", "01v8"]) == 2
+    assert said in capsys.readouterr().err
+    assert report_path.read_bytes() == before
+
+
+def test_paths_goes_on_to_the_runs_when_opensta_reads_the_inputs_and_says_nothing(timed, capsys):
+    report_path = earlier_paths_report(("inverters", "chain"))
+    with pytest.raises(AssertionError, match="simulated after OpenSTA read the inputs"):
+        cli.main(["paths", "--parts", "inverters", "--flavours", "01v8"])
+    assert "paths: OpenSTA read 1 Liberty file(s), 1 with their SDC, and printed nothing else" \
+        in capsys.readouterr().out
+    assert "inverters" not in json.loads(report_path.read_text())
 
 
 # Tables of the wrong corner, cell or shifts

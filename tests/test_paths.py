@@ -76,3 +76,39 @@ def test_a_point_outside_the_domain_fails_with_its_cell(tmp_path, monkeypatch):
     with pytest.raises(paths.PathError, match="arbti_inv_01v8: 0.9 ns into 0.002 pF lies outside"):
         paths.check_inverters([("01v8", config.corner("tt_025C_1v80"), "tt_025C_1v80_nbti10y", tmp_path / "a.lib",
                                 tmp_path / "a.sdc", {})], tmp_path, points=((0.02, 0.004), (0.9, 0.002)))
+
+
+# Each Liberty and SDC that a run gives OpenSTA, read before the run
+
+def way(name, liberties, sdcs=()):
+    return paths.Way(name, tuple(map(Path, liberties)), tuple(map(Path, sdcs)), "corner", True, False)
+
+
+CHAIN_WAYS = [way("aged", ["aged/x.lib", "aged/y.lib"]),
+              way("derated", ["fresh/x.lib", "fresh/y.lib"], ["sdc/x.sdc", "sdc/y.sdc"]),
+              way("fresh", ["fresh/x.lib", "fresh/y.lib"])]
+CHAIN_PAIRS = [(Path("aged/x.lib"), None), (Path("aged/y.lib"), None),
+               (Path("fresh/x.lib"), Path("sdc/x.sdc")), (Path("fresh/y.lib"), Path("sdc/y.sdc"))]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_a_liberty_read_with_its_sdc_is_not_read_again_alone(order):
+    assert sorted(paths.sta_inputs([], CHAIN_WAYS[::order]), key=str) == sorted(CHAIN_PAIRS, key=str)
+
+
+def test_an_inverter_and_the_chain_read_a_shared_liberty_and_sdc_once():
+    request = ("x", {}, "aged", Path("fresh/x.lib"), Path("sdc/x.sdc"), {})
+    assert sorted(paths.sta_inputs([request], CHAIN_WAYS), key=str) == sorted(CHAIN_PAIRS, key=str)
+    assert paths.sta_inputs([request], []) == [(Path("fresh/x.lib"), Path("sdc/x.sdc"))]
+
+
+def test_each_pair_is_read_in_a_session_of_its_own(tmp_path):
+    paths.read_inputs([(CASES / "two_edges.lib", CASES / "two_edges.sdc")], tmp_path)
+    assert "derates applied: 2" in (tmp_path / "two_edges" / paths.sta.LOG).read_text()
+
+
+def test_an_sdc_with_an_open_bracket_stops_the_reads(tmp_path):
+    sdc = tmp_path / "open.sdc"
+    sdc.write_text((CASES / "two_edges.sdc").read_text().replace("edge_inverter]", "edge_inverter", 1))
+    with pytest.raises(paths.sta.StaError, match="open.sdc line 2 is not a late cell derate"):
+        paths.read_inputs([(CASES / "two_edges.lib", sdc)], tmp_path / "inputs")

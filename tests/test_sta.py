@@ -166,3 +166,50 @@ def test_a_design_with_no_timed_path_fails(tmp_path):
     with pytest.raises(sta.StaError, match="no timed path to inspect"):
         sta.slow_inputs(MADE_UP, MADE_UP_SDC, chain(tmp_path, ["sharp_inverter"]), "chain", unclocked,
                         tmp_path / "run")
+
+
+# Every line that OpenSTA prints while it reads refuses the files
+
+def stand_in(folder: Path, monkeypatch, *lines: str) -> None:
+    """A stand-in for OpenSTA that prints the lines given and exits 0."""
+    path = folder / "stand-in-sta"
+    path.write_text("#!/bin/sh\n" + "".join(f"echo '{line}'\n" for line in lines))
+    path.chmod(0o755)
+    monkeypatch.setenv("ARBTI_STA", str(path))
+
+
+def test_a_read_that_prints_the_count_alone_passes(tmp_path, monkeypatch):
+    stand_in(tmp_path, monkeypatch, "derates applied: 6")
+    assert sta.read_sdc(FRESH, FRESH_SDC, tmp_path / "run") == 6
+
+
+@pytest.mark.parametrize("lines", [("derates applied: 6", "library read in 0.1 s"),
+                                   ("library read in 0.1 s", "derates applied: 6")])
+def test_a_line_beside_the_count_refuses_the_files(tmp_path, monkeypatch, lines):
+    stand_in(tmp_path, monkeypatch, *lines)
+    with pytest.raises(sta.StaError, match="printed more than the count while it read arbti_01v8__tt_025C_1v80.lib"
+                                           " and arbti_01v8__tt_025C_1v80.sdc; it said:\nlibrary read in 0.1 s$"):
+        sta.read_sdc(FRESH, FRESH_SDC, tmp_path / "run")
+
+
+def test_two_counts_refuse_the_files(tmp_path, monkeypatch):
+    stand_in(tmp_path, monkeypatch, "derates applied: 6", "derates applied: 6")
+    with pytest.raises(sta.StaError, match="2 counts of the derates applied, not one"):
+        sta.read_sdc(FRESH, FRESH_SDC, tmp_path / "run")
+
+
+def test_a_liberty_read_alone_applies_no_derate(tmp_path):
+    assert sta.read_sdc(FRESH, None, tmp_path) == 0
+
+
+def test_a_count_from_a_liberty_read_alone_refuses_it(tmp_path, monkeypatch):
+    stand_in(tmp_path, monkeypatch, "derates applied: 0")
+    with pytest.raises(sta.StaError, match="a count of derates for arbti_01v8__tt_025C_1v80.lib alone"):
+        sta.read_sdc(FRESH, None, tmp_path / "run")
+
+
+def test_a_cut_liberty_read_alone_fails(tmp_path):
+    cut = tmp_path / "cut.lib"
+    cut.write_bytes(FRESH.read_bytes()[:3000])
+    with pytest.raises(sta.StaError, match="cut.lib line"):
+        sta.read_sdc(cut, None, tmp_path)
