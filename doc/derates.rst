@@ -53,8 +53,9 @@ Checks
      - rule
    * - reading
      - ``sta/read_sdc.tcl``, ``python -m arbti sdc``
-     - OpenSTA reads each fresh Liberty and its SDC with no warning or error; every derate line
-       must name a cell of that library, and one cell and edge may not stand twice
+     - OpenSTA reads each fresh Liberty and its SDC and prints nothing but the count of derates
+       applied; every derate line must name a cell of that library, and one cell and edge may not
+       stand twice
    * - slow inputs
      - ``sta/slow_inputs.tcl``
      - after a fresh-plus-SDC timing run, every arc whose input slew exceeds its fresh delay is

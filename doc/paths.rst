@@ -186,6 +186,11 @@ point that ngspice cannot measure and an output that does not settle all fail th
 file named. So do a chain path past the bound on the first two ways and an SDF that reads back to
 another delay. Each miss names the chain, the variant, the way, the input edge and the slew.
 
+OpenSTA reads every Liberty and SDC that the run will use, one short session per pair, before the
+report of an earlier run is rewritten or removed. A line it prints beside the count of derates
+applied refuses the files, so a cut Liberty, an SDC with an open bracket or a missing ``sta`` leaves
+the earlier report as it was.
+
 Running it
 ----------
 

@@ -14,7 +14,10 @@ CHAIN_CELLS = ["arbti_inv_01v8", "arbti_nand2_01v8_lvt", "arbti_nor2_01v8_hvt", 
 ONE_POINT_EIGHT = [cells.cell_name(kind, flavour) for flavour in ("01v8", "01v8_lvt", "01v8_hvt")
                    for kind in cells.KINDS]
 PLANTED = '{"corner": "tt_025C_1v80", "profile": "ten-year-105C", "planted": true}\n'
-FIT_SUMMARY = '{"corner": "tt_025C_1v80", "flavours": {}, "failures": {}}\n'
+_EDGE = {"model": {"k": 1.0, "cp": 0.001, "vth0": 0.5, "alpha": 1.3, "gamma": 1.0}, "published": True}
+FIT_SUMMARY = json.dumps({"corner": "tt_025C_1v80", "failures": {}, "flavours": {
+    flavour: {"corner": "tt_025C_1v80", "run": "r1", "edges": {"rise": _EDGE, "fall": _EDGE}}
+    for flavour in ("01v8", "01v8_lvt", "01v8_hvt")}}) + "\n"
 
 
 @pytest.fixture
@@ -123,14 +126,15 @@ def test_a_derate_of_one_flavour_keeps_the_other_libraries(derated):
     assert sorted(libraries) == sorted(f"arbti_{flavour}__{FRESH}" for flavour in ("01v8", "01v8_lvt", "01v8_hvt"))
 
 
-def test_a_failed_derate_of_one_flavour_keeps_the_others(derated, capsys):
+def test_a_failed_derate_of_one_flavour_leaves_every_sdc_and_the_report(derated, capsys):
+    # A table found missing is an input that fails before any output is touched
     path = flow.REPORTS / f"derate-{FRESH}.json"
+    before = {each: each.read_bytes() for each in [path, *(derate.sdc_path(FRESH, flavour, AGED)
+                                                         for flavour in ("01v8", "01v8_lvt", "01v8_hvt"))]}
     (characterise.TABLES / AGED / "arbti_inv_01v8_lvt.json").unlink()
     assert cli.main(["derate", "--flavours", "01v8_lvt"]) == 2
     assert "arbti_inv_01v8_lvt.json" in capsys.readouterr().err
-    assert not derate.sdc_path(FRESH, "01v8_lvt", AGED).exists()
-    assert derate.sdc_path(FRESH, "01v8", AGED).exists()
-    assert sorted(json.loads(path.read_text())["libraries"]) == sorted([f"arbti_01v8_hvt__{FRESH}", f"arbti_01v8__{FRESH}"])
+    assert {each: each.read_bytes() for each in before} == before
 
 
 def test_an_unknown_corner_fails_the_derate_as_unknown(derated, capsys):
