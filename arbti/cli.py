@@ -174,14 +174,17 @@ def run_offgrid(arguments) -> int:
     return 2 if failed else 1 if past else 0
 
 
-KIT_LIBRARIES = tuple(dict.fromkeys(kit.split(cell)[0] for cell in flow.KIT_CELLS))
+def kit_libraries() -> tuple[str, ...]:
+    """The kits of the main job's kit cells, each of which writes one library."""
+    return tuple(dict.fromkeys(kit.split(cell)[0] for cell in flow.KIT_CELLS))
 
 
 def run_map(arguments) -> int:
     profile = nbti.load_profile(arguments.profile)
+    kits = kit_libraries()
     libraries = []
-    for name in names_of(arguments.flavours, "--flavours", "flavour or kit", flow.FLAVOURS + KIT_LIBRARIES):
-        if name in KIT_LIBRARIES:
+    for name in names_of(arguments.flavours, "--flavours", "flavour or kit", flow.FLAVOURS + kits):
+        if name in kits:
             libraries.append(flow.library_path(name, config.corner_for(arguments.corner, flow.KIT_SUPPLY)["name"]))
             continue
         corner = config.corner_for(arguments.corner, config.flavour(name)["supply"])
@@ -190,6 +193,8 @@ def run_map(arguments) -> int:
     missing = [flow.shown(path) for path in libraries if not path.is_file()]
     if missing:
         raise mapping.MappingError(f"{', '.join(missing)} missing; characterise first or name other flavours")
+    for path in libraries:
+        mapping.check_library(path)
 
     # The other libraries' entries of an earlier report stay
     report_path = flow.REPORTS / f"map-{arguments.corner}.json"
@@ -574,6 +579,15 @@ def run_pending(arguments) -> int:
 
 
 def main(argv: list[str] | None = None) -> int:
+    # Project data first, so that a garbled file fails every command, --help too, in one line
+    try:
+        config.flavours()
+        config.corners()
+        flavours, own_cells = flow.FLAVOURS, flow.OWN_CELLS
+    except config.ConfigError as error:
+        print(f"arbti: {error}", file=sys.stderr)
+        return 2
+
     parser = argparse.ArgumentParser(prog="arbti", description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
 
@@ -585,7 +599,10 @@ def main(argv: list[str] | None = None) -> int:
         if "set" in options:
             found.add_argument("--set", default="rd-predictive", help="NBTI parameter set")
         if "flavours" in options:
-            found.add_argument("--flavours", default=None, help="comma-separated flavours (default all four)")
+            # map also takes the kits, whose libraries it maps beside the flavours'
+            listed = flavours + (kit_libraries() if name == "map" else ())
+            found.add_argument("--flavours", default=None,
+                               help=f"comma-separated flavours (default {', '.join(listed)})")
         if "jobs" in options:
             found.add_argument("--jobs", type=int, default=None, help="ngspice processes at once (default"
                                " ARBTI_JOBS or the cores, never more than the cores)")
@@ -603,7 +620,8 @@ def main(argv: list[str] | None = None) -> int:
     step("netlists", "write the fresh and aged netlists of own cells", run_netlists, "set") \
         .add_argument("--cells", required=True, help="comma-separated own cell names")
     audit_step = step("audit", "the ageing audit of the aged netlists and tables", run_audit, "set", "jobs")
-    audit_step.add_argument("--cells", default=None, help="comma-separated own cell names (default all twelve)")
+    audit_step.add_argument("--cells", default=None, help="comma-separated own cell names (default the"
+                            f" {len(own_cells)} own cells)")
     audit_step.add_argument("--tables", action="store_true", help="also check the written tables at the audit's point")
     step("derate", "late cell derates per library cell and input edge, as SDC", run_derate, "flavours")
     step("sdc", "OpenSTA reads each fresh Liberty with its SDC of derates", run_sdc, "flavours")

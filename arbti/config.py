@@ -21,14 +21,36 @@ class ConfigError(ValueError):
     """A data file is missing, garbled or lacks a value."""
 
 
-def load_toml(path: Path) -> dict:
+def shown(path: Path) -> str:
+    """A path as messages give it: from the project root when it lies below it."""
     path = Path(path)
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+
+
+def load_toml(path: Path, name: str | None = None) -> dict:
+    """A TOML file's table; `name` is how messages give the path, the path itself by default."""
+    path = Path(path)
+    name = str(path) if name is None else name
     if not path.is_file():
-        raise ConfigError(f"{path}: file not found")
+        raise ConfigError(f"{name}: file not found")
     try:
-        return tomllib.loads(path.read_text())
+        return tomllib.loads(path.read_text(encoding="utf-8"))
     except tomllib.TOMLDecodeError as error:
-        raise ConfigError(f"{path}: not valid TOML ({error})") from None
+        raise ConfigError(f"{name}: not valid TOML ({error})") from None
+    except UnicodeDecodeError as error:
+        raise ConfigError(f"{name}: byte {error.start} is not UTF-8 text") from None
+    except OSError as error:
+        raise ConfigError(f"{name}: cannot be read ({error.strerror or type(error).__name__})") from None
+
+
+def entries(table: dict, name: str, what: str) -> dict[str, dict]:
+    """The tables of a data file that lists one entry per table, which must list at least one."""
+    if not table:
+        raise ConfigError(f"{name}: lists no {what}")
+    for key, value in table.items():
+        if not isinstance(value, dict):
+            raise ConfigError(f"{name}: '{key}' is {type(value).__name__}, where a [{key}] table is needed")
+    return table
 
 
 def require(table: dict, key: str, where: str, kind: type | tuple = (int, float)):
@@ -37,6 +59,14 @@ def require(table: dict, key: str, where: str, kind: type | tuple = (int, float)
     value = table[key]
     if isinstance(value, bool) or not isinstance(value, kind):
         raise ConfigError(f"{where}: '{key}' has the wrong type ({value!r})")
+    return value
+
+
+def positive(table: dict, key: str, where: str) -> float:
+    """A value that must be a finite number above zero."""
+    value = require(table, key, where)
+    if not math.isfinite(value) or value <= 0:
+        raise ConfigError(f"{where}: '{key}' must be a finite number above zero, not {value}")
     return value
 
 
@@ -74,13 +104,13 @@ def corner_remarks(corner: dict) -> list[str]:
 
 
 def flavours(path: Path = DATA / "flavours.toml") -> dict[str, dict]:
-    table = load_toml(path)
+    table = entries(load_toml(path, shown(path)), shown(path), "flavours")
     for name, flavour in table.items():
-        where = f"{path}: [{name}]"
+        where = f"{shown(path)}: [{name}]"
         for key in ("pmos", "nmos"):
             require(flavour, key, where, str)
         for key in ("vdd", "pmos_w", "pmos_l", "nmos_w", "nmos_l"):
-            require(flavour, key, where)
+            positive(flavour, key, where)
         flavour["name"] = name
         flavour["supply"] = "5v0" if flavour["vdd"] > 2.5 else "1v8"
     return table
@@ -95,21 +125,25 @@ def flavour(name: str) -> dict:
 
 def cell_lists(path: Path = DATA / "cells.toml") -> dict:
     """The main job's cells: own flavours and kinds, and the kit cells with their supply class."""
-    table = load_toml(path)
+    where = shown(path)
+    table = load_toml(path, where)
     found = {}
     for group, keys in (("own", ("flavours", "kinds")), ("kit", ("cells",))):
-        part = require(table, group, str(path), dict)
+        part = require(table, group, where, dict)
         for key in keys:
-            names = require(part, key, f"{path}: [{group}]", list)
+            names = require(part, key, f"{where}: [{group}]", list)
             if not names or not all(isinstance(name, str) and name for name in names):
-                raise ConfigError(f"{path}: [{group}] {key} must be a list of names, not {names!r}")
+                raise ConfigError(f"{where}: [{group}] {key} must be a list of names, not {names!r}")
             twice = sorted({name for name in names if names.count(name) > 1})
             if twice:
-                raise ConfigError(f"{path}: [{group}] {key} names {', '.join(twice)} twice")
+                raise ConfigError(f"{where}: [{group}] {key} names {', '.join(twice)} twice")
             found[key] = list(names)
+    known = flavours()
     for name in found["flavours"]:
-        flavour(name)
-    found["kit_supply"] = require(table["kit"], "supply", f"{path}: [kit]", str)
+        if name not in known:
+            raise ConfigError(f"{where}: [own] flavours names unknown flavour '{name}'; data/flavours.toml has"
+                              f" {', '.join(known)}")
+    found["kit_supply"] = require(table["kit"], "supply", f"{where}: [kit]", str)
     return found
 
 
@@ -128,13 +162,13 @@ def temperature_word(celsius: float) -> str:
 
 
 def corners(path: Path = DATA / "corners.toml") -> dict[str, dict]:
-    table = load_toml(path)
+    table = entries(load_toml(path, shown(path)), shown(path), "corners")
     for name, corner in table.items():
-        where = f"{path}: [{name}]"
+        where = f"{shown(path)}: [{name}]"
         process = require(corner, "process", where, str)
         corner["temperature"] = temperature(require(corner, "temperature", where), where)
         require(corner, "supply", where, str)
-        require(corner, "vdd", where)
+        positive(corner, "vdd", where)
         require(corner, "kit_liberty", where, str)
         if process not in PROCESSES:
             raise ConfigError(f"{where}: process '{process}' is none of {', '.join(PROCESSES)}")

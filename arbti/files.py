@@ -43,6 +43,12 @@ def check_writable(folders) -> None:
     rather than asking os.access, which says yes to root whatever the folder's mode.
     """
     for folder in map(Path, dict.fromkeys(folders)):
+        # A file on the way would fail below as "File exists" or "Not a directory"
+        for place in (folder, *folder.parents):
+            if place.exists() and not place.is_dir():
+                named = "it" if place == folder else str(place)
+                raise FolderError(f"{folder}: cannot write there ({named} is a file, where a folder is needed);"
+                                  " nothing was removed or simulated")
         try:
             folder.mkdir(parents=True, exist_ok=True)
             handle, probe = tempfile.mkstemp(prefix=".probe.", dir=folder)

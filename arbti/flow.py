@@ -14,17 +14,41 @@ ROOT = Path(__file__).resolve().parent.parent
 REPORTS = ROOT / "build" / "reports"
 LIBRARIES = ROOT / "build" / "lib"
 
-# The main job's cells, from data/cells.toml
-CELL_LISTS = config.cell_lists()
-_unknown = [kind for kind in CELL_LISTS["kinds"] if kind not in cells.KINDS]
-if _unknown:
-    raise config.ConfigError(f"data/cells.toml: unknown kind(s) {', '.join(_unknown)}; own kinds are"
-                             f" {', '.join(cells.KINDS)}")
-FLAVOURS = tuple(CELL_LISTS["flavours"])
-OWN_CELLS = [cells.cell_name(kind, flavour) for flavour in FLAVOURS for kind in CELL_LISTS["kinds"]]
-KIT_CELLS = list(CELL_LISTS["cells"])
-KIT_SUPPLY = CELL_LISTS["kit_supply"]
-DEFAULT_CELLS = OWN_CELLS + KIT_CELLS
+# The main job's cells, from data/cells.toml. They are read on first use, not at import, so that
+# a garbled file fails the command that meets it in one line; a name a test sets stays as set.
+CELL_NAMES = ("CELL_LISTS", "FLAVOURS", "OWN_CELLS", "KIT_CELLS", "KIT_SUPPLY", "DEFAULT_CELLS")
+
+
+def read_cell_lists(path: Path | None = None) -> dict:
+    """The names above, from data/cells.toml or another cell list."""
+    lists = config.cell_lists() if path is None else config.cell_lists(path)
+    where = config.shown(config.DATA / "cells.toml" if path is None else path)
+    unknown = [kind for kind in lists["kinds"] if kind not in cells.KINDS]
+    if unknown:
+        raise config.ConfigError(f"{where}: [own] kinds names unknown kind(s) {', '.join(unknown)}; own kinds"
+                                 f" are {', '.join(cells.KINDS)}")
+    strange = [cell for cell in lists["cells"] if not kit.is_kit_cell(cell)]
+    if strange:
+        raise config.ConfigError(f"{where}: [kit] cells names {', '.join(strange)}, which is no kit cell name"
+                                 " (<kit>__<cell>)")
+    flavours = tuple(lists["flavours"])
+    own = [cells.cell_name(kind, flavour) for flavour in flavours for kind in lists["kinds"]]
+    return {"CELL_LISTS": lists, "FLAVOURS": flavours, "OWN_CELLS": own, "KIT_CELLS": list(lists["cells"]),
+            "KIT_SUPPLY": lists["kit_supply"], "DEFAULT_CELLS": own + list(lists["cells"])}
+
+
+def __getattr__(name: str):
+    if name not in CELL_NAMES:
+        raise AttributeError(f"module {__name__!r} has no attribute {name!r}")
+    for key, value in read_cell_lists().items():
+        globals().setdefault(key, value)
+    return globals()[name]
+
+
+def listed(name: str):
+    """One of the cell names above, as set or read on first use."""
+    # A bare name inside this module does not reach __getattr__, so the module's own code reads here
+    return globals()[name] if name in globals() else __getattr__(name)
 
 
 def _warn(text: str) -> None:
@@ -36,7 +60,7 @@ def family(cell: str) -> tuple[str, str, bool]:
     if kit.is_kit_cell(cell):
         name, _ = kit.split(cell)
         kit.kit_root(name)
-        return name, KIT_SUPPLY, False
+        return name, listed("KIT_SUPPLY"), False
     _, flavour = cells.split_name(cell)
     return flavour, config.flavour(flavour)["supply"], True
 
@@ -183,7 +207,7 @@ def read_report(path: Path, error: type[Exception]) -> dict:
 
 def in_order(names) -> list[str]:
     """Cells in the order of the default list, others after them by name."""
-    place = {cell: number for number, cell in enumerate(DEFAULT_CELLS)}
+    place = {cell: number for number, cell in enumerate(listed("DEFAULT_CELLS"))}
     return sorted(set(names), key=lambda cell: (place.get(cell, len(place)), cell))
 
 

@@ -215,7 +215,8 @@ def shift_terms(vth: float, tox: float, vgs: float, kelvin: float, seconds: floa
     """The shift of equation (1) in V with every intermediate; lengths in nm.
 
     At a duty of exactly 1 the stress never pauses, and the static form (Kv^2 t)^n replaces
-    equation (1), which describes alternating stress and would depend on T_clk there.
+    equation (1), which describes alternating stress and would depend on T_clk there. Below one
+    period T_clk equation (1) has no meaning and is refused (see alternating_time).
     """
     try:
         return _shift_terms(vth, tox, vgs, kelvin, seconds, duty, period, parameters)
@@ -261,6 +262,7 @@ def _shift_terms(vth, tox, vgs, kelvin, seconds, duty, period, parameters) -> di
         return below_overdrive(terms)
 
     # Recovery fraction
+    alternating_time(seconds, period)
     recovered = 2.0 * parameters.xi1 * t_e + math.sqrt(parameters.xi2 * C * (1.0 - duty) * period)
     reach = 2.0 * tox + math.sqrt(C * seconds)
     fraction = recovered / reach
@@ -275,6 +277,20 @@ def _shift_terms(vth, tox, vgs, kelvin, seconds, duty, period, parameters) -> di
     terms.update(form="alternating", recovered=recovered, reach=reach, beta=beta,
                  denominator=denominator, bracket=bracket, shift=bracket ** (2.0 * n))
     return below_overdrive(terms)
+
+
+def alternating_time(seconds: float, period: float) -> None:
+    """Refuse a stress time shorter than one stress-recovery period.
+
+    Equation (1) is the long-term envelope of many periods of stress and recovery. Below one period
+    t enters only through beta_t, and the power 1/2n keeps 1 - beta_t^(1/2n) close to 1, so the
+    shift stays at about (Kv^2 T_clk ω)^n, the stress of one period, whatever t is: on 01v8 under
+    the default profile it is 10.331 mV at t = 0 and 10.337 mV at t = T_clk.
+    """
+    if seconds < period:
+        raise NbtiError(f"stress time {seconds:.6g} s is shorter than one stress-recovery period T_clk of"
+                        f" {period:.6g} s; equation (1) sums whole periods and gives the same shift for"
+                        " any time below one")
 
 
 def below_overdrive(terms: dict) -> dict:
@@ -374,6 +390,14 @@ def shift_remarks(volts: float, profile: Profile) -> list[str]:
             f" {profile.period:g} s, {profile.years:g} years) ages nothing that a table resolves"]
 
 
+def overdrive_remarks(terms: dict) -> list[str]:
+    """A remark when a shift passes half the overdrive, where the aged PMOS barely conducts, else none."""
+    if terms["shift"] <= terms["overdrive"] / 2:
+        return []
+    return [f"shift {terms['shift']:.6g} V passes half the overdrive of {terms['overdrive']:.6g} V"
+            f" (Vdd {terms['vgs']:.6g} V minus |V_th| {terms['vth']:.7g} V)"]
+
+
 def device_shift(flavour_name: str, process: str, profile: Profile | str,
                  parameter_set: ParameterSet | str, pin: str | None = None) -> Shift:
     """The shift of the flavour's PMOS driven by `pin`, under a profile, with its inputs."""
@@ -399,4 +423,5 @@ def device_shift(flavour_name: str, process: str, profile: Profile | str,
                  duty=stress, period=profile.period, kelvin=profile.kelvin, vdd=vdd,
                  vth=threshold.vth, tox=threshold.tox, n=parameters.n,
                  parameter_set=parameters.name, key=threshold.key, terms=terms,
-                 remarks=tuple(remarks(profile, device) + shift_remarks(terms["shift"], profile)))
+                 remarks=tuple(remarks(profile, device) + shift_remarks(terms["shift"], profile)
+                               + overdrive_remarks(terms)))

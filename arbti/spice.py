@@ -257,7 +257,15 @@ def point_key(header: str, block: str, files: str) -> str:
 # Point cache
 
 def cache_dir() -> Path:
-    return Path(os.environ.get("ARBTI_CACHE", BUILD / "cache"))
+    """The point cache: ARBTI_CACHE, or build/cache when it is not set."""
+    setting = os.environ.get("ARBTI_CACHE")
+    if setting is None:
+        return BUILD / "cache"
+
+    # An empty setting would make the working folder the cache
+    if not setting.strip():
+        raise SpiceError("ARBTI_CACHE is set but names no folder; name the cache folder or unset it")
+    return Path(setting)
 
 
 def run_folders() -> list[Path]:

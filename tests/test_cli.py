@@ -664,3 +664,155 @@ def test_output_into_a_closed_pipe_ends_without_a_traceback():
         os.close(writing)
     assert done.returncode == 1
     assert "Traceback" not in done.stderr and "BrokenPipeError" not in done.stderr
+
+
+# Garbled data files fail every command, --help too, in one line
+
+CONFIG_CASES = flow.ROOT / "tests" / "cases" / "config"
+NBTI_CASES = flow.ROOT / "tests" / "cases" / "nbti"
+
+
+@pytest.fixture(scope="module")
+def project(tmp_path_factory):
+    """A copy of the package and its data, whose data files a test may garble."""
+    folder = tmp_path_factory.mktemp("project")
+    shutil.copytree(flow.ROOT / "arbti", folder / "arbti", ignore=shutil.ignore_patterns("__pycache__"))
+    shutil.copytree(flow.ROOT / "data", folder / "data")
+    return folder
+
+
+def run_copy(folder, *arguments):
+    import subprocess
+    import sys
+
+    # Started in the copy, so that its package and data are the ones read
+    return subprocess.run([sys.executable, "-m", "arbti", *arguments], cwd=folder, capture_output=True, text=True,
+                          stdin=subprocess.DEVNULL)
+
+
+def test_the_copy_of_the_project_is_the_one_imported(project):
+    import subprocess
+    import sys
+
+    done = subprocess.run([sys.executable, "-c", "import arbti; print(arbti.__file__)"], cwd=project,
+                          capture_output=True, text=True)
+    assert done.stdout.strip() == str(project / "arbti" / "__init__.py"), done.stderr
+
+
+# Each start imports the whole package for about 4 s, so one garble per file runs here; the
+# readers meet the others in tests/test_config.py
+@pytest.mark.parametrize("arguments", [["--help"], ["shift", "--flavours", "01v8"]], ids=["help", "shift"])
+@pytest.mark.parametrize("target, case, said", [
+    ("cells.toml", "cells-not-toml.toml", "not valid TOML"),
+    ("flavours.toml", "flavours-entry-not-table.toml", "'01v8' is str, where a [01v8] table is needed"),
+    ("corners.toml", "corners-empty.toml", "lists no corners"),
+])
+def test_a_garbled_data_file_fails_every_command_in_one_line(project, arguments, target, case, said):
+    original = (project / "data" / target).read_bytes()
+    (project / "data" / target).write_bytes((CONFIG_CASES / case).read_bytes())
+    try:
+        done = run_copy(project, *arguments)
+    finally:
+        (project / "data" / target).write_bytes(original)
+    assert done.returncode == 2
+    assert done.stdout == ""
+    assert "Traceback" not in done.stderr
+    lines = done.stderr.splitlines()
+    assert len(lines) == 1 and lines[0].startswith(f"arbti: data/{target}: ") and said in lines[0], done.stderr
+
+
+def test_a_garbled_cell_list_fails_a_command_in_this_process(monkeypatch, capsys):
+    original = config.cell_lists
+    monkeypatch.setattr(config, "cell_lists", lambda: original(CONFIG_CASES / "cells-not-toml.toml"))
+    for name in flow.CELL_NAMES:
+        monkeypatch.delitem(vars(flow), name, raising=False)
+    assert cli.main(["pending"]) == 2
+    assert capsys.readouterr().err.startswith("arbti: tests/cases/config/cells-not-toml.toml: not valid TOML")
+
+
+def test_an_empty_corner_file_says_so_and_not_that_no_corner_is_known(monkeypatch, capsys):
+    original = config.corners
+    monkeypatch.setattr(config, "corners", lambda: original(CONFIG_CASES / "corners-empty.toml"))
+    assert cli.main(["shift", "--corner", "tt_025C_1v80"]) == 2
+    assert capsys.readouterr().err == "arbti: tests/cases/config/corners-empty.toml: lists no corners\n"
+
+
+# map refuses a library that ABC cannot map the design with
+
+def one_cell_libraries(folder):
+    """Fresh and aged libraries of 01v8 that hold the made-up inverter alone."""
+    from arbti import liberty
+    header = liberty.kit_header(liberty.kit_path("sky130_fd_sc_hd__tt_025C_1v80.lib"))
+    tables = json.loads((flow.ROOT / "tests" / "cases" / "liberty" / "made_up_cells.json").read_text())
+    inverter = [cell for cell in tables if cell["cell"] == "arbti_inv_01v8"]
+    for corner in ("tt_025C_1v80", "tt_025C_1v80_nbti10y"):
+        liberty.write_library(json.loads(json.dumps(inverter)), header, flow.library_path("01v8", corner),
+                              flow.library_name("01v8", corner), config.corner("tt_025C_1v80"))
+
+
+def test_map_with_a_one_cell_library_says_what_is_missing_before_yosys_runs(build, monkeypatch, capsys):
+    from arbti import mapping
+    one_cell_libraries(build)
+    kept = flow.REPORTS / "map-tt_025C_1v80.json"
+    kept.parent.mkdir(parents=True, exist_ok=True)
+    kept.write_text("{}")
+    monkeypatch.setattr(mapping.subprocess, "run", lambda *arguments, **named: pytest.fail("yosys was started"))
+    assert cli.main(["map", "--flavours", "01v8"]) == 2
+    lines = capsys.readouterr().err.splitlines()
+    assert len(lines) == 1, lines
+    assert lines[0].startswith(f"arbti map: {flow.library_path('01v8', 'tt_025C_1v80')}: ABC cannot map the design"
+                               " with this library, which lacks 3 cell functions (the least ABC takes, against 1"
+                               " here) and cells that make every logic function together")
+    assert lines[0].endswith("It gives arbti_inv_01v8 (!A)")
+    assert kept.read_text() == "{}"
+
+
+# shift: remarks and refusals
+
+@pytest.fixture
+def cases_profiles(monkeypatch):
+    """Profiles read from tests/cases/nbti, and the |V_th| and t_ox of 01v8 at 400 °C without ngspice."""
+    original = cli.nbti.load_profile
+    monkeypatch.setattr(cli.nbti, "load_profile", lambda name: original(name, folder=NBTI_CASES))
+    monkeypatch.setattr(cli.nbti, "pmos_threshold",
+                        lambda *arguments: cli.nbti.Threshold(0.1385272, 4.23, "f" * 64))
+
+
+def test_a_shift_past_half_the_overdrive_is_remarked(cases_profiles, capsys):
+    assert cli.main(["shift", "--flavours", "01v8", "--profile", "stress-400C"]) == 0
+    line = capsys.readouterr().out.strip()
+    assert re.match(r"01v8: dvth 1\.60\d+ V \(rd-predictive", line), line
+    assert line.endswith("; model extrapolation: stress temperature 400 C lies outside the models' -40 C to 125 C;"
+                         " shift 1.60271 V passes half the overdrive of 1.66147 V (Vdd 1.8 V minus |V_th|"
+                         " 0.1385272 V)")
+
+
+def test_a_lifetime_shorter_than_one_period_fails(cases_profiles, capsys):
+    assert cli.main(["shift", "--flavours", "01v8", "--profile", "shorter-than-period"]) == 2
+    lines = capsys.readouterr().err.splitlines()
+    assert lines == ["arbti shift: 01v8 PMOS sky130_fd_pr__pfet_01v8, gate pin not named, profile"
+                     " 'shorter-than-period', parameter set 'rd-predictive': stress time 0.00315576 s is shorter"
+                     " than one stress-recovery period T_clk of 0.01 s; equation (1) sums whole periods and gives"
+                     " the same shift for any time below one"]
+
+
+# The point cache
+
+@pytest.mark.parametrize("below", [False, True], ids=["the-file", "below-it"])
+def test_a_cache_that_names_a_file_says_a_folder_is_needed(monkeypatch, tmp_path, capsys, below):
+    planted = tmp_path / "cache"
+    planted.write_text("a file where the cache folder should be\n")
+    monkeypatch.setenv("ARBTI_CACHE", str(planted / "points" if below else planted))
+    monkeypatch.setattr(cli.nbti, "pmos_threshold", lambda *arguments: pytest.fail("ngspice was started"))
+    assert cli.main(["shift", "--flavours", "01v8"]) == 2
+    named = str(planted) if below else "it"
+    assert capsys.readouterr().err == (f"arbti shift: {planted / 'points' if below else planted}: cannot write there"
+                                       f" ({named} is a file, where a folder is needed); nothing was removed or"
+                                       " simulated\n")
+
+
+def test_an_empty_cache_setting_fails(monkeypatch, capsys):
+    monkeypatch.setenv("ARBTI_CACHE", "")
+    assert cli.main(["shift", "--flavours", "01v8"]) == 2
+    assert capsys.readouterr().err == ("arbti shift: ARBTI_CACHE is set but names no folder; name the cache folder"
+                                       " or unset it\n")

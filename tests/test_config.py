@@ -216,7 +216,8 @@ def test_a_corner_outside_the_models_range_is_remarked():
     ("temperature-nan", "[tt_025C_1v80]: 'temperature' must be a finite number, not nan"),
 ])
 def test_a_corner_temperature_below_absolute_zero_or_garbled_fails(name, message):
-    with pytest.raises(config.ConfigError, match=re.escape(f"{CORNERS / name}.toml: {message}")):
+    # Messages give a file below the project root from the root
+    with pytest.raises(config.ConfigError, match=re.escape(f"tests/cases/corners/{name}.toml: {message}")):
         config.corners(CORNERS / f"{name}.toml")
 
 
@@ -238,3 +239,113 @@ def test_the_cell_lists_name_twelve_own_cells_and_six_kit_cells():
 def test_a_garbled_cell_list_fails(name, said):
     with pytest.raises(config.ConfigError, match=re.escape(said)):
         config.cell_lists(CELL_CASES / name)
+
+
+# Garbled data files
+
+CONFIG_CASES = Path(__file__).parent / "cases" / "config"
+
+
+@pytest.mark.parametrize("reader, name, said", [
+    (config.corners, "corners-empty.toml", "corners-empty.toml: lists no corners"),
+    (config.flavours, "flavours-empty.toml", "flavours-empty.toml: lists no flavours"),
+    (config.flavours, "flavours-entry-not-table.toml",
+     "flavours-entry-not-table.toml: '01v8' is str, where a [01v8] table is needed"),
+    (config.corners, "corners-vdd-nan.toml",
+     "corners-vdd-nan.toml: [tt_025C_1v80]: 'vdd' must be a finite number above zero, not nan"),
+    (config.corners, "corners-not-utf8.toml", "corners-not-utf8.toml: byte 0 is not UTF-8 text"),
+    (config.cell_lists, "cells-not-toml.toml", "cells-not-toml.toml: not valid TOML"),
+])
+def test_a_garbled_data_file_fails_naming_it(reader, name, said):
+    with pytest.raises(config.ConfigError, match=re.escape(f"tests/cases/config/{said}")):
+        reader(CONFIG_CASES / name)
+
+
+def test_a_corner_file_of_one_corner_reads(tmp_path):
+    path = corner_file(tmp_path / "corners.toml", "tt_025C_3v30", "tt", 25.0, 3.3)
+    assert list(config.corners(path)) == ["tt_025C_3v30"]
+
+
+def test_an_empty_corner_file_fails_the_lookup_naming_it(monkeypatch):
+    original = config.corners
+    monkeypatch.setattr(config, "corners", lambda: original(CONFIG_CASES / "corners-empty.toml"))
+    with pytest.raises(config.ConfigError, match=r"^tests/cases/config/corners-empty\.toml: lists no corners$"):
+        config.corner("tt_025C_1v80")
+
+
+def flavour_file(path, **changed):
+    """data/flavours.toml with values of its 01v8 table changed."""
+    lines = (config.DATA / "flavours.toml").read_text().splitlines()
+    start = lines.index("[01v8]")
+    for number in range(start + 1, len(lines)):
+        key = lines[number].split("=")[0].strip()
+        if key in changed:
+            lines[number] = f"{key} = {changed[key]}"
+        if lines[number].startswith("["):
+            break
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("width, good", [(0.001, True), (0, False), (-1.0, False), ("nan", False), ("inf", False)])
+def test_a_device_size_must_be_a_finite_number_above_zero(tmp_path, width, good):
+    path = flavour_file(tmp_path / "flavours.toml", pmos_w=width)
+    if good:
+        assert config.flavours(path)["01v8"]["pmos_w"] == width
+    else:
+        with pytest.raises(config.ConfigError, match=r"\[01v8\]: 'pmos_w' must be a finite number above zero"):
+            config.flavours(path)
+
+
+def test_an_unknown_flavour_in_the_cell_list_names_the_cell_list():
+    with pytest.raises(config.ConfigError, match=re.escape(
+            "tests/cases/cells/unknown_flavour.toml: [own] flavours names unknown flavour '01v9';"
+            " data/flavours.toml has 01v8, 01v8_lvt, 01v8_hvt, g5v0d10v5")):
+        config.cell_lists(CELL_CASES / "unknown_flavour.toml")
+
+
+@pytest.mark.parametrize("name, said", [
+    ("cells-unknown-kind.toml", "[own] kinds names unknown kind(s) nor3; own kinds are inv, nand2, nor2"),
+    ("cells-not-a-kit-cell.toml", "[kit] cells names inv_1, which is no kit cell name (<kit>__<cell>)"),
+])
+def test_a_cell_the_flow_cannot_build_names_the_cell_list(name, said):
+    from arbti import flow
+    with pytest.raises(config.ConfigError, match=re.escape(f"tests/cases/config/{name}: {said}")):
+        flow.read_cell_lists(CONFIG_CASES / name)
+
+
+def test_a_path_outside_the_project_is_given_whole(tmp_path):
+    assert config.shown(config.DATA / "cells.toml") == "data/cells.toml"
+    assert config.shown(tmp_path / "cells.toml") == str(tmp_path / "cells.toml")
+
+
+# The cell lists are read on first use
+
+@pytest.fixture
+def unread(monkeypatch):
+    """The flow module as a fresh import leaves it, before any cell name is read."""
+    from arbti import flow
+    for name in flow.CELL_NAMES:
+        monkeypatch.delitem(vars(flow), name, raising=False)
+    return flow
+
+
+def test_a_name_set_by_a_test_stays_when_the_others_are_read(unread, monkeypatch):
+    monkeypatch.setattr(unread, "FLAVOURS", ("01v8",))
+    assert len(unread.KIT_CELLS) == 6
+    assert unread.FLAVOURS == ("01v8",)
+    assert unread.listed("FLAVOURS") == ("01v8",)
+
+
+def test_a_garbled_cell_list_fails_on_first_use_and_stays_unread(unread, monkeypatch):
+    original = config.cell_lists
+    monkeypatch.setattr(config, "cell_lists", lambda: original(CONFIG_CASES / "cells-not-toml.toml"))
+    for _ in range(2):
+        with pytest.raises(config.ConfigError, match="cells-not-toml.toml: not valid TOML"):
+            unread.OWN_CELLS
+    assert not any(name in vars(unread) for name in unread.CELL_NAMES)
+
+
+def test_an_unknown_name_of_the_flow_module_is_no_cell_list(unread):
+    assert not hasattr(unread, "OWN_CELL")
+    assert "OWN_CELLS" not in vars(unread)

@@ -1,6 +1,7 @@
 """Output files and the checked reading of the JSON files that commands read."""
 
 import hashlib
+import re
 
 import pytest
 
@@ -106,3 +107,15 @@ def test_a_folder_that_refuses_a_file_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(files.tempfile, "mkstemp", refuse)
     with pytest.raises(files.FolderError, match=f"{tmp_path}: cannot write there \\(Permission denied\\)"):
         files.check_writable([tmp_path])
+
+
+@pytest.mark.parametrize("below", [False, True], ids=["the-file", "below-it"])
+def test_a_file_where_a_folder_is_needed_is_named_as_such(tmp_path, below):
+    planted = tmp_path / "cache"
+    planted.write_text("a file where a folder should be\n")
+    folder = planted / "points" if below else planted
+    named = str(planted) if below else "it"
+    with pytest.raises(files.FolderError, match=re.escape(f"{folder}: cannot write there ({named} is a file, where a"
+                                                          " folder is needed); nothing was removed or simulated")):
+        files.check_writable([tmp_path, folder])
+    assert planted.read_text() == "a file where a folder should be\n"

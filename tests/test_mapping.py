@@ -46,10 +46,21 @@ def test_a_library_without_functions_fails(library, tmp_path):
 
 
 def test_a_library_that_does_not_parse_fails(library, tmp_path):
+    # Our own check reads the cell groups, so a cut group fails before Yosys runs
     planted = tmp_path / "cut.lib"
     text = library.read_text()
     planted.write_text(text[: len(text) // 2])
-    with pytest.raises(mapping.MappingError, match="cut.lib: yosys failed"):
+    with pytest.raises(mapping.MappingError, match="cut.lib: the group of cell arbti_nand2_01v8 does not close"):
+        mapping.map_library(planted, tmp_path / "run")
+
+
+def test_a_garbled_table_fails_in_yosys(library, tmp_path):
+    # Our own check does not read the tables, so Yosys meets this one
+    planted = tmp_path / "garbled.lib"
+    text = library.read_text()
+    assert "values (" in text
+    planted.write_text(text.replace("values (", "values", 1))
+    with pytest.raises(mapping.MappingError, match=r"(?s)garbled.lib: yosys failed \(exit 1\).*Syntax error"):
         mapping.map_library(planted, tmp_path / "run")
 
 
@@ -166,3 +177,82 @@ def test_the_abc_folder_stays_within_its_length_limit(library, tmp_path, monkeyp
         assert list(base.iterdir()) == []
     finally:
         shutil.rmtree(base)
+
+
+# Libraries that ABC cannot map the design with, refused before Yosys runs
+
+def made_up_library(folder, name, *cells):
+    """A library of made-up cells, each given as (name, function) and built on the inverter's or
+    the NAND2's tables by its count of inputs."""
+    header = liberty.kit_header(liberty.kit_path("sky130_fd_sc_hd__tt_025C_1v80.lib"))
+    tables = json.loads((CASES / "liberty" / "made_up_cells.json").read_text())
+    bases = {1: next(cell for cell in tables if cell["cell"] == "arbti_inv_01v8"),
+             2: next(cell for cell in tables if cell["cell"] == "arbti_nand2_01v8")}
+    found = [dict(copy.deepcopy(bases[2 if "B" in function else 1]), cell=cell, function=function)
+             for cell, function in cells]
+    return liberty.write_library(found, header, folder / f"{name}.lib", "made_up", config.corner("tt_025C_1v80"))
+
+
+INVERTER, NAND, NOR = ("arbti_inv_01v8", "!A"), ("arbti_nand2_01v8", "!(A&B)"), ("arbti_nor2_01v8", "!(A|B)")
+AND, OR, BUFFER = ("made_up_and2", "(A&B)"), ("made_up_or2", "(A|B)"), ("made_up_buf", "A")
+FEWER = "lacks 3 cell functions (the least ABC takes, against {} here)"
+NO_INVERTER = "lacks an inverter (without one ABC maps the design into other logic)"
+
+
+@pytest.mark.parametrize("cells, said", [
+    ([INVERTER], FEWER.format(1) + " and cells that make every logic function together"),
+    ([INVERTER, NAND], FEWER.format(2) + ". It gives"),
+    ([NAND, INVERTER], FEWER.format(2) + ". It gives"),
+    ([INVERTER, NAND, ("made_up_inv", "!A")], FEWER.format(2) + ". It gives"),
+    ([NAND, NOR, AND], NO_INVERTER + ". It gives"),
+    ([AND, OR, BUFFER], NO_INVERTER + " and cells that make every logic function together"),
+], ids=["inverter", "inverter-nand2", "nand2-inverter", "two-inverters-nand2", "no-inverter", "monotone"])
+def test_a_library_abc_cannot_map_with_fails_before_yosys_runs(tmp_path, monkeypatch, cells, said):
+    monkeypatch.setattr(mapping.subprocess, "run", lambda *arguments, **named: pytest.fail("yosys was started"))
+    path = made_up_library(tmp_path, "short", *cells)
+    given = ", ".join(f"{cell} ({function})" for cell, function in sorted(cells))
+    with pytest.raises(mapping.MappingError) as raised:
+        mapping.map_library(path, tmp_path / "run")
+    assert str(raised.value).startswith(f"{path}: ABC cannot map the design with this library, which {said}")
+    assert str(raised.value).endswith(f"It gives {given}")
+    assert "\n" not in str(raised.value)
+
+
+@pytest.mark.parametrize("cells", [[INVERTER, NAND, NOR], [INVERTER, AND, OR]], ids=["own", "and-or"])
+def test_a_library_of_three_functions_with_an_inverter_maps(tmp_path, cells):
+    path = made_up_library(tmp_path, "three", *cells)
+    assert mapping.check_library(path) == dict(sorted(cells))
+    counts = mapping.map_library(path, tmp_path / "run")
+    assert set(counts) <= {cell for cell, _ in cells} and sum(counts.values()) > 20
+
+
+@pytest.mark.parametrize("functions, whole", [
+    (["!(A&B)"], True),
+    (["!A", "(A&B)"], True),
+    (["(A&B)", "(A|B)", "A"], False),
+    (["!A", "(A&!B)|(!A&B)"], False),
+    (["!A", "(A&B)|(A&C)|(B&C)"], False),
+    (["!(A|B)", "A"], True),
+])
+def test_every_logic_function_needs_a_set_outside_each_closed_class(functions, whole):
+    tables = [mapping.truth_table(function, tuple(name for name in "ABC" if name in function))
+              for function in functions]
+    assert mapping.complete(tables) is whole
+    assert mapping.complete(tables[::-1]) is whole
+
+
+def test_a_function_our_check_cannot_read_fails_naming_the_cell(tmp_path, monkeypatch):
+    monkeypatch.setattr(mapping.subprocess, "run", lambda *arguments, **named: pytest.fail("yosys was started"))
+    path = made_up_library(tmp_path, "unread", INVERTER, NAND, NOR)
+    path.write_text(path.read_text().replace('function : "!(A|B)";', 'function : "!(A+B)";'))
+    with pytest.raises(mapping.MappingError, match=re.escape(f"{path}: cell arbti_nor2_01v8: function '!(A+B)':"
+                                                             " '+' is not supported")):
+        mapping.map_library(path, tmp_path / "run")
+
+
+def test_abc_on_a_missing_inverter_fails_the_mapping_when_our_check_is_passed_over(tmp_path, monkeypatch):
+    # ABC remarks on it in a line that starts "Warnings", and maps the design into other logic
+    monkeypatch.setattr(mapping, "check_library", lambda liberty: {})
+    path = made_up_library(tmp_path, "no_inverter", NAND, NOR, AND)
+    with pytest.raises(mapping.MappingError, match="cannot detect the invertor gate"):
+        mapping.map_library(path, tmp_path / "run")

@@ -343,3 +343,50 @@ def test_the_shift_comment_carries_the_remark(threshold):
     usual = nbti.device_shift("01v8", "tt", PROFILE, "rd-predictive", "A")
     assert usual.remarks == ()
     assert usual.comment().endswith(", t_ox 4.23 nm, run ffffffff")
+
+
+# Shifts past half the overdrive, and lifetimes below one period
+
+def overdrive_terms(shift):
+    return dict(shift=shift, overdrive=1.2, vgs=1.8, vth=0.6, form="alternating")
+
+
+@pytest.mark.parametrize("volts, count", [(0.6, 0), (0.6 + 1e-9, 1), (0.3, 0), (1.19, 1)])
+def test_a_shift_just_past_half_the_overdrive_is_remarked(volts, count):
+    assert nbti.overdrive_remarks(overdrive_terms(volts)) == [
+        f"shift {volts:.6g} V passes half the overdrive of 1.2 V (Vdd 1.8 V minus |V_th| 0.6 V)"][:count]
+
+
+def test_the_shift_comment_at_400C_says_it_passes_half_the_overdrive(monkeypatch):
+    # |V_th| and t_ox of the 01v8 PMOS at tt and 400 °C, as ngspice gives them
+    monkeypatch.setattr(nbti, "pmos_threshold", lambda *arguments: nbti.Threshold(0.1385272, 4.23, "f" * 64))
+    hot = nbti.device_shift("01v8", "tt", nbti.load_profile("stress-400C", folder=CASES), "rd-predictive", "A")
+    assert hot.volts == pytest.approx(1.60271, abs=5e-6)
+    assert hot.remarks == ("model extrapolation: stress temperature 400 C lies outside the models' -40 C to 125 C",
+                           "shift 1.60271 V passes half the overdrive of 1.66147 V (Vdd 1.8 V minus |V_th|"
+                           " 0.1385272 V)")
+    assert hot.comment().endswith("; " + "; ".join(hot.remarks))
+
+
+@pytest.mark.parametrize("seconds", [0.0, 1e-6, 0.005, 0.01 * (1 - 1e-9)])
+def test_a_lifetime_shorter_than_one_period_fails(predictive, seconds):
+    with pytest.raises(nbti.NbtiError, match=r"is shorter than one stress-recovery period T_clk of 0\.01 s"):
+        shift(predictive, seconds=seconds)
+
+
+def test_a_lifetime_of_one_period_passes(predictive):
+    assert shift(predictive, seconds=0.01) == pytest.approx(0.010337, abs=1e-6)
+    assert shift(predictive, seconds=0.01) < shift(predictive, seconds=0.02)
+
+
+def test_a_lifetime_shorter_than_one_period_under_constant_stress_passes(predictive):
+    # The static form has no period, and its shift grows with the time
+    assert 0 < shift(predictive, duty=1.0, seconds=0.001) < shift(predictive, duty=1.0, seconds=0.005)
+
+
+def test_a_profile_shorter_than_one_period_fails_naming_it(threshold):
+    profile = nbti.load_profile("shorter-than-period", folder=CASES)
+    assert profile.seconds == pytest.approx(0.00315576)
+    with pytest.raises(nbti.NbtiError, match=re.escape("profile 'shorter-than-period', parameter set 'rd-predictive':"
+                                                       " stress time 0.00315576 s is shorter than one")):
+        nbti.device_shift("01v8", "tt", profile, "rd-predictive", "A")

@@ -544,3 +544,19 @@ def test_runners_of_one_run_read_each_tree_once(rc, monkeypatch):
         with spice.Runner(1, trees) as runner:
             runner.simulate([rc_sweep(rc, name)])
     assert read == [rc / "netlist.sp"]
+
+
+# The point cache folder
+
+@pytest.mark.parametrize("setting", ["", "  "])
+def test_a_cache_setting_that_names_no_folder_fails(monkeypatch, setting):
+    monkeypatch.setenv("ARBTI_CACHE", setting)
+    with pytest.raises(spice.SpiceError, match="ARBTI_CACHE is set but names no folder"):
+        spice.run_folders()
+
+
+def test_the_cache_is_the_folder_named_or_build_cache(monkeypatch, tmp_path):
+    monkeypatch.setenv("ARBTI_CACHE", str(tmp_path / "points"))
+    assert spice.cache_dir() == tmp_path / "points"
+    monkeypatch.delenv("ARBTI_CACHE")
+    assert spice.cache_dir() == spice.BUILD / "cache"

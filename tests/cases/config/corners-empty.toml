@@ -1,0 +1,1 @@
+# A corner file with comments only

@@ -1,0 +1,1 @@
+ÿş[tt_025C_1v80]

@@ -1,0 +1,1 @@
+# A flavour file with comments only
