@@ -49,7 +49,12 @@ Two ABC limits shape the script and the Liberty writer. ABC's default mapper for
 (``&nf``) crashes on a library without a buffer, so the script is Yosys's default for
 ``-liberty`` with ABC's classic ``map`` in its place. ABC's Liberty reader crashes on a table
 template without indices, so ``arbti/liberty.py`` writes one template per grid size with indices
-of that size. ABC also refuses a library of fewer than three cell classes.
+of that size. ABC also refuses a library of fewer than three cell classes, and Yosys then shows
+only "failed to rename", so ``arbti/mapping.py`` reads each cell's function before Yosys runs. A
+library of fewer than three functions, without an inverter, or whose functions cannot make every
+logic function between them fails with a line that names what is missing and the cells it gives.
+ABC's remark that the library has no buffer, which every own library draws, is let through beside
+the one about a combinational network.
 
 Outputs
 -------

@@ -87,6 +87,12 @@ exactly 0 when it is truly static.
 The alternating form also depends on T_clk at ω = 0.5. For ``01v8`` it gives 77.4 mV at 0.1 ms,
 165.0 mV at 10 ms and 325.0 mV at 1 s, so T_clk is a profile input to choose with care.
 
+Below one period the alternating form has no meaning. Equation (1) bounds the shift after many
+stress and recovery periods, and a lifetime shorter than T_clk enters only through β_t, so the
+``01v8`` shift stays at 10.33 to 10.34 mV whatever the lifetime. A profile whose lifetime is
+shorter than its period is therefore refused, unless its duty is 1, where the static form grows
+with the lifetime as it should.
+
 Parameter sets
 ~~~~~~~~~~~~~~
 
@@ -251,3 +257,7 @@ channel, so ``shift_terms`` refuses it in either form, and ``device_shift`` adds
 PMOS model, the gate pin, the profile and the parameter set to the error. The static case above
 fails on ``g5v0d10v5`` and passes on ``01v8_lvt``, 17.2 mV below the limit. A constant or t_e that
 is nan or inf is refused when the set is read, since it would pass every later comparison.
+
+A shift below the overdrive can still be most of it. Where it passes half the overdrive, the shift's
+comment and the ``shift`` command say so beside any extrapolation remark (a profile at 400 °C gives
+1.603 V on ``01v8`` against an overdrive of 1.661 V).
