@@ -10,7 +10,8 @@ how the commands treat a user's files (F1 to F11), and a review of the Release 3
 items found five (E1 to E5). A review of the settle windows and the fourth repairs found five
 (G1 to G5), and a review of the cost repair and the chain nine more (J1 to J9). The first sign-off
 of the ss and ff corners and the first main job with all corners found three (K1 to K3).
-This table keeps
+The fifth review found ten cases in the built commands (N1 to N10) beside its three findings on the
+model and the repairs (M1, M2 and M5). This table keeps
 every finding with the part of the project that answers it. Where that part is not built yet, the
 row names the part that will cover it, and ``signoff/pending`` holds it.
 
@@ -696,3 +697,118 @@ simulation and stays open in ``signoff/pending`` as a tool row.
        check. The configuration ends in ``SIGNOFF FAIL`` with 213 of 215 arcs items passed, and
        ``python -m arbti offgrid`` on both cells at ss stands in (40 points within the bound).
      - ``tool:arbti_hv_corners:ss_100C_3v00`` in ``signoff/pending``, ``reports/corners.md``.
+
+Fifth review
+------------
+
+The fifth review ran CI on a clean clone, tried every command as a new user would, ran six kit
+cells the project had never characterised, and measured the corners against a separate testbench.
+Each case below has a test that failed before its fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 30 28
+
+   * - case
+     - failing case
+     - fix
+     - covered by
+   * - N1
+     - ``paths --parts inverters`` removed its report before OpenSTA refused a cut Liberty, an SDC
+       holding an open bracket, or a missing ``sta``.
+     - OpenSTA reads every Liberty and SDC of the run, one short session per pair, and any line
+       beside the count of derates refuses them, before the report is touched.
+     - ``tests/test_cli.py``: ``test_paths_keeps_its_earlier_report_when_opensta_cannot_read_the_inputs``;
+       ``tests/test_sta.py``: ``test_a_line_beside_the_count_refuses_the_files``.
+   * - N2
+     - ``derate`` removed the SDCs and its report before it found a cut table or a missing netlist.
+     - Every table, netlist and report that any SDC needs is read and checked first. The SDCs asked
+       for go only when this run's own writing fails.
+     - ``tests/test_cli.py``: ``test_inputs_of_the_second_flavour_that_fail_leave_the_first_flavours_sdc``;
+       ``tests/test_part_runs.py``: ``test_a_failed_derate_of_one_flavour_leaves_every_sdc_and_the_report``.
+   * - N3
+     - ``derate --profile`` with no tables for that profile removed the default profile's report.
+     - The same order of checks, and a report of another profile is never rewritten.
+     - ``tests/test_cli.py``: ``test_a_profile_without_tables_leaves_the_sdc_and_report_of_the_default_profile``,
+       ``test_a_write_that_fails_under_one_profile_leaves_the_report_of_another``.
+   * - N4
+     - A fit at ss replaced the one fit summary, and the audit at tt then judged tt tables by the ss
+       fit and passed.
+     - The summary is ``fit-<corner>.json`` and records its corner, the samples and histograms are
+       kept per corner, and the audit refuses a fit of another corner, naming both.
+     - ``tests/test_fit_corners.py``: ``test_a_fit_at_ss_leaves_the_tt_fit_byte_for_byte``,
+       ``test_the_audit_with_only_another_corners_fit_fails_naming_both``.
+   * - N5
+     - A garbled ``data/cells.toml`` or ``data/flavours.toml`` gave a traceback for every command,
+       ``--help`` included, since ``arbti/flow.py`` read it at import.
+     - The cell lists are read on first use, and every command, ``--help`` included, first reads
+       the data files and fails in one line naming the file and the fault.
+     - ``tests/test_cli.py``: ``test_a_garbled_data_file_fails_every_command_in_one_line``;
+       ``tests/test_config.py``: ``test_a_garbled_data_file_fails_naming_it``.
+   * - N6
+     - ``bench --corner nokit CASE`` and ``bench --profile nosuch CASE`` exited 0 without using
+       either.
+     - ``--corner``, ``--profile`` and ``--set`` belong to ``--write-baseline`` and are refused
+       beside a case, and an unknown name fails in one line.
+     - ``tests/test_bench.py``: ``test_a_bad_bench_command_fails_in_one_line_before_anything_runs``.
+   * - N7
+     - At ``ss_100C_1v60`` the own median of ``clkbuf_8`` against the kit's table is 26.65 %, past
+       the 25 % of a plain netlist, and the cell stood in the written ss kit library.
+     - ``kit-library`` writes a kit configuration's libraries whole, ``signoff run --only
+       reference`` measures them, and ``kit-library leave-out`` writes each library without the
+       cells past the bound, which stand in ``signoff/pending`` under ``signoff``'s own leave-out
+       key. ``kit-library check`` fails a written cell past the bound after the whole run.
+     - ``tests/test_kitmedians.py``: ``test_a_cell_misses_only_past_the_bound``,
+       ``test_the_check_fails_a_written_cell_past_the_bound``; the main job's kit run at a51bdec,
+       which ended ``kitcells_corners.toml`` in ``SIGNOFF OPEN`` with that row only.
+   * - N8
+     - On the kit's ``a2111oi_0`` at tt, A2 to Y rising at the between point of 374.4 ps and 1.055 fF,
+       the table gives 325.1 ps and ``signoff``'s runs gave 328.8 to 346.6 ps. Each side state's
+       own second differences cannot see where another state becomes the slowest.
+     - Where the slowest state of an arc differs between the ends of an interval, its between point
+       runs in every state. The point is one of ``offgrid``'s fixed points. A2 has one sensitising
+       state, so the change adds no run there, and our own run of the point gives 326.7 ps
+       (−1.6 ps, a share of 0.098 of the arc bound). ``signoff``'s higher values are not explained.
+     - ``tests/test_characterise.py``: ``test_where_the_slowest_state_changes_every_state_runs_there``;
+       ``tests/test_offgrid.py``: ``test_a_fixed_point_goes_to_its_cell_and_a_pin_it_lacks_fails``.
+   * - N9
+     - A ``reltol``, ``gear`` or ``temp-*`` case that flagged nothing printed a finding and exited 0.
+     - A case that expects moves fails when it flags none.
+     - ``tests/test_bench.py``: ``test_a_case_that_expects_moves_fails_when_its_change_is_lost``.
+   * - N10
+     - ``map`` with a one-cell library showed ABC's "failed to rename"; ``ARBTI_CACHE`` naming a file
+       said "File exists"; a profile at 400 °C gave a 1.603 V shift with only the extrapolation
+       remark; a lifetime shorter than ``T_clk`` gave 10.3 mV whatever its length; an empty corners
+       file listed no known corners; ``bench`` with no case said "not both"; ``configs --corners ""``
+       named nothing.
+     - Each now says what is wrong in one line. A lifetime below one period is refused for the
+       alternating form, and a shift past half the overdrive is remarked.
+     - ``tests/test_cli.py``: ``test_map_with_a_one_cell_library_says_what_is_missing_before_yosys_runs``,
+       ``test_a_cache_that_names_a_file_says_a_folder_is_needed``,
+       ``test_a_shift_past_half_the_overdrive_is_remarked``,
+       ``test_a_lifetime_shorter_than_one_period_fails``,
+       ``test_an_empty_corner_file_says_so_and_not_that_no_corner_is_known``;
+       ``tests/test_bench.py``: ``test_a_bench_command_with_no_case_asks_for_one_and_not_for_fewer``;
+       ``tests/test_corners.py``: ``test_the_configs_command_refuses_an_empty_corner_list``.
+   * - M1
+     - A kit cell left out at one corner could never give ``SIGNOFF PASS``, and a left-out cell was
+       never measured again.
+     - As N7. The configuration keeps the cell listed, ``configs`` names the left-out cells and
+       refuses a leave-out row of a cell or corner it does not have, and every main job measures
+       the whole library again.
+     - ``tests/test_corners.py``:
+       ``test_configs_knows_a_left_out_kit_cell_and_refuses_a_row_of_no_listed_cell_or_corner``;
+       ``tests/test_kitmedians.py``: ``test_a_miss_needs_its_row_and_a_cell_within_the_bound_loses_it``.
+   * - M2
+     - A bench case that expects moves could not fail.
+     - As N9. Each case runs in decks of its own, with its options and temperature in the deck
+       text, and nothing in a bench deck issues a ``reset``.
+     - ``tests/test_bench.py``: ``test_a_case_that_expects_moves_fails_when_its_change_is_lost``,
+       ``test_a_case_that_expects_nothing_fails_on_a_move``.
+   * - M5
+     - The budget table was off by a row, and the between-point case had no ceiling.
+     - The between-point case was measured on two cores before it landed. ``a21oi_1`` and
+       ``mux2i_1`` at tt ran 2,519 transients with and without it, and ``a2111oi_0`` 2,941, so it
+       costs CI nothing. The tests run in one process, so no test worker holds more than
+       ``ARBTI_JOBS``.
+     - The two-core CI time in the closing note of this repair.
