@@ -808,7 +808,8 @@ Each case below has a test that failed before its fix.
    * - M5
      - The budget table was off by a row, and the between-point case had no ceiling.
      - The between-point case was measured on two cores before it landed. ``a21oi_1`` and
-       ``mux2i_1`` at tt ran 2,519 transients with and without it, and ``a2111oi_0`` 2,941, so it
-       costs CI nothing. The tests run in one process, so no test worker holds more than
-       ``ARBTI_JOBS``.
-     - The two-core CI time in the closing note of this repair.
+       ``mux2i_1`` at tt ran 2,519 transients with and without it, and ``a2111oi_0`` 2,941. Only
+       kit cells have arcs of more than one side state, so the case costs CI nothing. The tests run
+       in one process, so no test worker holds more than ``ARBTI_JOBS``.
+     - ``.ci/run`` on two cores, on a clean clone of 3917451 with nothing else running: green in
+       3,561 s, with the same 15,070 tt transients as before the case.
