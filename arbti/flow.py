@@ -508,10 +508,17 @@ def kit_library(configuration: kitmedians.Configuration, stage: str, say=print, 
     problems = [line for found in measured.values() for line in kitmedians.listing(found, configuration, rows)]
 
     # Libraries, each without its misses once they are measured
+    kept_of = {}
+    for name in corners:
+        misses = {each.cell for each in measured.get(name, []) if each.misses}
+        kept_of[name] = [tables[name][cell] for cell in members[name] if cell not in misses]
+        if not kept_of[name]:
+            raise kitmedians.MedianError(f"every cell of {shown(configuration.path)} at {name} misses, so no library"
+                                         f" is left to write; drop the corner's lib and list"
+                                         f" {configuration.name}:liberty:{name}/present")
     files.check_writable([library_path(kit_name, name).parent for name in corners])
     for name, corner in corners.items():
-        misses = {each.cell: each for each in measured.get(name, []) if each.misses}
-        kept = [tables[name][cell] for cell in members[name] if cell not in misses]
+        kept = kept_of[name]
         path = library_path(kit_name, name)
         liberty.write_library(kept, header[name], path, library_name(kit_name, name), corner)
         for each in measured.get(name, []):

@@ -117,3 +117,40 @@ def test_the_check_fails_a_written_cell_past_the_bound(configuration, tmp_path, 
     write_reference(configuration, SS, {INV: [1.0], CLKBUF: [25.1]})
     assert flow.kit_library(configuration, "check", say=said.append, warn=said.append) == 1
     assert any(f"{CLKBUF} stands in" in line and "past 25 %" in line for line in said)
+
+
+# Writing the libraries without their misses
+
+@pytest.fixture
+def writer(configuration, tmp_path, monkeypatch):
+    """kit_library over made-up tables; each written library is recorded as its cells."""
+    written = {}
+    monkeypatch.setattr(flow, "LIBRARIES", tmp_path / "lib")
+    monkeypatch.setattr(flow, "library_members", lambda name, corner: [INV, CLKBUF])
+    monkeypatch.setattr(flow, "checked_tables", lambda cell, corner, *rest: {"cell": cell})
+    monkeypatch.setattr(liberty, "kit_header", lambda path: {})
+    monkeypatch.setattr(liberty, "write_library", lambda tables, header, path, *rest:
+                        written.__setitem__(Path(path).parent.name, [each["cell"] for each in tables]))
+    return written
+
+
+def test_leave_out_writes_each_corner_without_its_misses_and_asks_for_the_row(configuration, writer, monkeypatch):
+    write_reference(configuration, SS, {INV: [1.0], CLKBUF: [26.65]})
+    write_reference(configuration, FF, {INV: [1.0], CLKBUF: [9.19]})
+    said = []
+    monkeypatch.setattr(flow.pending, "read", lambda: {})
+    assert flow.kit_library(configuration, "leave-out", say=said.append, warn=said.append) == 1
+    assert writer == {SS: [INV], FF: [INV, CLKBUF]}
+    assert any("has no row two_corners:liberty:" in line for line in said)
+    key = f"two_corners:liberty:{CLKBUF}/{SS}/present"
+    monkeypatch.setattr(flow.pending, "read", lambda: {key: "26.65 %"})
+    assert flow.kit_library(configuration, "leave-out", say=said.append, warn=said.append) == 0
+
+
+def test_leave_out_with_every_cell_of_a_corner_past_the_bound_writes_nothing(configuration, writer, monkeypatch):
+    write_reference(configuration, SS, {INV: [30.0], CLKBUF: [26.65]})
+    write_reference(configuration, FF, {INV: [1.0], CLKBUF: [9.19]})
+    monkeypatch.setattr(flow.pending, "read", lambda: {})
+    with pytest.raises(kitmedians.MedianError, match=f"every cell of .* at {SS} misses"):
+        flow.kit_library(configuration, "leave-out", say=lambda line: None)
+    assert writer == {}
