@@ -85,14 +85,10 @@ def check(path: Path, corners: list[str], cells: list[str], suffix: str, rows: d
                 problems.append(f"{path}: cell {cell} stands in no library that corner {name} names")
 
     # A cell left out of a corner stands in signoff/pending under this configuration's name
-    name = content.get("name", path.stem)
-    prefix = f"{name}:liberty:"
-    for key in rows or {}:
-        if key.startswith(prefix) and key.endswith("/present"):
-            cell, _, corner = key[len(prefix):-len("/present")].partition("/")
-            if cell not in listed_cells or corner not in named:
-                problems.append(f"{pending.PENDING.name}: row {key} leaves out a cell or corner that {path} does"
-                                " not name")
+    for cell, corner, key in pending.leave_outs(rows or {}, content.get("name", path.stem)):
+        if cell not in listed_cells or corner not in named:
+            problems.append(f"{pending.PENDING.name}: row {key} leaves out a cell or corner that {path} does"
+                            " not name")
 
     # Own cells are simulated from the netlists the characteriser wrote, kit cells from the kit's
     own = {cell: not kit.is_kit_cell(cell) for cell in listed_cells if cell in cells}
@@ -110,11 +106,4 @@ def check(path: Path, corners: list[str], cells: list[str], suffix: str, rows: d
 def left_out(path: Path, rows: dict[str, str]) -> list[tuple[str, str]]:
     """The cells and corners that signoff/pending leaves out under this configuration's name."""
     path = Path(path)
-    name = config.load_toml(path).get("name", path.stem)
-    prefix = f"{name}:liberty:"
-    found = []
-    for key in rows:
-        if key.startswith(prefix) and key.endswith("/present"):
-            cell, _, corner = key[len(prefix):-len("/present")].partition("/")
-            found.append((cell, corner))
-    return sorted(found)
+    return [(cell, corner) for cell, corner, _ in pending.leave_outs(rows, config.load_toml(path).get("name", path.stem))]

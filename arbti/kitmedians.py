@@ -113,14 +113,10 @@ def medians(configuration: Configuration, corner: str, written: list[str]) -> li
 def left_out(configuration: Configuration, rows: dict[str, str]) -> dict[str, list[str]]:
     """The cells that signoff/pending leaves out of each corner under this configuration's name."""
     found: dict[str, list[str]] = {corner: [] for corner in configuration.corners}
-    prefix = f"{configuration.name}:liberty:"
-    for key in rows:
-        if not key.startswith(prefix) or not key.endswith("/present"):
-            continue
-        parts = key[len(prefix):-len("/present")].split("/")
-        if len(parts) != 2 or parts[0] not in configuration.cells or parts[1] not in configuration.corners:
+    for cell, corner, key in pending.leave_outs(rows, configuration.name):
+        if cell not in configuration.cells or corner not in configuration.corners:
             raise MedianError(f"{pending.PENDING}: row {key} names no cell and corner of {configuration.path}")
-        found[parts[1]].append(parts[0])
+        found[corner].append(cell)
     return found
 
 

@@ -82,3 +82,15 @@ def is_accuracy(key: str) -> bool:
 def accuracy_rows(rows: dict[str, str]) -> list[str]:
     """Rows that put an accuracy gate on the list, sorted."""
     return sorted(key for key in rows if is_accuracy(key))
+
+
+def leave_outs(rows: dict[str, str], name: str) -> list[tuple[str, str, str]]:
+    """The cells that rows leave out of a configuration's libraries under signoff's key
+    NAME:liberty:CELL/CORNER/present, as (cell, corner, key); a row of any other shape is none."""
+    prefix, suffix = f"{name}:liberty:", "/present"
+    found = []
+    for key in rows:
+        if key.startswith(prefix) and key.endswith(suffix):
+            cell, _, corner = key[len(prefix):-len(suffix)].partition("/")
+            found.append((cell, corner, key))
+    return sorted(found)

@@ -180,3 +180,12 @@ def test_accuracy_rows_are_sorted_in_either_order(order):
 def test_an_unbuilt_row_passes():
     assert pending.accuracy_rows({"unbuilt:flavour/01v8_lvt": "no netlists yet",
                                   "kitcells:liberty:sky130_fd_sc_hd__inv_2/tt_025C_1v80/present": "slow"}) == []
+
+
+def test_leave_out_rows_are_read_by_configuration_name_whatever_their_order():
+    rows = {"kit:liberty:b_1/ss/present": "x", "kit:liberty:a_1/ff/present": "x", "kit_ci:liberty:a_1/ss/present": "x",
+            "kit:liberty:a_1/ss/listed": "x", "kit:arcs:a_1/ss": "x"}
+    found = pending.leave_outs(rows, "kit")
+    assert found == [("a_1", "ff", "kit:liberty:a_1/ff/present"), ("b_1", "ss", "kit:liberty:b_1/ss/present")]
+    assert pending.leave_outs(dict(reversed(list(rows.items()))), "kit") == found
+    assert pending.leave_outs({"kit:liberty:a_1/present": "x"}, "kit") == [("a_1", "", "kit:liberty:a_1/present")]
