@@ -42,7 +42,7 @@ stands in `signoff/pending` under `signoff`'s own key (`NAME:liberty:CELL/CORNER
 whole `signoff run` that follows ends in `SIGNOFF OPEN` until the cell passes. `kit-library check`
 reads the whole run's report and fails if any written cell's own median passes the bound.
 
-Python 3.11 with numpy 2.4.6, scipy 1.17.1, pandas 3.1.2, scikit-learn 1.9.1, lmfit 1.3.4,
+Python 3.11 with numpy 2.4.6, scipy 1.17.1, pandas 3.1.2, lmfit 1.3.4,
 liberty-parser 0.0.29, matplotlib 3.11.2 and pytest 9.2.0, pinned in `pyproject.toml`. PyPI served
 each of them at that version.
 
