@@ -9,8 +9,8 @@ import sys
 import time
 from pathlib import Path
 
-from . import (audit, bench, cells, characterise, config, configs, derate, files, fit, flow, kit, kitmedians, liberty, mapping,
-               nbti, offgrid, paths, pending, spice, sta)
+from . import (audit, bench, cells, characterise, config, configs, derate, fanout, files, fit, flow, kit, kitmedians,
+               liberty, mapping, nbti, offgrid, paths, pending, spice, sta)
 
 
 class UsageError(ValueError):
@@ -370,7 +370,42 @@ def run_sdc(arguments) -> int:
     return 0
 
 
-PATH_PARTS = ("inverters", "chain")
+PATH_PARTS = ("inverters", "chain", "fanout")
+
+
+def fanout_inputs(corner_name: str, flavours: list[str], kits: list[str], profile, limits_of) -> tuple:
+    """The fanout set-ups of each flavour and kit, their ways, corners and thresholds.
+
+    The loads' capacitors come from the fresh tables, so that fresh and aged runs load alike.
+    """
+    ways, setups, corners, limits = [], {}, {}, {}
+    for flavour in flavours:
+        corner = config.corner_for(corner_name, config.flavour(flavour)["supply"])
+        aged = f"{corner['name']}_{profile.suffix}"
+        tables = {cell: derate.read_tables(characterise.TABLES / corner["name"] / f"{cell}.json")
+                  for cell in (cells.cell_name(kind, flavour) for kind in cells.KINDS)}
+        setups[flavour] = fanout.own_stages(flavour, tables) + [fanout.chain(flavour, tables)]
+        ways += fanout.own_ways(flavour, corner["name"], aged, flow.library_path, derate.sdc_path)
+        corners[corner["name"]], corners[aged] = corner, dict(corner, name=aged, aged=True)
+        limits[corner["name"]] = limits[aged] = limits_of(corner)
+    for name in kits:
+        corner = config.corner_for(corner_name, flow.KIT_SUPPLY)
+        members = [cell for cell in flow.KIT_CELLS if kit.split(cell)[0] == name]
+        library = flow.library_path(name, corner["name"])
+        if not library.is_file():
+            raise fanout.FanoutError(f"{library} is missing")
+
+        # A cell that kit-library leave-out kept out stands on the pending list, not here
+        written = set(liberty.cell_names(library))
+        members = [cell for cell in members if cell in written]
+        if fanout.KIT_LOAD not in written:
+            raise fanout.FanoutError(f"{library} lacks {fanout.KIT_LOAD}, which loads the kit's stages")
+        tables = {cell: derate.read_tables(characterise.TABLES / corner["name"] / f"{cell}.json") for cell in members}
+        setups[name] = fanout.kit_stages(members, tables, corner["kit_liberty"])
+        ways.append(fanout.Way("fresh", name, (library,), (), corner["name"], True))
+        corners[corner["name"]] = corner
+        limits[corner["name"]] = limits_of(corner)
+    return ways, setups, corners, limits
 
 
 def run_paths(arguments) -> int:
@@ -379,7 +414,9 @@ def run_paths(arguments) -> int:
     unknown = [part for part in parts if part not in PATH_PARTS]
     if unknown:
         raise UsageError(f"--parts names {', '.join(unknown)}; the parts are {', '.join(PATH_PARTS)}")
-    flavours = names_of(arguments.flavours, "--flavours", "flavour", flow.FLAVOURS)
+    kit_names = kit_libraries()
+    asked = names_of(arguments.flavours, "--flavours", "flavour or kit", flow.FLAVOURS + kit_names)
+    flavours = [name for name in asked if name not in kit_names]
     for flavour in flavours:
         config.flavour(flavour)
     spice.process_limit(arguments.jobs)
@@ -407,11 +444,17 @@ def run_paths(arguments) -> int:
                                 flow.library_path, derate.sdc_path)
         metal = paths.read_metal(paths.techlef_path())
         paths.check_chain_inputs(chain, ways, chain_corner["name"])
+    if "fanout" in parts:
+        fanout_ways, setups, fanout_corners, fanout_limits = fanout_inputs(
+            arguments.corner, flavours, [name for name in asked if name in kit_names], profile, limits_of)
+        fanout.check_inputs(fanout_ways, setups)
     kept, note = kept_entries(report_path, PATH_PARTS, parts, profile.name, paths.PathError, "paths report")
     files.check_writable([flow.REPORTS, paths.RUNS, *spice.run_folders()])
 
     # Each Liberty and SDC through OpenSTA before the report goes, since only OpenSTA can refuse their content
     pairs = paths.sta_inputs(requests, ways)
+    if "fanout" in parts:
+        pairs = list(dict.fromkeys(pairs + fanout.sta_inputs(fanout_ways)))
     paths.read_inputs(pairs, paths.RUNS / "inputs")
     print(f"paths: OpenSTA read {len(pairs)} Liberty file(s), {sum(sdc is not None for _, sdc in pairs)} with"
           " their SDC, and printed nothing else")
@@ -479,6 +522,22 @@ def run_paths(arguments) -> int:
         if run.readback_misses:
             failures.append(f"{len(run.readback_misses)} chain paths read back from their SDF differ from the"
                             " timed ones")
+
+    if "fanout" in parts:
+        run = fanout.check(fanout_ways, setups, fanout_corners, fanout_limits, workers=arguments.jobs)
+        for each in run.comparisons:
+            print(f"paths fanout {each.line()}")
+        for key, each in fanout.worst_of(run.comparisons).items():
+            print(f"paths fanout worst, {key}: {each.error_percent:+.2f} % ({each.group}, input {each.input_edge})")
+        print(f"paths fanout: {run.transients} transients ({run.cached} points cached), {run.loads} model loads,"
+              f" {run.sessions} OpenSTA sessions")
+        report["fanout"] = fanout.entry(run, fanout_ways, setups, flow.shown)
+        misses = fanout.misses(run.comparisons)
+        for line in misses:
+            print(f"paths fanout MISS: {line}", file=sys.stderr)
+        if misses:
+            failures.append(f"{len(misses)} of {sum(each.gated for each in run.comparisons)} gated fanout paths"
+                            f" miss {paths.PATH_PERCENT:g} %")
 
     order = ("corner", "profile", "bound_percent", *PATH_PARTS)
     files.replace_text(report_path, json.dumps({key: report[key] for key in order if key in report}, indent=1))
@@ -650,8 +709,8 @@ def main(argv: list[str] | None = None) -> int:
         if "set" in options:
             found.add_argument("--set", default="rd-predictive", help="NBTI parameter set")
         if "flavours" in options:
-            # map also takes the kits, whose libraries it maps beside the flavours'
-            listed = flavours + (kit_libraries() if name == "map" else ())
+            # map and paths also take the kits, whose libraries they map or time beside the flavours'
+            listed = flavours + (kit_libraries() if name in ("map", "paths") else ())
             found.add_argument("--flavours", default=None,
                                help=f"comma-separated flavours (default {', '.join(listed)})")
         if "jobs" in options:
@@ -676,9 +735,9 @@ def main(argv: list[str] | None = None) -> int:
     audit_step.add_argument("--tables", action="store_true", help="also check the written tables at the audit's point")
     step("derate", "late cell derates per library cell and input edge, as SDC", run_derate, "flavours")
     step("sdc", "OpenSTA reads each fresh Liberty with its SDC of derates", run_sdc, "flavours")
-    step("paths", "timed paths against ngspice: one inverter per flavour and the six-cell chain", run_paths,
-         "flavours", "jobs").add_argument("--parts", default=None, help="comma-separated parts of the check:"
-                                          " inverters, chain (default both)")
+    step("paths", "timed paths against ngspice: one inverter per flavour, the six-cell chain and the fanout"
+         " set-ups", run_paths, "flavours", "jobs").add_argument(
+        "--parts", default=None, help="comma-separated parts of the check: inverters, chain, fanout (default all)")
     step("map", "map the small design with every written Liberty (Yosys, abc)", run_map, "flavours")
     step("shift", "print the PMOS shift of each flavour", run_shift, "set", "flavours")
     offgrid_step = step("offgrid", "fixed off-grid points run directly against lookup in the written tables",
@@ -743,7 +802,7 @@ def main(argv: list[str] | None = None) -> int:
         return 128 + (received[0] if received else signal.SIGINT)
     except (spice.SpiceError, config.ConfigError, nbti.NbtiError, liberty.LibertyError,
             characterise.CharacteriseError, cells.CellError, pending.PendingError, fit.FitError,
-            mapping.MappingError, derate.DerateError, paths.PathError, sta.StaError, kit.KitError,
+            mapping.MappingError, derate.DerateError, paths.PathError, fanout.FanoutError, sta.StaError, kit.KitError,
             audit.AuditError, offgrid.OffgridError, files.FolderError, configs.ConfigurationError,
             bench.BenchError, kitmedians.MedianError, UsageError) as error:
         print(f"arbti {arguments.command}: {error}", file=sys.stderr)

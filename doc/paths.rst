@@ -177,6 +177,42 @@ once and each printed arrival once more, so they may differ by half a unit of th
 per arc and per arrival. OpenSTA writes the SDF from the Liberty delays before any derate, so the
 derated way has no SDF of its own.
 
+Stages and chains with real gate fanout
+---------------------------------------
+
+The chain above drives one input from each node, so gate charge is a small share of every node.
+``arbti/fanout.py`` times paths whose nodes carry real gates, where the input capacitance of the
+Liberty decides the delay. ``python -m arbti paths --parts fanout`` runs them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - set-up
+     - what it holds
+   * - stage
+     - every pin of every own cell, side inputs at their non-controlling levels, driven by an ideal
+       ramp of 33.5 ps. Its output drives the inputs of four inverters of its flavour, and each of
+       their outputs carries four times that inverter's ``capacitance``. The kit cells get the
+       same with four ``sky130_fd_sc_hd__inv_2``, once per side state.
+   * - chain
+     - per flavour, inv A, nand2 A (B at 1), nor2 B (A at 0), inv A, nand2 B (A at 1) and nor2 A (B
+       at 0), from a ramp of 100 ps. Nodes n1, n3 and n5 each drive twenty such inverters, so all
+       three fall on a rising input, and n6 carries four inverter capacitances.
+
+The loads' capacitors come from the fresh tables, so that the fresh and aged runs are loaded
+alike. All set-ups of one netlist corner share one deck, ``spice/decks/fanout.sp``, written apart
+from the characteriser's. OpenSTA reads one flat netlist per family in which each ramp is an input
+port and each measured node an output port, and reports the arrival at that port. Delay runs
+from 50 % of the ramp to 50 % of the node, and each node must settle within 1 % of its rail. A pin
+of several side states compares the slowest state of each tool.
+
+Per flavour, the fresh Liberty against the fresh netlists and the aged Liberty against the aged
+netlists must lie within 10 % on every stage and edge and on the chain, and so must the kit
+library against the kit's netlists. Both are accuracy gates and never stand on the pending list.
+The fresh Liberty with its SDC against the aged netlists is reported, because aged loads take less
+charge than fresh ones (see the derates page).
+
 Failures
 --------
 
@@ -196,7 +232,7 @@ Running it
 
 .. code-block:: sh
 
-   python -m arbti paths                  # the single inverters, then the chain
+   python -m arbti paths                  # the single inverters, the chain, then the fanout set-ups
    python -m arbti paths --parts chain    # the chain alone
    python scripts/report_paths.py --run "..."
 

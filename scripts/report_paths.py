@@ -1,4 +1,4 @@
-"""Write reports/paths.md from the chain's entry of the path report under build/reports/."""
+"""Write reports/paths.md from the chain and fanout entries of the path report under build/reports/."""
 
 from __future__ import annotations
 
@@ -18,6 +18,51 @@ from arbti import paths  # noqa: E402
 
 def ps(value_ns: float) -> str:
     return f"{value_ns * 1e3:.2f}"
+
+
+def fanout_lines(found: dict, bound: float) -> list[str]:
+    """The stages and chains with real gate fanout: the worst error of each family and way, and the chains."""
+    rows = found["comparisons"]
+    texts = {entry["way"]: entry["text"] for entry in found["ways"]}
+    gated = {entry["way"]: entry["gated"] for entry in found["ways"]}
+    families = list(dict.fromkeys(row["family"] for row in rows))
+    ways = list(dict.fromkeys(row["way"] for row in rows))
+    lines = [
+        "",
+        "## Stages and chains with real gate fanout",
+        "",
+        f"Each pin of each own cell and kit cell is driven by an ideal ramp of {found['stage_slew'] * 1e3:g} ps, and"
+        f" its output drives the inputs of {found['stage_fanout']} inverters of its flavour (of"
+        f" `{found['kit_load']}` for kit cells), each carrying {found['load_share']} times that inverter's"
+        f" capacitance. The chain of each flavour runs {', '.join(found['chain'])} from a ramp of"
+        f" {found['chain_slew'] * 1e3:g} ps, and its nodes " + ", ".join(found["chain_heavy"])
+        + f" drive {max(found['chain_heavy'].values())} such inverters each, so that all of them fall on a rising"
+        " input. Delay runs from 50 % of the ramp to 50 % of the loaded node. A pin of several side states"
+        " compares the slowest state of each tool. The bound is"
+        f" {bound:g} % on " + " and ".join(texts[way] for way in ways if gated[way])
+        + ", and the others are reported.",
+        "",
+        "| family | " + " | ".join(texts[way] for way in ways) + " |",
+        "|---|" + "---|" * len(ways),
+    ]
+    for family in families:
+        cells = [found["worst_percent"].get(f"{family}/{way}") for way in ways]
+        lines.append(f"| {family} | " + " | ".join("" if value is None else f"{value:+.2f}" for value in cells) + " |")
+    lines += [
+        "",
+        "The chains:",
+        "",
+        "| family | way | input edge | OpenSTA (ps) | ngspice (ps) | error (%) |",
+        "|---|---|---|---|---|---|",
+    ]
+    for row in rows:
+        if row["group"].startswith("chain "):
+            marked = "" if row["within"] or not row["gated"] else " (misses)"
+            lines.append(f"| {row['family']} | {row['way']} | {row['input_edge']} | {ps(row['sta_ns'])} |"
+                         f" {ps(row['spice_ns'])} | {row['error_percent']:+.2f}{marked} |")
+    misses = [row for row in rows if row["gated"] and not row["within"]]
+    lines += ["", f"{len(misses)} of {sum(row['gated'] for row in rows)} gated comparisons miss the bound."]
+    return lines
 
 
 def main() -> int:
@@ -129,6 +174,9 @@ def main() -> int:
                       " derate lies near 1."]
     else:
         lines.append("The slow-input guard names no arc of the derated chain.")
+
+    if "fanout" in report:
+        lines += fanout_lines(report["fanout"], bound)
 
     lines += [
         "",

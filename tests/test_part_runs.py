@@ -52,6 +52,21 @@ def test_a_missing_aged_liberty_stops_the_chain_before_its_report_goes(derated, 
     assert path.read_text() == PLANTED
 
 
+def test_a_missing_aged_liberty_stops_the_fanout_before_its_report_goes(derated, capsys):
+    path = planted(f"paths-{FRESH}.json")
+    flow.library_path("01v8", AGED).unlink()
+    assert cli.main(["paths", "--parts", "fanout", "--flavours", "01v8"]) == 2
+    assert f"arbti_01v8__{AGED}.lib is missing" in capsys.readouterr().err
+    assert path.read_text() == PLANTED
+
+
+def test_a_kit_library_never_written_stops_the_fanout_before_its_report_goes(derated, capsys):
+    path = planted(f"paths-{FRESH}.json")
+    assert cli.main(["paths", "--parts", "fanout", "--flavours", "01v8,sky130_fd_sc_hd"]) == 2
+    assert f"arbti_sky130_fd_sc_hd__{FRESH}.lib is missing" in capsys.readouterr().err
+    assert path.read_text() == PLANTED
+
+
 @pytest.mark.parametrize("change, message", [
     (lambda text: text.replace(".A(n1)", ".A(n9)", 1), "net n1 enters 0 cells"),
     (lambda text: text.replace("arbti_nor2_01v8_hvt", "arbti_nor2_nokit", 1), "nokit"),

@@ -12,7 +12,7 @@ comments which inputs produced its shifts.
 |---|---|
 | `make derates` | the main job on the default profile `ten-year-105C`: fresh and aged tables and Liberty of the twelve own cells at tt (`tt_025C_1v80`, and `tt_025C_3v30` for `g5v0d10v5`) and fresh ones of six kit cells, the SDC of late derates per library, every bench case at the baseline's points, the alpha-power fit that the planted faults' audit reads, then `signoff run` of `signoff/arbti.toml`, `arbti_hv.toml` and `kitcells.toml` and the pending list |
 | `make derates CORNERS=all` | the same at tt, `ss_100C_1v60` and `ff_n40C_1v95` (`ss_100C_3v00` and `ff_n40C_3v60` for `g5v0d10v5`), each aged library aged by its own corner's device, signed off also by `arbti_corners.toml`, `arbti_hv_corners.toml` and `kitcells_corners.toml` |
-| `make check` | the tests, the alpha-power fit with its held-out proof, the tt characterisation and derates, CI's fixed sample at ss and ff (the three `01v8` cells fresh and aged and the kit's `inv_2`), OpenSTA reading each SDC, the single-inverter paths and the six-cell chain (aged Liberty, and fresh Liberty plus SDC, against the transistor chain, with and without met1 wires from a SPEF, its SDF written and read back), the derate cross-check, the Yosys mapping of `tests/cases/small_design.v` with every written tt Liberty, the ageing audit, every bench case at the baseline's points, the `signoff run` of each tt configuration with its planted faults and of `arbti_corners_ci.toml` and `kitcells_corners_ci.toml`, and the pending list; `.ci/run` calls it |
+| `make check` | the tests, the alpha-power fit with its held-out proof, the tt characterisation and derates, CI's fixed sample at ss and ff (the three `01v8` cells fresh and aged and the kit's `inv_2`), OpenSTA reading each SDC, the single-inverter paths and the six-cell chain (aged Liberty, and fresh Liberty plus SDC, against the transistor chain, with and without met1 wires from a SPEF, its SDF written and read back), the stages and chains whose nodes drive real gates, the derate cross-check, the Yosys mapping of `tests/cases/small_design.v` with every written tt Liberty, the ageing audit, every bench case at the baseline's points, the `signoff run` of each tt configuration with its planted faults and of `arbti_corners_ci.toml` and `kitcells_corners_ci.toml`, and the pending list; `.ci/run` calls it |
 
 Both make the venv `build/venv` on first use, with the pinned Python packages and arbti itself
 installed in editable mode, so that `build/venv/bin/python -m arbti` finds the project's `data/`,
@@ -25,7 +25,7 @@ It passes with an empty HOME.
 | tool | use |
 |---|---|
 | ngspice 45 | every simulation, in batch mode, one thread per run |
-| OpenSTA (`sta`) | reads the written Liberty and SDC, times the single-inverter paths and the chain with its SPEF, writes and reads back its SDF, and runs the slow-input guard |
+| OpenSTA (`sta`) | reads the written Liberty and SDC, times the single-inverter paths, the chain with its SPEF and the fanout stages and chains, writes and reads back its SDF, and runs the slow-input guard |
 | Yosys | reads the written Liberty in tests and in `signoff`, and maps `tests/cases/small_design.v` with it (`synth/map.tcl`) |
 | `signoff` | the project's sign-off of each configuration in `signoff/` |
 | sky130A in `$PDK_ROOT` | `libs.tech/combined/sky130.lib.spice` for the devices, the sky130_fd_sc_hd Liberty header for units and thresholds |
@@ -50,7 +50,7 @@ each of them at that version.
 
 | path | contents |
 |---|---|
-| `arbti/` | `nbti` (threshold shift), `cells` (netlists), `spice` (decks, cache, workers), `characterise`, `between` (the between points worth simulating), `offgrid` (off-grid points against the tables), `liberty`, `table`, `fit` (alpha-power fit and its held-out proof), `derate` (SDC), `sta` (OpenSTA sessions), `paths` (timed paths: single inverters and the six-cell chain), `mapping` (Yosys), `kit` (kit cells read from the kit's files), `kitmedians` (each kit cell's own median against the kit's tables, from `signoff`'s reference report), `audit` (the ageing audit), `bench` (the regression bench), `flow` (the characterisation, fit and audit runs that the command line and the bench call), `pending`, `files` (output writing), `cli` (arguments and printing) |
+| `arbti/` | `nbti` (threshold shift), `cells` (netlists), `spice` (decks, cache, workers), `characterise`, `between` (the between points worth simulating), `offgrid` (off-grid points against the tables), `liberty`, `table`, `fit` (alpha-power fit and its held-out proof), `derate` (SDC), `sta` (OpenSTA sessions), `paths` (timed paths: single inverters and the six-cell chain), `fanout` (stages and chains whose nodes drive real gates), `mapping` (Yosys), `kit` (kit cells read from the kit's files), `kitmedians` (each kit cell's own median against the kit's tables, from `signoff`'s reference report), `audit` (the ageing audit), `bench` (the regression bench), `flow` (the characterisation, fit and audit runs that the command line and the bench call), `pending`, `files` (output writing), `cli` (arguments and printing) |
 | `spice/cells/`, `spice/decks/` | cell templates and deck templates |
 | `sta/`, `synth/` | OpenSTA Tcl (reading the SDC, the slow-input guard, the chain's timing) and the Yosys mapping script |
 | `data/` | flavours, corners, the main job's own and kit cells (`cells.toml`), NBTI parameter sets and mission profiles |
@@ -74,7 +74,7 @@ python -m arbti characterise --cells arbti_inv_01v8 --corner tt_025C_1v80
 python -m arbti fit                           # pilot grid, fit, held-out proof and delvto of every flavour
 python -m arbti derate                        # SDC of late derates from the tables of the last characterisation
 python -m arbti sdc                           # OpenSTA reads each fresh Liberty with its SDC
-python -m arbti paths                         # one inverter per flavour, then the six-cell chain in three ways
+python -m arbti paths                         # one inverter per flavour, the six-cell chain in three ways, the fanout set-ups
 python -m arbti paths --parts chain            # the chain alone
 python -m arbti map                           # Yosys maps tests/cases/small_design.v with every written Liberty
 python -m arbti map --flavours 01v8,sky130_fd_sc_hd   # one flavour's two libraries and the kit cells' one
