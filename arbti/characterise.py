@@ -32,9 +32,17 @@ ARC_PS = 2.0
 # prediction leaves uncalled is found a pass later, and arbti_nor2_g5v0d10v5 needed a fifth.
 PASSES = 5
 
-# Reference entry for pin capacitance (nearest index values)
+# Reference entry for the full-swing pin capacitance (nearest index values)
 CAPACITANCE_SLEW = 0.05
 CAPACITANCE_LOAD = 0.005
+
+# rise_capacitance and fall_capacitance are the charge that takes the pin to the delay threshold,
+# read off the tables of that charge at this input slew (ns) with the cell's output carrying this
+# many of the pin's full-swing capacitance. The rising charge grows with slew, and at 0.3 ns each
+# inverter's figure lies within 10 % of its value over the 20 ps to 1.5 ns of the loaded nodes of
+# arbti.fanout.
+THRESHOLD_SLEW = 0.3
+THRESHOLD_FANOUT = 4
 
 # The present window: settling allowance after an input ramp, and the settled band
 SETTLE_NS = 0.5
@@ -234,9 +242,16 @@ def window(slew_ns: float, load_pf: float, swing: float, windows: tuple[float, f
     return {"ramp": ramp, "t1": t1, "t2": t2, "stop": stop}
 
 
+def crossing_share(in_edge: str, limits: dict) -> float:
+    """How far along a rail-to-rail input ramp the input crosses its delay threshold."""
+    threshold = limits[f"input_{in_edge}"]
+    return threshold if in_edge == "rise" else 1.0 - threshold
+
+
 def edge_lines(tag: str, pin: str, in_edge: str, out_edge: str, start: float, end: float,
-               vdd: float, limits: dict, suffix: str = "") -> list[str]:
+               vdd: float, limits: dict, suffix: str = "", ramp: float = 0.0) -> list[str]:
     node, out, supply = f"{pin.lower()}{suffix}", f"y{suffix}", f"vpwr{suffix}"
+    crossing = start + ramp * crossing_share(in_edge, limits)
     vin = vdd * limits[f"input_{in_edge}"]
     vout = vdd * limits[f"output_{out_edge}"]
     lower = vdd * limits[f"lower_{out_edge}"]
@@ -250,14 +265,16 @@ def edge_lines(tag: str, pin: str, in_edge: str, out_edge: str, start: float, en
         f" targ v({out}) val={_number(second)} td={s} {out_edge}=1",
         f"meas tran q_{tag} integ i({supply}) from={s} to={e}",
         f"meas tran c_{tag} integ i(v{node}) from={s} to={e}",
+        f"meas tran h_{tag} integ i(v{node}) from={s} to={_number(crossing)}",
         f"meas tran y_{tag} find v({out}) at={e}",
         f"meas tran i_{tag} avg i({supply}) from={_number(end - (end - start) / 10)} to={e}",
     ]
 
 
-MEASURES = ("d", "t", "q", "c", "y", "i")
+MEASURES = ("d", "t", "q", "c", "h", "y", "i")
 MEANINGS = {"d": "delay", "t": "output transition", "q": "supply charge", "c": "input pin charge",
-            "y": "settled output", "i": "supply current over the window's last tenth"}
+            "h": "input pin charge to the delay threshold", "y": "settled output",
+            "i": "supply current over the window's last tenth"}
 EDGES = {"r": "input rise", "f": "input fall"}
 
 
@@ -281,8 +298,9 @@ def transient_point(kind, pin: str, side: dict, slew: float, load: float, vdd: f
     largest = max(STEP_PS, STEP_PS_PER_PF * load) * 1e-12
     stop = times["stop"] + largest
     lines.append(f"tran {_number(step)} {_number(stop)} 0 {_number(largest)}")
-    lines += edge_lines("r", pin, "rise", out_after_rise, times["t1"], times["t2"], vdd, limits, suffix)
-    lines += edge_lines("f", pin, "fall", out_after_fall, times["t2"], times["stop"], vdd, limits, suffix)
+    lines += edge_lines("r", pin, "rise", out_after_rise, times["t1"], times["t2"], vdd, limits, suffix, times["ramp"])
+    lines += edge_lines("f", pin, "fall", out_after_fall, times["t2"], times["stop"], vdd, limits, suffix,
+                        times["ramp"])
     expects = [f"{m}_{e}" for e in ("r", "f") for m in MEASURES]
     lines += [f"print {name}" for name in expects]
     lines += ["rusage trantime", "destroy all"]
@@ -715,6 +733,13 @@ def settle_reruns(job: CellJob, sweeps: list[CellSweep], corner: dict, limits: d
     return wanted
 
 
+def point_values(variant: Variant, pin: str, side: dict, slew: float, load: float) -> dict:
+    key = _point_key(pin, side, slew, load)
+    if key in variant.errors:
+        raise ValueError(variant.errors[key])
+    return variant.measured[key]
+
+
 def grid_edges(job: CellJob, variant: Variant, pin: str, side: dict, slew: float, load: float,
                corner: dict, limits: dict) -> dict:
     key = _point_key(pin, side, slew, load)
@@ -821,14 +846,56 @@ def arc_of(pin: str, sense: str, states: dict[str, dict], slews: list[float], lo
     return arc
 
 
+def threshold_capacitance(values: dict, in_edge: str, vdd: float, limits: dict) -> float:
+    """The charge into the pin up to its delay threshold over the voltage it crossed, in pF."""
+    tag = "r" if in_edge == "rise" else "f"
+    charge = -values[f"h_{tag}"] if in_edge == "rise" else values[f"h_{tag}"]
+    return charge / (vdd * crossing_share(in_edge, limits)) * 1e12
+
+
+def pin_capacitances(job: CellJob, variant: Variant, pin: str, corner: dict, limits: dict) -> dict:
+    """A pin's three capacitances, each the largest over its side states.
+
+    capacitance is the mean of the charge over the full swing, rising and falling, at the entry
+    nearest CAPACITANCE_SLEW and CAPACITANCE_LOAD. rise_capacitance and fall_capacitance are the
+    charge to the delay threshold, looked up at THRESHOLD_SLEW with THRESHOLD_FANOUT times that
+    capacitance on the output, since a driver's delay to its threshold sees only the charge its
+    loads take by then. threshold_by_slew gives that charge at each slew of the index, with the
+    same load, to show how far the figure moves with the slew of the node.
+    """
+    reference = (min(job.slews, key=lambda s: abs(s - CAPACITANCE_SLEW)),
+                 min(job.loads, key=lambda l: abs(l - CAPACITANCE_LOAD)))
+    sides = cells.sensitising(job.kind, pin)
+    full = {"rise": [], "fall": []}
+    for side in sides:
+        found = grid_edges(job, variant, pin, side, *reference, corner, limits)
+        for out in ("rise", "fall"):
+            full[found[out]["input"]].append(found[out]["capacitance"])
+    capacitance = (max(full["rise"]) + max(full["fall"])) / 2
+    load = THRESHOLD_FANOUT * capacitance
+    if not job.loads[0] <= load <= job.loads[-1] or not job.slews[0] <= THRESHOLD_SLEW <= job.slews[-1]:
+        raise ValueError(f"{job.cell} {variant.label} at {variant.corner} pin {pin}: {THRESHOLD_SLEW} ns and"
+                         f" {THRESHOLD_FANOUT} x {capacitance:.6g} pF lie outside the index"
+                         f" ({job.slews[0]} to {job.slews[-1]} ns, {job.loads[0]} to {job.loads[-1]} pF)")
+    threshold, by_slew = {}, {"slews": list(job.slews)}
+    for in_edge in ("rise", "fall"):
+        found, rows = [], []
+        for side in sides:
+            grid = [[threshold_capacitance(point_values(variant, pin, side, s, l), in_edge, corner["vdd"], limits)
+                     for l in job.loads] for s in job.slews]
+            found.append(table.interpolate(job.slews, job.loads, grid, THRESHOLD_SLEW, load))
+            rows.append([table.interpolate(job.slews, job.loads, grid, s, load) for s in job.slews])
+        threshold[in_edge] = max(found)
+        by_slew[in_edge] = [max(values) for values in zip(*rows)]
+    return {"capacitance": capacitance, "rise_capacitance": threshold["rise"], "fall_capacitance": threshold["fall"],
+            "threshold_by_slew": by_slew}
+
+
 def tables_of(job: CellJob, variant: Variant, corner: dict, limits: dict) -> dict:
     """The cell's Liberty content at one corner, each entry from its slowest side state."""
     spec = cells.spec_of(job.kind)
     arcs, pins = [], {}
     for pin in spec.inputs:
-        capacitance = {"rise": [], "fall": []}
-        reference = (min(job.slews, key=lambda s: abs(s - CAPACITANCE_SLEW)),
-                     min(job.loads, key=lambda l: abs(l - CAPACITANCE_LOAD)))
         by_sense: dict[str, dict] = {}
         for side in cells.sensitising(job.kind, pin):
             grid = {(s, l): grid_edges(job, variant, pin, side, s, l, corner, limits)
@@ -840,14 +907,12 @@ def tables_of(job: CellJob, variant: Variant, corner: dict, limits: dict) -> dic
                                               for s in job.slews]
                 entry[f"{out}_power"] = [[grid[(s, l)][out]["energy"] for l in job.loads]
                                          for s in job.slews]
-                capacitance[grid[reference][out]["input"]].append(grid[reference][out]["capacitance"])
             by_sense.setdefault(cells.sense(job.kind, pin, side), {})[side_label(side)] = entry
 
         # A non-unate pin gets one arc per sense, each from the side states of that sense
         for sense in sorted(by_sense):
             arcs.append(arc_of(pin, sense, by_sense[sense], job.slews, job.loads))
-        rise, fall = max(capacitance["rise"]), max(capacitance["fall"])
-        pins[pin] = {"capacitance": (rise + fall) / 2, "rise_capacitance": rise, "fall_capacitance": fall}
+        pins[pin] = pin_capacitances(job, variant, pin, corner, limits)
 
     leakage = []
     for state in cells.states(spec.inputs):

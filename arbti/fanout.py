@@ -54,7 +54,8 @@ class Setup:
     """A path from a ramp to a measured node, with the gates along it and those that load it.
 
     group names what the comparison is made for; set-ups of one group are the side states of one
-    pin, and the slowest of them is compared.
+    pin, and the slowest of them is compared. probes are the loaded nodes whose 20 % to 80 % time is
+    measured, each with whether it rises as the ramp rises.
     """
 
     name: str
@@ -66,6 +67,7 @@ class Setup:
     output_rises: bool
     slew: float
     caps: tuple
+    probes: tuple = ()
 
 
 def is_own(cell: str) -> bool:
@@ -108,7 +110,8 @@ def stage(name: str, group: str, family: str, cell: str, kind, pin: str, side: d
     gate = Gate(f"{prefix}_dut", cell, (*pins, (spec.output, net_out)))
     load_gates, caps = loads(prefix, net_out, fanout, load_cell, load_pf)
     rises = not inverting(kind, pin, side)
-    return Setup(name, group, family, (gate, *load_gates), net_in, net_out, rises, slew, tuple(caps))
+    return Setup(name, group, family, (gate, *load_gates), net_in, net_out, rises, slew, tuple(caps),
+                 ((net_out, rises),))
 
 
 def own_stages(flavour: str, tables: dict[str, dict]) -> list[Setup]:
@@ -133,8 +136,8 @@ def kit_stages(kit_cells: list[str], tables: dict[str, dict], kit_liberty: str) 
         kind = kit.spec(cell, kit_liberty)
         for pin in cells.spec_of(kind).inputs:
             for number, side in enumerate(cells.sensitising(kind, pin)):
-                found.append(stage(f"stage {cell} {pin} {number}", f"{cell} {pin}", "kit", cell, kind, pin, side,
-                                   KIT_LOAD, load_pf))
+                found.append(stage(f"stage {cell} {pin} {number}", f"{cell} {pin}", kit.split(cell)[0], cell, kind,
+                                   pin, side, KIT_LOAD, load_pf))
     return found
 
 
@@ -143,7 +146,7 @@ def chain(flavour: str, tables: dict[str, dict]) -> Setup:
     inverter = cells.cell_name("inv", flavour)
     load_pf = LOAD_SHARE * pin_capacitance(tables[inverter], inverter, "A")
     prefix = f"chain_{flavour}"
-    gates, caps = [], []
+    gates, caps, probes = [], [], []
     net = f"{prefix}_in"
     rises = True
     for number, (kind, pin, side) in enumerate(CHAIN, 1):
@@ -152,6 +155,7 @@ def chain(flavour: str, tables: dict[str, dict]) -> Setup:
         pins = [(each, net if each == pin else str(side[each])) for each in spec.inputs]
         gates.append(Gate(f"{prefix}_s{number}", cells.cell_name(kind, flavour), (*pins, (spec.output, out))))
         rises = rises != inverting(kind, pin, side)
+        probes.append((out, rises))
         if number in CHAIN_HEAVY:
             heavy, heavy_caps = loads(prefix, out, CHAIN_HEAVY[number], inverter, load_pf)
             gates += heavy
@@ -159,7 +163,7 @@ def chain(flavour: str, tables: dict[str, dict]) -> Setup:
         net = out
     caps.append((net, load_pf))
     return Setup(f"chain {flavour}", f"chain {flavour}", flavour, tuple(gates), f"{prefix}_in", net, rises,
-                 CHAIN_SLEW, tuple(caps))
+                 CHAIN_SLEW, tuple(caps), tuple(probes))
 
 
 # OpenSTA
@@ -314,6 +318,15 @@ def point(setups: list[Setup], vdd: float, limits: dict) -> spice.Point:
             expects += [f"d{number}_{tag}", f"y{number}_{tag}"]
             notes[f"d{number}_{tag}"] = f"delay of {each.name} after the input {edge}"
             notes[f"y{number}_{tag}"] = f"settled node of {each.name} after the input {edge}"
+            for probe, (net, with_input) in enumerate(each.probes):
+                node = "rise" if with_input == (edge == "rise") else "fall"
+                first, second = (limits[f"lower_{node}"], limits[f"upper_{node}"]) if node == "rise" else \
+                    (limits[f"upper_{node}"], limits[f"lower_{node}"])
+                name = f"s{number}_{probe}_{tag}"
+                lines.append(f"meas tran {name} trig v({net}) val={vdd * first:.9g} td={start:.9g} {node}=1"
+                             f" targ v({net}) val={vdd * second:.9g} td={start:.9g} {node}=1")
+                expects.append(name)
+                notes[name] = f"20 % to 80 % time of {net} after the input {edge}"
     lines += [f"print {name}" for name in expects] + ["rusage trantime", "destroy all"]
     return spice.Point("p0", "\n".join(lines), expects, title=f"{len(setups)} fanout set-ups", notes=notes)
 
@@ -335,6 +348,20 @@ def spice_times(setups: list[Setup], result: spice.SweepResult, vdd: float, corn
                 raise FanoutError(f"{each.name} at {corner}: the node did not settle after the input {edge}"
                                   f" ({final:.4g} V)")
             found[(each.name, edge)] = values[f"d{number}_{tag}"] * 1e9
+    return found
+
+
+def node_slews(setups: list[Setup], result: spice.SweepResult) -> dict[tuple, float]:
+    """The 20 % to 80 % time in ns of every probed node per (set-up name, node, input edge)."""
+    values = result.values.get("p0", {})
+    found = {}
+    for number, each in enumerate(setups):
+        for probe, (net, _) in enumerate(each.probes):
+            for tag, edge in (("r", "rise"), ("f", "fall")):
+                name = f"s{number}_{probe}_{tag}"
+                if name not in values:
+                    raise FanoutError(f"{each.name}: ngspice gave no 20 % to 80 % time of {net} after the input {edge}")
+                found[(each.name, net, edge)] = values[name] * 1e9
     return found
 
 
@@ -460,7 +487,14 @@ def check(ways: list[Way], setups: dict[str, list[Setup]], corners: dict[str, di
     simulated = {name: spice_times(simulated_at[name], results[sweep.name], corners[name]["vdd"], name)
                  for name, sweep in sweeps.items()}
 
+    # The slews of the loaded nodes, fastest and slowest per family
     run = Run([], {})
+    for name, sweep in sweeps.items():
+        for (setup, net, edge), value in node_slews(simulated_at[name], results[sweep.name]).items():
+            family = next(each.family for each in simulated_at[name] if each.name == setup)
+            key = f"{family} {name}"
+            low, high = run.slews.get(key, ((value, setup, net, edge), (value, setup, net, edge)))
+            run.slews[key] = (min(low, (value, setup, net, edge)), max(high, (value, setup, net, edge)))
     for way in ways:
         timed = sta_times(list(way.liberties), list(way.sdcs), setups[way.family],
                           Path(folder) / way.family / way.name)
@@ -510,6 +544,9 @@ def entry(run: Run, ways: list[Way], setups: dict[str, list[Setup]], shown) -> d
                          "error_percent": each.error_percent, "gated": each.gated, "within": each.within}
                         for each in run.comparisons],
         "worst_percent": {key: each.error_percent for key, each in worst_of(run.comparisons).items()},
+        "node_slews": {key: {"fastest_ns": low[0], "fastest": f"{low[2]} after the input {low[3]}",
+                             "slowest_ns": high[0], "slowest": f"{high[2]} after the input {high[3]}"}
+                       for key, (low, high) in run.slews.items()},
         "cost": {"transients": run.transients, "cached": run.cached, "model_loads": run.loads,
                  "sta_sessions": run.sessions},
     }

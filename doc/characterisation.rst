@@ -75,9 +75,13 @@ load, whichever is larger. Each edge has a window of its own, sized as "Settle w
    * - side state
      - every state of the other inputs in which the output follows the pin; each table entry takes
        the slowest state
-   * - pin capacitance
-     - charge delivered by the input's source over the edge window, over Vdd, at the entry
-       nearest 50 ps and 5 fF; ``capacitance`` is the mean of rise and fall
+   * - ``capacitance``
+     - charge delivered by the input's source over the whole edge window, over Vdd, at the entry
+       nearest 50 ps and 5 fF, the mean of the rising and falling input
+   * - ``rise_capacitance``, ``fall_capacitance``
+     - charge delivered by the input's source until the input crosses its 50 % threshold, over
+       the voltage crossed, read off the grid at 0.3 ns with the output loaded by four times
+       ``capacitance`` (see "Pin capacitance" below)
    * - internal energy
      - Vdd times the charge from VPWR (which also feeds VPB) over the edge window, less the DC
        leakage of the state the edge ends in over that window, less C_load Vdd² and plus the load
@@ -93,12 +97,37 @@ current read off a transient's last step still rings with the integration.
 crosscheck``) holds them to a second simulation, ``tests/cases/figures/inverter_tb.sp``, written
 apart from the characteriser and run in batch mode on the netlist it simulated. For the inverter of
 each flavour at its fresh tt corner, each edge starts from its own DC point instead of following the
-other. The test compares the input pin's three capacitances at the reference entry, the leakage
+other. The test compares the input pin's three capacitances, ``capacitance`` at the reference entry
+and the other two at 0.3 ns and four times ``capacitance``, the leakage
 of both ``when`` states and the cell's mean, and ``rise_power`` and ``fall_power`` at 0.282311 ns
 and 0.0413519 pF, a point of the starting grid. Each must lie within 1 % of the testbench, where
 our run found every figure within 0.04 %. A capacitance doubled, the two leakage states or energy
 tables swapped, or the load's C·Vdd² left in ``rise_power`` miss by far more, and the plain test run
 shows that on planted copies of the 01v8 inverter's Liberty.
+
+Pin capacitance
+---------------
+
+OpenSTA adds the ``rise_capacitance`` or ``fall_capacitance`` of every load pin, by the edge of the
+node, and looks up the driver's delay at that load. The driver reaches 50 % when it has delivered
+the charge that the loads take by then, so these two figures are the charge to the delay
+threshold. Every point measures it beside the full-swing charge, at no extra transient, and the
+tables of that charge are read at one slew and one load for each side state, the largest state
+taken. The full-swing figure stays as ``capacitance``, which ``signoff`` compares with its own
+charge over the swing.
+
+The charge to 50 % depends on how the pin's own output moves, so the load is four times the pin's
+``capacitance``, the fanout a real load gate drives. It also depends on the slew of the node,
+because a slow node lets the load gate switch, and take its Miller charge, before the node reaches
+50 %. So the figure must hold over the slews that loaded nodes have. In the fanout stages and
+chains of the timed-paths page these run from 20 ps to 1.5 ns (``reports/paths.md``). Over that
+range the inverters' rising charge grows by 9 % to 17 % and the falling one by 3 % to 7 %, as
+``threshold_by_slew`` in each pin's entry of the tables shows. We read the tables at 0.3 ns, where
+each inverter's figure lies within 10 % of its value anywhere in the range, and every gated
+stage and chain of that page lies within the 10 % bound.
+
+``tests/test_figures.py`` runs the same charge to 50 % in its own testbench at 0.3 ns and four
+times the written ``capacitance``, so the lookup is held to a simulation off the grid.
 
 Settle windows
 --------------

@@ -31,6 +31,17 @@ The run keys are the point-cache keys of the fresh and aged runs of that entry, 
 that set it. A derate scales the delay that OpenSTA reads from the fresh Liberty. It does not age
 the output slew.
 
+Nor does it age the loads. OpenSTA still adds the fresh ``rise_capacitance`` and
+``fall_capacitance`` of every load pin, while an aged load gate takes less charge up to 50 % on a
+falling node. The aged ``arbti_inv_01v8_lvt`` has a ``fall_capacitance`` of 2.039 fF against 2.389 fF
+fresh. So the fresh Liberty with its SDC errs late wherever aged gates load a falling node, and
+the derate cannot carry that. On the ``01v8_lvt`` stages of the fanout set-ups, whose outputs drive
+four aged inverters, this way is 11.4 % to 13.0 % late on the falling output (paths run of
+``reports/paths.md``). The aged Liberty with only its two pin capacitances set to the fresh values
+is 8.5 % to 11.5 % late on the same stages, so the aged loads alone keep this way past the 10 %
+bound there. The other three flavours stay within it. Where such a path must be timed to 10 %,
+only the aged Liberty does so.
+
 The ratios are taken on the aged grid. A run under another profile may leave the fresh grid
 finer than this profile's aged grid, since the fresh tables are shared, and each aged entry is
 then paired with the fresh entry at the same slew and load. Both are runs at that point, so no

@@ -498,6 +498,11 @@ These were found by runs, not by a review. Each has a test or a named run.
        was found only in the fourth pass, too late to refine, and the cell was left out.
      - A fifth pass.
      - The cost runs of ``reports/cost.md``, where every cell converges.
+   * - B6
+     - Pin capacitance over the full swing made OpenSTA up to 25 % slow on nodes with real gate
+       fanout.
+     - Rise and fall capacitance are the charge to 50 % at 0.3 ns with fanout of four.
+     - ``paths --parts fanout``, ``tests/test_fanout_built.py``.
 
 
 Review of the settle windows and the fourth repairs

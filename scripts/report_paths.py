@@ -62,6 +62,17 @@ def fanout_lines(found: dict, bound: float) -> list[str]:
                          f" {ps(row['spice_ns'])} | {row['error_percent']:+.2f}{marked} |")
     misses = [row for row in rows if row["gated"] and not row["within"]]
     lines += ["", f"{len(misses)} of {sum(row['gated'] for row in rows)} gated comparisons miss the bound."]
+    lines += [
+        "",
+        "The 20 % to 80 % times of the loaded nodes, the stages' outputs and every node of the chains, span"
+        " the slews over which the written pin capacitances must hold:",
+        "",
+        "| family and netlists | fastest (ps) | node | slowest (ps) | node |",
+        "|---|---|---|---|---|",
+    ]
+    for key, entry in found["node_slews"].items():
+        lines.append(f"| {key} | {ps(entry['fastest_ns'])} | {entry['fastest']} | {ps(entry['slowest_ns'])} |"
+                     f" {entry['slowest']} |")
     return lines
 
 

@@ -154,7 +154,17 @@ def test_a_transient_point_prints_what_it_expects(kind, pin):
         printed = [line.split()[1] for line in lines if line.startswith("print ")]
         assert printed == point.expects
         assert sorted(measured) == sorted(point.expects)
-        assert len(point.expects) == 12
+        assert len(point.expects) == 14
+
+
+def test_the_threshold_charge_ends_where_the_input_crosses_its_threshold():
+    limits = dict(LIMITS, input_rise=0.4, input_fall=0.3)
+    times = characterise.window(0.1, 0.01, 0.6)
+    block = characterise.transient_point("inv", "A", {}, 0.1, 0.01, VDD, limits).block
+    ends = {line.split()[2]: float(re.search(r"to=(\S+)", line).group(1)) for line in block.splitlines()
+            if line.startswith("meas tran h_")}
+    assert ends["h_r"] == pytest.approx(times["t1"] + 0.4 * times["ramp"], rel=1e-6)
+    assert ends["h_f"] == pytest.approx(times["t2"] + 0.7 * times["ramp"], rel=1e-6)
 
 
 @pytest.mark.parametrize("kind, pin", [("inv", "A"), ("nand2", "B"), ("nor2", "A")])
@@ -185,8 +195,8 @@ def test_a_leakage_point_prints_what_it_expects(kind):
 # window = 2.833333 ns for the input rise (t1 to t2) and for the input fall (t2 to stop).
 WINDOW = (0.1 / 0.6 + 0.5 + 200 * 0.01 + 0.1 / 0.6) * 1e-9
 RAW = {
-    "d_r": 3.1e-11, "t_r": 2.2e-11, "q_r": -3.0e-15, "c_r": -4.5e-15, "y_r": 0.0,
-    "d_f": 4.7e-11, "t_f": 3.6e-11, "q_f": -2.1e-14, "c_f": 4.32e-15, "y_f": 1.8,
+    "d_r": 3.1e-11, "t_r": 2.2e-11, "q_r": -3.0e-15, "c_r": -4.5e-15, "h_r": -4.5e-15, "y_r": 0.0,
+    "d_f": 4.7e-11, "t_f": 3.6e-11, "q_f": -2.1e-14, "c_f": 4.32e-15, "h_f": 4.32e-15, "y_f": 1.8,
 }
 LEAKAGE = {"A": 1.0e-7, "!A": 2.0e-7}
 
@@ -279,8 +289,8 @@ def inverter_job(delay_ns) -> CellJob:
     for slew, load in points:
         seconds = delay_ns(slew, load) * 1e-9
         variant.measured[("A", "-", slew, load)] = {
-            "d_r": seconds, "t_r": seconds, "q_r": -3e-15, "c_r": -4e-15, "y_r": 0.0,
-            "d_f": seconds, "t_f": seconds, "q_f": -2e-14, "c_f": 4e-15, "y_f": VDD,
+            "d_r": seconds, "t_r": seconds, "q_r": -3e-15, "c_r": -4e-15, "h_r": -4e-15, "y_r": 0.0,
+            "d_f": seconds, "t_f": seconds, "q_f": -2e-14, "c_f": 4e-15, "h_f": 4e-15, "y_f": VDD,
         }
     return CellJob("arbti_inv_01v8", "inv", "01v8", list(SLEWS), list(LOADS), [variant])
 
@@ -380,6 +390,11 @@ def test_failed_run_and_missing_check_leave_the_cell_out():
 
 # Slowest side state through tables_of
 
+def threshold_charge(charge: float, edge: str, slew: float, load: float) -> float:
+    """A charge to the threshold that differs by edge and moves with slew and load."""
+    return charge * (0.3 if edge == "rise" else 0.2) * (1 + 0.5 * slew + 20 * load)
+
+
 def three_input_job(monkeypatch, slow_state: str) -> CellJob:
     """Arc A of !(A&(B|C)) has three sensitising states; `slow_state` gets the longest delay."""
     monkeypatch.setitem(cells.KINDS, "oai3", cells.Kind(("A", "B", "C"), "!(A&(B|C))", {}, 6))
@@ -394,8 +409,10 @@ def three_input_job(monkeypatch, slow_state: str) -> CellJob:
                 for load in LOADS:
                     seconds = (0.02 + 0.3 * slew + 4 * load) * 1e-9 + extra
                     variant.measured[(pin, label, slew, load)] = {
-                        "d_r": seconds, "t_r": seconds, "q_r": -3e-15, "c_r": -charge, "y_r": 0.0,
-                        "d_f": seconds, "t_f": seconds, "q_f": -2e-14, "c_f": charge, "y_f": VDD,
+                        "d_r": seconds, "t_r": seconds, "q_r": -3e-15, "c_r": -charge,
+                        "h_r": -threshold_charge(charge, "rise", slew, load), "y_r": 0.0,
+                        "d_f": seconds, "t_f": seconds, "q_f": -2e-14, "c_f": charge,
+                        "h_f": threshold_charge(charge, "fall", slew, load), "y_f": VDD,
                     }
     return CellJob("arbti_oai3_01v8", "oai3", "01v8", list(SLEWS), list(LOADS), [variant])
 
@@ -410,10 +427,38 @@ def test_each_entry_takes_the_slowest_side_state(monkeypatch, slow_state):
     assert arc["cell_fall"][1][2] == pytest.approx(expected, rel=1e-9)
     assert arc["cell_rise"][1][2] == pytest.approx(expected, rel=1e-9)
 
-    # Pin capacitance: the largest charge over its states, per input edge
-    assert content["pins"]["A"]["rise_capacitance"] == pytest.approx(6e-15 / VDD * 1e12)
-    assert content["pins"]["A"]["fall_capacitance"] == pytest.approx(6e-15 / VDD * 1e12)
-    assert content["pins"]["B"]["rise_capacitance"] == pytest.approx(4e-15 / VDD * 1e12)
+    # Pin capacitance: the largest charge over its states, over the swing and to the threshold
+    assert content["pins"]["A"]["capacitance"] == pytest.approx(6e-15 / VDD * 1e12)
+    assert content["pins"]["B"]["capacitance"] == pytest.approx(4e-15 / VDD * 1e12)
+    # Off the grid in both axes and in the last interval of each
+    load = characterise.THRESHOLD_FANOUT * 6e-15 / VDD * 1e12
+    assert SLEWS[-2] < characterise.THRESHOLD_SLEW < SLEWS[-1] and LOADS[-2] < load < LOADS[-1]
+    for edge in ("rise", "fall"):
+        charge = threshold_charge(6e-15, edge, characterise.THRESHOLD_SLEW, load)
+        assert content["pins"]["A"][f"{edge}_capacitance"] == pytest.approx(charge / (VDD / 2) * 1e12, rel=1e-9)
+
+
+def test_a_threshold_point_outside_the_index_fails(monkeypatch):
+    job = three_input_job(monkeypatch, "B&C")
+    monkeypatch.setattr(characterise, "THRESHOLD_FANOUT", 40)
+    with pytest.raises(ValueError, match="lie outside the index"):
+        characterise.tables_of(job, job.variants[0], CORNER, LIMITS)
+
+
+def test_a_point_without_its_threshold_charge_fails(monkeypatch):
+    job = three_input_job(monkeypatch, "B&C")
+    del job.variants[0].measured[("A", "B&C", SLEWS[1], LOADS[1])]["h_f"]
+    with pytest.raises(KeyError, match="h_f"):
+        characterise.tables_of(job, job.variants[0], CORNER, LIMITS)
+
+
+def test_the_fall_threshold_is_crossed_by_its_own_share_of_the_ramp():
+    limits = dict(LIMITS, input_rise=0.4, input_fall=0.3)
+    assert characterise.crossing_share("rise", limits) == pytest.approx(0.4)
+    assert characterise.crossing_share("fall", limits) == pytest.approx(0.7)
+    values = {"h_r": -1.8e-15, "h_f": 1.26e-15}
+    assert characterise.threshold_capacitance(values, "rise", 1.8, limits) == pytest.approx(1.8e-15 / (0.72) * 1e12)
+    assert characterise.threshold_capacitance(values, "fall", 1.8, limits) == pytest.approx(1.26e-15 / 1.26 * 1e12)
 
 
 # The between-point bound through the check
@@ -512,8 +557,8 @@ class FakeRunner:
                 else:
                     seconds = self.delay_ns(key[2], key[3]) * 1e-9
                     result.values[label] = {
-                        "d_r": seconds, "t_r": seconds, "q_r": -3e-15, "c_r": -4e-15, "y_r": 0.0, "i_r": -1e-11,
-                        "d_f": seconds, "t_f": seconds, "q_f": -2e-14, "c_f": 4e-15, "y_f": VDD, "i_f": -1e-11}
+                        "d_r": seconds, "t_r": seconds, "q_r": -3e-15, "c_r": -4e-15, "h_r": -4e-15, "y_r": 0.0, "i_r": -1e-11,
+                        "d_f": seconds, "t_f": seconds, "q_f": -2e-14, "c_f": 4e-15, "h_f": 4e-15, "y_f": VDD, "i_f": -1e-11}
                 result.keys[label] = f"key-{label}"
             results[sweep.name] = result
             if on_done:
@@ -675,8 +720,8 @@ def two_state_job(monkeypatch, delay_of) -> CellJob:
             for load in LOADS:
                 seconds = delay_of(cells.when(side) if pin == "A" else "other", slew, load) * 1e-9
                 variant.measured[(pin, cells.when(side), slew, load)] = {
-                    "d_r": seconds, "t_r": seconds, "q_r": -3e-15, "c_r": -4e-15, "y_r": 0.0,
-                    "d_f": seconds, "t_f": seconds, "q_f": -2e-14, "c_f": 4e-15, "y_f": VDD}
+                    "d_r": seconds, "t_r": seconds, "q_r": -3e-15, "c_r": -4e-15, "h_r": -4e-15, "y_r": 0.0,
+                    "d_f": seconds, "t_f": seconds, "q_f": -2e-14, "c_f": 4e-15, "h_f": 4e-15, "y_f": VDD}
     return job
 
 
@@ -703,8 +748,8 @@ def add_between(job: CellJob, delay_of, points, states=None) -> None:
         for slew, load in points:
             seconds = delay_of(label if pin == "A" else "other", slew, load) * 1e-9
             variant.measured[(pin, label, slew, load)] = {
-                "d_r": seconds, "t_r": seconds, "q_r": -3e-15, "c_r": -4e-15, "y_r": 0.0,
-                "d_f": seconds, "t_f": seconds, "q_f": -2e-14, "c_f": 4e-15, "y_f": VDD}
+                "d_r": seconds, "t_r": seconds, "q_r": -3e-15, "c_r": -4e-15, "h_r": -4e-15, "y_r": 0.0,
+                "d_f": seconds, "t_f": seconds, "q_f": -2e-14, "c_f": 4e-15, "h_f": 4e-15, "y_f": VDD}
 
 
 def test_a_verification_point_that_misses_sends_its_intervals_back_to_full_checking(monkeypatch):

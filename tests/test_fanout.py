@@ -145,3 +145,24 @@ def test_the_worst_is_the_largest_error_either_way(order):
     assert fanout.worst(found).sta == pytest.approx(0.092)
     with pytest.raises(fanout.FanoutError):
         fanout.worst([])
+
+
+def test_each_loaded_node_gives_its_slew_and_a_missing_one_fails():
+    setups = fanout.own_stages("01v8", TABLES)[:1]
+    delays = {(0, "rise"): 4e-11, (0, "fall"): 6e-11}
+    found = {**values(setups, delays), "s0_0_r": 3e-11, "s0_0_f": 9e-11}
+    slews = fanout.node_slews(setups, spice.SweepResult("s", values={"p0": found}))
+    assert slews == pytest.approx({(setups[0].name, setups[0].output, "rise"): 0.03,
+                                   (setups[0].name, setups[0].output, "fall"): 0.09})
+    del found["s0_0_f"]
+    with pytest.raises(fanout.FanoutError, match="no 20 % to 80 % time"):
+        fanout.node_slews(setups, spice.SweepResult("s", values={"p0": found}))
+
+
+def test_the_chain_probes_every_node_and_a_rising_input_takes_odd_nodes_down():
+    chain = fanout.chain("01v8", TABLES)
+    assert [net for net, _ in chain.probes] == [f"chain_01v8_n{number}" for number in range(1, 7)]
+    assert [rises for _, rises in chain.probes] == [False, True, False, True, False, True]
+    point = fanout.point([chain], VDD, LIMITS)
+    line = next(line for line in point.block.splitlines() if line.startswith("meas tran s0_0_r "))
+    assert f"val={0.8 * VDD:.9g}" in line.split("targ")[0] and "fall=1" in line

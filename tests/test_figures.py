@@ -31,6 +31,12 @@ BOUND = 0.01
 CAPACITANCE_SLEW = 0.05
 CAPACITANCE_LOAD = 0.005
 
+# rise_capacitance and fall_capacitance as the characterisation describes them: the charge to the
+# kit header's 50 % threshold at 0.3 ns, the output loaded by four times the written capacitance
+THRESHOLD_SLEW = 0.3
+THRESHOLD_FANOUT = 4
+THRESHOLD = 0.5
+
 # The energy entry: a point of the starting grid inside both axes, which refinement never removes
 ENERGY_SLEW = 0.282311
 ENERGY_LOAD = 0.0413519
@@ -49,7 +55,8 @@ RAMP_STEPS = 200
 
 FIGURES = ("A capacitance", "A rise_capacitance", "A fall_capacitance", "leakage A", "leakage !A",
            "cell_leakage_power", "rise_power", "fall_power")
-MEASURES = ("leak_low", "leak_high", "pin_rise", "pin_fall", "supply_rise", "supply_fall",
+MEASURES = ("leak_low", "leak_high", "pin_rise", "pin_fall", "threshold_rise", "threshold_fall",
+            "supply_rise", "supply_fall",
             "settled_pin_rise", "settled_pin_fall", "settled_energy_rise", "settled_energy_fall")
 
 
@@ -162,15 +169,17 @@ def misses(written: dict, simulated: dict, bound: float = BOUND) -> list[str]:
 
 # The second simulation
 
-def filled_testbench(flavour: str, netlist: Path, reference: tuple[float, float]) -> tuple[str, dict]:
+def filled_testbench(flavour: str, netlist: Path, reference: tuple[float, float],
+                     capacitance: float) -> tuple[str, dict]:
     """The separate testbench filled in for one inverter, and the length of each edge window in ns."""
     corner = config.corner_for(CORNER, config.flavour(flavour)["supply"])
     pin_slew, pin_load = reference
     pin_ramp, energy_ramp = pin_slew / SLEW_SWING, ENERGY_SLEW / SLEW_SWING
+    threshold_ramp, threshold_load = THRESHOLD_SLEW / SLEW_SWING, THRESHOLD_FANOUT * capacitance
     windows = {"pin": pin_ramp + SETTLE_NS + SETTLE_NS_PER_PF * pin_load,
                "energy": energy_ramp + SETTLE_NS + SETTLE_NS_PER_PF * ENERGY_LOAD}
     stop = START_NS + max(windows.values())
-    step = min(pin_ramp, energy_ramp) / RAMP_STEPS
+    step = min(pin_ramp, energy_ramp, threshold_ramp) / RAMP_STEPS
 
     def ns(value: float) -> str:
         return f"{value:.9g}n"
@@ -180,6 +189,8 @@ def filled_testbench(flavour: str, netlist: Path, reference: tuple[float, float]
         temperature=corner["temperature"], vdd=corner["vdd"], cell=cells.cell_name("inv", flavour),
         start=ns(START_NS), pin_ramp_end=ns(START_NS + pin_ramp), energy_ramp_end=ns(START_NS + energy_ramp),
         pin_end=ns(START_NS + windows["pin"]), energy_end=ns(START_NS + windows["energy"]),
+        threshold_ramp_end=ns(START_NS + threshold_ramp), threshold_crossing=ns(START_NS + THRESHOLD * threshold_ramp),
+        threshold_load=f"{threshold_load:.9g}p",
         pin_load=f"{pin_load:.9g}p", energy_load=f"{ENERGY_LOAD:.9g}p", step=ns(step), stop=ns(stop * 1.01))
     return text, windows
 
@@ -217,6 +228,8 @@ def simulated_figures(values: dict, vdd: float, windows: dict, where: str) -> di
     # Pin charge from the input's source; it flows out of the source while the input rises
     rise = -values["pin_rise"] / vdd
     fall = values["pin_fall"] / vdd
+    threshold_rise = -values["threshold_rise"] / (THRESHOLD * vdd)
+    threshold_fall = values["threshold_fall"] / ((1 - THRESHOLD) * vdd)
 
     # Energy beyond leakage; the rising input ends in state A with the output falling, and the
     # falling input charges the load from the supply
@@ -225,8 +238,8 @@ def simulated_figures(values: dict, vdd: float, windows: dict, where: str) -> di
     rise_energy = -values["supply_fall"] * vdd - leak["!A"] * vdd * window - ENERGY_LOAD * 1e-12 * vdd**2
     return {
         "A capacitance": (rise + fall) / 2 * 1e12,
-        "A rise_capacitance": rise * 1e12,
-        "A fall_capacitance": fall * 1e12,
+        "A rise_capacitance": threshold_rise * 1e12,
+        "A fall_capacitance": threshold_fall * 1e12,
         "leakage A": leak["A"] * vdd * 1e9,
         "leakage !A": leak["!A"] * vdd * 1e9,
         "cell_leakage_power": (leak["A"] + leak["!A"]) / 2 * vdd * 1e9,
@@ -246,7 +259,7 @@ def run_testbench(flavour: str, folder: Path) -> tuple[dict, dict]:
             pytest.fail(f"{path} is missing; characterise {cell} first")
     written, reference = written_figures(library, cell)
     folder.mkdir(parents=True, exist_ok=True)
-    text, windows = filled_testbench(flavour, netlist, reference)
+    text, windows = filled_testbench(flavour, netlist, reference, written["A capacitance"])
     (folder / "tb.sp").write_text(text)
     code, output, threads = run_batch(folder)
     where = str(folder / "tb.sp")
@@ -416,6 +429,7 @@ def test_a_figure_missing_zero_or_of_the_other_sign_fails(sample):
 
 OUTPUT = "\n".join(f"{name:<20}=  {value}" for name, value in (
     ("leak_low", "-2.8e-10"), ("leak_high", "-2.82e-10"), ("pin_rise", "-3.9e-15"), ("pin_fall", "3.8e-15"),
+    ("threshold_rise", "-1.7e-15"), ("threshold_fall", "1.5e-15"),
     ("supply_rise", "-1e-14"), ("supply_fall", "-8e-14"), ("settled_pin_rise", "1e-5"),
     ("settled_pin_fall", "1.79999"), ("settled_energy_rise", "2e-5"), ("settled_energy_fall", "1.79998")))
 
@@ -446,8 +460,9 @@ def test_the_testbench_figures_follow_the_inverters_edges():
     """Each figure from the measures of OUTPUT, worked by hand at 1.8 V over a 9.2 ns energy window."""
     found = simulated_figures(measured_values(OUTPUT, "tb.sp"), 1.8, {"pin": 0.6, "energy": 9.2}, "tb.sp")
     expected = {
-        "A rise_capacitance": 0.0021666667,
-        "A fall_capacitance": 0.0021111111,
+        # 1.7e-15 C and 1.5e-15 C over the 0.9 V to the threshold
+        "A rise_capacitance": 0.0018888889,
+        "A fall_capacitance": 0.0016666667,
         "A capacitance": 0.0021388889,
         "leakage !A": 0.504,
         "leakage A": 0.5076,

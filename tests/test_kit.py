@@ -73,8 +73,8 @@ def made_up_job(spec: cells.Kind, slow: dict[str, str]) -> CellJob:
                 for load in LOADS:
                     seconds = (0.02 + 0.3 * slew + 4 * load) * 1e-9 + extra
                     variant.measured[(pin, label, slew, load)] = {
-                        "d_r": seconds, "t_r": seconds, "q_r": -3e-15, "c_r": -4e-15, "y_r": VDD if rises else 0.0,
-                        "d_f": seconds, "t_f": seconds, "q_f": -2e-14, "c_f": 4e-15, "y_f": 0.0 if rises else VDD,
+                        "d_r": seconds, "t_r": seconds, "q_r": -3e-15, "c_r": -4e-15, "h_r": -4e-15, "y_r": VDD if rises else 0.0,
+                        "d_f": seconds, "t_f": seconds, "q_f": -2e-14, "c_f": 4e-15, "h_f": 4e-15, "y_f": 0.0 if rises else VDD,
                     }
     return CellJob(spec.name, spec, "sky130_fd_sc_hd", list(SLEWS), list(LOADS), [variant])
 

@@ -103,8 +103,8 @@ LIMITS = characterise.thresholds({
 
 
 def raw(delay_ns, transition_ns):
-    return {"d_r": delay_ns * 1e-9, "t_r": transition_ns * 1e-9, "q_r": -3e-15, "c_r": -4e-15, "y_r": 0.0,
-            "d_f": delay_ns * 1e-9, "t_f": transition_ns * 1e-9, "q_f": -2e-14, "c_f": 4e-15, "y_f": VDD}
+    return {"d_r": delay_ns * 1e-9, "t_r": transition_ns * 1e-9, "q_r": -3e-15, "c_r": -4e-15, "h_r": -4e-15, "y_r": 0.0,
+            "d_f": delay_ns * 1e-9, "t_f": transition_ns * 1e-9, "q_f": -2e-14, "c_f": 4e-15, "h_f": 4e-15, "y_f": VDD}
 
 
 def test_an_inverter_point_is_judged_on_both_edges_of_its_arc():

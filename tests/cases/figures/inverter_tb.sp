@@ -1,4 +1,4 @@
-* Second simulation of an own inverter's pin capacitance, leakage and energy, each edge from its DC point
+* Second simulation of an own inverter's pin capacitances, leakage and energy, each edge from its DC point
 * Written apart from spice/decks; tests/test_figures.py fills in its fields and runs it in batch mode.
 .lib "{models}" {process}
 .include "{netlist}"
@@ -16,6 +16,18 @@ Vpwr_pin_fall pwr_pin_fall 0 {{supply}}
 Va_pin_fall a_pin_fall 0 pwl(0 {{supply}} {start} {{supply}} {pin_ramp_end} 0)
 Xpin_fall a_pin_fall 0 0 pwr_pin_fall pwr_pin_fall y_pin_fall {cell}
 Cpin_fall y_pin_fall 0 {pin_load}
+
+* Charge to the delay threshold: one copy per input edge at the threshold slew, loaded by four
+* times the written pin capacitance
+Vpwr_threshold_rise pwr_threshold_rise 0 {{supply}}
+Va_threshold_rise a_threshold_rise 0 pwl(0 0 {start} 0 {threshold_ramp_end} {{supply}})
+Xthreshold_rise a_threshold_rise 0 0 pwr_threshold_rise pwr_threshold_rise y_threshold_rise {cell}
+Cthreshold_rise y_threshold_rise 0 {threshold_load}
+
+Vpwr_threshold_fall pwr_threshold_fall 0 {{supply}}
+Va_threshold_fall a_threshold_fall 0 pwl(0 {{supply}} {start} {{supply}} {threshold_ramp_end} 0)
+Xthreshold_fall a_threshold_fall 0 0 pwr_threshold_fall pwr_threshold_fall y_threshold_fall {cell}
+Cthreshold_fall y_threshold_fall 0 {threshold_load}
 
 * Energy: one copy per input edge at the energy slew and load
 Vpwr_energy_rise pwr_energy_rise 0 {{supply}}
@@ -38,6 +50,8 @@ Cenergy_fall y_energy_fall 0 {energy_load}
 * Charges over each edge window
 .meas tran pin_rise integ i(Va_pin_rise) from={start} to={pin_end}
 .meas tran pin_fall integ i(Va_pin_fall) from={start} to={pin_end}
+.meas tran threshold_rise integ i(Va_threshold_rise) from={start} to={threshold_crossing}
+.meas tran threshold_fall integ i(Va_threshold_fall) from={start} to={threshold_crossing}
 .meas tran supply_rise integ i(Vpwr_energy_rise) from={start} to={energy_end}
 .meas tran supply_fall integ i(Vpwr_energy_fall) from={start} to={energy_end}
 .meas tran settled_pin_rise find v(y_pin_rise) at={pin_end}
