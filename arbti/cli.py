@@ -454,7 +454,7 @@ def run_paths(arguments) -> int:
     # Each Liberty and SDC through OpenSTA before the report goes, since only OpenSTA can refuse their content
     pairs = paths.sta_inputs(requests, ways)
     if "fanout" in parts:
-        pairs = list(dict.fromkeys(pairs + fanout.sta_inputs(fanout_ways)))
+        pairs = list(dict.fromkeys(pairs + paths.sta_inputs([], fanout_ways)))
     paths.read_inputs(pairs, paths.RUNS / "inputs")
     print(f"paths: OpenSTA read {len(pairs)} Liberty file(s), {sum(sdc is not None for _, sdc in pairs)} with"
           " their SDC, and printed nothing else")

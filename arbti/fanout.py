@@ -6,13 +6,10 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import cells, characterise, config, derate, files, kit, spice, sta
+from . import cells, characterise, files, kit, paths, spice, sta
 
 ROOT = Path(__file__).resolve().parent.parent
 RUNS = ROOT / "build" / "paths" / "fanout"
-
-# The specification's bound on a timed path
-PATH_PERCENT = 10.0
 
 # A stage: an ideal ramp into one pin of the cell, whose output drives four inverters of its family;
 # each inverter's output carries four times the inverter's pin capacitance
@@ -211,9 +208,6 @@ def sta_script(liberties: list[Path], sdcs: list[Path], verilog_path: Path, setu
     return "\n".join(script)
 
 
-_ARRIVAL = re.compile(r"^\s*(-?\d+(?:\.\d+)?)\s+data arrival time\s*$")
-
-
 def sta_arrivals(output: str, setups: list[Setup], where: Path) -> dict[tuple, float]:
     """The arrival in ns per (set-up name, input edge), after each marker line."""
     found, key = {}, None
@@ -222,7 +216,7 @@ def sta_arrivals(output: str, setups: list[Setup], where: Path) -> dict[tuple, f
         if len(words) == 3 and words[0] == "arbti_fanout":
             key = (int(words[1]), words[2])
             continue
-        match = _ARRIVAL.match(line)
+        match = paths._ARRIVAL.match(line)
         if match and key is not None and key not in found:
             found[key] = float(match.group(1))
     wanted = {(number, edge) for number in range(len(setups)) for edge in ("rise", "fall")}
@@ -368,7 +362,7 @@ def node_slews(setups: list[Setup], result: spice.SweepResult) -> dict[tuple, fl
 # The comparison
 
 @dataclass(frozen=True)
-class Comparison:
+class Comparison(paths.Timed):
     way: str
     family: str
     group: str
@@ -378,19 +372,11 @@ class Comparison:
     spice: float
     gated: bool
 
-    @property
-    def error_percent(self) -> float:
-        return (self.sta - self.spice) / self.spice * 100.0
-
-    @property
-    def within(self) -> bool:
-        return abs(self.error_percent) <= PATH_PERCENT
-
     def line(self) -> str:
         state = "within" if self.within else "misses"
         return (f"{WAYS[self.way]}: {self.group}, input {self.input_edge}, output {self.output_edge}:"
                 f" OpenSTA {self.sta * 1e3:.2f} ps, ngspice {self.spice * 1e3:.2f} ps, {self.error_percent:+.2f} %"
-                f" ({state} {PATH_PERCENT:g} %{'' if self.gated else ', reported'})")
+                f" ({state} {paths.PATH_PERCENT:g} %{'' if self.gated else ', reported'})")
 
 
 def compare(way: str, family: str, setups: list[Setup], timed: dict[tuple, float], simulated: dict[tuple, float],
@@ -405,17 +391,6 @@ def compare(way: str, family: str, setups: list[Setup], timed: dict[tuple, float
     for (group, edge, out), names in grouped.items():
         found.append(Comparison(way, family, group, edge, out, max(timed[(name, edge)] for name in names),
                                 max(simulated[(name, edge)] for name in names), gated))
-    return found
-
-
-def worst(comparisons: list[Comparison]) -> Comparison:
-    """The comparison with the largest error either way; the first of equals."""
-    if not comparisons:
-        raise FanoutError("no comparison to pick the worst of")
-    found = comparisons[0]
-    for each in comparisons[1:]:
-        if abs(each.error_percent) > abs(found.error_percent):
-            found = each
     return found
 
 
@@ -514,18 +489,7 @@ def misses(comparisons: list[Comparison]) -> list[str]:
 def worst_of(comparisons: list[Comparison]) -> dict[str, Comparison]:
     """The worst comparison of each family and way, keyed family/way."""
     keys = dict.fromkeys(f"{each.family}/{each.way}" for each in comparisons)
-    return {key: worst([each for each in comparisons if f"{each.family}/{each.way}" == key]) for key in keys}
-
-
-def sta_inputs(ways: list[Way]) -> list[tuple[Path, Path | None]]:
-    """Each Liberty that the run gives OpenSTA, with the SDC read over it or None."""
-    pairs = []
-    for way in ways:
-        if way.sdcs:
-            pairs += [(Path(liberty), Path(sdc)) for liberty, sdc in zip(way.liberties, way.sdcs, strict=True)]
-        else:
-            pairs += [(Path(liberty), None) for liberty in way.liberties]
-    return list(dict.fromkeys(pairs))
+    return {key: paths.worst([each for each in comparisons if f"{each.family}/{each.way}" == key]) for key in keys}
 
 
 def entry(run: Run, ways: list[Way], setups: dict[str, list[Setup]], shown) -> dict:

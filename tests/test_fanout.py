@@ -2,7 +2,7 @@
 
 import pytest
 
-from arbti import fanout, spice
+from arbti import fanout, paths, spice
 
 VDD = 1.8
 LIMITS = {"input_rise": 0.5, "input_fall": 0.5, "output_rise": 0.5, "output_fall": 0.5,
@@ -142,9 +142,8 @@ def test_the_bound_holds_at_ten_percent_and_misses_just_past_it():
 @pytest.mark.parametrize("order", [1, -1])
 def test_the_worst_is_the_largest_error_either_way(order):
     found = [comparison(0.105, 0.1), comparison(0.092, 0.1)][::order]
-    assert fanout.worst(found).sta == pytest.approx(0.092)
-    with pytest.raises(fanout.FanoutError):
-        fanout.worst([])
+    assert paths.worst(found).sta == pytest.approx(0.092)
+    assert fanout.worst_of(found)["01v8/aged"].sta == pytest.approx(0.092)
 
 
 def test_each_loaded_node_gives_its_slew_and_a_missing_one_fails():

@@ -4,7 +4,7 @@ import json
 
 import pytest
 
-from arbti import cells, fanout, flow
+from arbti import cells, fanout, flow, paths
 
 pytestmark = pytest.mark.built
 
@@ -30,7 +30,7 @@ def test_every_stage_and_the_chain_of_each_flavour_are_within_the_bound(comparis
     assert groups == wanted | {f"chain {flavour}"}
     assert len(found) == 2 * len(groups)
     misses = [f"{each['group']} input {each['input_edge']}: {each['error_percent']:+.2f} %"
-              for each in found if abs(each["error_percent"]) > fanout.PATH_PERCENT]
+              for each in found if abs(each["error_percent"]) > paths.PATH_PERCENT]
     assert not misses
 
 
@@ -38,5 +38,5 @@ def test_every_written_kit_cell_is_within_the_bound(comparisons):
     found = [each for each in comparisons if each["family"] == "sky130_fd_sc_hd"]
     assert {each["group"].split()[0] for each in found} >= {fanout.KIT_LOAD}
     misses = [f"{each['group']} input {each['input_edge']}: {each['error_percent']:+.2f} %"
-              for each in found if abs(each["error_percent"]) > fanout.PATH_PERCENT]
+              for each in found if abs(each["error_percent"]) > paths.PATH_PERCENT]
     assert not misses
