@@ -76,11 +76,39 @@ def fanout_lines(found: dict, bound: float) -> list[str]:
     return lines
 
 
+def other_corner_lines(corner: str) -> list[str]:
+    """The worst fanout error of each family and way at another corner, from its own path report."""
+    source = ROOT / "build" / "reports" / f"paths-{corner}.json"
+    report = json.loads(source.read_text())
+    if "fanout" not in report:
+        raise SystemExit(f"{source} holds no fanout part; run python -m arbti paths --corner {corner} --parts fanout")
+    found = report["fanout"]
+    texts = {entry["way"]: entry["text"] for entry in found["ways"]}
+    ways = list(dict.fromkeys(row["way"] for row in found["comparisons"]))
+    families = list(dict.fromkeys(row["family"] for row in found["comparisons"]))
+    misses = [row for row in found["comparisons"] if row["gated"] and not row["within"]]
+    lines = [
+        "",
+        f"At {corner} (`build/reports/paths-{corner}.json`, profile `{report['profile']}`), the worst error of each"
+        f" family and way, in %. {len(misses)} of {sum(row['gated'] for row in found['comparisons'])} gated"
+        " comparisons miss the bound.",
+        "",
+        "| family | " + " | ".join(texts[way] for way in ways) + " |",
+        "|---|" + "---|" * len(ways),
+    ]
+    for family in families:
+        cells = [found["worst_percent"].get(f"{family}/{way}") for way in ways]
+        lines.append(f"| {family} | " + " | ".join("" if value is None else f"{value:+.2f}" for value in cells) + " |")
+    return lines
+
+
 def main() -> int:
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt_025C_1v80")
     parser.add_argument("--run", required=True, help="how the run was made, e.g. the command and workers")
     parser.add_argument("--out", default=str(ROOT / "reports" / "paths.md"))
+    parser.add_argument("--fanout-corners", default="", help="comma-separated other corners whose fanout part"
+                        " the report gives as the worst error of each family and way")
     arguments = parser.parse_args()
 
     source = ROOT / "build" / "reports" / f"paths-{arguments.corner}.json"
@@ -188,6 +216,8 @@ def main() -> int:
 
     if "fanout" in report:
         lines += fanout_lines(report["fanout"], bound)
+    for corner in filter(None, arguments.fanout_corners.split(",")):
+        lines += other_corner_lines(corner)
 
     lines += [
         "",
