@@ -249,7 +249,7 @@ def crossing_share(in_edge: str, limits: dict) -> float:
 
 
 def edge_lines(tag: str, pin: str, in_edge: str, out_edge: str, start: float, end: float,
-               vdd: float, limits: dict, suffix: str = "", ramp: float = 0.0) -> list[str]:
+               vdd: float, limits: dict, ramp: float, suffix: str = "") -> list[str]:
     node, out, supply = f"{pin.lower()}{suffix}", f"y{suffix}", f"vpwr{suffix}"
     crossing = start + ramp * crossing_share(in_edge, limits)
     vin = vdd * limits[f"input_{in_edge}"]
@@ -298,9 +298,9 @@ def transient_point(kind, pin: str, side: dict, slew: float, load: float, vdd: f
     largest = max(STEP_PS, STEP_PS_PER_PF * load) * 1e-12
     stop = times["stop"] + largest
     lines.append(f"tran {_number(step)} {_number(stop)} 0 {_number(largest)}")
-    lines += edge_lines("r", pin, "rise", out_after_rise, times["t1"], times["t2"], vdd, limits, suffix, times["ramp"])
-    lines += edge_lines("f", pin, "fall", out_after_fall, times["t2"], times["stop"], vdd, limits, suffix,
-                        times["ramp"])
+    for tag, in_edge, out_edge, start, end in (("r", "rise", out_after_rise, times["t1"], times["t2"]),
+                                               ("f", "fall", out_after_fall, times["t2"], times["stop"])):
+        lines += edge_lines(tag, pin, in_edge, out_edge, start, end, vdd, limits, times["ramp"], suffix)
     expects = [f"{m}_{e}" for e in ("r", "f") for m in MEASURES]
     lines += [f"print {name}" for name in expects]
     lines += ["rusage trantime", "destroy all"]

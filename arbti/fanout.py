@@ -6,7 +6,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import cells, characterise, files, kit, paths, spice, sta
+from . import cells, characterise, files, flow, kit, paths, spice, sta
 
 ROOT = Path(__file__).resolve().parent.parent
 RUNS = ROOT / "build" / "paths" / "fanout"
@@ -244,7 +244,6 @@ def netlists(setups: list[Setup], netlist_corner: str) -> list[Path]:
     found = []
     for each in setups:
         for gate in each.gates:
-            from . import flow
             path = flow.netlist_of(gate.cell, netlist_corner)
             if not path.is_file():
                 raise FanoutError(f"{path} is missing")
