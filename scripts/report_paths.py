@@ -20,12 +20,22 @@ def ps(value_ns: float) -> str:
     return f"{value_ns * 1e3:.2f}"
 
 
+def worst_table(found: dict) -> list[str]:
+    """The worst fanout error of each family and way, in %."""
+    texts = {entry["way"]: entry["text"] for entry in found["ways"]}
+    ways = list(dict.fromkeys(row["way"] for row in found["comparisons"]))
+    lines = ["", "| family | " + " | ".join(texts[way] for way in ways) + " |", "|---|" + "---|" * len(ways)]
+    for family in dict.fromkeys(row["family"] for row in found["comparisons"]):
+        cells = [found["worst_percent"].get(f"{family}/{way}") for way in ways]
+        lines.append(f"| {family} | " + " | ".join("" if value is None else f"{value:+.2f}" for value in cells) + " |")
+    return lines
+
+
 def fanout_lines(found: dict, bound: float) -> list[str]:
     """The stages and chains with real gate fanout: the worst error of each family and way, and the chains."""
     rows = found["comparisons"]
     texts = {entry["way"]: entry["text"] for entry in found["ways"]}
     gated = {entry["way"]: entry["gated"] for entry in found["ways"]}
-    families = list(dict.fromkeys(row["family"] for row in rows))
     ways = list(dict.fromkeys(row["way"] for row in rows))
     lines = [
         "",
@@ -41,13 +51,8 @@ def fanout_lines(found: dict, bound: float) -> list[str]:
         " compares the slowest state of each tool. The bound is"
         f" {bound:g} % on " + " and ".join(texts[way] for way in ways if gated[way])
         + ", and the others are reported.",
-        "",
-        "| family | " + " | ".join(texts[way] for way in ways) + " |",
-        "|---|" + "---|" * len(ways),
+        *worst_table(found),
     ]
-    for family in families:
-        cells = [found["worst_percent"].get(f"{family}/{way}") for way in ways]
-        lines.append(f"| {family} | " + " | ".join("" if value is None else f"{value:+.2f}" for value in cells) + " |")
     lines += [
         "",
         "The chains:",
@@ -83,22 +88,14 @@ def other_corner_lines(corner: str) -> list[str]:
     if "fanout" not in report:
         raise SystemExit(f"{source} holds no fanout part; run python -m arbti paths --corner {corner} --parts fanout")
     found = report["fanout"]
-    texts = {entry["way"]: entry["text"] for entry in found["ways"]}
-    ways = list(dict.fromkeys(row["way"] for row in found["comparisons"]))
-    families = list(dict.fromkeys(row["family"] for row in found["comparisons"]))
     misses = [row for row in found["comparisons"] if row["gated"] and not row["within"]]
     lines = [
         "",
         f"At {corner} (`build/reports/paths-{corner}.json`, profile `{report['profile']}`), the worst error of each"
         f" family and way, in %. {len(misses)} of {sum(row['gated'] for row in found['comparisons'])} gated"
         " comparisons miss the bound.",
-        "",
-        "| family | " + " | ".join(texts[way] for way in ways) + " |",
-        "|---|" + "---|" * len(ways),
+        *worst_table(found),
     ]
-    for family in families:
-        cells = [found["worst_percent"].get(f"{family}/{way}") for way in ways]
-        lines.append(f"| {family} | " + " | ".join("" if value is None else f"{value:+.2f}" for value in cells) + " |")
     return lines
 
 
