@@ -93,7 +93,8 @@ load, whichever is larger. Each edge has a window of its own, sized as "Settle w
 The leakage subtracted from the energy comes from the DC operating points, because the supply
 current read off a transient's last step still rings with the integration.
 
-``signoff`` compares these three figures only roughly, so ``tests/test_figures.py`` (``make
+``signoff`` compares leakage and energy only roughly and pin capacitance not at all (see "Pin
+capacitance" below), so ``tests/test_figures.py`` (``make
 crosscheck``) holds them to a second simulation, ``tests/cases/figures/inverter_tb.sp``, written
 apart from the characteriser and run in batch mode on the netlist it simulated. For the inverter of
 each flavour at its fresh tt corner, each edge starts from its own DC point instead of following the
@@ -113,8 +114,9 @@ node, and looks up the driver's delay at that load. The driver reaches 50 % when
 the charge that the loads take by then, so these two figures are the charge to the delay
 threshold. Every point measures it beside the full-swing charge, at no extra transient, and the
 tables of that charge are read at one slew and one load for each side state, the largest state
-taken. The full-swing figure stays as ``capacitance``, which ``signoff`` compares with its own
-charge over the swing.
+taken. The full-swing figure stays as ``capacitance``. ``signoff`` would compare all three with
+its own charge over the whole swing, so each configuration names capacitance under ``[models]
+differs``, and ``tests/test_figures.py`` holds the three figures instead.
 
 The charge to 50 % depends on how the pin's own output moves, so the load is four times the pin's
 ``capacitance``, the fanout a real load gate drives. It also depends on the slew of the node,
@@ -122,7 +124,7 @@ because a slow node lets the load gate switch, and take its Miller charge, befor
 50 %. So the figure must hold over the slews that loaded nodes have. In the fanout stages and
 chains of the timed-paths page these run from 20 ps to 1.5 ns (``reports/paths.md``). Over that
 range the inverters' rising charge grows by 9 % to 17 % and the falling one by 3 % to 7 %, as
-``threshold_by_slew`` in each pin's entry of the tables shows. We read the tables at 0.3 ns, where
+``threshold_by_slew`` in each pin's entry of the tt tables of the run that report names shows. We read the tables at 0.3 ns, where
 each inverter's figure lies within 10 % of its value anywhere in the range, and every gated
 stage and chain of that page lies within the 10 % bound.
 
