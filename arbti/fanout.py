@@ -267,18 +267,18 @@ def gate_line(gate: Gate) -> str:
     return f"X{gate.instance} {' '.join(nodes[port] for port in ports(gate.cell))} {gate.cell}"
 
 
-def times(setups: list[Setup], vdd: float, limits: dict) -> dict:
+def times(setups: list[Setup], limits: dict) -> dict:
     """The edges of every ramp: each rises at t1 and falls at t2, the window apart."""
     swing = limits["upper_rise"] - limits["lower_rise"]
-    ramps = {each.slew / swing * 1e-9 for each in setups}
+    longest = max(each.slew for each in setups) / swing * 1e-9
     t1 = 0.1e-9
-    t2 = t1 + max(ramps) + WINDOW_NS * 1e-9
-    stop = t2 + max(ramps) + WINDOW_NS * 1e-9
+    t2 = t1 + longest + WINDOW_NS * 1e-9
+    stop = t2 + longest + WINDOW_NS * 1e-9
     return {"t1": t1, "t2": t2, "stop": stop, "swing": swing}
 
 
 def header(setups: list[Setup], corner: dict, netlist_corner: str, limits: dict) -> str:
-    when = times(setups, corner["vdd"], limits)
+    when = times(setups, limits)
     sources, gates, caps = [], [], []
     for each in setups:
         ramp = each.slew / when["swing"] * 1e-9
@@ -295,7 +295,7 @@ def header(setups: list[Setup], corner: dict, netlist_corner: str, limits: dict)
 
 def point(setups: list[Setup], vdd: float, limits: dict) -> spice.Point:
     """Every ramp rises and then falls; each set-up's delay is measured in each window."""
-    when = times(setups, vdd, limits)
+    when = times(setups, limits)
     smallest = min(each.slew for each in setups) / when["swing"] * 1e-9
     lines = [f"tran {smallest / 20:.9g} {when['stop'] + STEP_PS * 1e-12:.9g} 0 {STEP_PS * 1e-12:.9g}"]
     expects, notes = [], {}
