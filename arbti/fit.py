@@ -39,6 +39,10 @@ HELDOUT_COUNT = 40
 TRAIN_SEED = 1
 HELDOUT_SEED = 2
 
+# Corners of the domain that the proof runs besides the held-out draw: both ends of the supply and
+# load ranges, each at the largest shift
+CORNER_COUNT = 4
+
 # Bounds of the specification
 PROOF_BOUND = 0.01
 SPREAD_BOUND = 0.01
@@ -46,7 +50,7 @@ FIRST_ORDER_BOUND = 0.01
 
 # Output edges; the rising output is driven by the PMOS
 EDGES = ("rise", "fall")
-SETS = ("pilot", "train", "heldout")
+SETS = ("pilot", "train", "heldout", "corner")
 METHODS = ("fresh", "aged", "delvto")
 WINDOWS = tuple(f"window_{edge}" for edge in EDGES)
 TRANSITIONS = tuple(f"{edge}_{method}_transition" for method in ("fresh", "aged") for edge in EDGES)
@@ -316,15 +320,25 @@ def sample_windows(item: Setup, table: dict[tuple, dict[str, float]], vdd: float
     return {edge: rounded(characterise.sized_window(SLEW_NS, load, SWING, slowest[edge])) for edge in EDGES}
 
 
+def domain_corners(item: Setup, domain: dict) -> list[tuple[float, float, float]]:
+    """Supply, shift and load at the domain's corners with the largest shift, lowest supply first."""
+    return [(vdd, item.shift_max, load) for vdd in (domain["vdd_low"], domain["vdd_high"])
+            for load in (domain["load_low"], domain["load_high"])]
+
+
 def sample_plan(item: Setup, domain: dict) -> list[dict]:
-    """Training and held-out samples, each with its windows sized from the pilot grid's responses."""
+    """Training and held-out samples and the domain's corners, each with its windows sized from the
+    pilot grid's responses."""
     if not item.pilot:
         raise FitError(f"flavour {item.flavour}: no pilot grid to size the sample windows from")
     table = responses(item, item.pilot)
+    loads = (domain["load_low"], domain["load_high"])
+    draws = {"train": draw(TRAIN_COUNT, TRAIN_SEED, item.vdd_range, item.shift_max, loads),
+             "heldout": draw(HELDOUT_COUNT, HELDOUT_SEED, item.vdd_range, item.shift_max, loads),
+             "corner": domain_corners(item, domain)}
     rows = []
-    for name, count, seed in (("train", TRAIN_COUNT, TRAIN_SEED), ("heldout", HELDOUT_COUNT, HELDOUT_SEED)):
-        for index, (vdd, shift, load) in enumerate(draw(count, seed, item.vdd_range, item.shift_max,
-                                                        (domain["load_low"], domain["load_high"]))):
+    for name, chosen in draws.items():
+        for index, (vdd, shift, load) in enumerate(chosen):
             windows = sample_windows(item, table, vdd, shift, load)
             rows.append({"set": name, "index": index, "vdd": vdd, "shift": shift, "load": load,
                          **{f"window_{edge}": windows[edge] for edge in EDGES}})
@@ -925,24 +939,32 @@ def ratios(frame: pd.DataFrame, edge: str) -> np.ndarray:
     return (frame[f"{edge}_aged"] / frame[f"{edge}_fresh"]).to_numpy(dtype=float)
 
 
+def proof_of(model: Model, rows: pd.DataFrame, edge: str) -> dict:
+    """The proof of one edge's model at the points of one set, with the place of the worst."""
+    labels = [f"{name}/{index:03d}" for name, index in zip(rows["set"], rows["index"])]
+    checked = proof(labels, model.ratio(rows["vdd"], rows["shift"]), ratios(rows, edge))
+    checked["worst_sample"] = sample_of(rows.iloc[labels.index(checked["worst_point"])])
+    return checked
+
+
 def analyse(item: Setup, frame: pd.DataFrame, region: dict) -> dict:
-    """Fit, held-out proof, first-order limit and delvto difference per output edge."""
+    """Fit, held-out proof at the drawn points and the domain's corners, first-order limit and delvto
+    difference per output edge. An edge is published when both proofs pass."""
     heldout = frame[frame["set"] == "heldout"]
+    corners = frame[frame["set"] == "corner"]
     samples = frame[frame["set"].isin(["train", "heldout"])]
-    if len(frame[frame["set"] == "train"]) != TRAIN_COUNT or len(heldout) != HELDOUT_COUNT:
-        raise FitError(f"{item.flavour}: the samples hold {len(frame[frame['set'] == 'train'])} training and"
-                       f" {len(heldout)} held-out points, not {TRAIN_COUNT} and {HELDOUT_COUNT}")
+    counts = [len(frame[frame["set"] == "train"]), len(heldout), len(corners)]
+    if counts != [TRAIN_COUNT, HELDOUT_COUNT, CORNER_COUNT]:
+        raise FitError(f"{item.flavour}: the samples hold {counts[0]} training, {counts[1]} held-out and"
+                       f" {counts[2]} corner points, not {TRAIN_COUNT}, {HELDOUT_COUNT} and {CORNER_COUNT}")
     found = {"flavour": item.flavour, "cell": item.cell, "corner": item.corner["name"], "domain": region,
              "shift_default": item.shift_default, "shift_max": item.shift_max, "reruns": item.reruns,
              "edges": {}}
     nominal = config.flavour(item.flavour)["vdd"]
     for edge in EDGES:
         model = fit_edge(frame, edge, nominal)
-        predicted = model.ratio(heldout["vdd"], heldout["shift"])
-        measured = ratios(heldout, edge)
-        labels = [f"heldout/{index:03d}" for index in heldout["index"]]
-        checked = proof(labels, predicted, measured)
-        checked["worst_sample"] = sample_of(heldout.iloc[labels.index(checked["worst_point"])])
+        checked = proof_of(model, heldout, edge)
+        at_corners = proof_of(model, corners, edge)
         first = model.first_order(samples["vdd"], samples["shift"]) - (ratios(samples, edge) - 1)
         delay_errors = np.concatenate([
             model.delay(heldout["vdd"], 0.0, heldout["load"]) / heldout[f"{edge}_fresh"] - 1,
@@ -951,16 +973,19 @@ def analyse(item: Setup, frame: pd.DataFrame, region: dict) -> dict:
             "model": model.values(), "stderr": model.errors,
             "alpha_in_range": bool(1 < model.alpha < 2),
             "delay_error_percent": float(100 * delay_errors[np.argmax(np.abs(delay_errors))]),
-            "proof": checked, "errors": [float(v) for v in predicted - measured],
+            "proof": checked, "corners": at_corners,
+            "errors": [float(v) for v in model.ratio(heldout["vdd"], heldout["shift"]) - ratios(heldout, edge)],
+            "corner_errors": [float(v) for v in model.ratio(corners["vdd"], corners["shift"]) - ratios(corners, edge)],
             "first_order": first_order_limit(samples["shift"], first),
             "delvto": delvto_difference(frame, edge),
-            "published": checked["passed"],
+            "published": checked["passed"] and at_corners["passed"],
         }
     return found
 
 
 def plot_errors(summary: dict, folder: Path, corner: str) -> list[Path]:
-    """One histogram of held-out ratio errors per edge of a flavour's fit at a base corner."""
+    """One histogram of held-out ratio errors per edge of a flavour's fit at a base corner, with the
+    errors at the domain's corners marked."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -968,7 +993,10 @@ def plot_errors(summary: dict, folder: Path, corner: str) -> list[Path]:
     written = []
     for edge, entry in summary["edges"].items():
         figure, axes = plt.subplots(figsize=(5, 3.2))
-        axes.hist(entry["errors"], bins=20, color="0.4")
+        axes.hist(entry["errors"], bins=20, color="0.4", label="held-out draw")
+        axes.plot(entry["corner_errors"], [0] * len(entry["corner_errors"]), "v", color="black",
+                  label="domain corners")
+        axes.legend(fontsize=7)
         for sign in (-1, 1):
             axes.axvline(sign * entry["proof"]["bound"], color="red", linestyle="--", linewidth=1)
         axes.set_xlabel("predicted minus simulated aged-to-fresh ratio")

@@ -615,8 +615,8 @@ def fit_flavours(base: str, names: list[str], profile_name: str, set_name: str, 
 
         # Samples, fit and proof
         ready = {name: items[name] for name in regions}
-        say(f"fit: {fit.TRAIN_COUNT} training and {fit.HELDOUT_COUNT} held-out samples of"
-            f" {', '.join(ready) or 'no flavour'}")
+        say(f"fit: {fit.TRAIN_COUNT} training and {fit.HELDOUT_COUNT} held-out samples and the domain's"
+            f" {fit.CORNER_COUNT} corners of {', '.join(ready) or 'no flavour'}")
         measured, stats = fit.measure(ready, {name: fit.sample_plan(item, regions[name])
                                               for name, item in ready.items()}, runner, parts, "samples")
         totals.append(stats)
@@ -653,15 +653,17 @@ def fit_flavours(base: str, names: list[str], profile_name: str, set_name: str, 
     misses = {}
     for name, entry in summaries.items():
         for edge, result in entry["edges"].items():
-            model, checked = result["model"], result["proof"]
+            model, checked, at_corners = result["model"], result["proof"], result["corners"]
             state = "published" if result["published"] else "LEFT OUT"
             say(f"  {name} {edge}: alpha {model['alpha']:.4f}, V_th0 {model['vth0']:.4f} V, gamma"
                 f" {model['gamma']:.4f}, worst held-out error {checked['worst_error']:+.4f} at"
                 f" {checked['worst_point']} ({checked['misses']} of {checked['points']} past"
-                f" {checked['bound']}), {state}")
+                f" {checked['bound']}), at the domain's corners {at_corners['worst_error']:+.4f} at"
+                f" {at_corners['worst_point']} ({at_corners['misses']} of {at_corners['points']}), {state}")
             if not result["published"]:
                 key = fit.miss_key(name, corners[name]["name"], edge)
-                misses[key] = f"worst held-out error {checked['worst_error']:+.4f}"
+                misses[key] = (f"worst held-out error {checked['worst_error']:+.4f}, at the domain's corners"
+                               f" {at_corners['worst_error']:+.4f}")
     for name, reason in failures.items():
         warn(f"  {name}: FAILED, {reason}")
     unlisted, stale = fit_rows(misses, {name: corners[name]["name"] for name in summaries}, rows)

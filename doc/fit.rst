@@ -58,8 +58,9 @@ Samples and model
 -----------------
 
 160 training samples and 40 held-out samples of supply, shift and load (log-uniform) come from
-two Latin-hypercube draws with the fixed seeds 1 and 2, rounded to six digits. Each sample runs
-fresh and aged. The measured delays go to ``build/fit/<corner>/<flavour>/samples.csv`` and the
+two Latin-hypercube draws with the fixed seeds 1 and 2, rounded to six digits. The proof also runs
+the domain's four corners with the largest shift, at both ends of the supply and load ranges,
+because a draw of 40 rarely lands near a corner. Each sample and corner runs fresh and aged. The measured delays go to ``build/fit/<corner>/<flavour>/samples.csv`` and the
 pilot grid to ``pilot.csv``, and the fit reads them back from there, so a missing or garbled file
 fails before any fit.
 
@@ -107,7 +108,8 @@ Checks
      - rule
    * - held-out proof
      - the ratio ((Vdd − V_th0)/(Vdd − V_th0 − γ ΔV_th))^α lies within 0.01 of the simulated
-       aged-to-fresh ratio at every held-out sample; a flavour and edge that misses is left out of
+       aged-to-fresh ratio at every held-out sample and at each of the domain's four corners; a
+       flavour and edge that misses either is left out of
        the published fit and must stand on ``signoff/pending`` as
        ``fit:model:<flavour>/<corner>/<edge>`` with its worst error, where the corner is the
        flavour's own (``tt_025C_3v30`` for ``g5v0d10v5`` in a fit at ``tt_025C_1v80``)

@@ -80,19 +80,22 @@ def main() -> int:
         f"D = k (C_L + C_p) Vdd / (Vdd - V_th0 - gamma dVth)^alpha is fitted by least squares on the"
         f" logarithm of {fit.TRAIN_COUNT} training samples, fresh and aged (Latin hypercube, seed"
         f" {fit.TRAIN_SEED}). The proof compares the predicted aged-to-fresh ratio with the simulated one"
-        f" at each of {fit.HELDOUT_COUNT} held-out samples (a separate draw, seed {fit.HELDOUT_SEED}), against"
-        f" the bound of {fit.PROOF_BOUND}. The delay error is the model's worst relative error on the"
-        " held-out delays themselves, fresh and aged.",
+        f" at each of {fit.HELDOUT_COUNT} held-out samples (a separate draw, seed {fit.HELDOUT_SEED}) and at the"
+        f" domain's {fit.CORNER_COUNT} corners with the largest shift (both ends of the supply and load ranges),"
+        f" against the bound of {fit.PROOF_BOUND}. An edge is published when both pass. The delay error is the"
+        " model's worst relative error on the held-out delays themselves, fresh and aged.",
         "",
-        "| flavour | edge | alpha | alpha in (1, 2) | V_th0 (V) | gamma | worst held-out error | points past the bound | delay error (%) | published |",
-        "|---|---|---|---|---|---|---|---|---|---|",
+        "| flavour | edge | alpha | alpha in (1, 2) | V_th0 (V) | gamma | worst held-out error | points past the bound | worst error at the domain's corners | corners past the bound | delay error (%) | published |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     for name, entry in flavours.items():
         for edge, result in entry["edges"].items():
-            model, proof = result["model"], result["proof"]
+            model, proof, corners = result["model"], result["proof"], result["corners"]
             lines.append(f"| {name} | {edge} | {model['alpha']:.4f} | {'yes' if result['alpha_in_range'] else 'no'} |"
                          f" {model['vth0']:.4f} | {model['gamma']:.4f} | {proof['worst_error']:+.4f}"
                          f" ({proof['worst_point']}: {sample(proof['worst_sample'])}) | {proof['misses']} of {proof['points']} |"
+                         f" {corners['worst_error']:+.4f} ({sample(corners['worst_sample'])}) |"
+                         f" {corners['misses']} of {corners['points']} |"
                          f" {result['delay_error_percent']:+.2f} | {'yes' if result['published'] else 'no'} |")
 
     lines += [

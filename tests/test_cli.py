@@ -413,6 +413,8 @@ def test_a_run_of_one_flavour_keeps_the_fit_of_the_others(build, monkeypatch):
     monkeypatch.setattr(fit, "plot_errors", lambda *rest: [])
     edge = {"model": {"alpha": 1.3, "vth0": 0.5, "gamma": 1.0, "k": 1.0, "cp": 0.001},
             "proof": {"worst_error": 0.001, "worst_point": "heldout/000", "misses": 0, "points": 40,
+                      "bound": 0.01},
+             "corners": {"worst_error": 0.002, "worst_point": "corner/000", "misses": 0, "points": 4,
                       "bound": 0.01}, "published": True}
     monkeypatch.setattr(fit, "analyse", lambda item, frame, region: {"flavour": item.flavour,
                                                                      "corner": item.corner["name"],

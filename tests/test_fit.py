@@ -17,11 +17,15 @@ def synthetic(model: fit.Model, count: int, seed: int) -> list[tuple[float, floa
     return fit.draw(count, seed, (1.60, 1.95), 0.2, (0.03, 0.3))
 
 
+CORNERS = [(1.60, 0.2, 0.03), (1.60, 0.2, 0.3), (1.95, 0.2, 0.03), (1.95, 0.2, 0.3)]
+
+
 def synthetic_frame(model: fit.Model, fall: fit.Model, delvto_scale: float = 1.0) -> pd.DataFrame:
     rows = []
-    for name, count, seed in (("train", fit.TRAIN_COUNT, fit.TRAIN_SEED),
-                              ("heldout", fit.HELDOUT_COUNT, fit.HELDOUT_SEED)):
-        for index, (vdd, shift, load) in enumerate(synthetic(model, count, seed)):
+    for name, chosen in (("train", synthetic(model, fit.TRAIN_COUNT, fit.TRAIN_SEED)),
+                         ("heldout", synthetic(model, fit.HELDOUT_COUNT, fit.HELDOUT_SEED)),
+                         ("corner", CORNERS)):
+        for index, (vdd, shift, load) in enumerate(chosen):
             row = {"set": name, "index": index, "vdd": vdd, "shift": shift, "load": load, "key": "k"}
             for edge, each in (("rise", model), ("fall", fall)):
                 row[f"{edge}_fresh"] = float(each.delay(vdd, 0.0, load))
@@ -79,6 +83,32 @@ def test_analyse_counts_the_samples():
     frame = synthetic_frame(KNOWN, fall)
     with pytest.raises(fit.FitError, match="159 training"):
         fit.analyse(fit.setup("01v8", "tt_025C_1v80", 0.165), frame.drop(index=3), {})
+    with pytest.raises(fit.FitError, match="3 corner"):
+        fit.analyse(fit.setup("01v8", "tt_025C_1v80", 0.165), frame.drop(index=len(frame) - 1), {})
+
+
+def test_the_domain_corners_are_both_ends_of_supply_and_load_at_the_largest_shift():
+    item = fit.setup("01v8", "tt_025C_1v80", 0.165)
+    region = {"vdd_low": 1.6, "vdd_high": 1.95, "load_low": 0.1, "load_high": 0.3}
+    assert fit.domain_corners(item, region) == [(1.6, 0.198, 0.1), (1.6, 0.198, 0.3), (1.95, 0.198, 0.1),
+                                                (1.95, 0.198, 0.3)]
+
+
+@pytest.mark.parametrize("error, published", [(0.0099, True), (0.0101, False), (-0.0101, False)])
+def test_an_edge_that_misses_at_a_domain_corner_is_left_out(error, published):
+    # The aged delay of one corner is set so that the model's ratio lies `error` from the simulated one
+    fall = fit.Model(k=1.6, cp=0.008, vth0=0.6, alpha=1.1, gamma=-0.01)
+    frame = synthetic_frame(KNOWN, fall)
+    row = frame.index[(frame["set"] == "corner") & (frame["index"] == 2)][0]
+    vdd, shift = frame.at[row, "vdd"], frame.at[row, "shift"]
+    frame.at[row, "rise_aged"] = frame.at[row, "rise_fresh"] * (float(KNOWN.ratio(vdd, shift)) - error)
+    rise = fit.analyse(fit.setup("01v8", "tt_025C_1v80", 0.165), frame, {"load_low": 0.03, "load_high": 0.3})[
+        "edges"]["rise"]
+    assert rise["proof"]["passed"]
+    assert rise["corners"]["passed"] is published and rise["published"] is published
+    assert rise["corners"]["worst_point"] == "corner/002"
+    assert rise["corners"]["worst_error"] == pytest.approx(error, abs=2e-5)
+    assert rise["corners"]["worst_sample"] == {"vdd": 1.95, "shift": 0.2, "load": 0.03}
 
 
 # Held-out proof

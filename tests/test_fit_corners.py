@@ -32,6 +32,8 @@ def fitted(build, monkeypatch):
     def analyse(item, frame, region):
         edge = {"model": {"alpha": ALPHA[item.corner["name"]], "vth0": 0.5, "gamma": 1.0, "k": 1.0, "cp": 0.001},
                 "proof": {"worst_error": 0.001, "worst_point": "heldout/000", "misses": 0, "points": 40,
+                          "bound": 0.01},
+                 "corners": {"worst_error": 0.002, "worst_point": "corner/000", "misses": 0, "points": 4,
                           "bound": 0.01}, "published": True}
         return {"flavour": item.flavour, "corner": item.corner["name"], "edges": {"rise": edge, "fall": edge}}
 
@@ -167,13 +169,17 @@ def test_a_fit_row_that_names_no_corner_is_stale_for_a_flavour_fitted():
 def test_a_left_out_edge_is_keyed_by_the_flavours_own_corner(fitted, monkeypatch, capsys):
     def missed(item, frame, region):
         edge = {"model": {"alpha": 1.3, "vth0": 0.5, "gamma": 1.0, "k": 1.0, "cp": 0.001},
-                "proof": {"worst_error": 0.0123, "worst_point": "heldout/000", "misses": 1, "points": 40,
-                          "bound": 0.01}, "published": False}
+                "proof": {"worst_error": 0.0077, "worst_point": "heldout/000", "misses": 0, "points": 40,
+                          "bound": 0.01},
+                "corners": {"worst_error": 0.0123, "worst_point": "corner/000", "misses": 1, "points": 4,
+                            "bound": 0.01}, "published": False}
         return {"flavour": item.flavour, "corner": item.corner["name"], "edges": {"rise": edge}}
 
     monkeypatch.setattr(fit, "analyse", missed)
     assert cli.main(["fit", "--corner", SLOW, "--flavours", "g5v0d10v5"]) == 1
-    assert "fit:model:g5v0d10v5/ss_100C_3v00/rise is left out" in capsys.readouterr().err
+    err = capsys.readouterr().err
+    assert "fit:model:g5v0d10v5/ss_100C_3v00/rise is left out" in err
+    assert "at the domain's corners +0.0123" in err
 
 
 # The fit report

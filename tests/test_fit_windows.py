@@ -110,8 +110,13 @@ def pilot_rows(delay_of=lambda vdd, shift, load: load * 2 / vdd) -> list[dict]:
 def test_the_sample_plan_sizes_every_sample_from_the_pilot():
     item = item_01v8()
     item.pilot = pilot_rows()
-    rows = fit.sample_plan(item, {"load_low": 0.03, "load_high": 0.3})
-    assert len(rows) == fit.TRAIN_COUNT + fit.HELDOUT_COUNT
+    rows = fit.sample_plan(item, {"vdd_low": 1.6, "vdd_high": 1.95, "load_low": 0.03, "load_high": 0.3})
+    assert len(rows) == fit.TRAIN_COUNT + fit.HELDOUT_COUNT + fit.CORNER_COUNT
+    corners = [row for row in rows if row["set"] == "corner"]
+    assert [(row["vdd"], row["shift"], row["load"]) for row in corners] == [
+        (1.6, 0.198, 0.03), (1.6, 0.198, 0.3), (1.95, 0.198, 0.03), (1.95, 0.198, 0.3)]
+    # A corner lies on pilot values, so its window comes from that point alone
+    assert corners[1]["window_rise"] == sized(0.3, 0.3 * 2 / 1.6 * 1.198 + 1.5 * 0.3 / 1.6)
     row = rows[0]
     vdds = [v for v in VDDS if v <= row["vdd"]][-1:] + [v for v in VDDS if v > row["vdd"]][:1]
     loads = [l for l in LOADS if l <= row["load"]][-1:] + [l for l in LOADS if l > row["load"]][:1]
