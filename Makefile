@@ -94,7 +94,7 @@ sample: venv
 crosscheck: derate sample
 	$(PYTHON) -m pytest -q -m built
 
-# The ageing audit of every aged netlist and table; it takes alpha, gamma and V_th0 from the fit
+# The ageing audit of every aged netlist and table; it takes the first-order sensitivity from the fit
 audit: characterise fit
 	$(PYTHON) -m arbti audit --tables --profile $(PROFILE) --set $(SET)
 
@@ -109,7 +109,7 @@ bench: characterise
 map: characterise
 	$(PYTHON) -m arbti map --profile $(PROFILE)
 
-# The planted faults' audit takes alpha, gamma and V_th0 from the fit, so the fit comes first. A run
+# The planted faults' audit takes the first-order sensitivity from the fit, so the fit comes first. A run
 # of corners that no configuration covers whole fails here rather than sign off nothing.
 signoff: characterise fit
 	@test -n "$(strip $(SIGNOFF_CONFIGS))" || { echo "signoff: no configuration covers CORNERS=$(CORNERS);" \

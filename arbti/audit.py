@@ -15,6 +15,7 @@ from fractions import Fraction
 from pathlib import Path
 
 from . import cells, characterise, spice
+from .fit import NAMES, Model
 
 ROOT = Path(__file__).resolve().parent.parent
 PROFILES = ROOT / "data" / "profiles"
@@ -28,8 +29,8 @@ AUDIT_LOAD = 0.0413519
 SOURCE_PERCENT = 1.0
 FALL_PERCENT = 2.0
 
-# Bounds on the rising ratio minus 1, as shares of the first-order prediction a g dV / (Vdd - V0)
-# of the fit. On the twelve own cells at 10 ps and 41.35 fF the ratio minus 1 lay between 1.14
+# Bounds on the rising ratio minus 1, as shares of the first-order prediction S(Vdd) dV of the
+# fit. On the twelve own cells at 10 ps and 41.35 fF the ratio minus 1 lay between 1.14
 # and 1.53 of the prediction, which runs low because the fit drives a 50 ps ramp into 100 fF and
 # up. The same runs with every shift halved gave at most 0.67 of it, and doubled at least 2.68.
 # The bounds sit between the three groups, and every audit run measures the halved and doubled
@@ -210,8 +211,8 @@ def bounds(prediction: float) -> tuple[float, float]:
 
 
 def first_order(model: dict, shift: float, vdd: float) -> float:
-    """a g dV / (Vdd - V0) with the fit's three parameters of one edge, taken together."""
-    return model["alpha"] * model["gamma"] * shift / (vdd - model["vth0"])
+    """S(Vdd) dV, the first-order relative delay shift of the fit's model of one edge at the audit's supply."""
+    return float(Model(**{name: model[name] for name in NAMES}).first_order(vdd, shift))
 
 
 def rise_verdict(cell: str, pin: str, ratio: float, prediction: float) -> str | None:
@@ -392,7 +393,7 @@ def audit(jobs: list[Job], fit: dict, profiles: dict[str, dict], limits: dict, w
         model = fit.get(job.flavour, {}).get("edges", {}).get("rise")
         if model is None or not model.get("published"):
             raise AuditError(f"the fit publishes no rising edge for {job.flavour}; the audit needs its"
-                             " alpha, gamma and V_th0 together")
+                             " first-order sensitivity")
         device_of = {pin: device for device, pin in cells.spec_of(job.kind).pmos.items()}
         for pin in cells.spec_of(job.kind).inputs:
             for side in cells.sensitising(job.kind, pin):

@@ -714,46 +714,76 @@ def domain(pilot: pd.DataFrame, vdd_range: tuple[float, float], load_range: tupl
     return result
 
 
-# The alpha-power model
+# The delay model
 
-NAMES = ("k", "cp", "vth0", "alpha", "gamma")
+NAMES = ("k", "cp", "vth0", "alpha", "sensitivity", "decay", "curvature", "curvature_slope", "vdd_ref")
+
+
+def _log_series(x):
+    """-ln(1 - x) / x, which is 1 at x = 0; nan where 1 - x is not positive."""
+    x = np.asarray(x, dtype=float)
+    small = np.abs(x) < 1e-9
+    safe = np.where(small, 0.5, x)
+    with np.errstate(invalid="ignore", divide="ignore"):
+        found = np.where(1 - safe > 0, -np.log1p(-safe) / safe, np.nan)
+    return np.where(small, 1 + x / 2, found)
 
 
 @dataclass
 class Model:
-    """D = k (C_L + C_p) Vdd / (Vdd - V_th0 - gamma dVth)^alpha, in ns, pF and V."""
+    """The fresh alpha-power delay times the ageing ratio, in ns, pF and V.
+
+    D = k (C_L + C_p) Vdd / (Vdd - V_th0)^alpha * R, with R = (1 - c dVth)^(-S / c),
+    S = sensitivity exp(-decay (Vdd - vdd_ref)) and c = curvature + curvature_slope (Vdd - vdd_ref).
+    R is the alpha-power ratio (X / (X - dVth))^a of an overdrive X = 1 / c and an exponent a = S / c,
+    both moving with the supply; S is the first-order relative delay shift per volt.
+    """
 
     k: float
     cp: float
     vth0: float
     alpha: float
-    gamma: float
+    sensitivity: float
+    decay: float
+    curvature: float
+    curvature_slope: float
+    vdd_ref: float
     errors: dict = field(default_factory=dict)
 
-    def delay(self, vdd, shift, load):
-        vdd, shift, load = (np.asarray(v, dtype=float) for v in (vdd, shift, load))
-        return self.k * (load + self.cp) * vdd / (vdd - self.vth0 - self.gamma * shift) ** self.alpha
+    def fresh(self, vdd, load):
+        vdd, load = np.asarray(vdd, dtype=float), np.asarray(load, dtype=float)
+        return self.k * (load + self.cp) * vdd / (vdd - self.vth0) ** self.alpha
+
+    def slope(self, vdd):
+        """S, the first-order relative delay shift per volt of shift, at a supply."""
+        return self.sensitivity * np.exp(-self.decay * (np.asarray(vdd, dtype=float) - self.vdd_ref))
+
+    def bend(self, vdd):
+        return self.curvature + self.curvature_slope * (np.asarray(vdd, dtype=float) - self.vdd_ref)
 
     def ratio(self, vdd, shift):
-        vdd, shift = np.asarray(vdd, dtype=float), np.asarray(shift, dtype=float)
-        return ((vdd - self.vth0) / (vdd - self.vth0 - self.gamma * shift)) ** self.alpha
+        shift = np.asarray(shift, dtype=float)
+        return np.exp(self.slope(vdd) * shift * _log_series(self.bend(vdd) * shift))
+
+    def delay(self, vdd, shift, load):
+        return self.fresh(vdd, load) * self.ratio(vdd, shift)
 
     def first_order(self, vdd, shift):
-        """The first-order relative delay shift, alpha gamma dVth / (Vdd - V_th0)."""
-        vdd, shift = np.asarray(vdd, dtype=float), np.asarray(shift, dtype=float)
-        return self.alpha * self.gamma * shift / (vdd - self.vth0)
+        """The first-order relative delay shift, S dVth."""
+        return self.slope(vdd) * np.asarray(shift, dtype=float)
 
     def values(self) -> dict:
         return {name: getattr(self, name) for name in NAMES}
 
 
-def fit_model(vdd, shift, load, delay, start: dict) -> Model:
+def fit_model(vdd, shift, load, delay, start: dict, vdd_ref: float) -> Model:
     """Least-squares fit of the model's logarithm to measured delays (lmfit)."""
     import lmfit
 
     vdd, shift, load, delay = (np.asarray(v, dtype=float) for v in (vdd, shift, load, delay))
-    if not (len(vdd) == len(shift) == len(load) == len(delay)) or len(vdd) < len(NAMES):
-        raise FitError(f"the fit needs at least {len(NAMES)} delays of equal count, not {len(delay)}")
+    count = len(NAMES) - 1
+    if not (len(vdd) == len(shift) == len(load) == len(delay)) or len(vdd) < count:
+        raise FitError(f"the fit needs at least {count} delays of equal count, not {len(delay)}")
     if not (np.isfinite(delay).all() and (delay > 0).all()):
         raise FitError("the fit was given a delay that is not finite and positive")
     headroom = float(np.min(vdd))
@@ -762,20 +792,26 @@ def fit_model(vdd, shift, load, delay, start: dict) -> Model:
     parameters.add("cp", value=start["cp"], min=0, max=float(np.max(load)) * 10)
     parameters.add("vth0", value=start["vth0"], min=0, max=0.9 * headroom)
     parameters.add("alpha", value=start["alpha"], min=0.5, max=3.0)
-    parameters.add("gamma", value=start["gamma"], min=-2.0, max=3.0)
+    parameters.add("sensitivity", value=start["sensitivity"], min=-5.0, max=10.0)
+    parameters.add("decay", value=start["decay"], min=-10.0, max=10.0)
+    parameters.add("curvature", value=start["curvature"], min=-3.0, max=3.0)
+    parameters.add("curvature_slope", value=start["curvature_slope"], min=-10.0, max=10.0)
+
+    def model_of(p) -> Model:
+        return Model(*(p[name].value for name in NAMES[:-1]), vdd_ref=vdd_ref)
 
     def residual(p):
-        model = Model(*(p[name].value for name in NAMES))
-        drive = vdd - model.vth0 - model.gamma * shift
-        if (drive <= 0).any():
+        model = model_of(p)
+        found = model.delay(vdd, shift, load)
+        if (vdd - model.vth0 <= 0).any() or not np.isfinite(found).all():
             return np.full(delay.shape, 1e3)
-        return np.log(model.delay(vdd, shift, load)) - np.log(delay)
+        return np.log(found) - np.log(delay)
 
     result = lmfit.minimize(residual, parameters, method="least_squares", max_nfev=20000)
     if not result.success:
         raise FitError(f"the least-squares fit did not converge: {result.message}")
-    model = Model(*(result.params[name].value for name in NAMES))
-    model.errors = {name: result.params[name].stderr for name in NAMES}
+    model = model_of(result.params)
+    model.errors = {name: result.params[name].stderr for name in NAMES[:-1]}
     return model
 
 
@@ -783,17 +819,19 @@ def start_values(edge: str, vdd_nominal: float, load: np.ndarray, delay: np.ndar
     vth0, alpha = 0.3 * vdd_nominal, 1.3
     cp = 0.1 * float(np.min(load))
     k = float(np.median(delay * (vdd - vth0) ** alpha / ((load + cp) * vdd)))
-    return {"k": k, "cp": cp, "vth0": vth0, "alpha": alpha, "gamma": 1.0 if edge == "rise" else 0.0}
+    pmos = edge == "rise"
+    return {"k": k, "cp": cp, "vth0": vth0, "alpha": alpha, "sensitivity": 1.0 if pmos else 0.0, "decay": 0.0,
+            "curvature": 1.0 if pmos else 0.0, "curvature_slope": 0.0}
 
 
 def fit_edge(frame: pd.DataFrame, edge: str, vdd_nominal: float) -> Model:
-    """The model of one output edge from the training rows, fresh and aged."""
+    """The model of one output edge from the training rows, fresh and aged, about the nominal supply."""
     train = frame[frame["set"] == "train"]
     vdd = np.concatenate([train["vdd"], train["vdd"]])
     shift = np.concatenate([np.zeros(len(train)), train["shift"]])
     load = np.concatenate([train["load"], train["load"]])
     delay = np.concatenate([train[f"{edge}_fresh"], train[f"{edge}_aged"]])
-    return fit_model(vdd, shift, load, delay, start_values(edge, vdd_nominal, load, delay, vdd))
+    return fit_model(vdd, shift, load, delay, start_values(edge, vdd_nominal, load, delay, vdd), vdd_nominal)
 
 
 # Checks of the fit

@@ -655,8 +655,9 @@ def fit_flavours(base: str, names: list[str], profile_name: str, set_name: str, 
         for edge, result in entry["edges"].items():
             model, checked, at_corners = result["model"], result["proof"], result["corners"]
             state = "published" if result["published"] else "LEFT OUT"
-            say(f"  {name} {edge}: alpha {model['alpha']:.4f}, V_th0 {model['vth0']:.4f} V, gamma"
-                f" {model['gamma']:.4f}, worst held-out error {checked['worst_error']:+.4f} at"
+            say(f"  {name} {edge}: alpha {model['alpha']:.4f}, V_th0 {model['vth0']:.4f} V, S"
+                f" {model['sensitivity']:.4f} /V at {model['vdd_ref']:g} V, worst held-out error"
+                f" {checked['worst_error']:+.4f} at"
                 f" {checked['worst_point']} ({checked['misses']} of {checked['points']} past"
                 f" {checked['bound']}), at the domain's corners {at_corners['worst_error']:+.4f} at"
                 f" {at_corners['worst_point']} ({at_corners['misses']} of {at_corners['points']}), {state}")
@@ -691,12 +692,12 @@ def audit_cells(base: str, names: list[str], profile_name: str, set_name: str, w
     corners = {cell: config.corner_for(base, config.flavour(flavour)["supply"])
                for cell, flavour in zip(names, flavours)}
 
-    # The fit of this corner only: alpha, gamma and V_th0 move with the corner
+    # The fit of this corner only: its model moves with the corner
     fit_path = fit.summary_path(REPORTS, base)
     if not fit_path.is_file():
         others = [corner for corner in fit.summary_corners(REPORTS) if corner != base]
         also = f", and a fit of {', '.join(others)} does not stand in for it" if others else ""
-        raise audit.AuditError(f"{fit_path} is missing; the audit at {base} takes alpha, gamma and V_th0 from"
+        raise audit.AuditError(f"{fit_path} is missing; the audit at {base} takes the first-order sensitivity from"
                                f" the fit at {base}{also}")
     summary = fit.read_summary(fit_path)
     fit.check_corners(summary, fit_path, base, dict.fromkeys(flavours))
@@ -705,7 +706,7 @@ def audit_cells(base: str, names: list[str], profile_name: str, set_name: str, w
                        if not fitted.get(flavour, {}).get("edges", {}).get("rise", {}).get("published")})
     if unfitted:
         raise audit.AuditError(f"{fit_path} publishes no rising edge for {', '.join(unfitted)}; the audit needs"
-                               " its alpha, gamma and V_th0 together")
+                               " its first-order sensitivity")
     for line in remark_lines("audit", profile, flavours, corners.values()):
         say(line)
 

@@ -55,7 +55,8 @@ def main() -> int:
         "",
         f"Aged over fresh delay at {report['slew']} ns and {report['load'] * 1e3:.2f} fF. The rising ratio minus 1"
         f" must lie between {report['lower_share']} and {report['upper_share']} times the first-order prediction"
-        " a g dV / (Vdd - V0), with a, g and V0 of the fit's rising edge for the flavour. The same run with"
+        " S(Vdd) dV, with the sensitivity S of the fit's rising edge for the flavour at the cell's supply. The"
+        " same run with"
         " every shift halved and doubled must fall outside. The falling ratio must lie within 2 % of 1, and"
         " the rising ratio must grow with the duty (0.2, 0.5, 0.8).",
         "",

@@ -77,22 +77,35 @@ def main() -> int:
         "",
         "## Fit and held-out proof",
         "",
-        f"D = k (C_L + C_p) Vdd / (Vdd - V_th0 - gamma dVth)^alpha is fitted by least squares on the"
-        f" logarithm of {fit.TRAIN_COUNT} training samples, fresh and aged (Latin hypercube, seed"
-        f" {fit.TRAIN_SEED}). The proof compares the predicted aged-to-fresh ratio with the simulated one"
+        "The model is the fresh alpha-power delay k (C_L + C_p) Vdd / (Vdd - V_th0)^alpha times the ageing"
+        " ratio R = (1 - c dVth)^(-S / c). The sensitivity S = S_ref exp(-decay (Vdd - V_ref)) is the first-order"
+        " relative delay shift per volt, and the curvature c = c_ref + c_slope (Vdd - V_ref) is the inverse of the"
+        " overdrive that the shift eats into. V_ref is the flavour's nominal supply. All eight parameters are"
+        f" fitted by least squares on the logarithm of {fit.TRAIN_COUNT} training samples, fresh and aged (Latin"
+        f" hypercube, seed {fit.TRAIN_SEED}). The proof compares the predicted aged-to-fresh ratio with the simulated one"
         f" at each of {fit.HELDOUT_COUNT} held-out samples (a separate draw, seed {fit.HELDOUT_SEED}) and at the"
         f" domain's {fit.CORNER_COUNT} corners with the largest shift (both ends of the supply and load ranges),"
         f" against the bound of {fit.PROOF_BOUND}. An edge is published when both pass. The delay error is the"
         " model's worst relative error on the held-out delays themselves, fresh and aged.",
         "",
-        "| flavour | edge | alpha | alpha in (1, 2) | V_th0 (V) | gamma | worst held-out error | points past the bound | worst error at the domain's corners | corners past the bound | delay error (%) | published |",
-        "|---|---|---|---|---|---|---|---|---|---|---|---|",
+        "| flavour | edge | alpha | alpha in (1, 2) | V_th0 (V) | S_ref (1/V) | decay (1/V) | c_ref (1/V) | c_slope (1/V²) | V_ref (V) |",
+        "|---|---|---|---|---|---|---|---|---|---|",
     ]
     for name, entry in flavours.items():
         for edge, result in entry["edges"].items():
-            model, proof, corners = result["model"], result["proof"], result["corners"]
+            model = result["model"]
             lines.append(f"| {name} | {edge} | {model['alpha']:.4f} | {'yes' if result['alpha_in_range'] else 'no'} |"
-                         f" {model['vth0']:.4f} | {model['gamma']:.4f} | {proof['worst_error']:+.4f}"
+                         f" {model['vth0']:.4f} | {model['sensitivity']:+.4f} | {model['decay']:+.4f} |"
+                         f" {model['curvature']:+.4f} | {model['curvature_slope']:+.4f} | {model['vdd_ref']:g} |")
+    lines += [
+        "",
+        "| flavour | edge | worst held-out error | points past the bound | worst error at the domain's corners | corners past the bound | delay error (%) | published |",
+        "|---|---|---|---|---|---|---|---|",
+    ]
+    for name, entry in flavours.items():
+        for edge, result in entry["edges"].items():
+            proof, corners = result["proof"], result["corners"]
+            lines.append(f"| {name} | {edge} | {proof['worst_error']:+.4f}"
                          f" ({proof['worst_point']}: {sample(proof['worst_sample'])}) | {proof['misses']} of {proof['points']} |"
                          f" {corners['worst_error']:+.4f} ({sample(corners['worst_sample'])}) |"
                          f" {corners['misses']} of {corners['points']} |"
@@ -102,8 +115,7 @@ def main() -> int:
         "",
         "## First-order relation",
         "",
-        "The first-order relation dD/D = alpha gamma dVth / (Vdd - V_th0) takes the fitted parameters of"
-        " its edge and is compared with the simulated ratio minus 1 at all training and held-out samples."
+        "The first-order relation dD/D = S(Vdd) dVth takes the fitted sensitivity of its edge and is compared with the simulated ratio minus 1 at all training and held-out samples."
         f" The limit is the largest sample shift below the first one whose error passes {fit.FIRST_ORDER_BOUND}.",
         "",
         "| flavour | edge | worst error | within the bound up to (mV) | first shift past it (mV) |",

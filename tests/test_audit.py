@@ -152,9 +152,11 @@ def test_the_tightest_margin_is_picked_in_either_order(order):
 
 
 def test_the_first_order_prediction_by_hand():
-    # 1.1308 * 0.8721 * 0.165039 / (1.8 - 0.973)
-    model = {"alpha": 1.1308, "gamma": 0.8721, "vth0": 0.973}
-    assert audit.first_order(model, 0.165039, 1.8) == pytest.approx(0.196805, rel=1e-5)
+    model = {"k": 2.4, "cp": 0.005, "vth0": 1.0, "alpha": 1.1, "sensitivity": 1.2, "decay": 1.5, "curvature": 1.2,
+             "curvature_slope": -0.6, "vdd_ref": 1.8}
+    # 1.2 * 0.165039 at the reference supply, and 1.2 * exp(1.5 * 0.2) * 0.165039 at 1.6 V
+    assert audit.first_order(model, 0.165039, 1.8) == pytest.approx(0.198047, rel=1e-5)
+    assert audit.first_order(model, 0.165039, 1.6) == pytest.approx(0.267335, rel=1e-5)
 
 
 # Tables

@@ -411,7 +411,7 @@ def test_a_run_of_one_flavour_keeps_the_fit_of_the_others(build, monkeypatch):
     monkeypatch.setattr(fit, "sample_plan", lambda item, region: [])
     monkeypatch.setattr(fit, "domain", lambda *rest: {"made": "up"})
     monkeypatch.setattr(fit, "plot_errors", lambda *rest: [])
-    edge = {"model": {"alpha": 1.3, "vth0": 0.5, "gamma": 1.0, "k": 1.0, "cp": 0.001},
+    edge = {"model": {"alpha": 1.3, "vth0": 0.5, "sensitivity": 1.2, "decay": 1.5, "curvature": 1.2, "curvature_slope": 0.0, "vdd_ref": 1.8, "k": 1.0, "cp": 0.001},
             "proof": {"worst_error": 0.001, "worst_point": "heldout/000", "misses": 0, "points": 40,
                       "bound": 0.01},
              "corners": {"worst_error": 0.002, "worst_point": "corner/000", "misses": 0, "points": 4,
@@ -712,7 +712,7 @@ def test_a_cut_fit_summary_fails_the_audit_with_its_name(build, capsys):
     ('{"corner": "tt_025C_1v80", "failures": {}}', "'flavours' is missing"),
     ('{"corner": "tt_025C_1v80", "flavours": []}', "'flavours' is list, not an object"),
     ('{"corner": "tt_025C_1v80", "flavours": {"01v8": {"edges": {"rise": {"published": true, "model": {"k": 1,'
-     ' "cp": 0.001, "vth0": 0.5, "alpha": "x", "gamma": 1}}}, "corner": "tt_025C_1v80", "run": "r1"}},'
+     ' "cp": 0.001, "vth0": 0.5, "alpha": "x", "sensitivity": 1.2, "decay": 1.5, "curvature": 1.2, "curvature_slope": 0.0, "vdd_ref": 1.8}}}, "corner": "tt_025C_1v80", "run": "r1"}},'
      ' "failures": {}}', "flavours.01v8.edges.rise.model.alpha"),
 ])
 def test_a_garbled_fit_summary_fails_the_audit_with_its_place(build, capsys, content, message):

@@ -10,7 +10,12 @@ import pytest
 from arbti import cells, config, fit, spice
 
 CASES = Path(__file__).parent / "cases" / "fit"
-KNOWN = fit.Model(k=2.5, cp=0.006, vth0=0.72, alpha=1.3, gamma=0.95)
+KNOWN = fit.Model(k=2.5, cp=0.006, vth0=0.72, alpha=1.3, sensitivity=1.2, decay=1.4, curvature=1.2,
+                  curvature_slope=-0.6, vdd_ref=1.8)
+FALL = fit.Model(k=1.6, cp=0.008, vth0=0.6, alpha=1.1, sensitivity=-0.01, decay=0.0, curvature=0.0,
+                 curvature_slope=0.0, vdd_ref=1.8)
+START = {"k": 1, "cp": 0.001, "vth0": 0.5, "alpha": 1.3, "sensitivity": 1.0, "decay": 0.0, "curvature": 1.0,
+         "curvature_slope": 0.0}
 
 
 def synthetic(model: fit.Model, count: int, seed: int) -> list[tuple[float, float, float]]:
@@ -43,44 +48,56 @@ def test_fit_recovers_known_parameters():
     shift = np.array([0.0] * 160 + [s[1] for s in samples])
     load = np.array([s[2] for s in samples] * 2)
     delay = KNOWN.delay(vdd, shift, load)
-    model = fit.fit_model(vdd, shift, load, delay, fit.start_values("rise", 1.8, load, delay, vdd))
+    model = fit.fit_model(vdd, shift, load, delay, fit.start_values("rise", 1.8, load, delay, vdd), 1.8)
     for name in fit.NAMES:
         assert getattr(model, name) == pytest.approx(getattr(KNOWN, name), rel=1e-4), name
 
 
 def test_ratio_and_first_order_by_hand():
-    # (1.8 - 0.72) / (1.8 - 0.72 - 0.95 * 0.165) = 1.08 / 0.92325, raised to 1.3
-    assert float(KNOWN.ratio(1.8, 0.165)) == pytest.approx((1.08 / 0.92325) ** 1.3, rel=1e-12)
-    assert float(KNOWN.ratio(1.8, 0.165)) == pytest.approx(1.2261, abs=1e-4)
-    # 1.3 * 0.95 * 0.165 / 1.08
-    assert float(KNOWN.first_order(1.8, 0.165)) == pytest.approx(0.188681, abs=1e-6)
+    # At the reference supply S = c = 1.2, so the ratio is 1 / (1 - 1.2 * 0.165)
+    assert float(KNOWN.ratio(1.8, 0.165)) == pytest.approx(1 / 0.802, rel=1e-12)
+    assert float(KNOWN.first_order(1.8, 0.165)) == pytest.approx(0.198, abs=1e-12)
+    # At 1.9 V, S = 1.2 exp(-0.14) = 1.043230 and c = 1.2 - 0.06 = 1.14: (1 - 0.1881)^(-S / c)
+    assert float(KNOWN.ratio(1.9, 0.165)) == pytest.approx(1.210084, abs=1e-6)
+    assert float(KNOWN.first_order(1.9, 0.165)) == pytest.approx(0.172133, abs=1e-6)
+    # The fresh delay is equation (3): 2.5 (0.1 + 0.006) 1.8 / 1.08^1.3
+    assert float(KNOWN.delay(1.8, 0.0, 0.1)) == pytest.approx(0.477 / 1.08 ** 1.3, rel=1e-12)
+
+
+def test_a_ratio_without_curvature_is_the_exponential_of_the_first_order():
+    flat = fit.Model(k=1, cp=0, vth0=0.5, alpha=1.3, sensitivity=0.9, decay=0.0, curvature=0.0, curvature_slope=0.0,
+                     vdd_ref=1.8)
+    assert float(flat.ratio(1.8, 0.2)) == pytest.approx(math.exp(0.18), rel=1e-12)
+    assert float(flat.ratio(1.8, 0.0)) == 1.0
+
+
+def test_a_ratio_past_the_overdrive_is_not_a_number():
+    # c dVth = 1.2 * 0.9 passes 1, where the overdrive X = 1 / c is used up
+    assert math.isnan(float(KNOWN.ratio(1.8, 0.9)))
 
 
 def test_fit_refuses_bad_delays():
     with pytest.raises(fit.FitError, match="finite and positive"):
-        fit.fit_model([1.8] * 6, [0.0] * 6, [0.1] * 6, [0.3, 0.3, 0.3, -0.1, 0.3, 0.3],
-                      {"k": 1, "cp": 0.001, "vth0": 0.5, "alpha": 1.3, "gamma": 1})
+        fit.fit_model([1.8] * 8, [0.0] * 8, [0.1] * 8, [0.3, 0.3, 0.3, -0.1, 0.3, 0.3, 0.3, 0.3], START, 1.8)
     with pytest.raises(fit.FitError, match="at least"):
-        fit.fit_model([1.8], [0.0], [0.1], [0.3], {"k": 1, "cp": 0.001, "vth0": 0.5, "alpha": 1.3, "gamma": 1})
+        fit.fit_model([1.8], [0.0], [0.1], [0.3], START, 1.8)
 
 
 def test_analyse_publishes_a_model_made_from_itself():
-    fall = fit.Model(k=1.6, cp=0.008, vth0=0.6, alpha=1.1, gamma=-0.01)
     item = fit.setup("01v8", "tt_025C_1v80", 0.165)
     region = {"load_low": 0.03, "load_high": 0.3}
-    found = fit.analyse(item, synthetic_frame(KNOWN, fall), region)
+    found = fit.analyse(item, synthetic_frame(KNOWN, FALL), region)
     rise = found["edges"]["rise"]
     assert rise["published"] and rise["proof"]["passed"]
     assert abs(rise["proof"]["worst_error"]) < 1e-5
     assert rise["model"]["alpha"] == pytest.approx(1.3, rel=1e-4)
     assert rise["alpha_in_range"]
     assert rise["delvto"]["worst_ps"] == 0.0
-    assert found["edges"]["fall"]["model"]["gamma"] == pytest.approx(-0.01, abs=1e-4)
+    assert found["edges"]["fall"]["model"]["sensitivity"] == pytest.approx(-0.01, abs=1e-4)
 
 
 def test_analyse_counts_the_samples():
-    fall = fit.Model(k=1.6, cp=0.008, vth0=0.6, alpha=1.1, gamma=-0.01)
-    frame = synthetic_frame(KNOWN, fall)
+    frame = synthetic_frame(KNOWN, FALL)
     with pytest.raises(fit.FitError, match="159 training"):
         fit.analyse(fit.setup("01v8", "tt_025C_1v80", 0.165), frame.drop(index=3), {})
     with pytest.raises(fit.FitError, match="3 corner"):
@@ -97,8 +114,7 @@ def test_the_domain_corners_are_both_ends_of_supply_and_load_at_the_largest_shif
 @pytest.mark.parametrize("error, published", [(0.0099, True), (0.0101, False), (-0.0101, False)])
 def test_an_edge_that_misses_at_a_domain_corner_is_left_out(error, published):
     # The aged delay of one corner is set so that the model's ratio lies `error` from the simulated one
-    fall = fit.Model(k=1.6, cp=0.008, vth0=0.6, alpha=1.1, gamma=-0.01)
-    frame = synthetic_frame(KNOWN, fall)
+    frame = synthetic_frame(KNOWN, FALL)
     row = frame.index[(frame["set"] == "corner") & (frame["index"] == 2)][0]
     vdd, shift = frame.at[row, "vdd"], frame.at[row, "shift"]
     frame.at[row, "rise_aged"] = frame.at[row, "rise_fresh"] * (float(KNOWN.ratio(vdd, shift)) - error)

@@ -30,7 +30,7 @@ def fitted(build, monkeypatch):
     monkeypatch.setattr(fit, "domain", lambda *rest: {"made": "up"})
 
     def analyse(item, frame, region):
-        edge = {"model": {"alpha": ALPHA[item.corner["name"]], "vth0": 0.5, "gamma": 1.0, "k": 1.0, "cp": 0.001},
+        edge = {"model": {"alpha": ALPHA[item.corner["name"]], "vth0": 0.5, "sensitivity": 1.2, "decay": 1.5, "curvature": 1.2, "curvature_slope": 0.0, "vdd_ref": 1.8, "k": 1.0, "cp": 0.001},
                 "proof": {"worst_error": 0.001, "worst_point": "heldout/000", "misses": 0, "points": 40,
                           "bound": 0.01},
                  "corners": {"worst_error": 0.002, "worst_point": "corner/000", "misses": 0, "points": 4,
@@ -52,7 +52,7 @@ def of_corner(folder, corner):
 
 
 def summary_text(corner, entry_corner, flavour="01v8"):
-    edge = {"model": {"k": 1.0, "cp": 0.001, "vth0": 0.5, "alpha": 1.3, "gamma": 1.0}, "published": True}
+    edge = {"model": {"k": 1.0, "cp": 0.001, "vth0": 0.5, "alpha": 1.3, "sensitivity": 1.2, "decay": 1.5, "curvature": 1.2, "curvature_slope": 0.0, "vdd_ref": 1.8}, "published": True}
     return json.dumps({"corner": corner, "flavours": {flavour: {"corner": entry_corner, "run": "r1",
                                                                  "edges": {"rise": edge, "fall": edge}}},
                        "failures": {}})
@@ -168,7 +168,7 @@ def test_a_fit_row_that_names_no_corner_is_stale_for_a_flavour_fitted():
 
 def test_a_left_out_edge_is_keyed_by_the_flavours_own_corner(fitted, monkeypatch, capsys):
     def missed(item, frame, region):
-        edge = {"model": {"alpha": 1.3, "vth0": 0.5, "gamma": 1.0, "k": 1.0, "cp": 0.001},
+        edge = {"model": {"alpha": 1.3, "vth0": 0.5, "sensitivity": 1.2, "decay": 1.5, "curvature": 1.2, "curvature_slope": 0.0, "vdd_ref": 1.8, "k": 1.0, "cp": 0.001},
                 "proof": {"worst_error": 0.0077, "worst_point": "heldout/000", "misses": 0, "points": 40,
                           "bound": 0.01},
                 "corners": {"worst_error": 0.0123, "worst_point": "corner/000", "misses": 1, "points": 4,

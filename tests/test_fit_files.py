@@ -39,7 +39,7 @@ def test_a_sample_row_one_entry_long_fails(tmp_path):
 
 # The fit summary of a corner
 
-EDGE = {"model": {"k": 1.0, "cp": 0.001, "vth0": 0.5, "alpha": 1.3, "gamma": 1.0}, "published": True}
+EDGE = {"model": {"k": 1.0, "cp": 0.001, "vth0": 0.5, "alpha": 1.3, "sensitivity": 1.2, "decay": 1.5, "curvature": 1.2, "curvature_slope": 0.0, "vdd_ref": 1.8}, "published": True}
 
 
 def entry(corner="tt_025C_1v80"):
@@ -67,8 +67,8 @@ def test_a_fit_summary_reads(tmp_path):
      "'flavours.01v8.edges.rise.published' is str, not true or false"),
     (lambda content: content["flavours"]["01v8"]["edges"]["rise"].update(model={"alpha": 1.3}),
      "'flavours.01v8.edges.rise.model.k' is missing"),
-    (lambda content: content["flavours"]["01v8"]["edges"]["fall"]["model"].update(gamma="x"),
-     "'flavours.01v8.edges.fall.model.gamma' is str, not a number"),
+    (lambda content: content["flavours"]["01v8"]["edges"]["fall"]["model"].update(sensitivity="x"),
+     "'flavours.01v8.edges.fall.model.sensitivity' is str, not a number"),
     (lambda content: content["flavours"]["01v8"].pop("run"), "'flavours.01v8.run' is missing"),
     (lambda content: content.pop("corner"), "'corner' is missing"),
     (lambda content: content["flavours"]["01v8"].pop("corner"), "'flavours.01v8.corner' is missing"),

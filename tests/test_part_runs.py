@@ -14,7 +14,7 @@ CHAIN_CELLS = ["arbti_inv_01v8", "arbti_nand2_01v8_lvt", "arbti_nor2_01v8_hvt", 
 ONE_POINT_EIGHT = [cells.cell_name(kind, flavour) for flavour in ("01v8", "01v8_lvt", "01v8_hvt")
                    for kind in cells.KINDS]
 PLANTED = '{"corner": "tt_025C_1v80", "profile": "ten-year-105C", "planted": true}\n'
-_EDGE = {"model": {"k": 1.0, "cp": 0.001, "vth0": 0.5, "alpha": 1.3, "gamma": 1.0}, "published": True}
+_EDGE = {"model": {"k": 1.0, "cp": 0.001, "vth0": 0.5, "alpha": 1.3, "sensitivity": 1.2, "decay": 1.5, "curvature": 1.2, "curvature_slope": 0.0, "vdd_ref": 1.8}, "published": True}
 FIT_SUMMARY = json.dumps({"corner": "tt_025C_1v80", "failures": {}, "flavours": {
     flavour: {"corner": "tt_025C_1v80", "run": "r1", "edges": {"rise": _EDGE, "fall": _EDGE}}
     for flavour in ("01v8", "01v8_lvt", "01v8_hvt")}}) + "\n"
