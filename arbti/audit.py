@@ -31,8 +31,8 @@ FALL_PERCENT = 2.0
 
 # Bounds on the rising ratio minus 1, as shares of the first-order prediction S(Vdd) dV of the
 # fit. On the twelve own cells at 10 ps and 41.35 fF the ratio minus 1 lay between 1.14
-# and 1.53 of the prediction, which runs low because the fit drives a 50 ps ramp into 100 fF and
-# up. The same runs with every shift halved gave at most 0.67 of it, and doubled at least 2.68.
+# and 1.57 of the prediction, which runs low because the fit drives a 50 ps ramp into 100 fF and
+# up. The same runs with every shift halved gave at most 0.67 of it, and doubled at least 2.70.
 # The bounds sit between the three groups, and every audit run measures the halved and doubled
 # shifts again and fails when either lands inside.
 LOWER_SHARE = 0.9

@@ -749,6 +749,7 @@ class Model:
     curvature_slope: float
     vdd_ref: float
     errors: dict = field(default_factory=dict)
+    at_bounds: list = field(default_factory=list)
 
     def fresh(self, vdd, load):
         vdd, load = np.asarray(vdd, dtype=float), np.asarray(load, dtype=float)
@@ -812,6 +813,9 @@ def fit_model(vdd, shift, load, delay, start: dict, vdd_ref: float) -> Model:
         raise FitError(f"the least-squares fit did not converge: {result.message}")
     model = model_of(result.params)
     model.errors = {name: result.params[name].stderr for name in NAMES[:-1]}
+    model.at_bounds = [name for name, parameter in result.params.items()
+                       if any(abs(parameter.value - limit) <= 1e-9 * max(1.0, abs(limit))
+                              for limit in (parameter.min, parameter.max) if math.isfinite(limit))]
     return model
 
 
@@ -1008,7 +1012,7 @@ def analyse(item: Setup, frame: pd.DataFrame, region: dict) -> dict:
             model.delay(heldout["vdd"], 0.0, heldout["load"]) / heldout[f"{edge}_fresh"] - 1,
             model.delay(heldout["vdd"], heldout["shift"], heldout["load"]) / heldout[f"{edge}_aged"] - 1])
         found["edges"][edge] = {
-            "model": model.values(), "stderr": model.errors,
+            "model": model.values(), "stderr": model.errors, "at_bounds": model.at_bounds,
             "alpha_in_range": bool(1 < model.alpha < 2),
             "delay_error_percent": float(100 * delay_errors[np.argmax(np.abs(delay_errors))]),
             "proof": checked, "corners": at_corners,

@@ -28,8 +28,8 @@ Checks
      - each source stays below the stress Vdd less |Vth|; past it nothing is simulated
    * - rising ratio
      - at 0.01 ns and 41.35 fF the aged-to-fresh ratio minus 1 of every arc lies between 0.9 and 2
-       times α γ ΔV_th / (Vdd − V_th0), with the three parameters of the fit's rising edge taken
-       together; every shift halved and doubled must land outside
+       times S(Vdd) ΔV_th, the first-order relation of the fit's rising edge at the cell's supply;
+       every shift halved and doubled must land outside
    * - falling ratio
      - within 2 % of 1 at the same slew and load
    * - duty
@@ -49,7 +49,7 @@ Bounds
 
 The first-order prediction runs low on every cell, because the fit drives a 50 ps ramp into 100 fF
 and up. We set the rising bounds from the measured ratios: the ratio minus 1 lay between 1.14 and
-1.53 times the prediction, a halved shift gave at most 0.67 of it and a doubled one at least 2.68.
+1.57 times the prediction, a halved shift gave at most 0.67 of it and a doubled one at least 2.70.
 The bounds of 0.9 and 2 sit between the three groups, and each run measures the halved and doubled
 shifts again, so a bound that can no longer tell them apart fails the audit.
 

@@ -195,9 +195,9 @@ the audit together and looked for faults between them.
        ``test_a_shift_at_the_overdrive_fails``.
    * - D5
      - The audit mixes the fit's α with a V_th0 measured at another slew and load.
-     - The audit takes α, γ and V_th0 of the fit's rising edge together from
-       ``build/reports/fit.json`` and fails when the fit publishes none for a flavour. Its bounds
-       were set from the measured ratios, which run 1.14 to 1.53 times the prediction at 10 ps
+     - The audit takes the first-order sensitivity S of the fit's rising edge at the cell's supply
+       from the fit of its corner and fails when the fit publishes none for a flavour. Its bounds
+       were set from the measured ratios, which run 1.14 to 1.57 times the prediction at 10 ps
        and 41.35 fF.
      - ``test_the_first_order_prediction_by_hand`` and ``reports/audit.md``.
 
@@ -444,8 +444,8 @@ will cover each finding, and the issues that build them add their tests.
        two model loads per case in ``reports/bench.md``, and
        ``test_one_deck_never_holds_the_fresh_and_aged_netlists_of_one_cell``.
    * - E4
-     - The fit's falling edge has γ = −0.0028, so it predicts nothing for PBTI, and every PBTI arc
-       of the audit would fail.
+     - The fit's falling edge has a first-order sensitivity near zero (−0.003 /V for ``01v8``), so
+       it predicts nothing for PBTI, and every PBTI arc of the audit would fail.
      - The fit gains the NMOS shift as an axis for the falling edge.
      - ``arbti/fit.py`` and ``arbti/audit.py`` under PBTI, not built (``unbuilt:pbti``).
    * - E5
@@ -503,6 +503,11 @@ These were found by runs, not by a review. Each has a test or a named run.
        fanout.
      - Rise and fall capacitance are the charge to 50 % at 0.3 ns with fanout of four.
      - ``paths --parts fanout``, ``tests/test_fanout_built.py``.
+   * - B7
+     - One α missed the domain's low-supply, high-shift corner by up to 0.021, and no held-out
+       sample lay there.
+     - The proof runs the domain's corners, and the ageing ratio has a supply-dependent sensitivity.
+     - ``test_an_edge_that_misses_at_a_domain_corner_is_left_out``, ``reports/fit.md``.
 
 
 Review of the settle windows and the fourth repairs

@@ -4,7 +4,7 @@ Alpha-power fit
 ``arbti/fit.py`` fits the alpha-power delay of each flavour's inverter, fresh and aged, and proves
 the fit on samples it was not fitted to. The derates never use the fit. It tells us how the ageing
 of a delay scales with supply and shift, and it gives the ageing audit a first-order prediction
-whose parameters were fitted together. ``python -m arbti fit`` (``make fit``) runs it, and
+at the audit's supply. ``python -m arbti fit`` (``make fit``) runs it, and
 ``make check`` includes it. The figures of the last recorded run are in ``reports/fit.md``, which
 names that run.
 
@@ -60,15 +60,27 @@ Samples and model
 160 training samples and 40 held-out samples of supply, shift and load (log-uniform) come from
 two Latin-hypercube draws with the fixed seeds 1 and 2, rounded to six digits. The proof also runs
 the domain's four corners with the largest shift, at both ends of the supply and load ranges,
-because a draw of 40 rarely lands near a corner. Each sample and corner runs fresh and aged. The measured delays go to ``build/fit/<corner>/<flavour>/samples.csv`` and the
-pilot grid to ``pilot.csv``, and the fit reads them back from there, so a missing or garbled file
-fails before any fit.
+because a draw of 40 rarely lands near a corner. Each sample and corner runs fresh and aged. The
+measured delays go to ``build/fit/<corner>/<flavour>/samples.csv`` and the pilot grid to
+``pilot.csv``, and the fit reads them back from there, so a missing or garbled file fails before
+any fit.
 
-The model is D = k (C_L + C_p) Vdd / (Vdd − V_th0 − γ ΔV_th)^α, with D in ns, C in pF and
-voltages in V. We fit k, C_p, V_th0, α and γ per flavour and output edge with lmfit
+The model is the fresh alpha-power delay times an ageing ratio, with D in ns, C in pF and voltages
+in V::
+
+   D = k (C_L + C_p) Vdd / (Vdd − V_th0)^α × R,   R = (1 − c ΔV_th)^(−S/c)
+
+   S = S_ref exp(−decay (Vdd − V_ref)),   c = c_ref + c_slope (Vdd − V_ref)
+
+V_ref is the flavour's nominal supply. S is the first-order relative delay shift per volt of
+shift, and R is the alpha-power ratio (X/(X − ΔV_th))^a of an overdrive X = 1/c and an exponent
+a = S/c. A single α and V_th0 would make S = αγ/(Vdd − V_th0), whose logarithm flattens as the
+supply grows, while the inverters' sensitivity falls at a nearly steady logarithmic rate (the
+``decay`` of the report). We fit all eight parameters per flavour and output edge with lmfit
 (``least_squares``) on the logarithm of the 320 training delays, so that every delay weighs by its
-relative error. α lies in 0.5 to 3 and γ in −2 to 3 during the fit, and the report says whether α
-lies in (1, 2).
+relative error. α lies in 0.5 to 3 during the fit, and the report says whether it lies in (1, 2).
+The falling output barely ages, so its S lies near zero and its curvature is not pinned down,
+which does not move its ratio. The report names every parameter that ends at a bound of the fit.
 
 Windows
 -------
@@ -107,15 +119,15 @@ Checks
    * - check
      - rule
    * - held-out proof
-     - the ratio ((Vdd − V_th0)/(Vdd − V_th0 − γ ΔV_th))^α lies within 0.01 of the simulated
+     - the model's ratio R lies within 0.01 of the simulated
        aged-to-fresh ratio at every held-out sample and at each of the domain's four corners; a
        flavour and edge that misses either is left out of
        the published fit and must stand on ``signoff/pending`` as
        ``fit:model:<flavour>/<corner>/<edge>`` with its worst error, where the corner is the
        flavour's own (``tt_025C_3v30`` for ``g5v0d10v5`` in a fit at ``tt_025C_1v80``)
    * - first-order relation
-     - α γ ΔV_th / (Vdd − V_th0) with the edge's fitted parameters against the simulated ratio
-       minus 1 at every training and held-out sample; reported with its worst error and the
+     - S(Vdd) ΔV_th with the edge's fitted parameters against the simulated ratio minus 1 at
+       every training and held-out sample; reported with its worst error and the
        largest shift below the first sample that misses 0.01
    * - delvto
      - the delvto delay minus the gate-source delay at every held-out sample, in ps and %, mean

@@ -88,15 +88,16 @@ def main() -> int:
         f" against the bound of {fit.PROOF_BOUND}. An edge is published when both pass. The delay error is the"
         " model's worst relative error on the held-out delays themselves, fresh and aged.",
         "",
-        "| flavour | edge | alpha | alpha in (1, 2) | V_th0 (V) | S_ref (1/V) | decay (1/V) | c_ref (1/V) | c_slope (1/V²) | V_ref (V) |",
-        "|---|---|---|---|---|---|---|---|---|---|",
+        "| flavour | edge | alpha | alpha in (1, 2) | V_th0 (V) | S_ref (1/V) | decay (1/V) | c_ref (1/V) | c_slope (1/V²) | V_ref (V) | at a bound of the fit |",
+        "|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     for name, entry in flavours.items():
         for edge, result in entry["edges"].items():
             model = result["model"]
             lines.append(f"| {name} | {edge} | {model['alpha']:.4f} | {'yes' if result['alpha_in_range'] else 'no'} |"
                          f" {model['vth0']:.4f} | {model['sensitivity']:+.4f} | {model['decay']:+.4f} |"
-                         f" {model['curvature']:+.4f} | {model['curvature_slope']:+.4f} | {model['vdd_ref']:g} |")
+                         f" {model['curvature']:+.4f} | {model['curvature_slope']:+.4f} | {model['vdd_ref']:g} |"
+                         f" {', '.join(result['at_bounds']) or 'none'} |")
     lines += [
         "",
         "| flavour | edge | worst held-out error | points past the bound | worst error at the domain's corners | corners past the bound | delay error (%) | published |",

@@ -51,6 +51,19 @@ def test_fit_recovers_known_parameters():
     model = fit.fit_model(vdd, shift, load, delay, fit.start_values("rise", 1.8, load, delay, vdd), 1.8)
     for name in fit.NAMES:
         assert getattr(model, name) == pytest.approx(getattr(KNOWN, name), rel=1e-4), name
+    assert model.at_bounds == []
+
+
+def test_a_parameter_that_ends_at_a_bound_of_the_fit_is_named():
+    # An alpha of 3.5 lies past the fit's bound of 3
+    steep = fit.Model(**dict(KNOWN.values(), alpha=3.5))
+    samples = synthetic(steep, 160, 5)
+    vdd = np.array([s[0] for s in samples] * 2)
+    shift = np.array([0.0] * 160 + [s[1] for s in samples])
+    load = np.array([s[2] for s in samples] * 2)
+    delay = steep.delay(vdd, shift, load)
+    model = fit.fit_model(vdd, shift, load, delay, fit.start_values("rise", 1.8, load, delay, vdd), 1.8)
+    assert model.alpha == pytest.approx(3.0) and "alpha" in model.at_bounds
 
 
 def test_ratio_and_first_order_by_hand():
