@@ -141,9 +141,9 @@ the list.
 One fit per corner
 ------------------
 
-The delays, and with them α, γ and V_th0, move with the process, temperature and supply, so a fit
-belongs to the base corner it was given. Its summary, sample files and histograms carry that
-corner in their path, and a fit at ``ss_100C_1v60`` leaves the fit at ``tt_025C_1v80`` as it
+The delays, and with them every parameter of the model, move with the process, temperature and
+supply, so a fit belongs to the base corner it was given. Its summary, sample files and histograms
+carry that corner in their path, and a fit at ``ss_100C_1v60`` leaves the fit at ``tt_025C_1v80`` as it
 was. Within one corner a run of some flavours replaces their entries and keeps the others.
 
 The summary records its corner, and a summary whose recorded corner is not the one in its file
@@ -165,12 +165,13 @@ Outputs
    * - file
      - contents
    * - ``build/fit/<corner>/<flavour>/pilot.csv``, ``samples.csv``
-     - the measured delays of every point, the windows it ran in (``window_rise`` and
+     - the measured delays of every point (the ``set`` column names the pilot, the training and
+       held-out draws and the domain's corners), the windows it ran in (``window_rise`` and
        ``window_fall``, in ns) and its run key, and in ``pilot.csv`` the output transitions
    * - ``build/reports/fit-<corner>.json``
-     - the corner, and per flavour its own corner, domain, parameters, proof, first-order limit,
-       delvto difference and reruns, with the run figures
+     - the corner, and per flavour its own corner, domain, parameters with those at a bound, both
+       proofs, first-order limit, delvto difference and reruns, with the run figures
    * - ``build/reports/fit-<corner>-<flavour>-<edge>.png``
-     - histogram of the held-out ratio errors
+     - histogram of the held-out ratio errors, with the errors at the domain's corners marked
    * - ``reports/fit.md``
      - the committed summary, written by ``scripts/report_fit.py``
