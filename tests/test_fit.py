@@ -42,13 +42,18 @@ def synthetic_frame(model: fit.Model, fall: fit.Model, delvto_scale: float = 1.0
 
 # The model and its fit
 
-def test_fit_recovers_known_parameters():
-    samples = synthetic(KNOWN, 160, 5)
+def fitted_to(model: fit.Model) -> fit.Model:
+    """The fit of a rising edge to 160 synthetic samples of a known model, fresh and aged."""
+    samples = synthetic(model, 160, 5)
     vdd = np.array([s[0] for s in samples] * 2)
     shift = np.array([0.0] * 160 + [s[1] for s in samples])
     load = np.array([s[2] for s in samples] * 2)
-    delay = KNOWN.delay(vdd, shift, load)
-    model = fit.fit_model(vdd, shift, load, delay, fit.start_values("rise", 1.8, load, delay, vdd), 1.8)
+    delay = model.delay(vdd, shift, load)
+    return fit.fit_model(vdd, shift, load, delay, fit.start_values("rise", 1.8, load, delay, vdd), 1.8)
+
+
+def test_fit_recovers_known_parameters():
+    model = fitted_to(KNOWN)
     for name in fit.NAMES:
         assert getattr(model, name) == pytest.approx(getattr(KNOWN, name), rel=1e-4), name
     assert model.at_bounds == []
@@ -56,13 +61,7 @@ def test_fit_recovers_known_parameters():
 
 def test_a_parameter_that_ends_at_a_bound_of_the_fit_is_named():
     # An alpha of 3.5 lies past the fit's bound of 3
-    steep = fit.Model(**dict(KNOWN.values(), alpha=3.5))
-    samples = synthetic(steep, 160, 5)
-    vdd = np.array([s[0] for s in samples] * 2)
-    shift = np.array([0.0] * 160 + [s[1] for s in samples])
-    load = np.array([s[2] for s in samples] * 2)
-    delay = steep.delay(vdd, shift, load)
-    model = fit.fit_model(vdd, shift, load, delay, fit.start_values("rise", 1.8, load, delay, vdd), 1.8)
+    model = fitted_to(fit.Model(**dict(KNOWN.values(), alpha=3.5)))
     assert model.alpha == pytest.approx(3.0) and "alpha" in model.at_bounds
 
 
