@@ -119,16 +119,15 @@ Checks
    * - check
      - rule
    * - held-out proof
-     - the model's ratio R lies within 0.01 of the simulated
-       aged-to-fresh ratio at every held-out sample and at each of the domain's four corners; a
-       flavour and edge that misses either is left out of
-       the published fit and must stand on ``signoff/pending`` as
+     - the model's ratio R lies within 0.01 of the simulated aged-to-fresh ratio at every
+       held-out sample and at each of the domain's four corners; a flavour and edge that misses
+       either is left out of the published fit and must stand on ``signoff/pending`` as
        ``fit:model:<flavour>/<corner>/<edge>`` with its worst error, where the corner is the
        flavour's own (``tt_025C_3v30`` for ``g5v0d10v5`` in a fit at ``tt_025C_1v80``)
    * - first-order relation
      - S(Vdd) ΔV_th with the edge's fitted parameters against the simulated ratio minus 1 at
-       every training and held-out sample; reported with its worst error and the
-       largest shift below the first sample that misses 0.01
+       every training and held-out sample; reported with its worst error and the largest shift
+       below the first sample that misses 0.01
    * - delvto
      - the delvto delay minus the gate-source delay at every held-out sample, in ps and %, mean
        and worst
