@@ -742,11 +742,8 @@ def point_values(variant: Variant, pin: str, side: dict, slew: float, load: floa
 
 def grid_edges(job: CellJob, variant: Variant, pin: str, side: dict, slew: float, load: float,
                corner: dict, limits: dict) -> dict:
-    key = _point_key(pin, side, slew, load)
-    if key in variant.errors:
-        raise ValueError(variant.errors[key])
-    return edges(job.kind, pin, side, variant.measured[key], load, corner["vdd"], slew, limits,
-                 variant.leakage, variant.windows.get(key))
+    return edges(job.kind, pin, side, point_values(variant, pin, side, slew, load), load, corner["vdd"], slew,
+                 limits, variant.leakage, variant.windows.get(_point_key(pin, side, slew, load)))
 
 
 def send_back(job: CellJob, point: tuple) -> None:

@@ -408,6 +408,16 @@ def fanout_inputs(corner_name: str, flavours: list[str], kits: list[str], profil
     return ways, setups, corners, limits
 
 
+def gated_misses(part: str, misses: list[str], comparisons) -> list[str]:
+    """Print each miss of a part of the paths run; its failure line, or none when nothing missed."""
+    for line in misses:
+        print(f"paths {part} MISS: {line}", file=sys.stderr)
+    if not misses:
+        return []
+    return [f"{len(misses)} of {sum(each.gated for each in comparisons)} gated {part} paths miss"
+            f" {paths.PATH_PERCENT:g} %"]
+
+
 def run_paths(arguments) -> int:
     profile = nbti.load_profile(arguments.profile)
     parts = names_of(arguments.parts, "--parts", "part", PATH_PARTS)
@@ -511,12 +521,7 @@ def run_paths(arguments) -> int:
               f" {run.sessions} OpenSTA sessions, {run.cpu_s:.1f} s of CPU, {run.wall_s:.1f} s")
         report["chain"] = run.entry(metal, flow.shown)
 
-        misses = paths.chain_misses(run.comparisons)
-        for line in misses:
-            print(f"paths chain MISS: {line}", file=sys.stderr)
-        if misses:
-            failures.append(f"{len(misses)} of {sum(each.gated for each in run.comparisons)} gated chain paths"
-                            f" miss {paths.PATH_PERCENT:g} %")
+        failures += gated_misses("chain", paths.chain_misses(run.comparisons), run.comparisons)
         for line in run.readback_misses:
             print(f"paths chain SDF: {line}", file=sys.stderr)
         if run.readback_misses:
@@ -532,12 +537,7 @@ def run_paths(arguments) -> int:
         print(f"paths fanout: {run.transients} transients ({run.cached} points cached), {run.loads} model loads,"
               f" {run.sessions} OpenSTA sessions")
         report["fanout"] = fanout.entry(run, fanout_ways, setups, flow.shown)
-        misses = fanout.misses(run.comparisons)
-        for line in misses:
-            print(f"paths fanout MISS: {line}", file=sys.stderr)
-        if misses:
-            failures.append(f"{len(misses)} of {sum(each.gated for each in run.comparisons)} gated fanout paths"
-                            f" miss {paths.PATH_PERCENT:g} %")
+        failures += gated_misses("fanout", fanout.misses(run.comparisons), run.comparisons)
 
     order = ("corner", "profile", "bound_percent", *PATH_PARTS)
     files.replace_text(report_path, json.dumps({key: report[key] for key in order if key in report}, indent=1))
